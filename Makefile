@@ -1,0 +1,36 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+export PDK := ihp-sg13g2
+
+.PHONY: bbpd check setup layout test signoff-bbpd clean
+
+bbpd: setup layout signoff-bbpd
+
+check: setup layout test signoff-bbpd
+
+setup: $(VENV)/done
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+layout: build/gds/bbpd.gds
+
+build/gds/bbpd.gds: layout/bbpd.py designs/bbpd/bbpd.spice enatune/kit.py
+	mkdir -p build/gds
+	klayout -zz -r layout/bbpd.py -rd output=$@
+
+test: setup
+	$(PY) -m pytest -q tests
+
+signoff-bbpd: layout
+	mkdir -p build/times
+	/usr/bin/time -o build/times/signoff_bbpd.txt -f 'wall %e s, user %U s, system %S s' signoff run signoff/bbpd.toml
+
+clean:
+	rm -rf build
