@@ -6,25 +6,25 @@ HERE = Path(__file__).parent
 FINAL = HERE.parents[1] / "designs" / "bbpd" / "bbpd.spice"
 
 THRESHOLD = """* threshold for the second input
-XMVP VREF VREF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
-XMVN VREF VREF VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
-XMVC VSS VREF VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+XMVT VREF VSS VDD VDD sg13_lv_pmos w=0.15u l=1.3u ng=1
+XMVB VSS VSS VREF VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XMVC VSS VREF VSS VSS sg13_lv_nmos w=2u l=1u ng=2
 """
 
 COMPLEMENT = """* complement of REF for the second input
-XMRN VREF REF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMRP VREF REF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XMRN VREF REF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRP VREF REF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 """
 
 NAND = """* SR latch, EARLY = nand(OP, LATE) and LATE = nand(ON, EARLY)
 XNA1 EARLY OP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XNA2 EARLY LATE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNA3 EARLY OP SA VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNA4 SA LATE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNA3 EARLY OP SA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNA4 SA LATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XNB1 LATE ON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XNB2 LATE EARLY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNB3 LATE ON SB VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNB4 SB EARLY VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNB3 LATE ON SB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNB4 SB EARLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 .ends bbpd
 """

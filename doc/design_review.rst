@@ -1,0 +1,98 @@
+Design review
+=============
+
+The findings of the design review of the architecture, each with the failing case that was shown, its severity, the fix now in the plan, and the test or run that covers it. Where the part is not built yet, the issue that will cover it is named and the item stands in signoff/pending.
+
+Findings R1 to R11
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - tag
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - gm/ID tables swept on one 1 um finger misread current density by up to 2.5 times for narrow fingers (18.4, 24.5 and 33.5 uA/um at 1, 4 and 0.15 um fingers).
+     - Finger width is a table axis over the drawable set, and sizes are finger counts of those widths.
+     - Not built. The gm/ID tables issue covers it with the table's independent .op check at random finger widths (enatune:lut). The drawable set is in enatune/kit.py and is tested by tests/test_kit.py.
+   * - R2
+     - high
+     - A pair found only on declared input pins misses the BBPD's pair, whose second gate is internal.
+     - Pairs are found by structure, and matching grows outward from pairs and cross-coupled pairs.
+     - Not built. The primitive detection issue covers it (enatune:primitives).
+   * - R3
+     - medium
+     - A two-coefficient Pelgrom fit ignores the kit's absolute width and length errors and reads about 7% low for a 4 um by 0.13 um pair.
+     - Fit the kit's form, include wide and short devices, check A_beta on a mirror.
+     - Not built. The Pelgrom issue covers it with the fit's independent check (enatune:pelgrom).
+   * - R4
+     - high
+     - A 40-sample sigma has an 11% standard error, so it cannot verify a sigma equation to 5%.
+     - The sigma equation is checked against a deterministic sensitivity run, and one 1,000-sample Monte Carlo checks that method outside CI.
+     - Not built. The equations issue covers it (enatune:equations).
+   * - R5
+     - medium
+     - The signed integral of v times i at CLK reads about 1 fJ, because the gate charge returns on the falling edge.
+     - Energy counts VDD times the charge that the CLK source delivers while CLK rises, plus the energy from VDD, and is compared once with a hand calculation.
+     - benches/energy.sp counts the rising-edge charge, and tests/test_energy_hand.py compares its figure at tt with switched capacitance times 1.2 V squared.
+   * - R6
+     - high
+     - A hard saturation margin on the StrongARM tail, which works in triode, makes every candidate infeasible.
+     - Saturation margin on the input pair only, and an on-resistance bound on the tail.
+     - Not built. The sizing issue covers it with a test that the hand-sized BBPD is feasible (enatune:sizing).
+   * - R7
+     - high
+     - The mean-offset rows are 1 ps on a 35 ps aperture, and a few percent of wiring capacitance moves the flip by about 1 ps.
+     - Sizing closes on the extracted netlist, and the compensation's trim is set there last.
+     - CI's signoff run measures every built row on the extracted netlist. The offset testbench and the post-layout aperture study belong to the BBPD benches issue (bbpd:spec rows of the offset in signoff/pending).
+   * - R8
+     - medium
+     - A 5 nm grid can return a 0.255 um finger, which the PCell draws without contacts, and halving a 0.45 um finger gives a broken 0.225 um one.
+     - Finger widths come from the drawable set, the half-width fault halves the finger count, and the generator stops on an undrawable finger.
+     - tests/test_layout.py builds the layout from a netlist with a 0.255 um finger and requires the generator to stop with an error, and tests/test_kit.py refuses 0.255 and 0.225 um fingers. The half-width fault needs the offset testbench (enatune:fault:input_half_width).
+   * - R9
+     - medium
+     - Taking the worst corner by largest magnitude keeps a passing 54% duty and hides a failing 44%.
+     - Keep the largest normalised violation over corners, with its corner.
+     - Not built. The sizing issue covers it with the aggregation test in both orders (enatune:sizing, enatune:fault:worst_as_best).
+   * - R10
+     - medium
+     - A PI with no layout can never reach SIGNOFF PASS, so every release is blocked.
+     - The PI is laid out in this release.
+     - Not built (pi rows and enatune:pi_layout in signoff/pending).
+   * - R11
+     - high
+     - CI as first planned needed about 12,800 CPU seconds, 107 minutes on 2 cores.
+     - CPU-second budgets per stage, reduced CI studies, and one CI rehearsal on 2 cores.
+     - runs/ci_timing.csv records the wall time of .ci/run and the CPU seconds of the signoff run, on 8 cores and once pinned to 2 cores by taskset.
+
+Cases from a second review
+--------------------------
+
+These cases were found by reading the plan and the specification. Each was run in the shortest simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - The plan gives no rate for REF. A BBPD samples the level of REF at every CLK edge, so a 50 MHz REF gives one LATE and then about ten EARLY decisions per reference edge, while the port table reads as if the decision holds until the next REF edge.
+     - The port table of doc/bbpd.rst states that a decision is the level of REF at the sampling instant, valid for one CLK period, and that only the edge nearest the REF edge measures the phase error. The behavioural Verilog view must follow it.
+     - benches/sequence.sp drives a 50 MHz REF whose edge comes 10 ps after a CLK edge, and the row slow_reference_sequence of signoff/bbpd.toml allows no decision that differs from the level of REF, at every corner. The Verilog view is not built (enatune:views).
+   * - 2
+     - The flip skew depends on the previous decision. An SR latch of NAND2 on the latch outputs loads them by state, and a complement of REF stalls the latch near the flip. Simulated at tt, the difference after a forced EARLY and a forced LATE was 9.63 ps for a complement with NAND2 and 3.08 ps for a threshold with NAND2.
+     - A static threshold on the second input, and inverters between the latch outputs and a NOR2 SR latch. The difference is now 0.33 ps (runs/history_flip.csv).
+     - studies/history/flip_history.py. The offset testbench must find the flip after a forced EARLY and after a forced LATE decision and print both figures, each held to the offset rows. It is not built yet (enatune:offset_history).
+   * - 3
+     - The PI's input edges are not specified. With 30 ps CMOS edges, quadrature inputs barely interpolate, and steps of 0.13 LSB pass step_min.
+     - The phase testbench drives rail-to-rail inputs with 30 ps edges, and the PI shapes each transition over at least 250 ps at every corner.
+     - Not built (enatune:pi_input_edges). The rule stands in doc/pi.rst.

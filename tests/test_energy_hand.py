@@ -1,0 +1,173 @@
+from pathlib import Path
+
+import pytest
+
+from enatune import kit, spice
+from enatune.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "energy.sp"
+NETLIST = ROOT / "designs" / "bbpd" / "bbpd.spice"
+CASES = Path(__file__).parent / "cases" / "benches"
+
+VDD = 1.2
+LOAD_FF = 5.0
+PERIOD_NS = 1.0
+SUPPLIES = {"VDD", "VSS"}
+MOS_MODELS = {kit.NMOS, kit.PMOS}
+
+# Times each net is charged from the supply per clock cycle. P and Q are both discharged
+# in evaluation, but only one of OP and ON falls, so one of SET and RESET rises, and one of
+# EARLY and LATE rises because the latch toggles every cycle. TAIL is recharged in reset
+# only to the level that the .op gives. VREF is held by its divider, whose current is
+# counted as static energy. The NOR2 stack nodes (SA, SB) swing by part of the supply and
+# are left out, and REF is charged by the testbench's own source, whose energy is not counted.
+ACTIVITY = {
+    "CLK": 1.0,
+    "P": 1.0,
+    "Q": 1.0,
+    "OP": 0.5,
+    "ON": 0.5,
+    "SET": 0.5,
+    "RESET": 0.5,
+    "EARLY": 0.5,
+    "LATE": 0.5,
+    "TAIL": None,
+    "VREF": 0.0,
+    "SA": 0.0,
+    "SB": 0.0,
+    "REF": 0.0,
+}
+
+# PSP operating-point capacitances seen at each terminal
+TERMINAL_CAPS = {
+    "drain": ("cdd", "cgdol", "cjd"),
+    "gate": ("cgg", "cgsol", "cgdol"),
+    "source": ("css", "cgsol", "cjs"),
+}
+
+
+def cell_devices(netlist):
+    """MOS devices of the bbpd subcircuit as (instance, model, {terminal: net})."""
+    devices = []
+    inside = False
+    for number, line in enumerate(Path(netlist).read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == "bbpd"
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword.startswith("+") or not keyword.startswith("x") or len(words) < 6:
+            raise AssertionError(f"{netlist}:{number}: the hand check reads one MOS device a line: {line!r}")
+        instance, drain, gate, source, _bulk, model = words[:6]
+        if model not in MOS_MODELS:
+            raise AssertionError(f"{netlist}:{number}: model {model} is not one the hand check knows")
+        devices.append((instance.lower(), model, {"drain": drain, "gate": gate, "source": source}))
+    if not devices:
+        raise AssertionError(f"{netlist} holds no bbpd subcircuit with devices")
+    return devices
+
+
+def capacitance_deck(netlist, devices, nets):
+    """An .op deck that prints each net's capacitance in fF, in reset (CLK low) and in evaluation.
+
+    The supply current is read in evaluation only, because in reset the SR latch of the .op
+    sits at its balance point and draws a crossing current.
+    """
+    lets = []
+    for net in nets:
+        terms = []
+        for instance, model, terminals in devices:
+            for terminal, connected in terminals.items():
+                if connected == net:
+                    terms += [f"@n.xdut.{instance}.n{model}[{name}]" for name in TERMINAL_CAPS[terminal]]
+        lets.append(f"let c_{net.lower()} = ({' + '.join(terms)}) * 1e15")
+        lets.append(f"print c_{net.lower()}")
+    lets = "\n".join(lets)
+    return f"""bbpd net capacitances for the energy hand check
+{kit.deck_header("tt", 27, VDD)}.include {netlist}
+.param clk_level=0
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+VCLK clk 0 {{clk_level}}
+VREF ref 0 0
+XDUT clk ref early late vdd vss bbpd
+.control
+set num_threads=1
+op
+{lets}
+let tail_reset = v(xdut.tail)
+print tail_reset
+alterparam clk_level={VDD}
+reset
+op
+{lets}
+let static_current_ua = -i(vdd) * 1e6
+print static_current_ua
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("energy")
+    figures = spice.run_bench(BENCH, [NETLIST], folder, expect=("decision_errors",), process="tt", temp=27, vdd=VDD)
+    errors = figures["decision_errors"][0]
+    assert "energy_fj" in figures, f"the bench gives no energy figure, because {errors:g} of 16 decisions were wrong at tt"
+    return figures
+
+
+@pytest.fixture(scope="module")
+def capacitances(tmp_path_factory):
+    devices = cell_devices(NETLIST)
+    nets = sorted({net for _, _, terminals in devices for net in terminals.values()} - SUPPLIES)
+    assert set(nets) == set(ACTIVITY), "the activity table must name exactly the nets of the cell"
+
+    folder = tmp_path_factory.mktemp("capacitance")
+    names = tuple(f"c_{net.lower()}" for net in nets)
+    expect = names + ("tail_reset", "static_current_ua")
+    figures = spice.run_deck(capacitance_deck(NETLIST, devices, nets), folder, "capacitance", expect)
+    for name in names:
+        assert len(figures[name]) == 2, f"{name} was not printed once in each state"
+
+    # the two states bound each swing, so their mean is taken
+    caps = {net: sum(figures[f"c_{net.lower()}"]) / 2 for net in nets}
+    return caps, figures["tail_reset"][0], figures["static_current_ua"][0]
+
+
+def test_energy_matches_switched_capacitance(bench, capacitances):
+    caps, tail_reset, static_current_ua = capacitances
+    activity = dict(ACTIVITY, TAIL=tail_reset / VDD)
+    cell_ff = sum(activity[net] * caps[net] for net in caps)
+    load_ff = activity["EARLY"] * LOAD_FF + activity["LATE"] * LOAD_FF
+    static_fj = VDD * static_current_ua * PERIOD_NS
+    hand_fj = (cell_ff + load_ff) * VDD**2 + static_fj
+    ratio = bench["energy_fj"][0] / hand_fj
+    assert 0.7 < ratio < 1.4, f"bench {bench['energy_fj'][0]:.1f} fJ, hand {hand_fj:.1f} fJ"
+
+
+def test_clock_energy_matches_gate_capacitance(bench, capacitances):
+    caps = capacitances[0]
+    hand_fj = caps["CLK"] * VDD**2
+    ratio = bench["clock_energy_fj"][0] / hand_fj
+    assert 0.7 < ratio < 1.4, f"bench {bench['clock_energy_fj'][0]:.1f} fJ, hand {hand_fj:.1f} fJ"
+
+
+def test_missing_energy_figure_fails(tmp_path):
+    with pytest.raises(SpiceError, match="energy_fj"):
+        spice.run_bench(BENCH, [CASES / "stuck_bbpd.spice"], tmp_path, expect=("energy_fj",), process="tt", temp=27, vdd=VDD)
+    figures = spice.parse_figures((tmp_path / "energy.log").read_text(), "energy.log")
+    assert figures["decision_errors"] == [8.0]
+
+
+def test_garbled_energy_figure_fails(tmp_path):
+    with pytest.raises(SpiceError, match="garbled"):
+        spice.run_bench(CASES / "energy_garbled.sp", [], tmp_path, expect=("energy_fj",), process="tt", temp=27, vdd=VDD)

@@ -1,0 +1,36 @@
+# enatune
+
+enatune sizes timing blocks on IHP SG13G2 with one analytical equation per metric, checks each equation against its own ngspice testbench, lays the block out in KLayout and signs it off. The first block is a bang-bang phase detector (doc/bbpd.rst).
+
+## Commands
+
+    make bbpd     # set-up, layout and sign-off of the BBPD
+    make check    # set-up, tests and the sign-off run (what CI runs, through .ci/run)
+
+Set-up makes a virtual environment in .venv and installs the Python packages of pyproject.toml (numpy, scipy, pandas, pymoo, optuna, spicelib, klayout, networkx, matplotlib, tqdm and pytest). Every named package is served by PyPI, so none is replaced. `PYTHON=...` chooses the interpreter (3.11 or later).
+
+## Tools that the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 | testbenches and the runner in enatune/spice.py |
+| KLayout | layout generator (`klayout -zz -r layout/bbpd.py`, with KLAYOUT_PATH set to the kit's klayout folder) |
+| Magic, Netgen | extraction and LVS inside `signoff` |
+| `signoff` | the project's sign-off |
+| IHP SG13G2 kit | under PDK_ROOT (ihp-sg13g2) |
+
+`signoff run signoff/bbpd.toml` judges the layout and the specification on the extracted netlist. Its last line is the verdict, and only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every open item with its reason. The locked limits in signoff/*.limits.toml are copies of the shared lock and are never edited here.
+
+## Layout
+
+| path | content |
+|---|---|
+| enatune/ | the package (kit facts, ngspice runner) |
+| designs/bbpd | the BBPD netlist, the one source of device sizes |
+| benches/ | ngspice testbenches in signoff's deck form |
+| layout/ | KLayout generators |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | design documents and the design review table |
+| studies/ | short study scripts and the netlists they compare |
+| runs/ | records of study and CI runs, each with its command and commit |
+| tests/ | pytest tests, own inputs in tests/cases, fault patches in tests/faults |
