@@ -1,0 +1,301 @@
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pya
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from enatune import kit  # noqa: E402
+
+
+class LayoutError(Exception):
+    """A netlist, placement or geometry that the generator cannot draw."""
+
+
+# layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+NBULAY = (32, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# sizes in nm, the database unit
+CONT_HALF = 80
+POLY_CONT_ENCLOSURE = 70
+VIA_SIZE = 190
+VIA_SIDE = 10
+VIA_END = 50
+PAD_WIDTH = VIA_SIZE + 2 * VIA_SIDE
+PAD_LENGTH = VIA_SIZE + 2 * VIA_END
+WIRE = 200
+M2_SPACE = 210
+PITCH = WIRE + M2_SPACE
+MIN_WIRE_LENGTH = 720
+DEVICE_GAP = 210
+
+# a contact column shorter than this gets a pad long enough for the Metal1 area rule
+SHORT_COLUMN = 500
+MIN_PAD_AREA_LENGTH = 430
+
+# gate contact above the device's first metal, whose top is y = 0 in a row
+GATE_PAD = (180, 390)
+GATE_PAD_HALF = 225
+GATE_CONT = (205, 365)
+GATE_BAR = (135, 435)
+GATE_LEVEL0 = 285
+SD_LEVEL0 = -145
+
+# spacing between stacked rows: (lower layer, upper layer, space)
+STACK_SPACES = [
+    (ACTIV, ACTIV, 210),
+    (GATPOLY, GATPOLY, 180),
+    (GATPOLY, ACTIV, 70),
+    (ACTIV, GATPOLY, 70),
+    (CONT, CONT, 180),
+    (METAL1, METAL1, 220),
+    (METAL2, METAL2, 210),
+    (VIA1, VIA1, 220),
+    (PSD, ACTIV, 300),
+    (ACTIV, PSD, 300),
+    (NBULAY, ACTIV, 500),
+    (ACTIV, NBULAY, 500),
+    (NWELL, ACTIV, 310),
+    (ACTIV, NWELL, 310),
+]
+LAYERS = [ACTIV, GATPOLY, CONT, METAL1, METAL2, VIA1, PSD, NWELL, NBULAY]
+
+
+# netlist
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+
+
+def spice_number(text, where):
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise LayoutError(f"{where}: '{text}' is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float
+    length: float
+    fingers: int
+    finger: float = 0.0
+
+    @property
+    def kind(self):
+        return "nmos" if self.model == kit.NMOS else "pmos"
+
+
+def logical_lines(path):
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].split("$ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise LayoutError(f"{path}: continuation line with nothing to continue")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subckt(path, cell):
+    """Ports and MOS devices of subcircuit `cell` in a SPICE netlist, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"netlist {path} is missing")
+    ports = None
+    devices = {}
+    ended = False
+    for line in logical_lines(path):
+        tokens = line.split()
+        head = tokens[0].lower()
+        if ports is None:
+            if head == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
+                ports = [token for token in tokens[2:] if "=" not in token]
+            continue
+        if head == ".ends":
+            ended = True
+            break
+        if head.startswith("."):
+            raise LayoutError(f"{path}: '{tokens[0]}' inside subcircuit {cell} is not drawn")
+        if head[0] != "x":
+            raise LayoutError(f"{path}: element {tokens[0]} is not a transistor that the generator can draw")
+        device = read_device(tokens, path)
+        if device.name in devices:
+            raise LayoutError(f"{path}: instance {device.name} appears twice")
+        devices[device.name] = device
+    if ports is None:
+        raise LayoutError(f"{path}: no .subckt {cell}")
+    if not ended:
+        raise LayoutError(f"{path}: subcircuit {cell} has no .ends")
+    if not devices:
+        raise LayoutError(f"{path}: subcircuit {cell} has no transistors")
+    return ports, devices
+
+
+def read_device(tokens, path):
+    name = tokens[0]
+    positional = [token for token in tokens[1:] if "=" not in token]
+    params = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            if not key or not value:
+                raise LayoutError(f"{path}: {name}: parameter '{token}' is garbled")
+            params[key.lower()] = value
+    if len(positional) != 5:
+        raise LayoutError(f"{path}: {name}: expected drain, gate, source, body and a model, found {' '.join(positional)}")
+    *nets, model = positional
+    if model not in kit.DEVICES:
+        raise LayoutError(f"{path}: {name}: model {model} is not one of {', '.join(kit.DEVICES)}")
+    unknown = set(params) - {"w", "l", "ng"}
+    if unknown:
+        raise LayoutError(f"{path}: {name}: parameters {', '.join(sorted(unknown))} are not drawn")
+    for key in ("w", "l"):
+        if key not in params:
+            raise LayoutError(f"{path}: {name}: no {key}=")
+    width = round(spice_number(params["w"], name) * 1e6, 6)
+    length = round(spice_number(params["l"], name) * 1e6, 6)
+    fingers_value = spice_number(params.get("ng", "1"), name)
+    if fingers_value != int(fingers_value):
+        raise LayoutError(f"{path}: {name}: ng={params['ng']} is not a whole number")
+    device = Device(name, model, *nets, width, length, int(fingers_value))
+    try:
+        device.finger = kit.finger_width(width, device.fingers)
+        kit.check_length(length)
+    except kit.KitError as error:
+        raise LayoutError(f"{name}: {error}") from None
+    return device
+
+
+# geometry
+
+def box(x0, y0, x1, y1):
+    return pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def um(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
+
+
+@dataclass
+class Pin:
+    net: str
+    x: int
+    bottom: int
+    top: int
+    channel: str
+
+
+class Builder:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layer_index = {}
+        self.pcells = {}
+
+    def layer(self, spec):
+        if spec not in self.layer_index:
+            self.layer_index[spec] = self.layout.layer(*spec)
+        return self.layer_index[spec]
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise LayoutError(f"the kit's SG13_dev library has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def shapes_of(self, cell, spec):
+        return [shape.box for shape in cell.each_shape(self.layer(spec)) if shape.is_box()]
+
+    def cell_bbox(self, cell, spec):
+        return cell.bbox_per_layer(self.layer(spec))
+
+
+class Group:
+    """Shapes and instances in a row's own coordinates, moved and mirrored as one."""
+
+    def __init__(self, builder):
+        self.builder = builder
+        self.shapes = []
+        self.instances = []
+        self.reserved = []
+
+    def add(self, spec, shape):
+        self.shapes.append((spec, shape))
+
+    def reserve(self, spec, shape):
+        self.reserved.append((spec, shape))
+
+    def place(self, cell, trans, props=None):
+        self.instances.append((cell, trans, props or {}))
+
+    def bbox(self, spec):
+        result = pya.Box()
+        for layer, shape in self.shapes + self.reserved:
+            if layer == spec:
+                result += shape
+        for cell, trans, _ in self.instances:
+            result += self.builder.cell_bbox(cell, spec).transformed(trans)
+        return result
+
+    def emit(self, trans):
+        builder = self.builder
+        for spec, shape in self.shapes:
+            builder.top.shapes(builder.layer(spec)).insert(shape.transformed(trans))
+        for cell, local, props in self.instances:
+            instance = builder.top.insert(pya.CellInstArray(cell.cell_index(), trans * local))
+            for key, value in props.items():
+                instance.set_property(key, value)
+
+
+def via1(group, x, y):
+    half = VIA_SIZE // 2
+    group.add(VIA1, box(x - half, y - half, x + half, y + half))
+
+
+def via2(group, x, y):
+    half = VIA_SIZE // 2
+    group.add(VIA2, box(x - half, y - half, x + half, y + half))
+
+
+def stack_offset(lower, upper):
+    """Least shift of `upper` above `lower`, both given as boxes per layer, that keeps every stacking space."""
+    shift = None
+    for below, above, space in STACK_SPACES:
+        top = lower.get(below)
+        bottom = upper.get(above)
+        if top is None or bottom is None or top.empty() or bottom.empty():
+            continue
+        need = top.top + space - bottom.bottom
+        shift = need if shift is None else max(shift, need)
+    return shift

@@ -1,0 +1,220 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from enatune import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = ROOT / "layout" / "bbpd.py"
+NETLIST = ROOT / "designs" / "bbpd" / "bbpd.spice"
+CASES = Path(__file__).parent / "cases" / "layout"
+PORTS = ["CLK", "REF", "EARLY", "LATE", "VDD", "VSS"]
+AREA_LIMIT = 300.0
+
+# text layer and the metal that a label on it must touch
+LABEL_METALS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
+PROPERTY_NAME = 1
+PROPERTY_ROW = 2
+
+
+def generate(netlist, output):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        pytest.fail("klayout is not on PATH, so the layout generator cannot run")
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = str(kit.klayout_dir())
+    command = [klayout, "-zz", "-rd", f"netlist={netlist}", "-rd", f"output={output}", "-r", str(GENERATOR)]
+    return subprocess.run(command, capture_output=True, text=True, env=env, cwd=ROOT, timeout=300)
+
+
+def variant(folder, name, edit):
+    text = NETLIST.read_text()
+    changed = edit(text)
+    assert changed != text, f"the edit for {name} found nothing to change in {NETLIST}"
+    path = folder / f"{name}.spice"
+    path.write_text(changed)
+    return path
+
+
+def instance_line(text, name):
+    match = re.search(rf"^{name}\s.*$", text, flags=re.MULTILINE)
+    assert match, f"{NETLIST} has no instance {name}"
+    return match
+
+
+def with_params(text, name, **params):
+    match = instance_line(text, name)
+    line = match.group(0)
+    for key, value in params.items():
+        line, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", line)
+        if count == 0:
+            line += f" {key}={value}"
+    return text[:match.start()] + line + text[match.end():]
+
+
+def gates():
+    result = {}
+    for line in NETLIST.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X"):
+            result[fields[0]] = fields[2]
+    return result
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def rows(top):
+    placed = {}
+    for instance in top.each_inst():
+        row = instance.property(PROPERTY_ROW)
+        name = instance.property(PROPERTY_NAME)
+        if row and name:
+            placed.setdefault(row, []).append((instance.bbox().center().x, name))
+    return {row: [name for _, name in sorted(items)] for row, items in placed.items()}
+
+
+def fails(result, output, *words):
+    assert result.returncode != 0, result.stdout
+    for word in words:
+        assert word in result.stderr, result.stderr
+    assert not output.exists()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    output = tmp_path_factory.mktemp("layout") / "bbpd.gds"
+    result = generate(NETLIST, output)
+    assert result.returncode == 0, result.stderr + result.stdout
+    assert output.is_file()
+    return output
+
+
+# the real netlist
+
+def test_gds_has_one_top_cell_named_bbpd(built):
+    layout, top = read(built)
+    assert len(list(layout.top_cells())) == 1
+    assert top.name == "bbpd"
+
+
+def test_every_port_is_labelled_on_its_metal(built):
+    layout, top = read(built)
+    found = {}
+    for text_layer, metal_layer in LABEL_METALS.items():
+        text_index = layout.find_layer(*text_layer)
+        metal_index = layout.find_layer(*metal_layer)
+        if text_index is None:
+            continue
+        metal = db.Region(top.begin_shapes_rec(metal_index)) if metal_index is not None else db.Region()
+        for shape in top.shapes(text_index).each():
+            if shape.is_text():
+                point = shape.text_pos
+                probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+                found[shape.text_string] = not (probe & metal).is_empty()
+    assert sorted(found) == sorted(PORTS)
+    assert all(found.values()), found
+
+
+def test_bounding_box_is_under_the_area_limit(built):
+    layout, top = read(built)
+    assert 0 < top.dbbox().area() < AREA_LIMIT
+
+
+def test_pair_row_is_abba_with_dummies_at_both_ends(built):
+    layout, top = read(built)
+    pair = rows(top)["pair"]
+    assert pair == ["dummy", "XM1A", "XM2A", "XM2B", "XM1B", "dummy"]
+    gate = gates()
+    assert [gate[name] for name in pair[1:-1]] == ["REF", "VREF", "VREF", "REF"]
+
+
+@pytest.mark.parametrize("row", ["pair", "latch_n", "latch_p"])
+def test_matched_rows_end_in_dummies(built, row):
+    layout, top = read(built)
+    names = rows(top)[row]
+    assert names[0] == names[-1] == "dummy"
+    assert "dummy" not in names[1:-1]
+
+
+def test_every_netlist_device_is_placed_once(built):
+    layout, top = read(built)
+    placed = [name for names in rows(top).values() for name in names if name != "dummy"]
+    assert sorted(placed) == sorted(gates())
+
+
+def test_continuation_lines_give_the_same_layout(built, tmp_path):
+    def split(text):
+        line = instance_line(text, "XM1A").group(0)
+        head, params = line.split(" sg13_lv_nmos ")
+        return text.replace(line, f"{head}\n+ sg13_lv_nmos\n+ {params}")
+
+    output = tmp_path / "continued.gds"
+    result = generate(variant(tmp_path, "continued", split), output)
+    assert result.returncode == 0, result.stderr
+    layout, top = read(output)
+    reference_layout, reference = read(built)
+    assert top.bbox() == reference.bbox()
+    assert rows(top) == rows(reference)
+
+
+def test_size_change_reaches_the_layout(built, tmp_path):
+    output = tmp_path / "wider.gds"
+    netlist = variant(tmp_path, "wider", lambda text: with_params(text, "XMT", w="4u", ng="4"))
+    result = generate(netlist, output)
+    assert result.returncode == 0, result.stderr
+    layout, top = read(output)
+    reference_layout, reference = read(built)
+    tail = [instance for instance in top.each_inst() if instance.property(PROPERTY_NAME) == "XMT"]
+    before = [instance for instance in reference.each_inst() if instance.property(PROPERTY_NAME) == "XMT"]
+    assert tail[0].bbox().width() > before[0].bbox().width()
+
+
+# netlists that must stop the generator
+
+def test_undrawable_finger_stops_before_drawing(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "finger", lambda text: with_params(text, "XM3", w="0.255u", ng="1"))
+    fails(generate(netlist, output), output, "XM3", "finger width 0.255 um")
+
+
+def test_missing_instance_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "missing", lambda text: text.replace(instance_line(text, "XM2B").group(0) + "\n", ""))
+    fails(generate(netlist, output), output, "does not have: XM2B")
+
+
+def test_unknown_instance_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    extra = "XM11 Q CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1\n"
+    netlist = variant(tmp_path, "extra", lambda text: text.replace(".ends bbpd", extra + ".ends bbpd"))
+    fails(generate(netlist, output), output, "no place in the layout: XM11")
+
+
+def test_garbled_width_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "garbled", lambda text: with_params(text, "XM4", w="abc"))
+    fails(generate(netlist, output), output, "XM4", "'abc' is not a number")
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    fails(generate(CASES / "other_cell.spice", output), output, "no .subckt bbpd")
+
+
+def test_netlist_cut_short_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    fails(generate(CASES / "no_ends.spice", output), output, "has no .ends")
+
+
+def test_missing_netlist_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    fails(generate(tmp_path / "absent.spice", output), output, "absent.spice is missing")
