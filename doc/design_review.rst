@@ -89,8 +89,8 @@ These cases were found by reading the plan and the specification. Each was run i
      - The port table of doc/bbpd.rst states that a decision is the level of REF at the sampling instant, valid for one CLK period, and that only the edge nearest the REF edge measures the phase error. The behavioural Verilog view must follow it.
      - benches/sequence.sp drives a 50 MHz REF whose edge comes 10 ps after a CLK edge, and the row slow_reference_sequence of signoff/bbpd.toml allows no decision that differs from the level of REF, at every corner. The Verilog view is not built (enatune:views).
    * - 2
-     - The flip skew depends on the previous decision. An SR latch of NAND2 on the latch outputs loads them by state, and a complement of REF stalls the latch near the flip. Simulated at tt, the difference after a forced EARLY and a forced LATE was 9.63 ps for a complement with NAND2 and 3.08 ps for a threshold with NAND2.
-     - A static threshold on the second input, and inverters between the latch outputs and a NOR2 SR latch. The difference is now 0.33 ps (runs/history_flip.csv).
+     - The flip skew depends on the previous decision, because an SR latch of NAND2 on the latch outputs loads them by state. Simulated at tt on the schematic, the flip skew after a forced EARLY and after a forced LATE differed by 3.86 ps with a threshold input and by 4.22 ps with a complement of REF.
+     - Two inverters between each latch output and the NAND2 SR latch, all in the same state at the start of every evaluation. The difference is now 0.19 ps (runs/history_flip.csv).
      - studies/history/flip_history.py. The offset testbench must find the flip after a forced EARLY and after a forced LATE decision and print both figures, each held to the offset rows. It is not built yet (enatune:offset_history).
    * - 3
      - The PI's input edges are not specified. With 30 ps CMOS edges, quadrature inputs barely interpolate, and steps of 0.13 LSB pass step_min.

@@ -17,11 +17,12 @@ SUPPLIES = {"VDD", "VSS"}
 MOS_MODELS = {kit.NMOS, kit.PMOS}
 
 # Times each net is charged from the supply per clock cycle. P and Q are both discharged
-# in evaluation, but only one of OP and ON falls, so one of SET and RESET rises, and one of
-# EARLY and LATE rises because the latch toggles every cycle. TAIL is recharged in reset
-# only to the level that the .op gives. VREF is held by its divider, whose current is
-# counted as static energy. The NOR2 stack nodes (SA, SB) swing by part of the supply and
-# are left out, and REF is charged by the testbench's own source, whose energy is not counted.
+# in evaluation, but only one of OP and ON falls, so one of SET and RESET rises and falls again
+# and one of SETB and RESETB falls and is recharged. One of EARLY and LATE rises because the
+# latch toggles every cycle. TAIL is recharged in reset only to the level that the .op gives.
+# VREF is held by its divider, whose current is counted as static energy. The NAND2 stack
+# nodes (SA, SB) swing by part of the supply and are left out, and REF is charged by the
+# testbench's own source, whose energy is not counted.
 ACTIVITY = {
     "CLK": 1.0,
     "P": 1.0,
@@ -30,6 +31,8 @@ ACTIVITY = {
     "ON": 0.5,
     "SET": 0.5,
     "RESET": 0.5,
+    "SETB": 0.5,
+    "RESETB": 0.5,
     "EARLY": 0.5,
     "LATE": 0.5,
     "TAIL": None,

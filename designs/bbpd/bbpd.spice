@@ -1,4 +1,4 @@
-* bang-bang phase detector: StrongARM latch, output inverters and NOR2 SR latch
+* bang-bang phase detector: StrongARM latch, two inverters on each output and a NAND2 SR latch
 
 .subckt bbpd CLK REF EARLY LATE VDD VSS
 
@@ -28,20 +28,24 @@ XM8 ON CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM9 P CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM10 Q CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* output inverters, low through every reset so the latch load does not depend on the held decision
+* two inverters on each output, in the same state at the start of every evaluation, so the latch load does not depend on the held decision
 XMIA SET OP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMIB SET OP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMIC RESET ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMID RESET ON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMIE SETB SET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMIF SETB SET VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMIG RESETB RESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMIH RESETB RESET VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* SR latch, EARLY = nor(RESET, LATE) and LATE = nor(SET, EARLY)
-XNA1 SA RESET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNA2 EARLY LATE SA VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNA3 EARLY RESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XNA4 EARLY LATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XNB1 SB SET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNB2 LATE EARLY SB VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNB3 LATE SET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XNB4 LATE EARLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* SR latch, EARLY = nand(SETB, LATE) and LATE = nand(RESETB, EARLY)
+XNA1 EARLY SETB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNA2 EARLY LATE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNA3 EARLY SETB SA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNA4 SA LATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNB1 LATE RESETB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNB2 LATE EARLY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNB3 LATE RESETB SB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNB4 SB EARLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 .ends bbpd

@@ -27,9 +27,13 @@ XDUT clk ref early late vdd vss bbpd
 CE early 0 5f
 CL late 0 5f
 .control
-tran 0.5p 2.47n
-meas tran before find v(early) at=1.45n
-meas tran after find v(early) at=2.45n
+tran 0.5p 2.97n
+meas tran before find v(early) at=1.95n
+meas tran after find v(early) at=2.95n
+meas tran clk_pin when v(clk)=0.6 rise=2
+meas tran ref_pin when v(ref)=0.6 rise=2
+let pin_skew = ref_pin - clk_pin
+print pin_skew
 .endc
 .end
 """
@@ -46,23 +50,23 @@ def ref_wave(pulses):
 def early(netlist, previous, skew, folder, process, temp):
     ref = ref_wave([PREVIOUS[previous], (EDGE + skew, 2.9e-9)])
     deck = DECK.format(header=kit.deck_header(process, temp), netlist=Path(netlist).resolve(), ref=ref)
-    figures = spice.run_deck(deck, folder, expect=("before", "after"))
+    figures = spice.run_deck(deck, folder, expect=("before", "after", "pin_skew"))
     if (figures["before"][0] > 0.6) != (previous == "early"):
         raise spice.SpiceError(f"{netlist}: the forced {previous} decision did not take")
-    return figures["after"][0] > 0.6
+    return figures["after"][0] > 0.6, figures["pin_skew"][0]
 
 
 def flip(netlist, previous, folder, process="tt", temp=27):
     low, high = WINDOW
-    if not early(netlist, previous, low, folder, process, temp) or early(netlist, previous, high, folder, process, temp):
+    if not early(netlist, previous, low, folder, process, temp)[0] or early(netlist, previous, high, folder, process, temp)[0]:
         raise spice.SpiceError(f"{netlist}: no flip between {low * 1e12:g} and {high * 1e12:g} ps")
     for _ in range(STEPS):
         middle = (low + high) / 2
-        if early(netlist, previous, middle, folder, process, temp):
+        if early(netlist, previous, middle, folder, process, temp)[0]:
             low = middle
         else:
             high = middle
-    return (low + high) / 2
+    return (low + high) / 2, early(netlist, previous, (low + high) / 2, folder, process, temp)[1]
 
 
 def main():
@@ -71,9 +75,11 @@ def main():
     temp = float(sys.argv[3]) if len(sys.argv) > 3 else 27.0
     folder = Path("build/studies/history") / Path(netlist).stem
     skews = {previous: flip(netlist, previous, folder, process, temp) for previous in PREVIOUS}
-    print("netlist,process,temp,after_early_ps,after_late_ps,difference_ps")
-    print(f"{netlist},{process},{temp:g},{skews['early'] * 1e12:.2f},{skews['late'] * 1e12:.2f},"
-          f"{(skews['early'] - skews['late']) * 1e12:.2f}")
+    early_source, early_pin = skews["early"]
+    late_source, late_pin = skews["late"]
+    print("netlist,process,temp,after_early_ps,after_late_ps,difference_ps,after_early_pin_ps,after_late_pin_ps")
+    print(f"{netlist},{process},{temp:g},{early_source * 1e12:.2f},{late_source * 1e12:.2f},"
+          f"{(early_source - late_source) * 1e12:.2f},{early_pin * 1e12:.2f},{late_pin * 1e12:.2f}")
 
 
 if __name__ == "__main__":

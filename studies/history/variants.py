@@ -32,12 +32,13 @@ XNB4 SB EARLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 def main():
     final = FINAL.read_text()
-    if THRESHOLD not in final or "* output inverters" not in final:
+    marker = "* two inverters on each output"
+    if THRESHOLD not in final or marker not in final:
         raise SystemExit(f"{FINAL} no longer has the threshold and output inverters that the variants replace")
-    core = final.split("* output inverters")[0]
+    core = final.split(marker)[0]
     variants = {
         "threshold_nand": core + NAND,
-        "complement_nor": final.replace(THRESHOLD, COMPLEMENT),
+        "complement_buffered": final.replace(THRESHOLD, COMPLEMENT),
         "complement_nand": (core + NAND).replace(THRESHOLD, COMPLEMENT),
     }
     for name, text in variants.items():
