@@ -25,7 +25,8 @@ RING_METAL_INSET = 140
 
 # bottom to top; a flipped row has its gates below and its rail above. the right half of a row is
 # drawn mirrored, except in the pair row, whose units all face one way so that every drain has sources
-# on both sides
+# on both sides. the threshold PMOS sit below the latch PMOS, so that the output rows stand next to the
+# latch and the OP and ON trunks stay short
 STACK = [
     ("row", "threshold", ["XMVC"], True),
     ("rail", "ring_bottom", "ring"),
@@ -33,16 +34,16 @@ STACK = [
     ("row", "pair", [DUMMY, "XM1A", "XM2A", "XM2B", "XM1B", DUMMY], False, "unmirrored"),
     ("row", "latch_n", [DUMMY, "XM3", "XM4", DUMMY], False),
     ("rail", "ring_top", "ring"),
+    ("row", "threshold_p", ["XMVT", "XMVB"], True),
     ("row", "latch_p", [DUMMY, "XM9", "XM7", "XM5", "XM6", "XM8", "XM10", DUMMY], True),
     ("rail", "well_tap", "ntap"),
-    ("row", "output_p", ["XNB1", "XNB2", "XMIB", "XMID", "XNA2", "XNA1"], False),
-    ("row", "threshold_p", ["XMVT", "XMVB"], False),
+    ("row", "output_p", [DUMMY, "XNA2", "XNA1", "XMIF", "XMIB", "XMID", "XMIH", "XNB1", "XNB2", DUMMY], False),
     ("rail", "output_tap", "ptap"),
-    ("row", "output_n", ["XNB3", "XNB4", "XMIA", "XMIC", "XNA4", "XNA3"], False),
+    ("row", "output_n", [DUMMY, "XNA4", "XNA3", "XMIE", "XMIA", "XMIC", "XMIG", "XNB3", "XNB4", DUMMY], False),
 ]
 
 # left net first; each pair is drawn as mirror images about x = 0
-MIRRORED = [("P", "Q"), ("OP", "ON"), ("SET", "RESET"), ("LATE", "EARLY"), ("SB", "SA")]
+MIRRORED = [("P", "Q"), ("OP", "ON"), ("SET", "RESET"), ("SETB", "RESETB"), ("EARLY", "LATE"), ("SA", "SB")]
 
 # trunks run long and side by side, so they keep twice the Metal3 space to cut their coupling
 TRUNK_PITCH = 620

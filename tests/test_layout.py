@@ -66,6 +66,15 @@ def gates():
     return result
 
 
+def devices():
+    result = {}
+    for line in NETLIST.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X"):
+            result[fields[0]] = fields[1:]
+    return result
+
+
 def read(path):
     layout = db.Layout()
     layout.read(str(path))
@@ -137,12 +146,27 @@ def test_pair_row_is_abba_with_dummies_at_both_ends(built):
     assert [gate[name] for name in pair[1:-1]] == ["REF", "VREF", "VREF", "REF"]
 
 
-@pytest.mark.parametrize("row", ["pair", "latch_n", "latch_p"])
+@pytest.mark.parametrize("row", ["pair", "latch_n", "latch_p", "output_p", "output_n"])
 def test_matched_rows_end_in_dummies(built, row):
     layout, top = read(built)
     names = rows(top)[row]
     assert names[0] == names[-1] == "dummy"
     assert "dummy" not in names[1:-1]
+
+
+@pytest.mark.parametrize("row", ["output_p", "output_n"])
+def test_output_rows_are_mirror_images(built, row):
+    layout, top = read(built)
+    names = rows(top)[row]
+    mirror = {"OP": "ON", "SET": "RESET", "SETB": "RESETB", "EARLY": "LATE", "SA": "SB"}
+    mirror.update({right: left for left, right in mirror.items()})
+    nets = devices()
+    for left, right in zip(names, reversed(names)):
+        if left == "dummy":
+            assert right == "dummy"
+            continue
+        assert nets[left][3:] == nets[right][3:], (left, right)
+        assert [mirror.get(net, net) for net in nets[left][:3]] == nets[right][:3], (left, right)
 
 
 def test_every_netlist_device_is_placed_once(built):
