@@ -45,9 +45,9 @@ While CLK is low the reset switches hold P, Q, OP and ON at VDD, so SETB and RES
 Second input
 ~~~~~~~~~~~~
 
-The second input of the pair is a static threshold VREF near 0.95 V, taken from two PMOS devices in series with their gates on VSS. The upper one works in triode and the lower one in saturation, so the ratio of their lengths sets the level, and the pair draws about 2.4 uA. An NMOS gate capacitor decouples VREF. The threshold lies well above mid-supply on purpose. REF keeps rising while the latch integrates, so the two sides balance when REF has risen by about as much as the latch needs to integrate, and a threshold near 0.95 V puts that balance close to zero skew at tt. The level is therefore the trim of the aperture compensation. Both devices are PMOS, so the level moves little over the process corners.
+The second input of the pair is a static threshold VREF near 1.06 V, taken from two PMOS devices in series with their gates on VSS. The upper one works in triode and the lower one in saturation, so the ratio of their lengths sets the level, and the pair draws a few microamperes. An NMOS gate capacitor (XMVC) decouples VREF. The threshold lies well above mid-supply on purpose. REF keeps rising while the latch integrates, so the two sides balance when REF has risen by about as much as the latch needs to integrate, and the threshold sets where that balance falls. The level is therefore the trim of the aperture compensation, and it was set on the extracted netlist (see Time offset). Both devices are PMOS, so the level moves little over the process corners.
 
-A complement of REF from an inverter was the alternative, and it was simulated with the same output stage (table below). Its flip skew is +31 ps at the pins at tt, against +6 ps for the threshold, and it has no level to trim. The complement also falls during evaluation whenever REF rises after the CLK edge, so the device on the complement turns off. If the latch has already chosen that side, its source node can no longer discharge. In a transient of the complement variant near its flip point at tt, the outputs stalled part way and had not resolved when CLK fell. A static threshold keeps the reference device conducting through evaluation, so the latch always completes.
+A complement of REF from an inverter was the alternative, and it was simulated with the same output stage (table below). Its flip skew is +31 ps at the pins at tt, and it has no level to trim. The complement also falls during evaluation whenever REF rises after the CLK edge, so the device on the complement turns off. If the latch has already chosen that side, its source node can no longer discharge. In a transient of the complement variant near its flip point at tt, the outputs stalled part way and had not resolved when CLK fell. A static threshold keeps the reference device conducting through evaluation, so the latch always completes.
 
 Output inverters and SR latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -59,8 +59,8 @@ The flip skew after a forced EARLY and after a forced LATE decision was found by
 ==========================================  ===========  ===========  ==========
 netlist                                     after EARLY  after LATE   difference
 ==========================================  ===========  ===========  ==========
-threshold, two inverters, NAND2 (this one)  5.90 ps      5.71 ps      0.19 ps
-threshold, NAND2 on OP and ON               7.51 ps      3.65 ps      3.86 ps
+threshold, two inverters, NAND2 (this one)  -14.05 ps    -14.09 ps    0.04 ps
+threshold, NAND2 on OP and ON               -11.36 ps    -18.25 ps    6.89 ps
 complement, two inverters, NAND2            31.53 ps     31.36 ps     0.17 ps
 complement, NAND2 on OP and ON              33.77 ps     29.55 ps     4.22 ps
 ==========================================  ===========  ===========  ==========
@@ -68,7 +68,9 @@ complement, NAND2 on OP and ON              33.77 ps     29.55 ps     4.22 ps
 Time offset
 -----------
 
-The flip skew of this hand-sized design is about +6 ps at the pins at tt on the schematic (the table above). The mean-offset rows of the specification need it within 1 ps at every corner, so an in-block compensation whose delay tracks the aperture over process and temperature is still to be designed. How closely the threshold follows the aperture over process and temperature is not known yet. The offset testbench and the aperture study over the seven corners are open items in signoff/pending.
+Wiring capacitance slows the latch, so the flip skew moves by about +15 ps from the schematic (-14 ps) to the extracted netlist at tt. The threshold was therefore trimmed last, on the extracted netlist, by the length of XMVT (runs/trim_threshold.csv, each row from `make -B layout`, `signoff extract` and the history study's search at tt). With XMVT at 0.5 um the flip skew at the pins is +0.94 ps after an EARLY decision and +0.40 ps after a LATE one. The VREF node keeps a little of the previous evaluation's kickback into the next one, and the larger decoupling capacitor cut the dependence on the previous decision from 1.01 to 0.54 ps.
+
+The mean-offset rows need the flip within 1 ps at every corner, and a static threshold tracks the aperture over process and temperature only in part. The offset testbench and the aperture study over the seven corners are open items in signoff/pending.
 
 Layout
 ------
@@ -78,4 +80,19 @@ layout/bbpd.py draws the block in one top cell from the kit's SG13_dev PCells an
 Sign-off
 --------
 
-`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist at the seven corners. The rows whose testbenches are not written yet (offset, kickback, regeneration and noise) and every row that fails stand in signoff/pending with the measured figure where there is one.
+`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist at the seven corners. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on the tree committed with this table (95 s wall, 588 CPU seconds on 8 cores). Every row that fails or has no testbench yet stands in signoff/pending with its figure.
+
+=========================  ==========  ==================================================  ==========
+row                        limit       after extraction                                    status
+=========================  ==========  ==================================================  ==========
+drc, lvs, pex              clean       clean, 32 devices and 6 ports match                  met
+area                       300 um2     257.2 um2                                           met
+clk_to_q                   150 ps      259 to 378 ps, no figure at ss_cold and ss_hot      missed
+energy                     60 fJ       118 to 135 fJ, no figure at ss_hot and ff_cold      missed
+decision_errors            0           8 at ss_hot, 7 at ff_cold, 0 elsewhere              missed
+slow_reference_sequence    0           1 at tt_hot, 2 at ss_cold and ss_hot                missed
+time offset rows           1 ps        no testbench yet                                    open
+kickback                   40 mV       no testbench yet                                    open
+=========================  ==========  ==================================================  ==========
+
+The hand-sized block is about twice the energy limit after extraction, because wiring (54 fF in all) is as large as the device capacitance of the small latch, and it is too slow, because the latch regenerates from a small imbalance at 5 ps skew through heavily loaded nodes. Sizing by the tool and a tighter layout must close both.

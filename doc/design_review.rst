@@ -54,7 +54,7 @@ Findings R1 to R11
      - medium
      - A 5 nm grid can return a 0.255 um finger, which the PCell draws without contacts, and halving a 0.45 um finger gives a broken 0.225 um one.
      - Finger widths come from the drawable set, the half-width fault halves the finger count, and the generator stops on an undrawable finger.
-     - tests/test_layout.py builds the layout from a netlist with a 0.255 um finger and requires the generator to stop with an error, and tests/test_kit.py refuses 0.255 and 0.225 um fingers. The half-width fault needs the offset testbench (enatune:fault:input_half_width).
+     - tests/test_layout.py::test_undrawable_finger_stops_before_drawing builds the layout from a netlist with a 0.255 um finger and requires the generator to stop with an error before it draws, and tests/test_kit.py::test_finger_width_undrawable refuses 0.255 and 0.225 um fingers. The half-width fault needs the offset testbench (enatune:fault:input_half_width).
    * - R9
      - medium
      - Taking the worst corner by largest magnitude keeps a passing 54% duty and hides a failing 44%.
@@ -89,8 +89,8 @@ These cases were found by reading the plan and the specification. Each was run i
      - The port table of doc/bbpd.rst states that a decision is the level of REF at the sampling instant, valid for one CLK period, and that only the edge nearest the REF edge measures the phase error. The behavioural Verilog view must follow it.
      - benches/sequence.sp drives a 50 MHz REF whose edge comes 10 ps after a CLK edge, and the row slow_reference_sequence of signoff/bbpd.toml allows no decision that differs from the level of REF, at every corner. The Verilog view is not built (enatune:views).
    * - 2
-     - The flip skew depends on the previous decision, because an SR latch of NAND2 on the latch outputs loads them by state. Simulated at tt on the schematic, the flip skew after a forced EARLY and after a forced LATE differed by 3.86 ps with a threshold input and by 4.22 ps with a complement of REF.
-     - Two inverters between each latch output and the NAND2 SR latch, all in the same state at the start of every evaluation. The difference is now 0.19 ps (runs/history_flip.csv).
+     - The flip skew depends on the previous decision, because an SR latch of NAND2 on the latch outputs loads them by state. Simulated at tt on the schematic, the flip skew after a forced EARLY and after a forced LATE differed by 6.89 ps with a threshold input and by 4.22 ps with a complement of REF.
+     - Two inverters between each latch output and the NAND2 SR latch, all in the same state at the start of every evaluation. The difference is now 0.04 ps on the schematic (runs/history_flip.csv) and 0.54 ps after extraction (runs/trim_threshold.csv).
      - studies/history/flip_history.py. The offset testbench must find the flip after a forced EARLY and after a forced LATE decision and print both figures, each held to the offset rows. It is not built yet (enatune:offset_history).
    * - 3
      - The PI's input edges are not specified. With 30 ps CMOS edges, quadrature inputs barely interpolate, and steps of 0.13 LSB pass step_min.

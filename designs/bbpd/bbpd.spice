@@ -3,9 +3,9 @@
 .subckt bbpd CLK REF EARLY LATE VDD VSS
 
 * threshold for the second input
-XMVT VREF VSS VDD VDD sg13_lv_pmos w=0.15u l=1.3u ng=1
+XMVT VREF VSS VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 XMVB VSS VSS VREF VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XMVC VSS VREF VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+XMVC VSS VREF VSS VSS sg13_lv_nmos w=6u l=1u ng=6
 
 * tail switch
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2

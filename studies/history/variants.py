@@ -1,15 +1,10 @@
 """Writes the SR latch and second-input variants of the BBPD that the history study compares."""
 
+import re
 from pathlib import Path
 
 HERE = Path(__file__).parent
 FINAL = HERE.parents[1] / "designs" / "bbpd" / "bbpd.spice"
-
-THRESHOLD = """* threshold for the second input
-XMVT VREF VSS VDD VDD sg13_lv_pmos w=0.15u l=1.3u ng=1
-XMVB VSS VSS VREF VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XMVC VSS VREF VSS VSS sg13_lv_nmos w=2u l=1u ng=2
-"""
 
 COMPLEMENT = """* complement of REF for the second input
 XMRN VREF REF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -32,14 +27,15 @@ XNB4 SB EARLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 def main():
     final = FINAL.read_text()
+    threshold = re.search(r"^\* threshold for the second input\n(?:X.*\n)+", final, re.M)
     marker = "* two inverters on each output"
-    if THRESHOLD not in final or marker not in final:
+    if threshold is None or marker not in final:
         raise SystemExit(f"{FINAL} no longer has the threshold and output inverters that the variants replace")
     core = final.split(marker)[0]
     variants = {
         "threshold_nand": core + NAND,
-        "complement_buffered": final.replace(THRESHOLD, COMPLEMENT),
-        "complement_nand": (core + NAND).replace(THRESHOLD, COMPLEMENT),
+        "complement_buffered": final.replace(threshold.group(0), COMPLEMENT),
+        "complement_nand": (core + NAND).replace(threshold.group(0), COMPLEMENT),
     }
     for name, text in variants.items():
         body = text.split("\n", 1)[1]
