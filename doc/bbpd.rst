@@ -95,4 +95,6 @@ time offset rows           1 ps        no testbench yet                         
 kickback                   40 mV       no testbench yet                                    open
 =========================  ==========  ==================================================  ==========
 
+The energy figure at tt is compared with switched capacitance times 1.2 V squared on the extracted netlist by tests/test_energy_hand.py, which allows a ratio between 0.7 and 1.4. On this tree the bench gave 121.0 fJ against 111.8 fJ by hand, and 15.3 fJ into CLK against 14.9 fJ from the CLK net's capacitance.
+
 The hand-sized block is about twice the energy limit after extraction, because wiring (54 fF in all) is as large as the device capacitance of the small latch, and it is too slow, because the latch regenerates from a small imbalance at 5 ps skew through heavily loaded nodes. Sizing by the tool and a tighter layout must close both.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the design review of the architecture, each with the failing case that was shown, its severity, the fix now in the plan, and the test or run that covers it. Where the part is not built yet, the issue that will cover it is named and the item stands in signoff/pending.
+The findings of the design review of the architecture, each with the failing case that was shown, its severity, the fix now in the architecture, and the test or run that covers it. Where the part is not built yet, the issue that will cover it is named and the item stands in signoff/pending.
 
 Findings R1 to R11
 ------------------
@@ -74,7 +74,7 @@ Findings R1 to R11
 Cases from a second review
 --------------------------
 
-These cases were found by reading the plan and the specification. Each was run in the shortest simulation that shows it, where the part exists.
+These cases were found by reading the architecture and the specification. Each was run in the shortest simulation that shows it, where the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ These cases were found by reading the plan and the specification. Each was run i
      - fix
      - covered by
    * - 1
-     - The plan gives no rate for REF. A BBPD samples the level of REF at every CLK edge, so a 50 MHz REF gives one LATE and then about ten EARLY decisions per reference edge, while the port table reads as if the decision holds until the next REF edge.
+     - The architecture gives no rate for REF. A BBPD samples the level of REF at every CLK edge, so a 50 MHz REF gives one LATE and then about ten EARLY decisions per reference edge, while the port table reads as if the decision holds until the next REF edge.
      - The port table of doc/bbpd.rst states that a decision is the level of REF at the sampling instant, valid for one CLK period, and that only the edge nearest the REF edge measures the phase error. The behavioural Verilog view must follow it.
      - benches/sequence.sp drives a 50 MHz REF whose edge comes 10 ps after a CLK edge, and the row slow_reference_sequence of signoff/bbpd.toml allows no decision that differs from the level of REF, at every corner. The Verilog view is not built (enatune:views).
    * - 2

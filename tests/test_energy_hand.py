@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,8 @@ from enatune.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "energy.sp"
-NETLIST = ROOT / "designs" / "bbpd" / "bbpd.spice"
+CONFIG = ROOT / "signoff" / "bbpd.toml"
+EXTRACTED = ROOT / "build" / "extracted" / "bbpd.spice"
 CASES = Path(__file__).parent / "cases" / "benches"
 
 VDD = 1.2
@@ -51,8 +53,9 @@ TERMINAL_CAPS = {
 
 
 def cell_devices(netlist):
-    """MOS devices of the bbpd subcircuit as (instance, model, {terminal: net})."""
-    devices = []
+    """MOS devices of the bbpd subcircuit as (instance, model, {terminal: net}), and its wiring
+    capacitors as (net, net, farads). Net names are upper case, as the ports are."""
+    devices, wiring = [], []
     inside = False
     for number, line in enumerate(Path(netlist).read_text().splitlines(), start=1):
         words = line.split()
@@ -67,15 +70,19 @@ def cell_devices(netlist):
             continue
         if not inside:
             continue
+        if keyword.startswith("c") and len(words) == 4:
+            wiring.append((words[1].upper(), words[2].upper(), float(words[3])))
+            continue
         if keyword.startswith("+") or not keyword.startswith("x") or len(words) < 6:
-            raise AssertionError(f"{netlist}:{number}: the hand check reads one MOS device a line: {line!r}")
+            raise AssertionError(f"{netlist}:{number}: the hand check reads one MOS device or capacitor a line: {line!r}")
         instance, drain, gate, source, _bulk, model = words[:6]
         if model not in MOS_MODELS:
             raise AssertionError(f"{netlist}:{number}: model {model} is not one the hand check knows")
-        devices.append((instance.lower(), model, {"drain": drain, "gate": gate, "source": source}))
+        terminals = {"drain": drain, "gate": gate, "source": source}
+        devices.append((instance.lower(), model, terminals))
     if not devices:
         raise AssertionError(f"{netlist} holds no bbpd subcircuit with devices")
-    return devices
+    return devices, wiring
 
 
 def capacitance_deck(netlist, devices, nets):
@@ -89,7 +96,7 @@ def capacitance_deck(netlist, devices, nets):
         terms = []
         for instance, model, terminals in devices:
             for terminal, connected in terminals.items():
-                if connected == net:
+                if connected.upper() == net:
                     terms += [f"@n.xdut.{instance}.n{model}[{name}]" for name in TERMINAL_CAPS[terminal]]
         lets.append(f"let c_{net.lower()} = ({' + '.join(terms)}) * 1e15")
         lets.append(f"print c_{net.lower()}")
@@ -120,29 +127,43 @@ print static_current_ua
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def extracted():
+    """The extracted netlist, on which the threshold is trimmed and signoff measures energy."""
+    result = subprocess.run(["signoff", "extract", str(CONFIG.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, f"signoff extract failed: {result.stdout}{result.stderr}"
+    assert EXTRACTED.is_file(), f"signoff extract wrote no {EXTRACTED}"
+    return EXTRACTED
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory, extracted):
     folder = tmp_path_factory.mktemp("energy")
-    figures = spice.run_bench(BENCH, [NETLIST], folder, expect=("decision_errors",), process="tt", temp=27, vdd=VDD)
+    figures = spice.run_bench(BENCH, [extracted], folder, expect=("decision_errors",), process="tt", temp=27, vdd=VDD)
     errors = figures["decision_errors"][0]
     assert "energy_fj" in figures, f"the bench gives no energy figure, because {errors:g} of 16 decisions were wrong at tt"
     return figures
 
 
 @pytest.fixture(scope="module")
-def capacitances(tmp_path_factory):
-    devices = cell_devices(NETLIST)
-    nets = sorted({net for _, _, terminals in devices for net in terminals.values()} - SUPPLIES)
+def capacitances(tmp_path_factory, extracted):
+    devices, wiring = cell_devices(extracted)
+    nets = sorted({net.upper() for _, _, terminals in devices for net in terminals.values()} - SUPPLIES)
     assert set(nets) == set(ACTIVITY), "the activity table must name exactly the nets of the cell"
 
     folder = tmp_path_factory.mktemp("capacitance")
     names = tuple(f"c_{net.lower()}" for net in nets)
     expect = names + ("tail_reset", "static_current_ua")
-    figures = spice.run_deck(capacitance_deck(NETLIST, devices, nets), folder, "capacitance", expect)
+    figures = spice.run_deck(capacitance_deck(extracted, devices, nets), folder, "capacitance", expect)
     for name in names:
         assert len(figures[name]) == 2, f"{name} was not printed once in each state"
 
-    # the two states bound each swing, so their mean is taken
+    # the two states bound each swing, so their mean is taken; a wiring capacitor between two
+    # signal nets is counted on both, as if the other net were quiet
     caps = {net: sum(figures[f"c_{net.lower()}"]) / 2 for net in nets}
+    for first, second, farads in wiring:
+        for net in (first, second):
+            if net in caps:
+                caps[net] += farads * 1e15
     return caps, figures["tail_reset"][0], figures["static_current_ua"][0]
 
 
