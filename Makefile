@@ -21,9 +21,12 @@ $(VENV)/done: pyproject.toml
 
 layout: build/gds/bbpd.gds
 
-build/gds/bbpd.gds: layout/bbpd.py designs/bbpd/bbpd.spice enatune/kit.py
+# the kit's PCell library writes preprocessed modules under fixed names in TMPDIR, so every
+# KLayout run gets its own folder to keep parallel runs (signoff's fault builds) apart
+build/gds/bbpd.gds: layout/bbpd.py layout/common.py designs/bbpd/bbpd.spice enatune/kit.py
 	mkdir -p build/gds
-	klayout -zz -r layout/bbpd.py -rd output=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r layout/bbpd.py -rd output=$@; \
+	status=$$?; rm -rf "$$scratch"; exit $$status
 
 test: setup
 	$(PY) -m pytest -q tests

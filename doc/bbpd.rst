@@ -80,21 +80,21 @@ layout/bbpd.py draws the block in one top cell from the kit's SG13_dev PCells an
 Sign-off
 --------
 
-`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist at the seven corners. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on the tree committed with this table (95 s wall, 588 CPU seconds on 8 cores). Every row that fails or has no testbench yet stands in signoff/pending with its figure.
+`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist at the seven corners. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on the tree committed with this table (79 s wall, 485 CPU seconds on 8 cores). Every row that fails or has no testbench yet stands in signoff/pending with its figure.
 
 =========================  ==========  ==================================================  ==========
 row                        limit       after extraction                                    status
 =========================  ==========  ==================================================  ==========
 drc, lvs, pex              clean       clean, 32 devices and 6 ports match                  met
-area                       300 um2     257.2 um2                                           met
-clk_to_q                   150 ps      259 to 378 ps, no figure at ss_cold and ss_hot      missed
-energy                     60 fJ       118 to 135 fJ, no figure at ss_hot and ff_cold      missed
+area                       300 um2     258.2 um2                                           met
+clk_to_q                   150 ps      266 to 389 ps, no figure at ss_cold and ss_hot      missed
+energy                     60 fJ       122 to 139 fJ, no figure at ss_hot and ff_cold      missed
 decision_errors            0           8 at ss_hot, 7 at ff_cold, 0 elsewhere              missed
-slow_reference_sequence    0           1 at tt_hot, 2 at ss_cold and ss_hot                missed
+slow_reference_sequence    0           1 at ss_hot, 0 elsewhere                            missed
 time offset rows           1 ps        no testbench yet                                    open
 kickback                   40 mV       no testbench yet                                    open
 =========================  ==========  ==================================================  ==========
 
-The energy figure at tt is compared with switched capacitance times 1.2 V squared on the extracted netlist by tests/test_energy_hand.py, which allows a ratio between 0.7 and 1.4. On this tree the bench gave 121.0 fJ against 111.8 fJ by hand, and 15.3 fJ into CLK against 14.9 fJ from the CLK net's capacitance.
+The energy figure at tt is compared with switched capacitance times 1.2 V squared on the extracted netlist by tests/test_energy_hand.py, which allows a ratio between 0.7 and 1.4. On this tree the bench gave 125.1 fJ against 114.6 fJ by hand, and 15.3 fJ into CLK against 14.9 fJ from the CLK net's capacitance.
 
 The hand-sized block is about twice the energy limit after extraction, because wiring (54 fF in all) is as large as the device capacitance of the small latch, and it is too slow, because the latch regenerates from a small imbalance at 5 ps skew through heavily loaded nodes. Sizing by the tool and a tighter layout must close both.

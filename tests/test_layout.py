@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -28,8 +29,12 @@ def generate(netlist, output):
         pytest.fail("klayout is not on PATH, so the layout generator cannot run")
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = str(kit.klayout_dir())
+    # the kit's PCell library writes preprocessed modules under a fixed name in the temporary
+    # folder, so runs that share one can read each other's half-written files
     command = [klayout, "-zz", "-rd", f"netlist={netlist}", "-rd", f"output={output}", "-r", str(GENERATOR)]
-    return subprocess.run(command, capture_output=True, text=True, env=env, cwd=ROOT, timeout=300)
+    with tempfile.TemporaryDirectory(prefix="klayout-") as scratch:
+        env["TMPDIR"] = scratch
+        return subprocess.run(command, capture_output=True, text=True, env=env, cwd=ROOT, timeout=300)
 
 
 def variant(folder, name, edit):

@@ -41,11 +41,11 @@ XMIH RESETB RESET VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * SR latch, EARLY = nand(SETB, LATE) and LATE = nand(RESETB, EARLY)
 XNA1 EARLY SETB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XNA2 EARLY LATE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNA3 EARLY SETB SA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XNA4 SA LATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNA3 EARLY SETB SA VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNA4 SA LATE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNB1 LATE RESETB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XNB2 LATE EARLY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNB3 LATE RESETB SB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XNB4 SB EARLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNB3 LATE RESETB SB VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNB4 SB EARLY VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends bbpd
