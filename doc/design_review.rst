@@ -69,7 +69,7 @@ Findings R1 to R11
      - high
      - CI as first planned needed about 12,800 CPU seconds, 107 minutes on 2 cores.
      - CPU-second budgets per stage, reduced CI studies, and one CI rehearsal on 2 cores.
-     - runs/ci_timing.csv records the wall time of .ci/run and the CPU seconds of the signoff run, on 8 cores and once pinned to 2 cores by taskset.
+     - runs/ci_timing.csv records the wall time of .ci/run and the CPU seconds of the signoff run on commit 08b9bdb: 189 s and 508 CPU seconds on 8 cores, and 341 s and 462 CPU seconds pinned to 2 cores by taskset. Both are far inside the 60-minute and 3,000 CPU-second budgets, because the offset, kickback, regeneration and noise testbenches and the Monte Carlo rows are not built yet.
 
 Cases from a second review
 --------------------------
