@@ -7,7 +7,7 @@ enatune sizes timing blocks on IHP SG13G2 with one analytical equation per metri
     make bbpd     # set-up, layout and sign-off of the BBPD
     make check    # set-up, tests and the sign-off run (what CI runs, through .ci/run)
 
-Set-up makes a virtual environment in .venv and installs the Python packages of pyproject.toml (numpy, scipy, pandas, pymoo, optuna, spicelib, klayout, networkx, matplotlib, tqdm and pytest). Every named package is served by PyPI, so none is replaced. `PYTHON=...` chooses the interpreter (3.11 or later).
+Set-up makes a virtual environment in .venv and installs the Python packages of pyproject.toml (numpy, scipy, pandas, pymoo, optuna, spicelib, klayout, networkx, matplotlib and pytest). Every named package is served by PyPI, so none is replaced. `PYTHON=...` chooses the interpreter (3.11 or later).
 
 ## Tools that the project needs
 
