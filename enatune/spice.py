@@ -119,11 +119,10 @@ def is_figure(line):
         return False
 
 
-def run_deck(deck_text, folder, name="deck", expect=(), kit=KIT, timeout_runs=None, may_fail=()):
+def run_deck(deck_text, folder, name="deck", expect=(), kit=KIT, may_fail=()):
     """Run a deck with `ngspice -b` in `folder` and return its figures (name -> list of floats).
 
-    `timeout_runs` is a limit in seconds for the whole ngspice run, and running into it fails
-    the run; None waits for ngspice. Measures named in `may_fail` may fail without failing the run.
+    Measures named in `may_fail` may fail without failing the run.
     """
     kitfacts.require(kit)
     folder = Path(folder).resolve()
@@ -144,12 +143,9 @@ def run_deck(deck_text, folder, name="deck", expect=(), kit=KIT, timeout_runs=No
             capture_output=True,
             text=True,
             errors="replace",
-            timeout=timeout_runs,
         )
     except FileNotFoundError as error:
         raise SpiceError(f"{NGSPICE} could not be started for {where}: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"ngspice ran longer than {timeout_runs} s and was stopped ({where})") from error
 
     if not log.is_file():
         raise SpiceError(f"ngspice wrote no log (exit status {result.returncode}; {where}){tail(result.stderr)}")

@@ -3,6 +3,7 @@
 usage: python studies/history/flip_history.py NETLIST [PROCESS TEMP] > result.csv
 """
 
+import hashlib
 import sys
 from pathlib import Path
 
@@ -73,7 +74,10 @@ def main():
     netlist = sys.argv[1]
     process = sys.argv[2] if len(sys.argv) > 2 else "tt"
     temp = float(sys.argv[3]) if len(sys.argv) > 3 else 27.0
-    folder = Path("build/studies/history") / Path(netlist).stem
+    # netlists of one name (the schematic and the extracted bbpd) must not share a run folder
+    path = Path(netlist).resolve()
+    key = hashlib.sha1(str(path).encode()).hexdigest()[:8]
+    folder = Path("build/studies/history") / f"{path.stem}_{process}_{temp:g}_{key}"
     skews = {previous: flip(netlist, previous, folder, process, temp) for previous in PREVIOUS}
     early_source, early_pin = skews["early"]
     late_source, late_pin = skews["late"]
