@@ -58,6 +58,7 @@ MODEL_CARD = re.compile(r"^\s*\.(lib|inc|include)\b", re.IGNORECASE)
 SUPPLY_CARD = re.compile(r"^\s*\.param\b.*\bvdd\s*=", re.IGNORECASE)
 SUPPLY_PARAMETER = re.compile(r"(\{[^}]*\bvdd\b[^}]*\}|'[^']*\bvdd\b[^']*')", re.IGNORECASE)
 PARAMETER_NAME = re.compile(r"^[A-Za-z_]\w*$")
+BENCH_PARAMETER = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=")
 CORNER_KEYS = ("name", "process", "temp", "vdd")
 JOB_NAME = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.+-]*$")
 
@@ -175,8 +176,12 @@ def tail(text, lines=8):
     return "\n  " + "\n  ".join(kept) if kept else ""
 
 
-def bench_deck(bench_path, netlists, process="tt", temp=27, vdd=1.2, seed=None, mismatch=False, params=None):
-    """A runnable deck from a bench in signoff's form, with kit models, corner and cells added."""
+def bench_deck(bench_path, netlists, process="tt", temp=27, vdd=1.2, seed=None, mismatch=False, params=None, header=None):
+    """A runnable deck from a bench in signoff's form, with kit models, corner and cells added.
+
+    `header`, when given, is a file of model, corner and seed lines (signoff's $SIGNOFF_HEADER)
+    that is included in place of the kit header made from the other arguments.
+    """
     bench_path = Path(bench_path)
     try:
         text = bench_path.read_text()
@@ -208,6 +213,17 @@ def bench_deck(bench_path, netlists, process="tt", temp=27, vdd=1.2, seed=None, 
         if key.lower() == "vdd":
             raise SpiceError("the supply is set by vdd=, not by a parameter")
     parameter_lines = [f".param {key}={parameter_text(value)}" for key, value in params.items()]
+    # ngspice keeps the last definition of a parameter, so a default in the bench would
+    # silently override the value given here
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.lstrip().lower().startswith(".param"):
+            continue
+        defined = {name.lower() for name in BENCH_PARAMETER.findall(line)}
+        clashes = [key for key in params if key.lower() in defined]
+        if clashes:
+            raise SpiceError(
+                f"{bench_path}:{number}: the bench sets {', '.join(clashes)}, which is given as a parameter"
+            )
 
     # cells
     include_lines = []
@@ -217,8 +233,14 @@ def bench_deck(bench_path, netlists, process="tt", temp=27, vdd=1.2, seed=None, 
             raise SpiceError(f"netlist {path} for bench {bench_path} is missing")
         include_lines.append(f".include {path}")
 
-    header = kitfacts.deck_header(process=process, temp=temp, vdd=vdd, seed=seed, mismatch=mismatch)
-    parts = [lines[0], header.rstrip("\n"), *parameter_lines, *include_lines, *lines[1:]]
+    if header is None:
+        header_text = kitfacts.deck_header(process=process, temp=temp, vdd=vdd, seed=seed, mismatch=mismatch)
+    else:
+        header_path = Path(header).resolve()
+        if not header_path.is_file():
+            raise SpiceError(f"header {header_path} for bench {bench_path} is missing")
+        header_text = f".include {header_path}\n"
+    parts = [lines[0], header_text.rstrip("\n"), *parameter_lines, *include_lines, *lines[1:]]
     return "\n".join(parts) + "\n"
 
 

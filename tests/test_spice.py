@@ -147,6 +147,13 @@ def test_bench_deck_order():
     assert lines[7] == "xhigh 0 out_high vdd 0 inv"
 
 
+def test_bench_default_clashing_with_parameter_refused(tmp_path):
+    bench = tmp_path / "own_default.sp"
+    bench.write_text(BENCH.read_text().replace("vsup vdd", ".param rise=1p SKEW = 0\nvsup vdd"))
+    with pytest.raises(SpiceError, match=r"own_default\.sp:\d+: the bench sets skew"):
+        spice.bench_deck(bench, [INVERTER], params={"skew": 5e-12})
+
+
 @pytest.mark.parametrize("name", ["bench_with_lib", "bench_with_include"])
 def test_bench_with_own_models_refused(name):
     with pytest.raises(SpiceError, match=rf"{name}\.sp:2: a bench takes no models or cells"):

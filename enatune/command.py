@@ -1,0 +1,92 @@
+"""Benches that signoff runs as commands: a search in Python around a deck in signoff's form.
+
+Under signoff, the corner, seed and netlist come from the SIGNOFF_* variables. Run by hand,
+`python -m enatune.NAME NETLIST --corner ss_cold [--seed 3]` takes the corner from the locked
+limits file and puts its runs under build/benches.
+"""
+
+import argparse
+import hashlib
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from enatune import spice
+from enatune.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "bbpd.limits.toml"
+
+
+@dataclass
+class Target:
+    """Where a bench's runs go, and the netlist, corner and seed that they take."""
+
+    netlist: Path
+    folder: Path
+    header: Path | None = None
+    corner: dict = field(default_factory=dict)
+    runs: int = 0
+
+    def run(self, bench, params, expect=(), may_fail=()):
+        """One run of `bench` with `params`, in a folder of its own; returns its figures."""
+        self.runs += 1
+        name = Path(bench).stem
+        deck = spice.bench_deck(bench, [self.netlist], params=params, header=self.header, **self.corner)
+        return spice.run_deck(deck, self.folder / f"{name}_{self.runs}", name=name, expect=expect, may_fail=may_fail)
+
+
+def from_environment(environ):
+    """The target that signoff sets up for a command bench, or None outside signoff."""
+    if "SIGNOFF_HEADER" not in environ:
+        return None
+    missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
+    if missing:
+        raise SpiceError(f"signoff set SIGNOFF_HEADER but not {', '.join(missing)}")
+    return Target(
+        netlist=Path(environ["SIGNOFF_NETLIST"]),
+        folder=Path(environ["SIGNOFF_DIR"]),
+        header=Path(environ["SIGNOFF_HEADER"]),
+    )
+
+
+def from_arguments(name, argv):
+    parser = argparse.ArgumentParser(prog=f"python -m enatune.{name}")
+    parser.add_argument("netlist", type=Path, help="netlist that holds the cell (schematic or build/extracted)")
+    parser.add_argument("--corner", default="tt", help="corner of the locked limits file")
+    parser.add_argument("--seed", type=int, help="mismatch sample; none runs the nominal models")
+    arguments = parser.parse_args(argv)
+
+    corners = {corner["name"]: corner for corner in spice.corners(LIMITS)}
+    if arguments.corner not in corners:
+        raise SpiceError(f"corner {arguments.corner} is not one of {', '.join(corners)}")
+    corner = corners[arguments.corner]
+    settings = {"process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"]}
+    label = arguments.corner
+    if arguments.seed is not None:
+        settings.update(seed=arguments.seed, mismatch=True)
+        label += f"_seed{arguments.seed}"
+
+    # netlists of one name (the schematic and the extracted bbpd) must not share a folder
+    netlist = arguments.netlist.resolve()
+    key = hashlib.sha1(str(netlist).encode()).hexdigest()[:8]
+    folder = ROOT / "build" / "benches" / name / f"{netlist.stem}_{key}_{label}"
+    return Target(netlist=netlist, folder=folder, corner=settings)
+
+
+def main(name, measure, argv=None, environ=None):
+    """Run `measure(target)`, which returns (figure, value) pairs, and print them as figures.
+
+    A failed run, search or reading exits with status 1 and prints no figure.
+    """
+    environ = os.environ if environ is None else environ
+    try:
+        target = from_environment(environ) or from_arguments(name, sys.argv[1:] if argv is None else argv)
+        figures = measure(target)
+    except SpiceError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures:
+        print(f"{figure} = {value:.6g}")
+    return 0

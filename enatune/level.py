@@ -1,0 +1,73 @@
+"""The static reference level at which the BBPD's latch balances (its metastable point).
+
+With the reference held at a level through 1 kohm, one clock edge starts an evaluation; the
+latch's differential output at fixed times after the edge is the continuous quantity, and its
+sign 450 ps after the edge is the side. A high level gives EARLY, so the quantity is taken as
+v(on) - v(op), which grows with the level. The level is found by the flip search of
+enatune.search within seven runs after a settle run, to 0.05 mV (or to 2 mV with the differential on the side of
+each decision at both ends, by interpolation). Kickback, regeneration and noise benches start
+from this level.
+"""
+
+import math
+from pathlib import Path
+
+from enatune.offset import settled_reference, straighten
+from enatune.search import FlipError, Probe, find_flips
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "level.sp"
+TIMES_PS = (40, 60, 80, 100, 150, 200, 300, 450)
+WINDOW_MV = (950.0, 1200.0)
+BISECTIONS = 1
+# one settle run and seven search runs
+RUNS = 8
+RESOLUTION_MV = 0.05
+TOLERANCE_MV = 2.0
+SATURATION = math.atanh(0.95)
+
+
+def figure_names():
+    return ("vdd_level",) + tuple(f"diff_{time}" for time in TIMES_PS)
+
+
+def read_probe(figures, level_mv):
+    vdd = figures["vdd_level"][0]
+    values = tuple(straighten(-figures[f"diff_{time}"][0], vdd) for time in TIMES_PS)
+    if values[-1] == 0:
+        raise FlipError(f"the latch has not left balance 450 ps after the edge at {level_mv:.4f} mV")
+    return Probe(level_mv, values[-1] > 0, values, {"level_mv": level_mv})
+
+
+def flip_level(target):
+    """The balance level in volts, with the runs that found it; FlipError where none is found."""
+
+    vref_start = settled_reference(target)
+
+    def probe(points):
+        (level_mv,) = points.values()
+        params = {"ref_level": level_mv * 1e-3, "vref_start": vref_start}
+        figures = target.run(BENCH, params, expect=figure_names())
+        return {"level": read_probe(figures, level_mv)}
+
+    flip = find_flips(
+        probe,
+        ["level"],
+        *WINDOW_MV,
+        bisections=BISECTIONS,
+        runs=RUNS - 1,
+        resolution=RESOLUTION_MV,
+        tolerance=TOLERANCE_MV,
+        saturation=SATURATION,
+    )["level"]
+    return flip.x * 1e-3, flip
+
+
+def measure(target):
+    level, flip = flip_level(target)
+    return [("flip_level_v", level), ("level_runs", float(flip.runs))]
+
+
+if __name__ == "__main__":
+    from enatune import command
+
+    raise SystemExit(command.main("level", measure))
