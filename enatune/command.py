@@ -28,6 +28,8 @@ class Target:
     header: Path | None = None
     corner: dict = field(default_factory=dict)
     runs: int = 0
+    # figures of runs that several benches share, such as the settled internal reference
+    shared: dict = field(default_factory=dict)
 
     def run(self, bench, params, expect=(), may_fail=()):
         """One run of `bench` with `params`, in a folder of its own; returns its figures."""

@@ -82,10 +82,13 @@ def read_probe(figures, points):
 
 def settled_reference(target):
     """The internal reference after 12 clock periods, at the phase where the testbench starts."""
+    if "vref_start" in target.shared:
+        return target.shared["vref_start"]
     figures = target.run(SETTLE, {}, expect=("vref_start", "vref_before"))
     start, before = figures["vref_start"][0], figures["vref_before"][0]
     if abs(start - before) > SETTLED_V:
         raise FlipError(f"the internal reference moved {1e3 * (start - before):.2f} mV in the last settle period")
+    target.shared["vref_start"] = start
     return start
 
 

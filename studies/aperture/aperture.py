@@ -4,7 +4,9 @@ usage: python studies/aperture/aperture.py > runs/aperture.csv
 
 Each row is the offset testbench's search (enatune.offset) with up to 16 runs instead of the
 eight that sign-off allows, so that corners with a slow latch still close. The schematic's
-window is centred 16 ps earlier, where its flip lies.
+window is centred 16 ps earlier, where its flip lies. The static balance level (enatune.level)
+gives the aperture delay, the time after the clock's 50% point at which a REF ramp of the
+testbench's slope acts as that level would: time offset + (level - VDD/2) / slope.
 """
 
 import concurrent.futures
@@ -13,12 +15,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-from enatune import command, offset, spice
+from enatune import command, level, offset, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLISTS = {"schematic": (ROOT / "designs" / "bbpd" / "bbpd.spice", -16.0), "extracted": (ROOT / "build" / "extracted" / "bbpd.spice", offset.SOURCE_LEAD_PS)}
 RUNS = 16
-FIELDS = ("netlist", "corner", "process", "temp", "time_offset_ps", "after_early_ps", "after_late_ps", "runs", "note")
+# REF's 0-100% ramp is 83.333 ps for 1.2 V
+SLOPE_V_PER_PS = 1.2 / 83.333
+FIELDS = (
+    "netlist", "corner", "process", "temp", "time_offset_ps", "after_early_ps", "after_late_ps", "runs",
+    "balance_level_v", "aperture_ps", "note",
+)
 
 
 def one(view, corner):
@@ -26,9 +33,19 @@ def one(view, corner):
     target = command.from_arguments("aperture", [str(netlist), "--corner", corner["name"]])
     row = {"netlist": view, "corner": corner["name"], "process": corner["process"], "temp": corner["temp"]}
     try:
+        balance, _ = level.flip_level(target)
+    except spice.SpiceError as error:
+        balance = None
+        row["note"] = str(error).replace("\n", " ")
+    else:
+        row["balance_level_v"] = f"{balance:.4f}"
+    target.runs = 0
+    try:
         figures = dict(offset.measure(target, centre=centre, runs=RUNS))
     except spice.SpiceError as error:
-        return row | {"runs": target.runs, "note": str(error).replace("\n", " ")}
+        return row | {"runs": target.runs, "note": (row.get("note", "") + " " + str(error).replace("\n", " ")).strip()}
+    if balance is not None:
+        row["aperture_ps"] = f"{figures['time_offset_ps'] + (balance - corner['vdd'] / 2) / SLOPE_V_PER_PS:.2f}"
     return row | {
         "time_offset_ps": f"{figures['time_offset_ps']:.2f}",
         "after_early_ps": f"{figures['time_offset_after_early_ps']:.2f}",
