@@ -68,9 +68,36 @@ complement, NAND2 on OP and ON              33.77 ps     29.55 ps     4.22 ps
 Time offset
 -----------
 
-Wiring capacitance slows the latch, so the flip skew moves by about +15 ps from the schematic (-14 ps) to the extracted netlist at tt. The threshold was therefore trimmed last, on the extracted netlist, by the length of XMVT (runs/trim_threshold.csv, each row from `make -B layout`, `signoff extract` and the history study's search at tt). With XMVT at 0.5 um the flip skew at the pins is +0.94 ps after an EARLY decision and +0.40 ps after a LATE one. The VREF node keeps a little of the previous evaluation's kickback into the next one, and the larger decoupling capacitor cut the dependence on the previous decision from 1.01 to 0.54 ps.
+The time offset is the skew t(REF at 50%) - t(CLK at 50%), taken at the pins, at which the decision flips. The offset testbench (benches/offset.sp, driven by enatune.offset) measures it after a forced EARLY and after a forced LATE decision, in one transient of four clock edges at 1 GHz. Edge A forces EARLY, edge B is probed, edge C forces LATE and edge D is probed. The REF pulse before each probed edge falls 425 ps ahead of it in both cases. time_offset_ps is the mean of the two flips, and time_offset_after_early_ps and time_offset_after_late_ps are held to the same limits by rows of their own.
 
-The mean-offset rows need the flip within 1 ps at every corner, and a static threshold tracks the aperture over process and temperature only in part. The offset testbench and the aperture study over the seven corners are open items in signoff/pending.
+The internal threshold VREF is kicked by the pair's drains and by the tail every cycle and settles over about ten clock periods (time constant 2.4 to 2.9 ns), about 24 mV above its DC level at tt after extraction. REF reaches the pins at 14.4 mV/ps, so this is worth about 1.7 ps. A settle run (benches/settle.sp) therefore clocks the block for 12 periods with a REF edge at every clock edge, and the offset, level, kickback and regeneration testbenches start VREF from its value there by `.ic`. VREF still moves with the REF pattern of the last cycles. At tt after extraction it stood 4.6 mV below its settled value before edge B and 0.4 mV below before edge D, so the two probes see the threshold about 0.3 ps apart.
+
+The flip is found by a search of at most eight transient runs: the settle run, both ends of a window of +-24 ps around a REF source lead of -3 ps, two bisections, and then secant steps. The secant works on the latch's differential output v(OP) - v(ON) at fixed times from 40 to 450 ps after the edge, mapped by atanh(v / VDD) so that it stays nearly linear in the skew as the outputs approach the rails, and it takes the latest time at which neither end exceeds 95% of the supply. The flip is found when its bracket is at most 0.1 ps wide, or at most 2 ps wide with the differential on the side of each end's decision, in which case the flip is where the line between the two ends crosses zero. A search that cannot bracket the flip in its window, or does not close in its runs, fails the run and prints no number.
+
+Near its flip the latch can leave the clock-high phase without having resolved. The SR latch then keeps the previous decision, so the decision flips later than the differential crosses zero (an undecided window on the side away from the previous decision). The search steps out of such a window by steps that grow fourfold, and at ss_cold after extraction it does not close in eight runs. A probe so close to the flip that the outputs are less than half the supply apart when read, 50 ps before the next edge, also fails the run.
+
+Aperture
+~~~~~~~~
+
+The latch decides on the level of REF at an effective sampling instant, the aperture delay after the CLK edge, when the pair has pulled P and Q low enough for the cross-coupled NMOS to take over. The flip lies where REF reaches the balance level at that instant, so the time offset is the aperture delay less (balance level - VDD/2) / (REF slope). The balance level is the static REF level at which the latch balances (benches/level.sp, enatune.level). The aperture study (studies/aperture/aperture.py) ran the offset search with up to 16 runs and the level search at every corner, on the schematic and on the extracted netlist of commit 5e3beb0, and wrote runs/aperture.csv. Skews are at the pins.
+
+=======  =================  ===================  ================  =================  ===================  ================
+corner   offset, schematic  aperture, schematic  level, schematic  offset, extracted  aperture, extracted  level, extracted
+=======  =================  ===================  ================  =================  ===================  ================
+tt       -16.56 ps          20.99 ps             1.1407 V          -1.90 ps           32.05 ps             1.0888 V
+tt_cold  -15.92 ps          21.81 ps             1.1433 V          -1.04 ps           32.96 ps             1.0897 V
+tt_hot   -15.24 ps          21.40 ps             1.1277 V          -0.80 ps           32.53 ps             1.0800 V
+ss_cold  -12.98 ps          24.71 ps             1.1427 V          no figure          no figure            1.0930 V
+ss_hot   -11.53 ps          25.11 ps             1.1276 V          4.30 ps            37.81 ps             1.0826 V
+ff_cold  -18.49 ps          19.10 ps             1.1413 V          -4.91 ps           28.75 ps             1.0847 V
+ff_hot   -17.70 ps          18.53 ps             1.1217 V          -4.65 ps           28.22 ps             1.0733 V
+=======  =================  ===================  ================  =================  ===================  ================
+
+At ss_cold after extraction a probe read 0.545 V on EARLY and 0.680 V on LATE 50 ps before the next edge, so that search stopped without a figure. After extraction the flips after EARLY and after LATE differ by 1.0 ps at tt and by 3.3 ps at ss_hot (+5.97 and +2.63 ps).
+
+The aperture delay is set by the time that the tail and the pair need to discharge the capacitance of P and Q by about one NMOS threshold, so it scales with that capacitance over the pair's current. Wiring on P, Q, OP and ON lengthens it by 11 ps at tt, from 21 ps on the schematic to 32 ps after extraction, which is why the threshold was trimmed on the extracted netlist (R7 of the design review). After extraction, process moves it by +5.3 ps at ss_hot and by -4.2 and -4.3 ps at ff_cold and ff_hot, each against tt at the same temperature, and temperature moves it by less than 1 ps at tt. The balance level comes from two PMOS devices and moves by only 20 mV over the corners (1.4 ps), so the time offset follows the aperture from -4.9 ps at ff_cold to +4.3 ps at ss_hot. The trim of runs/trim_threshold.csv was made from a DC start of VREF, and with the settled VREF the offset at tt is now -1.9 ps.
+
+A compensation that tracks must move the balance level by the REF slope times the change of the aperture, about +76 mV at ss_hot and -62 mV at ff after extraction, and very little with temperature. A level taken from a replica of the tail and pair (a clocked half circuit, or a current that follows the tail's into a load) moves the right way, because a slow process lowers the current and raises the level. A front end that passes CLK and REF through matched paths to the two gates of the pair cancels the aperture outright, because the delay then appears on both sides. It needs equal slopes and equal delays at the pair's gates (the architecture, Bang-bang phase detector).
 
 Layout
 ------
@@ -80,20 +107,49 @@ layout/bbpd.py draws the block in one top cell from the kit's SG13_dev PCells an
 Sign-off
 --------
 
-`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist at the seven corners. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on the tree committed with this table (79 s wall, 485 CPU seconds on 8 cores). Every row that fails or has no testbench yet stands in signoff/pending with its figure.
+`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on commit 4e0c64b, which took 250 s wall and 1,835 CPU seconds on 8 cores, against the budget of about 3,000 CPU seconds for the BBPD. The offset testbench ran 127 times (7 corners and 120 samples) and spent about 10 CPU seconds a run. Every row that fails stands in signoff/pending with its figure.
 
-=========================  ==========  ==================================================  ==========
-row                        limit       after extraction                                    status
-=========================  ==========  ==================================================  ==========
-drc, lvs, pex              clean       clean, 32 devices and 6 ports match                  met
-area                       300 um2     258.2 um2                                           met
-clk_to_q                   150 ps      266 to 389 ps, no figure at ss_cold and ss_hot      missed
-energy                     60 fJ       122 to 139 fJ, no figure at ss_hot and ff_cold      missed
-decision_errors            0           8 at ss_hot, 7 at ff_cold, 0 elsewhere              missed
-slow_reference_sequence    0           1 at ss_hot, 0 elsewhere                            missed
-time offset rows           1 ps        no testbench yet                                    open
-kickback                   40 mV       no testbench yet                                    open
-=========================  ==========  ==================================================  ==========
+================================  ==========  =============================================================  ==========
+row                               limit       after extraction                                               status
+================================  ==========  =============================================================  ==========
+drc, lvs, pex                     clean       clean, 32 devices and 6 ports match                            met
+area                              300 um2     258.2 um2                                                      met
+time_offset_nominal               1 ps        -4.91 (ff_cold) to +4.30 ps (ss_hot), no figure at ss_cold     missed
+time_offset_mean                  1 ps        -1.70 ps at tt (38 of 40 samples), -4.85 ps at ff_hot, none    missed
+                                              at ss_cold
+time_offset_sigma                 1 ps        2.82 ps at tt (38 of 40), 3.01 ps at ff_hot, none at ss_cold   missed
+time offset after EARLY, LATE     1 ps        own rows, same limits, figures in signoff/pending              missed
+clk_to_q                          150 ps      266 to 389 ps, no figure at ss_cold and ss_hot                 missed
+energy                            60 fJ       122 to 139 fJ, no figure at ss_hot and ff_cold                 missed
+decision_errors                   0           8 at ss_hot, 7 at ff_cold, 0 elsewhere                         missed
+slow_reference_sequence           0           1 at ss_hot, 0 elsewhere                                       missed
+kickback                          40 mV       49.6 to 62.5 mV (ff_cold)                                      missed
+regeneration_tau (stretch)        20 ps       47.6 to 125.1 ps (ss_cold)                                     missed
+noise_resolution (stretch)        0.3 ps      0.047 to 0.208 ps (ss_hot)                                     met
+================================  ==========  =============================================================  ==========
+
+A sample or corner without a figure is one whose offset search did not close in its eight runs. At ss_cold every search stopped in an undecided window (see Time offset), and at tt two samples stopped with their bracket at 0.5 and 0.125 ps.
+
+Testbenches
+~~~~~~~~~~~
+
+The kickback, regeneration and noise testbenches start from the balance level of REF (benches/level.sp), found by the same search on a static REF level with the latch's differential 450 ps after the edge as the decision. The kickback testbench (benches/kickback.sp, enatune.kickback) holds the REF source at that level behind 1 kohm and reports the largest excursion of the REF pin over two clock periods after the first. The regeneration testbench (benches/regen.sp, enatune.regen) holds REF 0.5 mV either side of the balance level and takes tau from the times at which |v(OP) - v(ON)| crosses 20 and 200 mV, checked against the 40 to 100 mV pair, which must agree within 20%. The noise testbench (enatune.noise) refers the noise of the cell at the start of evaluation to REF by .noise, adds it as a trnoise source in series with REF over 1 to 20 GHz, and divides the spread of the latch differential over 32 cycles at the flip by its sensitivity to skew.
+
+Each kind of figure is compared once with a second calculation at tt on the schematic, in the tests:
+
+==============  ===============================================  ==========================================
+figure          compared with                                    result on this tree
+==============  ===============================================  ==========================================
+time offset     REF 10 ps before and after the reported flip     EARLY and LATE, both histories
+                must give EARLY and LATE (tests/test_offset.py)
+kickback        charge through the REF devices' gate-drain and   -87.1 mV against -100.7 mV by hand
+                gate-source capacitance over the fall of P and
+                the tail, through 1 kohm (tests/test_kickback.py)
+tau             C of OP over gm of one cross-coupled inverter    45.9 ps against 37.0 ps by hand
+                at the balance .op (tests/test_regen.py)
+trnoise         the .noise spectrum through the same filter      ratio 0.96 to 1.00 at the seven corners
+                (tests/test_noise.py, and in every noise run)
+==============  ===============================================  ==========================================
 
 The energy figure at tt is compared with switched capacitance times 1.2 V squared on the extracted netlist by tests/test_energy_hand.py, which allows a ratio between 0.7 and 1.4. On this tree the bench gave 125.1 fJ against 114.6 fJ by hand, and 15.3 fJ into CLK against 14.9 fJ from the CLK net's capacitance.
 

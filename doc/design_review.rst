@@ -39,7 +39,7 @@ Findings R1 to R11
      - medium
      - The signed integral of v times i at CLK reads about 1 fJ, because the gate charge returns on the falling edge.
      - Energy counts VDD times the charge that the CLK source delivers while CLK rises, plus the energy from VDD, and is compared once with a hand calculation.
-     - benches/energy.sp counts the rising-edge charge, and tests/test_energy_hand.py compares its figure at tt with switched capacitance times 1.2 V squared.
+     - benches/energy.sp counts the rising-edge charge. In tests/test_energy_hand.py, test_clock_energy_matches_gate_capacitance compares the energy into CLK at tt after extraction with the CLK net's capacitance times 1.2 V squared, and test_energy_matches_switched_capacitance does the same for the whole energy.
    * - R6
      - high
      - A hard saturation margin on the StrongARM tail, which works in triode, makes every candidate infeasible.
@@ -49,7 +49,7 @@ Findings R1 to R11
      - high
      - The mean-offset rows are 1 ps on a 35 ps aperture, and a few percent of wiring capacitance moves the flip by about 1 ps.
      - Sizing closes on the extracted netlist, and the compensation's trim is set there last.
-     - CI's signoff run measures every built row on the extracted netlist. The offset testbench and the post-layout aperture study belong to the BBPD benches issue (bbpd:spec rows of the offset in signoff/pending).
+     - CI's signoff run measures every row on the extracted netlist, the offset rows with the offset testbench (benches/offset.sp, enatune.offset) at every corner and over 40 mismatch samples at tt, ss_cold and ff_hot. The aperture study (studies/aperture/aperture.py, runs/aperture.csv, commit 5e3beb0) gives the time offset and the aperture delay at the seven corners on the schematic and on the extracted netlist. The offset rows still fail and stand in signoff/pending.
    * - R8
      - medium
      - A 5 nm grid can return a 0.255 um finger, which the PCell draws without contacts, and halving a 0.45 um finger gives a broken 0.225 um one.
