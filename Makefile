@@ -5,11 +5,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 export PDK := ihp-sg13g2
 
-.PHONY: bbpd check setup layout test signoff-bbpd clean
+.PHONY: bbpd check setup layout test devices characterise signoff-bbpd clean
 
 bbpd: setup layout signoff-bbpd
 
-check: setup layout test signoff-bbpd
+check: setup layout test devices signoff-bbpd
 
 setup: $(VENV)/done
 
@@ -30,6 +30,17 @@ build/gds/bbpd.gds: layout/bbpd.py layout/common.py designs/bbpd/bbpd.spice enat
 
 test: setup
 	$(PY) -m pytest -q tests
+
+# gm/ID tables with their .op check, and the check of the committed Pelgrom coefficients
+devices: setup
+	mkdir -p build/times
+	/usr/bin/time -o build/times/lut.txt -f 'wall %e s, user %U s, system %S s' $(PY) -m enatune lut --check
+	/usr/bin/time -o build/times/pelgrom_check.txt -f 'wall %e s, user %U s, system %S s' $(PY) -m enatune pelgrom --check-only
+
+# the Pelgrom fit, which rewrites data/pelgrom.toml, and both checks
+characterise: setup
+	$(PY) -m enatune lut --check
+	$(PY) -m enatune pelgrom --check
 
 signoff-bbpd: layout
 	mkdir -p build/times

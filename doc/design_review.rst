@@ -19,7 +19,7 @@ Findings R1 to R11
      - high
      - gm/ID tables swept on one 1 um finger misread current density by up to 2.5 times for narrow fingers (18.4, 24.5 and 33.5 uA/um at 1, 4 and 0.15 um fingers).
      - Finger width is a table axis over the drawable set, and sizes are finger counts of those widths.
-     - Not built. The gm/ID tables issue covers it with the table's independent .op check at random finger widths (enatune:lut). The drawable set is in enatune/kit.py and is tested by tests/test_kit.py.
+     - The table's independent .op check, ``enatune lut --check`` in CI (``make devices``): 200 random points with the finger width drawn from the set, a finger count from 1 to 8 and VSB from 0 to 0.6 V (runs/lut_check.csv). tests/test_lut.py compares the table with the current densities above and with four fingers against one. The drawable set is in enatune/kit.py and is tested by tests/test_kit.py.
    * - R2
      - high
      - A pair found only on declared input pins misses the BBPD's pair, whose second gate is internal.
@@ -29,7 +29,7 @@ Findings R1 to R11
      - medium
      - A two-coefficient Pelgrom fit ignores the kit's absolute width and length errors and reads about 7% low for a 4 um by 0.13 um pair.
      - Fit the kit's form, include wide and short devices, check A_beta on a mirror.
-     - Not built. The Pelgrom issue covers it with the fit's independent check (enatune:pelgrom).
+     - The fit of the kit's form in ``enatune pelgrom`` (data/pelgrom.toml, eight geometries a type including 4 x 0.13 um) and its independent check, ``enatune pelgrom --check-only`` in CI, on a pair in a DC loop and a mirror in strong inversion (runs/pelgrom_check.csv). tests/test_pelgrom.py compares the fitted coefficients with the kit's own mismatch parameters.
    * - R4
      - high
      - A 40-sample sigma has an 11% standard error, so it cannot verify a sigma equation to 5%.

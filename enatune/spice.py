@@ -1,11 +1,14 @@
 """ngspice runs in their own folders, and the figures that they print."""
 
 import concurrent.futures
+import logging
 import math
 import re
 import subprocess
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 from enatune import kit as kitfacts
 from enatune.kit import KIT
@@ -61,6 +64,9 @@ PARAMETER_NAME = re.compile(r"^[A-Za-z_]\w*$")
 BENCH_PARAMETER = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=")
 CORNER_KEYS = ("name", "process", "temp", "vdd")
 JOB_NAME = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.+-]*$")
+
+# spicelib wraps ngspice's vector names in v() or i() after their type
+RAW_WRAPPER = re.compile(r"^[vi]\((.*)\)$")
 
 
 class SpiceError(RuntimeError):
@@ -169,6 +175,45 @@ def run_deck(deck_text, folder, name="deck", expect=(), kit=KIT, may_fail=()):
     if missing:
         raise SpiceError(f"figures {', '.join(missing)} were not printed ({where})")
     return figures
+
+
+def read_raw(path, names):
+    """The named vectors of the first plot of an ngspice raw file, as float arrays of one length.
+
+    Names are ngspice's (v(g), @n.xm1.nsg13_lv_nmos[ids]), compared without case.
+    """
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"raw file {path} is missing")
+    logging.getLogger("spicelib").setLevel(logging.ERROR)
+    try:
+        raw = RawRead(path, verbose=False)
+        traces = {}
+        for trace in raw.get_trace_names():
+            key = trace.lower()
+            inner = RAW_WRAPPER.match(key)
+            if inner and (inner.group(1).startswith("@") or inner.group(1) == "v-sweep"):
+                key = inner.group(1)
+            traces[key] = trace
+        vectors = {}
+        for name in names:
+            if name.lower() not in traces:
+                raise SpiceError(f"raw file {path} has no vector {name}")
+            vectors[name] = np.asarray(raw.get_trace(traces[name.lower()]).get_wave(0), dtype=float)
+    except SpiceError:
+        raise
+    except Exception as error:
+        raise SpiceError(f"raw file {path} cannot be read: {type(error).__name__}: {error}") from error
+
+    lengths = {len(vector) for vector in vectors.values()}
+    if len(lengths) > 1:
+        raise SpiceError(f"raw file {path} holds vectors of unequal lengths {sorted(lengths)}")
+    for name, vector in vectors.items():
+        if vector.size == 0 or not np.all(np.isfinite(vector)):
+            raise SpiceError(f"raw file {path}: vector {name} is empty or not finite")
+    return vectors
 
 
 def tail(text, lines=8):

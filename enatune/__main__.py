@@ -1,0 +1,5 @@
+import sys
+
+from enatune.cli import main
+
+sys.exit(main())

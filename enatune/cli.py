@@ -1,0 +1,111 @@
+"""The `enatune` command."""
+
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from enatune import kit, lut, lutcheck, pelgrom, pelgromcheck, pending
+from enatune.lut import LutError
+from enatune.pelgrom import PelgromError
+from enatune.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORTS = ROOT / "build" / "reports"
+
+
+def commit():
+    """The checked-out commit, marked when the tree has changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown commit"
+    return head + (" with changes" if changed else "")
+
+
+def header(path, command):
+    """Put a line naming the command and commit above a CSV report."""
+    path = Path(path)
+    path.write_text(f"# command: {command} on commit {commit()}\n" + path.read_text())
+
+
+def command_lut(arguments):
+    cache = lut.Cache(workers=arguments.workers)
+    start = time.time()
+    decks = cache.build_all()
+    print(f"lut: tables {cache.folder} ({cache.sweep.sweeps} DC sweeps in all; {decks} decks run now, {time.time() - start:.0f} s)")
+    if not arguments.check:
+        return 0
+    rows = lutcheck.run(arguments.points, arguments.seed, cache=cache, workers=arguments.workers, report=arguments.report)
+    header(arguments.report, f"enatune lut --check --points {arguments.points} --seed {arguments.seed}")
+    text, misses = lutcheck.summary(rows)
+    print(text)
+    print(f"  report {arguments.report}")
+    return pending.verdict("enatune:lut_check", misses)
+
+
+def command_pelgrom(arguments):
+    cache = lut.Cache(workers=arguments.workers)
+    cache.build_all()
+    if not arguments.check_only:
+        results = pelgrom.run_fit(arguments.samples, arguments.seed, cache=cache, workers=arguments.workers)
+        command = "enatune pelgrom" + (f" --samples {arguments.samples}" if arguments.samples != pelgrom.SAMPLES else "")
+        pelgrom.write_data(arguments.data, results, command)
+        for device, result in results.items():
+            coefficients = result["coefficients"]
+            print(
+                f"pelgrom {device}: A_VT {coefficients['a_vt'] * 1e3:.3f} mV um, A_beta {coefficients['a_beta'] * 100:.3f} % um, "
+                f"sigma_W {coefficients['sigma_w'] * 1e3:.2f} nm, sigma_L {coefficients['sigma_l'] * 1e3:.2f} nm"
+            )
+            for row in result["geometries"]:
+                print(
+                    f"  {row['geometry'].label:9s} sigma VTH {row['sigma_vt'] * 1e3:7.3f} mV (fit {row['fit_sigma_vt'] * 1e3:7.3f}), "
+                    f"sigma beta {row['sigma_beta'] * 100:6.3f} % (fit {row['fit_sigma_beta'] * 100:6.3f}), correlation {row['correlation']:+.3f}"
+                )
+        print(f"  written to {arguments.data}")
+    if not (arguments.check or arguments.check_only):
+        return 0
+    coefficients = pelgrom.read_data(arguments.data)
+    rows = pelgromcheck.run(coefficients, arguments.samples, cache=cache, workers=arguments.workers)
+    pelgromcheck.write_report(rows, arguments.report)
+    header(arguments.report, f"enatune pelgrom --check-only --samples {arguments.samples} (coefficients of {arguments.data.name})")
+    text, misses = pelgromcheck.summary(rows)
+    print(text)
+    print(f"  report {arguments.report}")
+    return pending.verdict("enatune:pelgrom_check", misses)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="enatune", description="equation-based sizing on " + kit.KIT)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    table = commands.add_parser("lut", help="build the gm/ID tables (cached in build/lut)")
+    table.add_argument("--check", action="store_true", help="run the independent .op check")
+    table.add_argument("--points", type=int, default=lutcheck.POINTS)
+    table.add_argument("--seed", type=int, default=lutcheck.SEED)
+    table.add_argument("--workers", type=int, default=None)
+    table.add_argument("--report", type=Path, default=REPORTS / "lut_check.csv")
+    table.set_defaults(handler=command_lut)
+
+    mismatch = commands.add_parser("pelgrom", help="fit the Pelgrom coefficients into data/pelgrom.toml")
+    mismatch.add_argument("--check", action="store_true", help="run the independent check after the fit")
+    mismatch.add_argument("--check-only", action="store_true", help="check the coefficients in the data file")
+    mismatch.add_argument("--samples", type=int, default=pelgrom.SAMPLES)
+    mismatch.add_argument("--seed", type=int, default=1000)
+    mismatch.add_argument("--data", type=Path, default=pelgrom.DATA)
+    mismatch.add_argument("--workers", type=int, default=None)
+    mismatch.add_argument("--report", type=Path, default=REPORTS / "pelgrom_check.csv")
+    mismatch.set_defaults(handler=command_pelgrom)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (LutError, PelgromError, SpiceError, pending.PendingError) as error:
+        print(f"enatune {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,301 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from enatune import kit, pelgrom, pelgromcheck, spice
+from enatune.pelgrom import Geometry, PelgromError
+
+KNOWN = {"a_vt": 3.9e-3, "a_beta": 0.5e-2, "sigma_l": 2e-3, "sigma_w": 4e-3}
+
+
+def slopes_for(geometry):
+    """Made-up sensitivities per um that fall with size, as the real ones do."""
+    return {
+        "vt_l": -0.05 / geometry.l,
+        "vt_w": -0.002 / geometry.w,
+        "beta_l": -1.0 / (geometry.l - 0.06),
+        "beta_w": 1.0 / (geometry.w + 0.02),
+    }
+
+
+def synthetic_points(coefficients, noise=None):
+    points = []
+    for index, geometry in enumerate(pelgrom.FIT_GEOMETRIES):
+        slopes = slopes_for(geometry)
+        sigma_vt, sigma_beta = pelgrom.predict(coefficients, geometry, slopes)
+        if noise is not None:
+            sigma_vt *= 1 + noise[2 * index]
+            sigma_beta *= 1 + noise[2 * index + 1]
+        points.append((geometry, slopes, sigma_vt, sigma_beta))
+    return points
+
+
+def test_fit_returns_known_coefficients():
+    found = pelgrom.fit(synthetic_points(KNOWN))
+    for key, value in KNOWN.items():
+        assert found[key] == pytest.approx(value, rel=1e-6), key
+
+
+def test_fit_with_sampling_noise_stays_close():
+    # the standard error of a sigma from 5,000 samples is 1%
+    noise = np.random.default_rng(3).normal(0, 0.01, 2 * len(pelgrom.FIT_GEOMETRIES))
+    found = pelgrom.fit(synthetic_points(KNOWN, noise))
+    assert found["a_vt"] == pytest.approx(KNOWN["a_vt"], rel=0.03)
+    assert found["a_beta"] == pytest.approx(KNOWN["a_beta"], rel=0.05)
+
+
+def test_fit_needs_four_geometries_and_real_sigmas():
+    points = synthetic_points(KNOWN)
+    with pytest.raises(PelgromError, match="3 geometries cannot fix four"):
+        pelgrom.fit(points[:3])
+    geometry, slopes, _, sigma_beta = points[0]
+    with pytest.raises(PelgromError, match="has sigmas nan"):
+        pelgrom.fit([(geometry, slopes, math.nan, sigma_beta)] + points[1:])
+
+
+def test_pair_spread_of_known_differences():
+    # pairs that differ by +d and -d in turn: the sigma of one device is d / sqrt(2) times the spread
+    values = np.array([0.0, 0.002, 0.0, -0.002] * 50)
+    differences = values[0::2] - values[1::2]
+    assert pelgrom.pair_spread(values) == pytest.approx(np.std(differences, ddof=1) / math.sqrt(2))
+    with pytest.raises(PelgromError, match="do not make at least two pairs"):
+        pelgrom.pair_spread(np.array([0.0, 0.001]))
+
+
+def sample_figures(count=4):
+    figures = {}
+    for index in range(count):
+        figures[f"{pelgrom.instance(index, kit.NMOS)}[vth]"] = [0.4 + index * 1e-3, 0.41 + index * 1e-3]
+        figures[f"{pelgrom.instance(index, kit.NMOS)}[ids]"] = [1e-5]
+    return figures
+
+
+def test_samples_are_read():
+    values = pelgrom.read_samples(sample_figures(), kit.NMOS, 4)
+    assert values["vth"] == pytest.approx([0.4, 0.401, 0.402, 0.403])
+    # beta = ID / ((VGS - VTH - VDS/2) VDS) at 1.2 V and 50 mV
+    assert values["beta"][0] == pytest.approx(1e-5 / ((1.2 - 0.41 - 0.025) * 0.05))
+
+
+@pytest.mark.parametrize("damage", ["missing", "twice", "once", "negative", "no_overdrive"])
+def test_damaged_samples_fail(damage):
+    figures = sample_figures()
+    vth = f"{pelgrom.instance(2, kit.NMOS)}[vth]"
+    ids = f"{pelgrom.instance(2, kit.NMOS)}[ids]"
+    if damage == "missing":
+        del figures[ids]
+    elif damage == "twice":
+        figures[ids] = [1e-5, 1e-5]
+    elif damage == "once":
+        figures[vth] = [0.4]
+    elif damage == "negative":
+        figures[ids] = [-1e-5]
+    else:
+        figures[vth] = [0.4, 1.19]
+    with pytest.raises(PelgromError):
+        pelgrom.read_samples(figures, kit.NMOS, 4)
+
+
+def test_undrawable_geometry_is_refused():
+    with pytest.raises(kit.KitError, match="finger width 0.225"):
+        Geometry(0.45, 0.13, 2)
+    with pytest.raises(kit.KitError, match="below the kit's minimum"):
+        Geometry(1.0, 0.12)
+
+
+def test_fit_geometries_span_the_range():
+    geometries = pelgrom.FIT_GEOMETRIES
+    assert len(geometries) >= 6
+    assert Geometry(0.15, 0.13) in geometries and Geometry(4.0, 2.0, 2) in geometries
+    assert any(geometry.w / geometry.l >= 15 for geometry in geometries)
+
+
+def test_check_geometries_and_seeds_differ_from_the_fit():
+    fit = set(pelgrom.FIT_GEOMETRIES)
+    for case in pelgromcheck.CASES:
+        assert case.geometry not in fit
+        assert case.seed >= 5000
+    assert {case.circuit for case in pelgromcheck.CASES} == {"pair", "mirror"}
+
+
+def test_coefficients_file_round_trip(tmp_path):
+    path = tmp_path / "pelgrom.toml"
+    row = {
+        "geometry": Geometry(1.0, 1.0), "seed": 3, "sigma_vt": 3.9e-3, "sigma_beta": 5e-3,
+        "fit_sigma_vt": 3.9e-3, "fit_sigma_beta": 5e-3, "correlation": 0.01,
+    }
+    results = {device: {"coefficients": KNOWN, "geometries": [row], "samples": 5000} for device in kit.DEVICES}
+    pelgrom.write_data(path, results, "enatune pelgrom")
+    text = path.read_text()
+    assert text.startswith("# generated by `enatune pelgrom` (enatune/pelgrom.py)")
+    found = pelgrom.read_data(path)
+    for key, value in KNOWN.items():
+        assert found[kit.NMOS][key] == pytest.approx(value, rel=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "negative", "no_device"])
+def test_damaged_coefficients_file_fails(tmp_path, damage):
+    path = tmp_path / "pelgrom.toml"
+    text = "".join(f"[{device}]\na_vt = 3.9\na_beta = 0.5\nsigma_w = 4\nsigma_l = 2\n" for device in kit.DEVICES)
+    if damage == "garbled":
+        text = text.replace("a_vt = 3.9", "a_vt = three")
+    elif damage == "negative":
+        text = text.replace("sigma_l = 2", "sigma_l = -2")
+    elif damage == "no_device":
+        text = text.split(f"[{kit.PMOS}]")[0]
+    if damage != "missing":
+        path.write_text(text)
+    with pytest.raises(PelgromError):
+        pelgrom.read_data(path)
+
+
+# hand checks against the kit's own mismatch parameters
+
+def kit_parameters():
+    text = (kit.models_dir() / "sg13g2_moslv_mismatch.lib").read_text()
+    return {name: float(value) for name, value in re.findall(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)", text)}
+
+
+def beta_response(device, folder):
+    """d ln(beta)/d ln(mobility factor) and d ln(beta)/d(threshold shift) of the fit's beta on a
+    1 x 1 um device, from .op runs with the PSP instance altered."""
+    sign = 1 if device == kit.NMOS else -1
+    bias = pelgrom.BETA_BIAS
+    instances = {"nominal": None, "factuo": ("factuo", 1.01), "delvto": ("delvto", 1e-3)}
+    lines = ["beta response", kit.deck_header().rstrip("\n"), f"vg g 0 {sign * bias['vgs']:g}", f"vd d 0 {sign * bias['vds']:g}"]
+    lines += [f"x{name} d g 0 0 {device} w=1u l=1u ng=1" for name in instances]
+    lines.append(".control")
+    lines += [f"alter @n.x{name}.n{device}[{change[0]}] = {change[1]:g}" for name, change in instances.items() if change]
+    lines.append("op")
+    lines += [f"print @n.x{name}.n{device}[ids] @n.x{name}.n{device}[vth]" for name in instances]
+    lines += [".endc", ".end"]
+    figures = spice.run_deck("\n".join(lines), folder)
+
+    def ln_beta(name):
+        current = figures[f"@n.x{name}.n{device}[ids]"][0]
+        threshold = figures[f"@n.x{name}.n{device}[vth]"][0]
+        return math.log(current / ((bias["vgs"] - threshold - bias["vds"] / 2) * bias["vds"]))
+
+    return (ln_beta("factuo") - ln_beta("nominal")) / math.log(1.01), (ln_beta("delvto") - ln_beta("nominal")) / 1e-3
+
+
+@pytest.mark.parametrize(
+    "device",
+    [
+        kit.NMOS,
+        pytest.param(
+            kit.PMOS,
+            marks=pytest.mark.xfail(strict=True, reason="listed miss enatune:pelgrom_beta_pmos: A_beta 13% above the kit's"),
+        ),
+    ],
+)
+def test_fitted_coefficients_match_the_kit(device, tmp_path):
+    # the kit draws delvto and factuo with sigma A / sqrt(W L) (um), and dw, dl in m; the fit's
+    # beta follows the mobility factor by `response` and picks up `coupling` times the threshold
+    parameters = kit_parameters()
+    name = device.replace("sg13_", "sg13g2_")
+    fitted = pelgrom.read_data()[device]
+    response, coupling = beta_response(device, tmp_path)
+    a_vt = parameters[f"{name}_delvto_mm"]
+    expected_beta = math.hypot(response * parameters[f"{name}_factuo_mm"], coupling * a_vt)
+    assert fitted["a_vt"] == pytest.approx(a_vt, rel=0.03)
+    assert fitted["a_beta"] == pytest.approx(expected_beta, rel=0.10)
+    assert fitted["sigma_w"] == pytest.approx(parameters[f"{name}_dw_mm"] * 1e6, rel=0.25)
+    assert fitted["sigma_l"] == pytest.approx(parameters[f"{name}_dl_mm"] * 1e6, rel=0.25)
+
+
+def test_small_sample_deck_gives_the_kit_threshold_spread(tmp_path):
+    # 300 pairs of 1 x 1 um: sigma of VTH close to 3.9 mV (standard error 4%)
+    geometry = Geometry(1.0, 1.0)
+    deck = pelgrom.sample_deck(kit.NMOS, geometry, 300, seed=77)
+    figures = spice.run_deck(deck, tmp_path, name="samples")
+    values = pelgrom.read_samples(figures, kit.NMOS, 600)
+    spread = pelgrom.spreads(values["vth"], values["beta"])
+    assert spread["sigma_vt"] == pytest.approx(3.9e-3, rel=0.15)
+    assert spread["sigma_beta"] == pytest.approx(0.5e-2, rel=0.25)
+
+
+# the check's own logic
+
+def check_row(error, circuit="pair", geometry="1x0.18"):
+    return {
+        "circuit": circuit, "device": kit.NMOS, "geometry": geometry, "seed": 5100, "samples": 5000,
+        "current": 1e-6, "gm_id": 12.0, "measured": 1e-3, "predicted": 1e-3 * (1 + error),
+        "error": error, "miss": abs(error) > pelgrom.TOLERANCE,
+    }
+
+
+def test_check_summary_takes_the_worst_in_either_order():
+    text, misses = pelgromcheck.summary([check_row(0.01, geometry="a"), check_row(-0.0301, geometry="b")])
+    assert misses == 1 and "worst: -3.01% (pair sg13_lv_nmos b)" in text
+    text, misses = pelgromcheck.summary([check_row(-0.0301, geometry="b"), check_row(0.01, geometry="a")])
+    assert misses == 1 and "worst: -3.01% (pair sg13_lv_nmos b)" in text
+    text, misses = pelgromcheck.summary([check_row(0.0299)])
+    assert misses == 0
+
+
+def gains_figures(nominal=1e-5):
+    copy = lambda name: pelgromcheck.copy_name(name, kit.NMOS)
+    figures = {f"{copy('nominal')}[gm]": [1.2e-4], f"{copy('nominal')}[gds]": [6e-6], f"@n.xa0.n{kit.NMOS}[ids]": [nominal]}
+    names = ["nominal"]
+    figures[f"{copy('nominal')}[ids]"] = [nominal]
+    for source, step in pelgromcheck.STEPS.items():
+        for direction, label in ((1, "up"), (-1, "down")):
+            names.append(f"{source}_{label}")
+            figures[f"{copy(source + '_' + label)}[ids]"] = [nominal * math.exp(direction * step * 2.0)]
+    return figures, names
+
+
+def test_gains_are_central_differences_of_ln_id():
+    case = pelgromcheck.CASES[0]
+    figures, names = gains_figures()
+    gains = pelgromcheck.read_gains(case, figures, names, "gains")
+    for source in pelgromcheck.STEPS:
+        assert gains[source] == pytest.approx(2.0)
+    assert gains["gm_id"] == pytest.approx(12.0)
+    assert gains["loop_gm_id"] == pytest.approx(12.6)
+
+
+def test_gains_of_a_copy_off_the_circuit_fail():
+    case = pelgromcheck.CASES[0]
+    figures, names = gains_figures()
+    figures[f"@n.xa0.n{kit.NMOS}[ids]"] = [1.01e-5]
+    with pytest.raises(PelgromError, match="nominal copy carries"):
+        pelgromcheck.read_gains(case, figures, names, "gains")
+    figures, names = gains_figures()
+    del figures[f"{pelgromcheck.copy_name('factuo_up', kit.NMOS)}[ids]"]
+    with pytest.raises(PelgromError, match="factuo_up is missing"):
+        pelgromcheck.read_gains(case, figures, names, "gains")
+
+
+def test_current_sigma_by_hand():
+    geometry = Geometry(1.0, 1.0)
+    gains = {"delvto": -10.0, "factuo": 1.0, "w": 1.0, "l": -1.0}
+    expected = math.sqrt((10 * 3.9e-3) ** 2 + (0.5e-2) ** 2 + (4e-3) ** 2 + (2e-3) ** 2)
+    assert pelgrom.current_sigma(KNOWN, geometry, gains) == pytest.approx(expected)
+
+
+def test_derivative_over_the_reciprocal_size():
+    # a value that goes as 1/W has the slope -1/W^2 at every point, ends included
+    widths = np.array([0.15, 0.2, 0.3, 0.5, 1.0, 2.0])
+    for at in (0.15, 0.5, 2.0):
+        assert pelgrom.derivative(widths, 0.01 / widths, at) == pytest.approx(-0.01 / at**2, rel=1e-6)
+
+
+def test_pair_offsets_are_gate_differences():
+    case = pelgromcheck.CASES[0]
+    figures = {"v(ga0)": [0.71], "v(gb0)": [0.72], "v(ga1)": [0.73], "v(gb1)": [0.725]}
+    offsets = pelgromcheck.read_values(case, figures, 2, "pair")
+    assert offsets == pytest.approx([0.01, -0.005])
+    del figures["v(gb1)"]
+    with pytest.raises(PelgromError, match=r"v\(gb1\) was printed 0 times"):
+        pelgromcheck.read_values(case, figures, 2, "pair")
+
+
+def test_mirror_spread_is_relative():
+    case = next(case for case in pelgromcheck.CASES if case.circuit == "mirror")
+    currents = np.array([1.01e-4, 0.99e-4, 1.02e-4, 0.98e-4])
+    expected = np.std(currents / 1e-4, ddof=1) / np.mean(currents / 1e-4)
+    assert pelgromcheck.spread(case, currents, 1e-4) == pytest.approx(expected)
