@@ -105,9 +105,12 @@ def compare(points, measured, cache):
         if point["vgs"] <= float(table.peak_vgs(*args, point["vds"], point["vsb"])):
             row["note"] = "below the gm/ID peak"
         else:
-            by_gm_id = table.at_gm_id(*args, op["gm_id"], point["vds"], point["vsb"])
-            row["id_w_by_gm_id_error"] = float(by_gm_id["id"]) / op["id_w"] - 1
-            row["vgs_by_gm_id"] = float(by_gm_id["vgs"])
+            try:
+                by_gm_id = table.at_gm_id(*args, op["gm_id"], point["vds"], point["vsb"])
+                row["id_w_by_gm_id_error"] = float(by_gm_id["id"]) / op["id_w"] - 1
+                row["vgs_by_gm_id"] = float(by_gm_id["vgs"])
+            except LutError as error:
+                row["note"] = f"no lookup by gm/ID: {error}"
         row["miss"] = abs(row["gm_id_error"]) > TOLERANCE or abs(row["id_w_error"]) > TOLERANCE
         rows.append(row)
     return rows
@@ -155,6 +158,9 @@ def summary(rows):
         lines.append(f"  worst {label}: {row[column]:+.2%} ({describe(row)})")
     below = sum(row.get("note") == "below the gm/ID peak" for row in rows)
     lines.append(f"  {below} points lie below the gm/ID peak, where no lookup by gm/ID is made")
+    for row in rows:
+        if row.get("note", "").startswith("no lookup"):
+            lines.append(f"  {describe(row)}: {row['note']}")
     misses = [row for row in rows if row["miss"]]
     lines.append(f"  {len(misses)} of {len(rows)} points miss {TOLERANCE:.0%} on gm/ID or ID/W")
     for row in misses:

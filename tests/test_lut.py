@@ -334,3 +334,12 @@ def test_points_are_fixed_by_the_seed_and_off_the_grid():
         assert drawn["length"] in sweep.lengths and drawn["finger_width"] in sweep.finger_widths
         assert 0 <= drawn["vgs"] <= 1.2 and 0.025 <= drawn["vds"] <= 1.2 and 0 <= drawn["vsb"] <= 0.6
     assert len({drawn["fingers"] for drawn in lutcheck.draw_points(200)}) == 8
+
+
+def test_summary_names_a_point_without_lookup_by_gm_id():
+    found = rows((0.0, 0.0), (0.0, 0.0))
+    found[1]["id_w_by_gm_id_error"] = math.nan
+    found[1]["note"] = "no lookup by gm/ID: gm/ID 28.3 /V is above the greatest"
+    text, misses = lutcheck.summary(found)
+    assert misses == 0
+    assert "point 1: sg13_lv_nmos" in text and "no lookup by gm/ID" in text
