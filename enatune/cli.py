@@ -70,7 +70,8 @@ def command_pelgrom(arguments):
     coefficients = pelgrom.read_data(arguments.data)
     rows = pelgromcheck.run(coefficients, arguments.samples, cache=cache, workers=arguments.workers)
     pelgromcheck.write_report(rows, arguments.report)
-    header(arguments.report, f"enatune pelgrom --check-only --samples {arguments.samples} (coefficients of {arguments.data.name})")
+    mode = "--check-only" if arguments.check_only else "--check"
+    header(arguments.report, f"enatune pelgrom {mode} --samples {arguments.samples} (coefficients of {arguments.data})")
     text, misses = pelgromcheck.summary(rows)
     print(text)
     print(f"  report {arguments.report}")

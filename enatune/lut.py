@@ -568,16 +568,7 @@ class Table:
             raise LutError(f"gm/ID values must be positive numbers, not {target[~(target > 0)][:3]}")
 
         def solve(rows, length_index, width_index):
-            count = len(rows)
-            grid = np.broadcast_to(self.vgs, (count, len(self.vgs)))
-            curve = self.evaluate(
-                length_index,
-                width_index,
-                grid,
-                np.broadcast_to(vds[rows, None], grid.shape),
-                np.broadcast_to(vsb[rows, None], grid.shape),
-                capacitances=False,
-            )["gm_id"]
+            curve = self.gm_id_curve(length_index, width_index, vds[rows], vsb[rows])
 
             # the highest grid VGS at which gm/ID still reaches the target
             reached = curve >= target[rows, None]
@@ -608,6 +599,18 @@ class Table:
 
         return self.grouped(length, width, shape, solve)
 
+    def gm_id_curve(self, length_index, width_index, vds, vsb):
+        """gm/ID over the VGS grid, one row per (VDS, VSB)."""
+        grid = np.broadcast_to(self.vgs, (len(vds), len(self.vgs)))
+        return self.evaluate(
+            length_index,
+            width_index,
+            grid,
+            np.broadcast_to(vds[:, None], grid.shape),
+            np.broadcast_to(vsb[:, None], grid.shape),
+            capacitances=False,
+        )["gm_id"]
+
     def peak_vgs(self, length, finger_width, vds, vsb):
         """VGS on the grid at which gm/ID peaks; lookups by gm/ID solve above it."""
         (length, width, _, vds, vsb), shape = self.broadcast(length, finger_width, 0.0, vds, vsb)
@@ -615,15 +618,7 @@ class Table:
         vsb = self.range_check(vsb, self.vsb, "VSB")
 
         def peak(rows, length_index, width_index):
-            grid = np.broadcast_to(self.vgs, (len(rows), len(self.vgs)))
-            curve = self.evaluate(
-                length_index,
-                width_index,
-                grid,
-                np.broadcast_to(vds[rows, None], grid.shape),
-                np.broadcast_to(vsb[rows, None], grid.shape),
-                capacitances=False,
-            )["gm_id"]
+            curve = self.gm_id_curve(length_index, width_index, vds[rows], vsb[rows])
             return {"vgs": self.vgs[np.argmax(curve, axis=1)]}
 
         return self.grouped(length, width, shape, peak)["vgs"]

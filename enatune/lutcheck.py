@@ -1,11 +1,8 @@
 """Independent check of the gm/ID tables: a fresh .op of one multi-finger device at random points off the grid."""
 
-import csv
-from pathlib import Path
-
 import numpy as np
 
-from enatune import kit, lut, spice
+from enatune import kit, lut, report, spice
 from enatune.lut import LutError
 
 POINTS = 200
@@ -132,18 +129,12 @@ def describe(row):
 
 
 def write_report(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     columns = [
         "point", "device", "length", "finger_width", "fingers", "vgs", "vds", "vsb", "process", "temp",
         "op_gm_id", "table_gm_id", "gm_id_error", "op_id_w", "table_id_w", "id_w_error",
         "id_w_by_gm_id_error", "vgs_by_gm_id", "cgg_error", "miss", "note",
     ]
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+    report.write_csv(rows, path, columns)
 
 
 def summary(rows):

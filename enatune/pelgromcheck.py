@@ -6,14 +6,13 @@ of the drain current to the four mismatch sources from a deterministic .op of th
 perturbed one source at a time around the nominal operating point of the circuit.
 """
 
-import csv
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from enatune import kit, lut, spice
+from enatune import kit, lut, report, spice
 from enatune.pelgrom import SAMPLES, TOLERANCE, Geometry, PelgromError, current_sigma, deck_digest, read_kept
 
 PAIRS_PER_DECK = 500
@@ -307,14 +306,8 @@ def run(coefficients, samples=SAMPLES, cases=CASES, cache=None, workers=None, fo
 
 
 def write_report(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     columns = ["circuit", "device", "geometry", "seed", "samples", "current", "gm_id", "measured", "predicted", "error", "miss"]
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+    report.write_csv(rows, path, columns)
 
 
 def summary(rows):
