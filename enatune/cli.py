@@ -71,7 +71,9 @@ def command_pelgrom(arguments):
     rows = pelgromcheck.run(coefficients, arguments.samples, cache=cache, workers=arguments.workers)
     pelgromcheck.write_report(rows, arguments.report)
     mode = "--check-only" if arguments.check_only else "--check"
-    header(arguments.report, f"enatune pelgrom {mode} --samples {arguments.samples} (coefficients of {arguments.data})")
+    data = arguments.data.resolve()
+    shown = data.relative_to(ROOT) if data.is_relative_to(ROOT) else data
+    header(arguments.report, f"enatune pelgrom {mode} --samples {arguments.samples} (coefficients of {shown})")
     text, misses = pelgromcheck.summary(rows)
     print(text)
     print(f"  report {arguments.report}")
