@@ -1,6 +1,6 @@
 # enatune
 
-enatune sizes timing blocks on IHP SG13G2 with one analytical equation per metric, checks each equation against its own ngspice testbench, lays the block out in KLayout and signs it off. The first block is a bang-bang phase detector (doc/bbpd.rst).
+enatune sizes timing blocks on IHP SG13G2 with one analytical equation per metric, checks each equation against its own ngspice testbench, lays the block out in KLayout and signs it off. The first block is a bang-bang phase detector (doc/bbpd.rst). The device tables and mismatch coefficients that the sizing stands on are described in doc/devices.rst.
 
 ## Commands
 
