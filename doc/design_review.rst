@@ -24,7 +24,7 @@ Findings R1 to R11
      - high
      - A pair found only on declared input pins misses the BBPD's pair, whose second gate is internal.
      - Pairs are found by structure, and matching grows outward from pairs and cross-coupled pairs.
-     - Not built. The primitive detection issue covers it (enatune:primitives).
+     - tests/test_primitives.py: the BBPD's pair, cross-coupled pairs, reset switches and SR latch devices are found with only pin roles declared (designs/bbpd/spec.toml); renaming every net and instance leaves the groups unchanged; a pair with one leg's source moved is no longer a pair, nor a mirror with its diode cut; four more circuits in tests/cases/primitives.
    * - R3
      - medium
      - A two-coefficient Pelgrom fit ignores the kit's absolute width and length errors and reads about 7% low for a 4 um by 0.13 um pair.

@@ -6,9 +6,11 @@ import sys
 import time
 from pathlib import Path
 
-from enatune import kit, lut, lutcheck, pelgrom, pelgromcheck, pending
+from enatune import kit, lut, lutcheck, pelgrom, pelgromcheck, pending, primitives
 from enatune.lut import LutError
+from enatune.netlist import NetlistError
 from enatune.pelgrom import PelgromError
+from enatune.primitives import PrimitiveError
 from enatune.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,6 +82,13 @@ def command_pelgrom(arguments):
     return pending.verdict("enatune:pelgrom_check", misses)
 
 
+def command_detect(arguments):
+    devices, roles = primitives.load(arguments.design)
+    groups = primitives.detect(devices, roles)
+    print(primitives.table(groups))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="enatune", description="equation-based sizing on " + kit.KIT)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -102,10 +111,14 @@ def main(argv=None):
     mismatch.add_argument("--report", type=Path, default=REPORTS / "pelgrom_check.csv")
     mismatch.set_defaults(handler=command_pelgrom)
 
+    detection = commands.add_parser("detect", help="print the pairs, mirrors and matched groups of a design")
+    detection.add_argument("design", type=Path, help="design folder with spec.toml, such as designs/bbpd")
+    detection.set_defaults(handler=command_detect)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (LutError, PelgromError, SpiceError, pending.PendingError) as error:
+    except (LutError, PelgromError, SpiceError, pending.PendingError, NetlistError, PrimitiveError) as error:
         print(f"enatune {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -24,7 +24,6 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import nnls
 
 from enatune import kit, lut, spice
-from enatune.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "data" / "pelgrom.toml"

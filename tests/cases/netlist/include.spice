@@ -1,0 +1,5 @@
+* an include card
+.include other.spice
+.subckt top d g s b
+xm d g s b sg13_lv_nmos w=1u l=0.13u
+.ends top

@@ -1,0 +1,4 @@
+* a multiplier on a kit device
+.subckt top d g s b
+xm d g s b sg13_lv_nmos w=1u l=0.13u m=2
+.ends top

@@ -1,0 +1,20 @@
+* five-transistor ota with one input leg moved onto its own tail
+
+.subckt ota5t_source_moved INP INN OUT IBIAS VDD VSS
+
+* input legs, two units per side
+XM1A N1 INP TAIL VSS sg13_lv_nmos w=2u l=0.5u ng=2
+XM1B N1 INP TAIL VSS sg13_lv_nmos w=2u l=0.5u ng=2
+XM2A OUT INN TAIL2 VSS sg13_lv_nmos w=2u l=0.5u ng=2
+XM2B OUT INN TAIL2 VSS sg13_lv_nmos w=2u l=0.5u ng=2
+
+* mirror load
+XM3 N1 N1 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=4
+XM4 OUT N1 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=4
+
+* split tails and bias
+XM5 TAIL IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+XM7 TAIL2 IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+XM6 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+
+.ends
