@@ -104,8 +104,11 @@ while pass lt 8
   end
 end
 
-* decisions and output edges
-unlet held_early held_late late_early late_late end_early end_late late_out early_out valid
+* decisions and output edges; an output that never crosses leaves its edge at 1 s, so a wrong
+* decision is named below instead of voiding the run (late_out and early_out are in may_fail)
+unlet held_early held_late late_early late_late end_early end_late valid
+let late_out = 1
+let early_out = 1
 meas tran held_early find v(early) at=2.95n
 meas tran held_late find v(late) at=2.95n
 meas tran late_early find v(early) at=3.95n
@@ -126,7 +129,21 @@ if valid
   let clk_to_q_ps = (late_out - clk_late) * 1e12
   print clk_to_q_ps
 else
-  echo "tcq: skew at the pin not reached or no clean toggle, so no figure"
+  if (abs(late_error) ge 0.1e-12) or (abs(early_error) ge 0.1e-12)
+    echo "tcq: skew at the pin not reached, so no figure"
+  end
+  if (held_early le high) or (held_late ge low)
+    echo "tcq: wrong decision before the late edge: EARLY $&held_early V, LATE $&held_late V at 2.95 ns"
+  end
+  if (late_early ge low) or (late_late le high)
+    echo "tcq: wrong decision at the edge with REF 5 ps late: EARLY $&late_early V, LATE $&late_late V at 3.95 ns"
+  end
+  if (end_early le high) or (end_late ge low)
+    echo "tcq: wrong decision at the edge with REF 5 ps early: EARLY $&end_early V, LATE $&end_late V at 4.95 ns"
+  end
+  if (late_out ge clk_late + 0.95e-9) or (early_out ge clk_early + 0.95e-9)
+    echo "tcq: an output did not cross half supply within 0.95 ns of its edge, so no figure"
+  end
 end
 .endc
 

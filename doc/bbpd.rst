@@ -33,7 +33,7 @@ XM2A XM2B                       input device on VREF, two units
 XM3 XM4                         cross-coupled NMOS, sources on P and Q
 XM5 XM6                         cross-coupled PMOS
 XM7 XM8 XM9 XM10                reset switches on OP, ON, P and Q
-XMVP XMVN                       threshold divider (diode-connected PMOS over NMOS)
+XMVT XMVB                       threshold divider (two PMOS devices in series, gates on VSS)
 XMVC                            decoupling capacitor of VREF (NMOS gate)
 XMIA to XMID                    first inverters, OP to SET and ON to RESET
 XMIE to XMIH                    second inverters, SET to SETB and RESET to RESETB
