@@ -80,11 +80,11 @@ def read_probe(figures, points):
     return probes
 
 
-def settled_reference(target):
+def settled_reference(target, settle=SETTLE):
     """The internal reference after 12 clock periods, at the phase where the testbench starts."""
     if "vref_start" in target.shared:
         return target.shared["vref_start"]
-    figures = target.run(SETTLE, {}, expect=("vref_start", "vref_before"))
+    figures = target.run(settle, {}, expect=("vref_start", "vref_before"))
     start, before = figures["vref_start"][0], figures["vref_before"][0]
     if abs(start - before) > SETTLED_V:
         raise FlipError(f"the internal reference moved {1e3 * (start - before):.2f} mV in the last settle period")
@@ -92,16 +92,17 @@ def settled_reference(target):
     return start
 
 
-def measure(target, centre=SOURCE_LEAD_PS, runs=RUNS):
+def measure(target, centre=SOURCE_LEAD_PS, runs=RUNS, bench=BENCH, settle=SETTLE):
     """Figures of the search on `target`; a study may move the window's centre (ps, at the
-    source) or allow more runs than sign-off does."""
+    source), allow more runs than sign-off does, or run copies of the testbenches with other
+    source edges."""
 
-    vref_start = settled_reference(target)
+    vref_start = settled_reference(target, settle)
 
     def probe(points):
         params = {f"{history.removeprefix('after_')}_at": f"{x:.6f}p" for history, x in points.items()}
         params["vref_start"] = vref_start
-        figures = target.run(BENCH, params, expect=figure_names())
+        figures = target.run(bench, params, expect=figure_names())
         return read_probe(figures, points)
 
     flips = find_flips(

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Flip skew of the BBPD front-end candidates at every corner, on the schematic, at two REF edges.
+
+usage: python studies/frontend/study.py > runs/frontend.csv
+
+Each row is the offset testbench's search (enatune.offset) after a forced EARLY and a forced
+LATE decision, with up to 16 runs as in the aperture study. The 30 ps rows run copies of the
+offset and settle testbenches with REF at 30 ps 20-80% (50 ps 0-100%), equal to CLK.
+"""
+
+import concurrent.futures
+import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from enatune import command, offset, spice
+
+HERE = Path(__file__).resolve().parent
+BUILD = ROOT / "build" / "frontend"
+CANDIDATES = {
+    "static_threshold": (ROOT / "designs" / "bbpd" / "bbpd.spice", -16.0),
+    "buffer": (HERE / "buffer.spice", -8.0),
+    "light": (HERE / "light.spice", -8.0),
+}
+EDGES = {"50": "83.333p", "30": "50p"}
+RUNS = 16
+FIELDS = ("candidate", "corner", "process", "temp", "ref_edge_ps", "after_early_ps", "after_late_ps", "time_offset_ps", "runs", "note")
+
+
+def benches(edge):
+    """The offset and settle testbenches with REF's 0-100% ramp set for this edge; main writes
+    the copies before any run starts, so parallel runs only read them."""
+    if edge == "50":
+        return offset.BENCH, offset.SETTLE
+    return tuple(BUILD / "benches" / edge / bench.name for bench in (offset.BENCH, offset.SETTLE))
+
+
+def write_benches():
+    for edge, ramp in EDGES.items():
+        if edge == "50":
+            continue
+        for bench, copy in zip((offset.BENCH, offset.SETTLE), benches(edge)):
+            text = bench.read_text()
+            changed = text.replace("ref_ramp=83.333p", f"ref_ramp={ramp}")
+            if changed == text:
+                raise SystemExit(f"{bench} sets no ref_ramp=83.333p to replace")
+            copy.parent.mkdir(parents=True, exist_ok=True)
+            copy.write_text(changed)
+
+
+def one(name, corner, edge):
+    netlist, centre = CANDIDATES[name]
+    settings = {"process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"]}
+    target = command.Target(netlist=netlist, folder=BUILD / "runs" / f"{name}_{corner['name']}_{edge}", corner=settings)
+    bench, settle = benches(edge)
+    row = {"candidate": name, "corner": corner["name"], "process": corner["process"], "temp": corner["temp"], "ref_edge_ps": edge}
+    try:
+        figures = dict(offset.measure(target, centre=centre, runs=RUNS, bench=bench, settle=settle))
+    except spice.SpiceError as error:
+        return row | {"runs": target.runs, "note": str(error).replace("\n", " ")}
+    return row | {
+        "after_early_ps": f"{figures['time_offset_after_early_ps']:.2f}",
+        "after_late_ps": f"{figures['time_offset_after_late_ps']:.2f}",
+        "time_offset_ps": f"{figures['time_offset_ps']:.2f}",
+        "runs": target.runs,
+    }
+
+
+def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    corners = spice.corners(command.LIMITS)
+    write_benches()
+    jobs = [(name, corner, edge) for name in CANDIDATES for corner in corners for edge in EDGES]
+    workers = max(1, len(os.sched_getaffinity(0)))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        rows = list(pool.map(one, *zip(*jobs)))
+    print(f"# command: python studies/frontend/study.py on commit {commit}; schematic, skews at the pins, up to {RUNS} runs a search; "
+          "an empty figure means the search did not close, with the reason in the note")
+    writer = csv.DictWriter(sys.stdout, fieldnames=FIELDS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Writes the front-end candidates of the BBPD beside this script, from designs/bbpd/bbpd.spice.
+
+usage: python studies/frontend/variants.py
+
+Each candidate drops the static threshold (XMVT, XMVB, XMVC) and drives the two gates of the
+input pair through matched inverter chains, REF on the P side and CLK on the Q side. The Q-side
+gate net keeps the name VREF, so the testbenches that set it with .ic run unchanged.
+"""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+SOURCE = ROOT / "designs" / "bbpd" / "bbpd.spice"
+
+# (first inverter n, p), (second inverter n, p) in um of width, L = 0.13 um
+CANDIDATES = {
+    "buffer": ("two inverters a side, first stage n 0.5 um p 1 um, second n 1 um p 2 um", ((0.5, 1.0), (1.0, 2.0))),
+    "light": ("two inverters a side, first stage at minimum width with its switching point near mid-supply", ((0.15, 0.5), (0.5, 1.0))),
+}
+THRESHOLD = ("XMVT ", "XMVB ", "XMVC ", "* threshold for the second input")
+
+
+def inverter(name, output, input_net, widths):
+    n, p = widths
+    return [
+        f"{name}N {output} {input_net} VSS VSS sg13_lv_nmos w={n:g}u l=0.13u ng=1",
+        f"{name}P {output} {input_net} VDD VDD sg13_lv_pmos w={p:g}u l=0.13u ng=1",
+    ]
+
+
+def variant(name, about, stages):
+    lines = []
+    for line in SOURCE.read_text().splitlines():
+        if line.startswith(THRESHOLD):
+            continue
+        if line.startswith(("XM1A ", "XM1B ")):
+            line = line.replace(" REF TAIL ", " REFG TAIL ")
+        if line.startswith(".ends"):
+            lines.append(f"* front end ({name}): {about}")
+            lines += inverter("XBR1", "REFB", "REF", stages[0]) + inverter("XBR2", "REFG", "REFB", stages[1])
+            lines += inverter("XBC1", "CLKB", "CLK", stages[0]) + inverter("XBC2", "VREF", "CLKB", stages[1])
+        lines.append(line)
+    lines[0] = f"* bbpd front-end candidate {name}, written by studies/frontend/variants.py from designs/bbpd/bbpd.spice"
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    for name, (about, stages) in CANDIDATES.items():
+        (HERE / f"{name}.spice").write_text(variant(name, about, stages))
+        print(f"wrote {HERE / (name + '.spice')}")
+
+
+if __name__ == "__main__":
+    main()
