@@ -99,6 +99,21 @@ The aperture delay is set by the time that the tail and the pair need to dischar
 
 A compensation that tracks must move the balance level by the REF slope times the change of the aperture, about +76 mV at ss_hot and -62 mV at ff after extraction, and very little with temperature. A level taken from a replica of the tail and pair (a clocked half circuit, or a current that follows the tail's into a load) moves the right way, because a slow process lowers the current and raises the level. A front end that passes CLK and REF through matched paths to the two gates of the pair cancels the aperture outright, because the delay then appears on both sides. It needs equal slopes and equal delays at the pair's gates (the architecture, Bang-bang phase detector).
 
+Front-end candidates
+~~~~~~~~~~~~~~~~~~~~
+
+The front-end study replaces the static threshold by inverter chains that carry REF to one gate of the pair and CLK to the other (studies/frontend/variants.py writes the netlists, studies/frontend/study.py runs them). A delay common to both paths then appears on both sides and cancels, whatever the latch's aperture, as long as the two ramps reach the gates with equal slopes and equal delays. Each candidate was searched on the schematic at the seven corners, after a forced EARLY and a forced LATE decision, with REF at the specification's 50 ps 20-80% edge and with REF at 30 ps, equal to CLK. The figures are from runs/frontend.csv (``python studies/frontend/study.py`` on commit 752eded, up to 16 runs a search).
+
+==================  =====================================  =====================  =====================
+candidate           chains (first stage, second stage)     flip skew, REF 50 ps   flip skew, REF 30 ps
+==================  =====================================  =====================  =====================
+static threshold    none (the netlist of today)            -18.72 to -11.29 ps    -5.96 to +1.51 ps
+buffer              n 0.5 p 1 um, then n 1 p 2 um          -11.50 to -8.49 ps     -1.81 to -0.94 ps
+light               n 0.15 p 0.5 um, then n 0.5 p 1 um     -9.88 to -6.79 ps      -0.83 to -0.24 ps
+==================  =====================================  =====================  =====================
+
+With equal slopes both chains cancel the aperture to within 2 ps at every corner, and the light chain to within 0.83 ps, against a spread of 7.4 ps for the static threshold. With the specification's slower REF edge both keep an offset of about -8 to -10 ps, which is the slope error. A comparison of unequal slopes is a threshold comparison at the level where the ramps are sampled, and the flip moves by 27.8 ps for every volt by which that pin-referred level departs from VDD/2. The difference between the two columns puts the sampled level of the light chain about 0.28 V above mid-supply at tt, and that of the buffer chain about 0.31 V above it. The first stage therefore needs its switching point, seen from the pin through the 1 kohm source, brought down to mid-supply. The study has not yet run the sigma, energy and kickback of these candidates, nor a third candidate, and the static threshold stays in the block until it has.
+
 Layout
 ------
 
