@@ -80,11 +80,11 @@ def read_probe(figures, points):
     return probes
 
 
-def settled_reference(target, settle=SETTLE):
+def settled_reference(target, settle=None):
     """The internal reference after 12 clock periods, at the phase where the testbench starts."""
     if "vref_start" in target.shared:
         return target.shared["vref_start"]
-    figures = target.run(settle, {}, expect=("vref_start", "vref_before"))
+    figures = target.run(settle or SETTLE, {}, expect=("vref_start", "vref_before"))
     start, before = figures["vref_start"][0], figures["vref_before"][0]
     if abs(start - before) > SETTLED_V:
         raise FlipError(f"the internal reference moved {1e3 * (start - before):.2f} mV in the last settle period")
@@ -92,12 +92,13 @@ def settled_reference(target, settle=SETTLE):
     return start
 
 
-def measure(target, centre=SOURCE_LEAD_PS, runs=RUNS, bench=BENCH, settle=SETTLE):
+def measure(target, centre=SOURCE_LEAD_PS, runs=RUNS, bench=None, settle=None):
     """Figures of the search on `target`; a study may move the window's centre (ps, at the
     source), allow more runs than sign-off does, or run copies of the testbenches with other
     source edges."""
 
     vref_start = settled_reference(target, settle)
+    bench = bench or BENCH
 
     def probe(points):
         params = {f"{history.removeprefix('after_')}_at": f"{x:.6f}p" for history, x in points.items()}
