@@ -44,7 +44,7 @@ XNB2 LATE EARLY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XNB3 LATE RESETB SB VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNB4 SB EARLY VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* front end (light): two inverters a side, first stage at minimum width with its switching point near mid-supply
+* front end (light): two inverters a side, first stage at minimum width
 XBR1N REFB REF VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XBR1P REFB REF VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XBR2N REFG REFB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

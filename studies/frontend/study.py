@@ -26,6 +26,7 @@ CANDIDATES = {
     "static_threshold": (ROOT / "designs" / "bbpd" / "bbpd.spice", -16.0),
     "buffer": (HERE / "buffer.spice", -8.0),
     "light": (HERE / "light.spice", -8.0),
+    "rc": (HERE / "rc.spice", -4.0),
 }
 EDGES = {"50": "83.333p", "30": "50p"}
 RUNS = 16
