@@ -102,17 +102,25 @@ A compensation that tracks must move the balance level by the REF slope times th
 Front-end candidates
 ~~~~~~~~~~~~~~~~~~~~
 
-The front-end study replaces the static threshold by inverter chains that carry REF to one gate of the pair and CLK to the other (studies/frontend/variants.py writes the netlists, studies/frontend/study.py runs them). A delay common to both paths then appears on both sides and cancels, whatever the latch's aperture, as long as the two ramps reach the gates with equal slopes and equal delays. Each candidate was searched on the schematic at the seven corners, after a forced EARLY and a forced LATE decision, with REF at the specification's 50 ps 20-80% edge and with REF at 30 ps, equal to CLK. The figures are from runs/frontend.csv (``python studies/frontend/study.py`` on commit 752eded, up to 16 runs a search).
+The front-end study replaces the static threshold by inverter chains that carry REF to one gate of the pair and CLK to the other (studies/frontend/variants.py writes the netlists, studies/frontend/study.py runs them). A delay common to both paths then appears on both sides and cancels, whatever the latch's aperture, as long as the two ramps reach the gates with equal slopes and equal delays. Each candidate was searched on the schematic at the seven corners, after a forced EARLY and a forced LATE decision, with REF at the specification's 50 ps 20-80% edge and with REF at 30 ps, equal to CLK. The figures are from runs/frontend.csv (``python studies/frontend/study.py`` on commit a82b6bf, up to 16 runs a search). The sampled level is the pin-referred level at which a candidate compares the two ramps, VDD/2 - (skew at 50 ps - skew at 30 ps) / 27.8 ps/V.
 
-==================  =====================================  =====================  =====================
-candidate           chains (first stage, second stage)     flip skew, REF 50 ps   flip skew, REF 30 ps
-==================  =====================================  =====================  =====================
-static threshold    none (the netlist of today)            -18.72 to -11.29 ps    -5.96 to +1.51 ps
-buffer              n 0.5 p 1 um, then n 1 p 2 um          -11.50 to -8.49 ps     -1.81 to -0.94 ps
-light               n 0.15 p 0.5 um, then n 0.5 p 1 um     -9.88 to -6.79 ps      -0.83 to -0.24 ps
-==================  =====================================  =====================  =====================
+==================  ======================================  =====================  =====================  ==================
+candidate           front end                               flip skew, REF 50 ps   flip skew, REF 30 ps   sampled level
+==================  ======================================  =====================  =====================  ==================
+static threshold    none (the netlist of today)             -18.72 to -11.29 ps    -5.96 to +1.51 ps      1.034 to 1.074 V
+buffer              inverters n 0.5 p 1 um, then n 1 p 2    -11.50 to -8.49 ps     -1.81 to -0.94 ps      0.872 to 0.949 V
+light               inverters n 0.15 p 0.5 um, then         -9.88 to -6.79 ps      -0.83 to -0.24 ps      0.836 to 0.930 V
+                    n 0.5 p 1
+rc                  the light chains behind a transmission  -4.30 to -0.88 ps,     -3.59 to -1.14 ps,     0.591 to 0.632 V
+                    gate of 0.15 x 1 um devices a side      none at ss_cold and    none at ss_cold and
+                                                            ss_hot                 ss_hot
+==================  ======================================  =====================  =====================  ==================
 
-With equal slopes both chains cancel the aperture to within 2 ps at every corner, and the light chain to within 0.83 ps, against a spread of 7.4 ps for the static threshold. With the specification's slower REF edge both keep an offset of about -8 to -10 ps, which is the slope error. A comparison of unequal slopes is a threshold comparison at the level where the ramps are sampled, and the flip moves by 27.8 ps for every volt by which that pin-referred level departs from VDD/2. The difference between the two columns puts the sampled level of the light chain about 0.28 V above mid-supply at tt, and that of the buffer chain about 0.31 V above it. The first stage therefore needs its switching point, seen from the pin through the 1 kohm source, brought down to mid-supply. The study has not yet run the sigma, energy and kickback of these candidates, nor a third candidate, and the static threshold stays in the block until it has.
+With equal slopes the buffer and light chains cancel the aperture to within 2 ps and 0.83 ps at every corner, against a spread of 7.4 ps for the static threshold. With the specification's slower REF edge both keep an offset of about -7 to -12 ps, which is the slope error. A comparison of unequal slopes is a threshold comparison at the level where the ramps are sampled, and the flip moves by 27.8 ps for every volt by which that level departs from VDD/2. Both chains sample 0.24 to 0.35 V above mid-supply. Their first inverter's ratio of NMOS to PMOS width hardly moves this (a sweep of the light chain's first stage from n 0.15 p 0.5 to n 0.5 p 0.2 um at tt read 0.88 to 0.92 V, not recorded in runs/), so the level is not the inverter's switching point but the longer delay of a stage driven by a slower ramp.
+
+The rc candidate gives both first stages ramps of about equal slope through matched transmission gates, and its sampled level lies within 32 mV of mid-supply at the five corners where it decides, as the architecture asks (36 mV). Its offset of -4.3 to -0.9 ps is what remains of the differences between the two paths, of which the REF pin's 1 kohm source is one; the study has not separated them. At ss the gates are too slow: at ss_hot the forced LATE decision does not take, and at ss_cold the latch is undecided 950 ps after the edge. The flips after EARLY and after LATE differ by 1.7 ps at tt_hot. The next attempt needs a faster filter at ss that still equalises the slopes, and a trim of the remaining offset that follows it over temperature.
+
+The hand check of the sampled level runs the static threshold at tt, where the level that the 50 and 30 ps runs give must agree with the balance level of the level testbench within a quarter of its distance from mid-supply (tests/test_frontend.py). The study has not yet run the sigma, energy and kickback of the candidates, and the static threshold stays in the block until a candidate is chosen.
 
 Layout
 ------

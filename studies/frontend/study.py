@@ -29,8 +29,19 @@ CANDIDATES = {
     "rc": (HERE / "rc.spice", -4.0),
 }
 EDGES = {"50": "83.333p", "30": "50p"}
+
+# REF rises at 14.4 mV/ps with the 50 ps edge and at 24 mV/ps with the 30 ps one (0.6 VDD over
+# the 20-80% time), so a comparison at a level 1 V above mid-supply moves the flip by this much
+# between the two runs
+PS_PER_V = 1 / 14.4e-3 - 1 / 24e-3
 RUNS = 16
 FIELDS = ("candidate", "corner", "process", "temp", "ref_edge_ps", "after_early_ps", "after_late_ps", "time_offset_ps", "runs", "note")
+
+
+def sampled_level(skew_50_ps, skew_30_ps, vdd=1.2):
+    """The pin-referred level (V) at which a candidate compares REF, from its flip skews at the
+    50 ps and the 30 ps REF edge."""
+    return vdd / 2 - (skew_50_ps - skew_30_ps) / PS_PER_V
 
 
 def benches(edge):
