@@ -5,7 +5,9 @@ usage: python studies/frontend/study.py > runs/frontend.csv
 
 Each row is the offset testbench's search (enatune.offset) after a forced EARLY and a forced
 LATE decision, with up to 16 runs as in the aperture study. The 30 ps rows run copies of the
-offset and settle testbenches with REF at 30 ps 20-80% (50 ps 0-100%), equal to CLK.
+offset and settle testbenches with REF at 30 ps 20-80% (50 ps 0-100%), equal to CLK. Sigma is
+the spread of the time offset over 40 fixed-seed mismatch samples at tt and ss_cold, with the
+50 ps edge.
 """
 
 import concurrent.futures
@@ -35,7 +37,12 @@ EDGES = {"50": "83.333p", "30": "50p"}
 # between the two runs
 PS_PER_V = 1 / 14.4e-3 - 1 / 24e-3
 RUNS = 16
-FIELDS = ("candidate", "corner", "process", "temp", "ref_edge_ps", "after_early_ps", "after_late_ps", "time_offset_ps", "runs", "note")
+SAMPLES = 40
+SIGMA_CORNERS = ("tt", "ss_cold")
+FIELDS = (
+    "candidate", "corner", "process", "temp", "ref_edge_ps", "after_early_ps", "after_late_ps", "time_offset_ps", "runs",
+    "sigma_ps", "samples", "note",
+)
 
 
 def sampled_level(skew_50_ps, skew_30_ps, vdd=1.2):
@@ -65,10 +72,14 @@ def write_benches():
             copy.write_text(changed)
 
 
-def one(name, corner, edge):
+def one(name, corner, edge, seed=None):
     netlist, centre = CANDIDATES[name]
     settings = {"process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"]}
-    target = command.Target(netlist=netlist, folder=BUILD / "runs" / f"{name}_{corner['name']}_{edge}", corner=settings)
+    label = f"{name}_{corner['name']}_{edge}"
+    if seed is not None:
+        settings.update(seed=seed, mismatch=True)
+        label += f"_seed{seed}"
+    target = command.Target(netlist=netlist, folder=BUILD / "runs" / label, corner=settings)
     bench, settle = benches(edge)
     row = {"candidate": name, "corner": corner["name"], "process": corner["process"], "temp": corner["temp"], "ref_edge_ps": edge}
     try:
@@ -89,8 +100,20 @@ def main():
     write_benches()
     jobs = [(name, corner, edge) for name in CANDIDATES for corner in corners for edge in EDGES]
     workers = max(1, len(os.sched_getaffinity(0)))
+    samples = [(name, corner, "50", seed) for name in CANDIDATES for corner in corners if corner["name"] in SIGMA_CORNERS for seed in range(1, SAMPLES + 1)]
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         rows = list(pool.map(one, *zip(*jobs)))
+        drawn = list(pool.map(one, *zip(*samples)))
+
+    # sigma over the samples that gave a figure
+    for row in rows:
+        if row["ref_edge_ps"] != "50" or row["corner"] not in SIGMA_CORNERS:
+            continue
+        values = [float(sample["time_offset_ps"]) for sample in drawn if sample["candidate"] == row["candidate"] and sample["corner"] == row["corner"] and "time_offset_ps" in sample]
+        row["samples"] = f"{len(values)} of {SAMPLES}"
+        if len(values) >= 2:
+            mean = sum(values) / len(values)
+            row["sigma_ps"] = f"{(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5:.2f}"
     print(f"# command: python studies/frontend/study.py on commit {commit}; schematic, skews at the pins, up to {RUNS} runs a search; "
           "an empty figure means the search did not close, with the reason in the note")
     writer = csv.DictWriter(sys.stdout, fieldnames=FIELDS, lineterminator="\n")
