@@ -71,6 +71,46 @@ Findings R1 to R11
      - CPU-second budgets per stage, reduced CI studies, and one CI rehearsal on 2 cores.
      - runs/ci_timing.csv records the wall time of .ci/run and the CPU seconds of the signoff run on commit 08b9bdb: 189 s and 508 CPU seconds on 8 cores, and 341 s and 462 CPU seconds pinned to 2 cores by taskset. Both are far inside the 60-minute and 3,000 CPU-second budgets, because the offset, kickback, regeneration and noise testbenches and the Monte Carlo rows are not built yet.
 
+Findings R12 to R16
+-------------------
+
+These findings came from the review of the plan for a front end that cancels the aperture. The front end is not chosen yet (enatune:frontend_study), so most of them are covered only in part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - tag
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R12
+     - high
+     - Unequal slopes of CLK and REF make a ramp comparison a threshold comparison at the sampled level, 27.8 ps per volt off mid-supply.
+     - Every candidate also runs with REF at 30 ps, and the sampled level is taken from the two runs.
+     - runs/frontend.csv (both edges at every corner) and tests/test_frontend.py, which checks the sampled level of the static threshold against its balance level at tt.
+   * - R13
+     - high
+     - Gate nets of the pair that are not mirror images move the flip by about 1 ps per few tenths of a femtofarad.
+     - Mirrored gate nets and an own check of their capacitance and coupling to CLK on the extracted netlist.
+     - Not built; it follows the choice of the front end (enatune:frontend_study).
+   * - R14
+     - high
+     - A biased front end slews slowly and recovers late after REF falls.
+     - Biased candidates run the energy and sequence testbenches at all seven corners.
+     - No candidate so far is biased. Energy has not been run for any candidate (enatune:frontend_study).
+   * - R15
+     - medium
+     - Pair units of one finger leave the half-width fault no legal value.
+     - Even finger counts, and the fault halves both units of one leg.
+     - Not built (enatune:fault:input_half_width).
+   * - R16
+     - medium
+     - Small buffers add sigma that energy pressure hides.
+     - Each candidate records its sigma and is chosen on sigma, offset and energy together.
+     - The sigma columns of runs/frontend.csv, from 40 samples at tt and ss_cold.
+
 Cases from a second review
 --------------------------
 
