@@ -7,7 +7,9 @@ Each row is the offset testbench's search (enatune.offset) after a forced EARLY 
 LATE decision, with up to 16 runs as in the aperture study. The 30 ps rows run copies of the
 offset and settle testbenches with REF at 30 ps 20-80% (50 ps 0-100%), equal to CLK. Sigma is
 the spread of the time offset over 40 fixed-seed mismatch samples at tt and ss_cold, with the
-50 ps edge.
+50 ps edge. Energy is the energy testbench at tt and ff_hot with REF 5 ps either side of the
+candidate's own flip at that corner instead of 5 ps either side of zero, so that the latch
+toggles every cycle.
 """
 
 import concurrent.futures
@@ -39,9 +41,11 @@ PS_PER_V = 1 / 14.4e-3 - 1 / 24e-3
 RUNS = 16
 SAMPLES = 40
 SIGMA_CORNERS = ("tt", "ss_cold")
+ENERGY_CORNERS = ("tt", "ff_hot")
+ENERGY = ROOT / "benches" / "energy.sp"
 FIELDS = (
     "candidate", "corner", "process", "temp", "ref_edge_ps", "after_early_ps", "after_late_ps", "time_offset_ps", "runs",
-    "sigma_ps", "samples", "note",
+    "sigma_ps", "samples", "energy_fj", "note",
 )
 
 
@@ -94,6 +98,33 @@ def one(name, corner, edge, seed=None):
     }
 
 
+def energy_bench(name, corner, flip_ps):
+    """A copy of the energy testbench with REF 5 ps either side of the flip."""
+    text = ENERGY.read_text()
+    for old, new in (
+        ("let late_skew = 5e-12", f"let late_skew = {(flip_ps + 5) * 1e-12:.6g}"),
+        ("let early_skew = -5e-12", f"let early_skew = {(flip_ps - 5) * 1e-12:.6g}"),
+    ):
+        if old not in text:
+            raise SystemExit(f"{ENERGY} has no line {old!r} to replace")
+        text = text.replace(old, new)
+    path = BUILD / "benches" / "energy" / f"{name}_{corner}" / "energy.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def energy_one(name, corner, bench):
+    netlist, _ = CANDIDATES[name]
+    settings = {"process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"]}
+    folder = BUILD / "runs" / f"{name}_{corner['name']}_energy"
+    try:
+        figures = spice.run_bench(bench, [netlist], folder, expect=("energy_fj",), **settings)
+    except spice.SpiceError as error:
+        return None, str(error).replace("\n", " ")
+    return figures["energy_fj"][-1], ""
+
+
 def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     corners = spice.corners(command.LIMITS)
@@ -104,6 +135,20 @@ def main():
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         rows = list(pool.map(one, *zip(*jobs)))
         drawn = list(pool.map(one, *zip(*samples)))
+
+    # energy around each candidate's own flip
+    energy_jobs = []
+    for row in rows:
+        if row["ref_edge_ps"] == "50" and row["corner"] in ENERGY_CORNERS and "time_offset_ps" in row:
+            corner = next(corner for corner in corners if corner["name"] == row["corner"])
+            energy_jobs.append((row, corner, energy_bench(row["candidate"], row["corner"], float(row["time_offset_ps"]))))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        energies = list(pool.map(energy_one, [row["candidate"] for row, _, _ in energy_jobs], [corner for _, corner, _ in energy_jobs], [bench for _, _, bench in energy_jobs]))
+    for (row, _, _), (energy, note) in zip(energy_jobs, energies):
+        if energy is None:
+            row["note"] = (row.get("note", "") + " energy: " + note).strip()
+        else:
+            row["energy_fj"] = f"{energy:.1f}"
 
     # sigma over the samples that gave a figure
     for row in rows:
