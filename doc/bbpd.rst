@@ -102,7 +102,7 @@ A compensation that tracks must move the balance level by the REF slope times th
 Front-end candidates
 ~~~~~~~~~~~~~~~~~~~~
 
-The front-end study replaces the static threshold by inverter chains that carry REF to one gate of the pair and CLK to the other (studies/frontend/variants.py writes the netlists, studies/frontend/study.py runs them). A delay common to both paths then appears on both sides and cancels, whatever the latch's aperture, as long as the two ramps reach the gates with equal slopes and equal delays. Each candidate was searched on the schematic at the seven corners, after a forced EARLY and a forced LATE decision, with REF at the specification's 50 ps 20-80% edge and with REF at 30 ps, equal to CLK. The figures are from runs/frontend.csv (``python studies/frontend/study.py`` on commit 61b1310, up to 16 runs a search). The sampled level is the pin-referred level at which a candidate compares the two ramps, VDD/2 - (skew at 50 ps - skew at 30 ps) / 27.8 ps/V.
+The front-end study replaces the static threshold by inverter chains that carry REF to one gate of the pair and CLK to the other (studies/frontend/variants.py writes the netlists, studies/frontend/study.py runs them). A delay common to both paths then appears on both sides and cancels, whatever the latch's aperture, as long as the two ramps reach the gates with equal slopes and equal delays. Each candidate was searched on the schematic at the seven corners, after a forced EARLY and a forced LATE decision, with REF at the specification's 50 ps 20-80% edge and with REF at 30 ps, equal to CLK. The figures are from runs/frontend.csv (``python studies/frontend/study.py`` on commit b1cbcaa, up to 16 runs a search). The sampled level is the pin-referred level at which a candidate compares the two ramps, VDD/2 - (skew at 50 ps - skew at 30 ps) / 27.8 ps/V.
 
 ==================  ======================================  =====================  =====================  ==================
 candidate           front end                               flip skew, REF 50 ps   flip skew, REF 30 ps   sampled level
@@ -120,20 +120,20 @@ With equal slopes the buffer and light chains cancel the aperture to within 2 ps
 
 The rc candidate gives both first stages ramps of about equal slope through matched transmission gates, and its sampled level lies within 32 mV of mid-supply at the five corners where it decides, as the architecture asks (36 mV). Its offset of -4.3 to -0.9 ps is what remains of the differences between the two paths, of which the REF pin's 1 kohm source is one; the study has not separated them. At ss the gates are too slow: at ss_hot the forced LATE decision does not take, and at ss_cold the latch is undecided 950 ps after the edge. The flips after EARLY and after LATE differ by 1.7 ps at tt_hot. The next attempt needs a faster filter at ss that still equalises the slopes, and a trim of the remaining offset that follows it over temperature.
 
-Sigma was taken over 40 fixed-seed mismatch samples at tt and at ss_cold with the 50 ps edge, on the schematic. A sample whose search did not close is left out, and the count is given.
+Sigma was taken over 40 fixed-seed mismatch samples at tt and at ss_cold with the 50 ps edge, on the schematic. A sample whose search did not close is left out, and the count is given. Energy is the energy testbench at tt and ff_hot with REF 5 ps either side of the candidate's own flip at that corner, so that the latch toggles every cycle as the testbench requires.
 
-==================  ======================  ======================
-candidate           sigma at tt             sigma at ss_cold
-==================  ======================  ======================
-static threshold    5.35 ps (33 of 40)      4.47 ps (31 of 40)
-buffer              3.30 ps (40 of 40)      4.34 ps (40 of 40)
-light               5.30 ps (40 of 40)      7.28 ps (40 of 40)
-rc                  13.01 ps (33 of 40)     no sample decided
-==================  ======================  ======================
+==================  ===================  ===================  ===========  ===========
+candidate           sigma at tt          sigma at ss_cold     energy, tt   energy, ff_hot
+==================  ===================  ===================  ===========  ===========
+static threshold    5.35 ps (33 of 40)   4.47 ps (31 of 40)   79.2 fJ      85.6 fJ
+buffer              3.30 ps (40 of 40)   4.34 ps (40 of 40)   119.4 fJ     126.2 fJ
+light               5.30 ps (40 of 40)   7.28 ps (40 of 40)   101.7 fJ     107.6 fJ
+rc                  13.01 ps (33 of 40)  no sample decided    99.1 fJ      112.3 fJ
+==================  ===================  ===================  ===========  ===========
 
-Every candidate misses the 1 ps sigma row on the schematic. The minimum-width first stage of the light chain adds its own mismatch, as R16 of the design review warns, and the slow ramps behind the transmission gates turn the pair's offset voltage into a large time offset. The buffer chain has the smallest sigma, and its first stage is the widest.
+Every candidate misses the 1 ps sigma row and the 60 fJ energy row on the schematic, the static threshold included. The minimum-width first stage of the light chain adds its own mismatch, as R16 of the design review warns, and the slow ramps behind the transmission gates turn the pair's offset voltage into a large time offset. The buffer chain has the smallest sigma, with the widest first stage, and costs 40 fJ more than the static threshold, because both chains switch every cycle on the CLK side.
 
-The hand check of the sampled level runs the static threshold at tt, where the level that the 50 and 30 ps runs give must agree with the balance level of the level testbench within a quarter of its distance from mid-supply (tests/test_frontend.py). The study has not yet run the energy and kickback of the candidates, and the static threshold stays in the block until a candidate is chosen.
+The hand check of the sampled level runs the static threshold at tt, where the level that the 50 and 30 ps runs give must agree with the balance level of the level testbench within a quarter of its distance from mid-supply (tests/test_frontend.py). The study has not yet run the kickback of the candidates, and the static threshold stays in the block until a candidate is chosen.
 
 Layout
 ------

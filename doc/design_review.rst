@@ -69,7 +69,7 @@ Findings R1 to R11
      - high
      - CI as first planned needed about 12,800 CPU seconds, 107 minutes on 2 cores.
      - CPU-second budgets per stage, reduced CI studies, and one CI rehearsal on 2 cores.
-     - runs/ci_timing.csv records the wall time of .ci/run and the CPU seconds of the signoff run on commit 08b9bdb: 189 s and 508 CPU seconds on 8 cores, and 341 s and 462 CPU seconds pinned to 2 cores by taskset. Both are far inside the 60-minute and 3,000 CPU-second budgets, because the offset, kickback, regeneration and noise testbenches and the Monte Carlo rows are not built yet.
+     - runs/ci_timing.csv records the wall time of .ci/run and the CPU seconds of the signoff run. With every testbench, the Monte Carlo rows and the two device checks built, CI on commit 51c02c7 pinned to 2 cores by taskset took 2,814 s (47 minutes) and 5,308 CPU seconds, of which the signoff run took 3,627 CPU seconds. The other cores of the machine were busy with study runs at the time, which raises CPU seconds. On an idle machine the signoff run of commit 4e0c64b took 1,835 CPU seconds.
 
 Findings R12 to R16
 -------------------
