@@ -29,7 +29,7 @@ CLATE late 0 5f
 
 .control
 set num_threads=1
-* a 4 ps step moves the flip by 0.03 to 0.08 ps against a 1 ps step (tt and ff_cold after
+* a 4 ps step moves the flip by 0.06 to 0.09 ps against a 1 ps step (tt and ff_cold after
 * extraction), below the search's 0.1 ps resolution, and takes a third less time than 2 ps,
 * which keeps the sign-off run inside its CPU budget
 tran 4p 4.21n
