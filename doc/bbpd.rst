@@ -143,7 +143,7 @@ layout/bbpd.py draws the block in one top cell from the kit's SG13_dev PCells an
 Sign-off
 --------
 
-`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on commit 4e0c64b, which took 250 s wall and 1,835 CPU seconds on 8 cores. That run was made in a work tree where signoff had run before, and whether it reused earlier results was not checked. In CI on a fresh clone of commit 2eab6ff, with the machine otherwise idle, the signoff run took 489 s wall and 3,685 CPU seconds, over the budget of about 3,000 CPU seconds for the BBPD. The 127 offset searches (7 corners and 120 samples) took 2,509 of them, about 20 s each, and the noise, energy and sequence testbenches 439, 244 and 225. The offset testbench's time step was therefore raised from 2 to 4 ps. On the extracted netlist that cut a search from 15 to 17 s to 10 to 12 s at tt, tt_cold, ss_hot and ff_cold and moved the flips by 0.02 to 0.07 ps, while a 1 ps step moves them by 0.02 to 0.04 ps the other way (``python -m enatune.offset`` with copies of the testbench, not recorded in runs/). Every row that fails stands in signoff/pending with its figure.
+`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on commit 4e0c64b, which took 250 s wall and 1,835 CPU seconds on 8 cores. That run was made in a work tree where signoff had run before, and whether it reused earlier results was not checked. In CI on a fresh clone of commit 2eab6ff, with the machine otherwise idle, the signoff run took 489 s wall and 3,685 CPU seconds, over the budget of about 3,000 CPU seconds for the BBPD. The 127 offset searches (7 corners and 120 samples) took 2,509 of them, about 20 s each, and the noise, energy and sequence testbenches 439, 244 and 225. The offset testbench's time step was therefore raised from 2 to 4 ps. On the extracted netlist that cut a search from 15 to 17 s to 10 to 12 s at tt, tt_cold, ss_hot and ff_cold and moved the flips by 0.02 to 0.07 ps, while a 1 ps step moves them by 0.02 to 0.04 ps the other way (``python -m enatune.offset`` with copies of the testbench, not recorded in runs/). CI on commit d08e00b, with the 4 ps step and the machine otherwise idle, took 455 s wall and 3,368 CPU seconds for the signoff run. The offset searches took 1,952 of them, and noise, energy and sequence 511, 309 and 271. Those three took 15 to 25% longer than in the run on 2eab6ff without any change to them, so a figure of this kind varies by that much from run to run. The run is still about 12% over the budget, and the item stands open in signoff/pending (enatune:signoff_budget). Every row that fails stands in signoff/pending with its figure.
 
 ================================  ==========  =============================================================  ==========
 row                               limit       after extraction                                               status

@@ -69,7 +69,7 @@ Findings R1 to R11
      - high
      - CI as first planned needed about 12,800 CPU seconds, 107 minutes on 2 cores.
      - CPU-second budgets per stage, reduced CI studies, and one CI rehearsal on 2 cores.
-     - runs/ci_timing.csv records the wall time of .ci/run and the CPU seconds of the signoff run. With every testbench, the Monte Carlo rows and the two device checks built, CI on commit 51c02c7 pinned to 2 cores by taskset took 2,814 s (47 minutes) and 5,308 CPU seconds, of which the signoff run took 3,627 CPU seconds. The other cores of the machine were busy with study runs at the time, which raises CPU seconds. On an idle machine the signoff run of commit 4e0c64b took 1,835 CPU seconds.
+     - runs/ci_timing.csv records the wall time of .ci/run and the CPU seconds of the signoff run. With every testbench, the Monte Carlo rows and the two device checks built, CI on commit 51c02c7 pinned to 2 cores by taskset took 2,814 s (47 minutes) and 5,308 CPU seconds, of which the signoff run took 3,627 CPU seconds. The other cores of the machine were busy with study runs at the time, which raises CPU seconds. On an idle machine CI on commit d08e00b took 890 s on 8 cores, with 3,368 CPU seconds in the signoff run, about 12% over its budget (enatune:signoff_budget).
 
 Findings R12 to R16
 -------------------
