@@ -74,7 +74,7 @@ Findings R1 to R11
 Findings R12 to R16
 -------------------
 
-These findings came from the review of the plan for a front end that cancels the aperture. The front end is not chosen yet (enatune:frontend_study), so most of them are covered only in part.
+These findings came from the review of the architecture's front end that cancels the aperture. The front end is not chosen yet (enatune:frontend_study), so most of them are covered only in part.
 
 .. list-table::
    :header-rows: 1
