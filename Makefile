@@ -5,11 +5,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 export PDK := ihp-sg13g2
 
-.PHONY: bbpd check setup layout test devices characterise signoff-bbpd clean
+.PHONY: bbpd check setup layout test devices characterise gatenet signoff-bbpd clean
 
 bbpd: setup layout signoff-bbpd
 
-check: setup layout test devices signoff-bbpd
+check: setup layout test devices gatenet signoff-bbpd
 
 setup: $(VENV)/done
 
@@ -41,6 +41,11 @@ devices: setup
 characterise: setup
 	$(PY) -m enatune lut --check
 	$(PY) -m enatune pelgrom --check
+
+# the mirrored gate nets of the extracted block, against a bound from the flip's sensitivity
+gatenet: setup layout
+	signoff extract signoff/bbpd.toml bbpd
+	$(PY) -m enatune gatenet build/extracted/bbpd.spice
 
 signoff-bbpd: layout
 	mkdir -p build/times

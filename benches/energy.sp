@@ -51,7 +51,7 @@ while pass lt 8
   alterparam late_at = $&late_at
   alterparam early_at = $&early_at
   reset
-  tran 1p 6.3n
+  tran 2p 6.3n
 
   let half = 0.5 * v(vdd)[0]
   meas tran clk_late when v(clk)=$&half rise=1 td=4.8n
@@ -111,7 +111,7 @@ end
 alterparam late_at = $&late_at
 alterparam early_at = $&early_at
 reset
-tran 1p 21n
+tran 2p 21n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 let high = 0.9 * supply

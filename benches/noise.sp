@@ -1,14 +1,16 @@
-bbpd input-referred noise at the start of evaluation
+bbpd noise of the REF and CLK buffers at their switching point
 
-* ref_level (V) has no default here: enatune.noise gives it on every run. CLK is held high and
-* P, Q, OP and ON are held at the supply as after precharge, so the input pair is biased as at
-* the start of evaluation. The output is the difference of the currents that the pair draws
-* from P and Q. The 1 kohm is the testbench's own source resistance and is kept noiseless.
-.param band_low=1g band_high=20g spectrum_low=100meg spectrum_high=1t
+* ref_level (V) has no default here: enatune.noise gives it on every run. REF and CLK are both
+* held at that level, so the two matched buffers sit at the same switching point, and P, Q, OP
+* and ON are held at the supply as after precharge. Each path's noise is taken at its own
+* buffer output (REFG, VREF) and referred to its own source by that path's gain. The 1 kohm
+* is the testbench's own source resistance and is kept noiseless. The CLK path's resistor is
+* part of the cell and keeps its noise.
+.param spectrum_low=100meg spectrum_high=1t
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VCLK clk 0 {vdd}
+VCLK clk 0 dc {ref_level} ac 1
 VREF ref_source 0 dc {ref_level} ac 1
 RREF ref_source ref 1k noisy=0
 
@@ -21,37 +23,40 @@ VP xdut.p 0 {vdd}
 VQ xdut.q 0 {vdd}
 VOP xdut.op 0 {vdd}
 VON xdut.on 0 {vdd}
-HP current_p 0 VP 1k
-HQ current_q 0 VQ 1k
 
-.csparam band_low={band_low} band_high={band_high}
 .csparam spectrum_low={spectrum_low} spectrum_high={spectrum_high}
 
 .control
 set num_threads=1
 op
-let vdd_level = v(vdd)
-let pair_current_p = -i(vp)
-let pair_current_q = -i(vq)
-print vdd_level pair_current_p pair_current_q
+let ref_pin_level = v(ref)
+let refb_level = v(xdut.refb)
+let refg_level = v(xdut.refg)
+let clkb_level = v(xdut.clkb)
+let vref_level = v(xdut.vref)
+print ref_pin_level refb_level refg_level clkb_level vref_level
 
-* input-referred noise integrated over the band
-noise v(current_p, current_q) VREF dec 20 $&band_low $&band_high
-setplot noise2
-let band_noise = inoise_total
-let band_low_hz = band_low
-let band_high_hz = band_high
-print band_noise
-print band_low_hz band_high_hz
+* REF path, one line of figures a frequency
+noise v(xdut.refg) VREF dec 20 $&spectrum_low $&spectrum_high
+setplot noise1
+let k = 0
+while k < length(frequency)
+  let ref_frequency = frequency[k]
+  let ref_density = inoise_spectrum[k]
+  let ref_output = onoise_spectrum[k]
+  print ref_frequency ref_density ref_output
+  let k = k + 1
+end
 
-* spectrum, one pair of figures a frequency
-noise v(current_p, current_q) VREF dec 20 $&spectrum_low $&spectrum_high
+* CLK path
+noise v(xdut.vref) VCLK dec 20 $&spectrum_low $&spectrum_high
 setplot noise3
 let k = 0
 while k < length(frequency)
-  let spectrum_frequency = frequency[k]
-  let spectrum_density = inoise_spectrum[k]
-  print spectrum_frequency spectrum_density
+  let clk_frequency = frequency[k]
+  let clk_density = inoise_spectrum[k]
+  let clk_output = onoise_spectrum[k]
+  print clk_frequency clk_density clk_output
   let k = k + 1
 end
 .endc

@@ -1,14 +1,15 @@
-trnoise source of the bbpd noise bench through a band-pass filter
+noise source of the bbpd noise bench through a band-pass filter
 
 * noise_rms (V) and noise_step (s) have no default here: enatune.noise gives them on every run.
+* The source draws a Gaussian value every noise_step from the generator that setseed fixes.
 * The source drives two buffered high-pass sections at band_low and two buffered low-pass
 * sections at band_high, and the rms of the filter output is read over 98 ns.
-.param band_low=2g band_high=10g section_r=1k
+.param band_low=1g band_high=3g section_r=1k
 
 * the deck has no supply of its own; vdd only keeps it in bench form
 VDD vdd 0 {vdd}
 
-VNOISE source 0 dc 0 trnoise({noise_rms} {noise_step} 0 0)
+VNOISE source 0 dc 0 trrandom(2 {noise_step} 0 {noise_rms} 0)
 
 * high-pass sections
 CH1 source high_1 {1/(6.283185307*section_r*band_low)}

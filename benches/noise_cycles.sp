@@ -2,7 +2,7 @@ bbpd latch differential over many clock cycles with noise in series with the ref
 
 * at, noise_rms (V), noise_step (s) and cycles have no default here: enatune.noise gives them on
 * every run. Clock edges (50%) are at 0.25 ns plus whole ns. The reference source rises (50%)
-* at each edge plus at and falls 0.575 ns after the edge, and the trnoise source is placed in
+* at each edge plus at and falls 0.575 ns after the edge, and the noise source is placed in
 * series with it ahead of the 1 kohm.
 .param clk_ramp=50p ref_ramp=83.333p
 
@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VCLK clk 0 pulse(0 {vdd} {0.25n-clk_ramp/2} {clk_ramp} {clk_ramp} {0.5n-clk_ramp} 1n)
 VREF ref_source 0 pulse(0 {vdd} {0.25n+at-ref_ramp/2} {ref_ramp} {ref_ramp} {0.575n-at-ref_ramp} 1n)
-VNOISE ref_noisy ref_source dc 0 trnoise({noise_rms} {noise_step} 0 0)
+VNOISE ref_noisy ref_source dc 0 trrandom(2 {noise_step} 0 {noise_rms} 0)
 RREF ref_noisy ref 1k
 
 XDUT clk ref early late vdd vss bbpd

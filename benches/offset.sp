@@ -4,7 +4,7 @@ bbpd time offset after a forced EARLY and after a forced LATE decision
 * after it, edge C forces LATE and edge D is probed after that; early_at and late_at place
 * the reference source's rise (50%) against edges B and D
 * early_at, late_at and vref_start have no default here: enatune.offset gives them on every
-* run, vref_start from the settle testbench, because the internal reference settles over a few ns
+* run, vref_start from the settle testbench, which the static threshold of the first layout needed
 .param clk_ramp=50p ref_ramp=83.333p
 
 VDD vdd 0 {vdd}

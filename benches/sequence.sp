@@ -43,7 +43,7 @@ while pass lt 8
   let pass = pass + 1
   alterparam rise_at = $&rise_at
   reset
-  tran 1p 5.3n
+  tran 2p 5.3n
 
   let half = 0.5 * v(vdd)[0]
   meas tran clk_rise when v(clk)=$&half rise=1 td=4.8n
@@ -78,7 +78,7 @@ end
 * full run
 alterparam rise_at = $&rise_at
 reset
-tran 1p 25n
+tran 2p 25n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 let high = 0.9 * supply

@@ -48,7 +48,7 @@ while pass lt 8
   alterparam late_at = $&late_at
   alterparam early_at = $&early_at
   reset
-  tran 1p 5n
+  tran 2p 5n
 
   let half = 0.5 * v(vdd)[0]
   meas tran clk_late when v(clk)=$&half rise=1 td=2.8n

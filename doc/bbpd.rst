@@ -1,7 +1,7 @@
 Bang-bang phase detector
 ========================
 
-The BBPD samples the reference edge with the oscillator clock. A StrongARM latch clocked by CLK compares REF with an internal threshold VREF. Each latch output drives two inverters in series, and these set and reset an SR latch of two NAND2 gates, which holds the decision through the reset phase. Every device is an sg13_lv_nmos or sg13_lv_pmos of the kit. The sized netlist designs/bbpd/bbpd.spice is the one source of device sizes, for simulation and for the layout generator.
+The BBPD samples the reference edge with the oscillator clock. REF and CLK each pass through a two-inverter buffer to one gate of the input pair of a StrongARM latch clocked by CLK, so the latch compares two edges that have come through matched paths. A poly resistor in front of the CLK buffer gives its first inverter a ramp like the one that REF's 1 kohm source gives the REF buffer. Each latch output drives two inverters in series, and these set and reset an SR latch of two NAND2 gates, which holds the decision through the reset phase. Every transistor is an sg13_lv_nmos or sg13_lv_pmos of the kit, and the resistor is the kit's rppd. The sized netlist designs/bbpd/bbpd.spice is the one source of device sizes, for simulation and for the layout generator.
 
 Ports
 -----
@@ -27,25 +27,33 @@ Circuit
 ==============================  =====================================================
 instances                       role
 ==============================  =====================================================
+XBR1N XBR1P, XBR2N XBR2P        REF buffer, REF to REFB to REFG
+XRC                             rppd resistor, 0.5 x 1.935 um, CLK to CLKR
+XBC1N XBC1P, XBC2N XBC2P        CLK buffer, CLKR to CLKB to VREF
 XMT                             tail switch, gate on CLK
-XM1A XM1B                       input device on REF, two units
-XM2A XM2B                       input device on VREF, two units
+XM1A XM1B                       input device on REFG, two units of two fingers
+XM2A XM2B                       input device on VREF, two units of two fingers
 XM3 XM4                         cross-coupled NMOS, sources on P and Q
 XM5 XM6                         cross-coupled PMOS
 XM7 XM8 XM9 XM10                reset switches on OP, ON, P and Q
-XMVT XMVB                       threshold divider (two PMOS devices in series, gates on VSS)
-XMVC                            decoupling capacitor of VREF (NMOS gate)
 XMIA to XMID                    first inverters, OP to SET and ON to RESET
 XMIE to XMIH                    second inverters, SET to SETB and RESET to RESETB
 XNA1 to XNA4, XNB1 to XNB4      NAND2 SR latch, EARLY and LATE
 ==============================  =====================================================
 
-While CLK is low the reset switches hold P, Q, OP and ON at VDD, so SETB and RESETB are high and the SR latch holds. When CLK rises the tail turns on and the input pair discharges P and Q at a rate set by REF and by VREF. The cross-coupled pair amplifies the difference once its NMOS devices turn on. The side of the REF device falls first when REF is high enough early in evaluation (OP falls, SETB falls, EARLY is asserted), and the VREF side falls first otherwise (RESETB falls, LATE is asserted).
+While CLK is low the reset switches hold P, Q, OP and ON at VDD, so SETB and RESETB are high and the SR latch holds. When CLK rises the tail turns on, but the input pair conducts only once its gates rise. VREF rises one buffer delay after CLK, and REFG one buffer delay after REF. The side whose gate rises first discharges its node first, and the cross-coupled pair amplifies the difference once its NMOS devices turn on. The REF side falls first when REF rose before CLK (OP falls, SETB falls, EARLY is asserted), and the VREF side falls first otherwise (RESETB falls, LATE is asserted). Both gates end at VDD, so near the flip the latch resolves by regeneration alone.
 
-Second input
-~~~~~~~~~~~~
+Front end
+~~~~~~~~~
 
-The second input of the pair is a static threshold VREF near 1.06 V, taken from two PMOS devices in series with their gates on VSS. The upper one works in triode and the lower one in saturation, so the ratio of their lengths sets the level, and the pair draws a few microamperes. An NMOS gate capacitor (XMVC) decouples VREF. The threshold lies well above mid-supply on purpose. REF keeps rising while the latch integrates, so the two sides balance when REF has risen by about as much as the latch needs to integrate, and the threshold sets where that balance falls. The level is therefore the trim of the aperture compensation, and it was set on the extracted netlist (see Time offset). Both devices are PMOS, so the level moves little over the process corners.
+The buffers carry a delay common to both sides, so the latch's aperture delay, which moved the flip of the first layout by 9.6 ps over the corners after extraction (see Aperture), appears on both sides and cancels. What remains is the difference between the two paths. The specification drives REF with a 50 ps 20-80% edge through 1 kohm and CLK with a 30 ps edge, and an inverter's delay grows with the slope of its input, so an unequal pair of ramps leaves the REF buffer 8.5 to 11.5 ps slower (the buffer candidate of the front-end study). The resistor XRC adds an RC delay in front of the first CLK inverter, which cancels the slope error at tt after extraction. Its delay scales with the input capacitance of that inverter, and it slows the CLK ramp at the inverter's input, so over the corners it follows the slope error better than a load on CLKB, which spread the flip over 3.2 ps when centred at tt (a schematic sweep not recorded in runs/). On the schematic the flip of the resistor candidate spreads over 2.4 ps against 3.0 ps for the buffer alone (runs/frontend.csv), and its sampled level, 0.87 to 0.95 V, is the buffer's, so the slope error itself remains and the resistor offsets it. The length of XRC is the trim. It was set last, on the extracted netlist, because the wiring of CLKR adds to the RC, and there the flip spreads over less (see Sign-off). The rppd sheet resistance is 260 ohm per square at the res_typ corner, which signoff's corners use. Its bcs and wcs corners (234 and 286 ohm per square) would move the flip by about 1 ps. That figure is an estimate from a sensitivity of 5.4 ps per um of resistor length, read at tt on the extracted netlist with lengths of 1.6 and 2.0 um (runs not recorded), and the resistor corners were not simulated.
+
+The earlier choices for the second input stay below for the record.
+
+Static threshold of the first layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first layout the second input of the pair was a static threshold VREF near 1.06 V, taken from two PMOS devices in series with their gates on VSS. The upper one works in triode and the lower one in saturation, so the ratio of their lengths sets the level, and the pair draws a few microamperes. An NMOS gate capacitor (XMVC) decouples VREF. The threshold lies well above mid-supply on purpose. REF keeps rising while the latch integrates, so the two sides balance when REF has risen by about as much as the latch needs to integrate, and the threshold sets where that balance falls. The level was therefore the trim of the aperture compensation, and it was set on the extracted netlist (see Aperture). Both devices are PMOS, so the level moves little over the process corners.
 
 A complement of REF from an inverter was the alternative, and it was simulated with the same output stage (table below). Its flip skew is +31 ps at the pins at tt, and it has no level to trim. The complement also falls during evaluation whenever REF rises after the CLK edge, so the device on the complement turns off. If the latch has already chosen that side, its source node can no longer discharge. In a transient of the complement variant near its flip point at tt, the outputs stalled part way and had not resolved when CLK fell. A static threshold keeps the reference device conducting through evaluation, so the latch always completes.
 
@@ -59,7 +67,7 @@ The flip skew after a forced EARLY and after a forced LATE decision was found by
 ==========================================  ===========  ===========  ==========
 netlist                                     after EARLY  after LATE   difference
 ==========================================  ===========  ===========  ==========
-threshold, two inverters, NAND2 (this one)  -14.05 ps    -14.09 ps    0.04 ps
+threshold, two inverters, NAND2 (first)     -14.05 ps    -14.09 ps    0.04 ps
 threshold, NAND2 on OP and ON               -11.36 ps    -18.25 ps    6.89 ps
 complement, two inverters, NAND2            31.53 ps     31.36 ps     0.17 ps
 complement, NAND2 on OP and ON              33.77 ps     29.55 ps     4.22 ps
@@ -70,14 +78,16 @@ Time offset
 
 The time offset is the skew t(REF at 50%) - t(CLK at 50%), taken at the pins, at which the decision flips. The offset testbench (benches/offset.sp, driven by enatune.offset) measures it after a forced EARLY and after a forced LATE decision, in one transient of four clock edges at 1 GHz. Edge A forces EARLY, edge B is probed, edge C forces LATE and edge D is probed. The REF pulse before each probed edge falls 425 ps ahead of it in both cases. time_offset_ps is the mean of the two flips, and time_offset_after_early_ps and time_offset_after_late_ps are held to the same limits by rows of their own.
 
-The internal threshold VREF is kicked by the pair's drains and by the tail every cycle and settles over about ten clock periods (time constant 2.4 to 2.9 ns), about 24 mV above its DC level at tt after extraction. REF reaches the pins at 14.4 mV/ps, so this is worth about 1.7 ps. A settle run (benches/settle.sp) therefore clocks the block for 12 periods with a REF edge at every clock edge, and the offset, level, kickback and regeneration testbenches start VREF from its value there by `.ic`. VREF still moves with the REF pattern of the last cycles. At tt after extraction it stood 4.6 mV below its settled value before edge B and 0.4 mV below before edge D, so the two probes see the threshold about 0.3 ps apart.
+The testbenches keep a settle run (benches/settle.sp), which clocks the block for 12 periods with a REF edge at every clock edge and starts VREF from its value there by `.ic`. It was needed for the static threshold of the first layout, which settled over about ten clock periods. VREF is now driven by the CLK buffer, so the `.ic` only sets its first value.
 
-The flip is found by a search of at most eight transient runs: the settle run, both ends of a window of +-24 ps around a REF source lead of -3 ps, two bisections, and then secant steps. The secant works on the latch's differential output v(OP) - v(ON) at fixed times from 40 to 450 ps after the edge, mapped by atanh(v / VDD) so that it stays nearly linear in the skew as the outputs approach the rails, and it takes the latest time at which neither end exceeds 95% of the supply. The flip is found when its bracket is at most 0.1 ps wide, or at most 2 ps wide with the differential on the side of each end's decision, in which case the flip is where the line between the two ends crosses zero. A search that cannot bracket the flip in its window, or does not close in its runs, fails the run and prints no number.
+The flip is found by a search of at most twelve transient runs: both ends of a window of +-24 ps around a REF source lead of -3 ps, two bisections, and then secant steps. The secant works on the latch's differential output v(OP) - v(ON) at fixed times from 40 to 450 ps after the edge, mapped by atanh(v / VDD) so that it stays nearly linear in the skew as the outputs approach the rails, and it takes the latest time at which neither end exceeds 95% of the supply. The flip is found when its bracket is at most 0.1 ps wide, or at most 2 ps wide with the differential on the side of each end's decision, in which case the flip is where the line between the two ends crosses zero. A search that cannot bracket the flip in its window, or does not close in its runs, fails the run and prints no number.
 
-Near its flip the latch can leave the clock-high phase without having resolved. The SR latch then keeps the previous decision, so the decision flips later than the differential crosses zero (an undecided window on the side away from the previous decision). The search steps out of such a window by steps that grow fourfold, and at ss_cold after extraction it does not close in eight runs. A probe so close to the flip that the outputs are less than half the supply apart when read, 50 ps before the next edge, also fails the run.
+Near its flip the latch can leave the clock-high phase without having resolved. The SR latch then keeps the previous decision, so the decision flips later than the differential crosses zero (an undecided window on the side away from the previous decision). The search steps out of such a window by steps that grow fourfold, and inside it only halving narrows the bracket, which is why the search has twelve runs. With the buffered front end both pair gates end at VDD, so near the flip only regeneration decides. At ss_cold and ss_hot after extraction a probe near the flip leaves EARLY and LATE both between 0.38 and 0.79 V 50 ps before the next edge, so the SR latch itself has not resolved, and the run fails without a figure. A probe so close to the flip that the outputs are less than half the supply apart when read, 50 ps before the next edge, also fails the run.
 
 Aperture
 ~~~~~~~~
+
+This section describes the static threshold of the first layout, whose flip followed the latch's aperture delay. The buffered front end replaced it.
 
 The latch decides on the level of REF at an effective sampling instant, the aperture delay after the CLK edge, when the pair has pulled P and Q low enough for the cross-coupled NMOS to take over. The flip lies where REF reaches the balance level at that instant, so the time offset is the aperture delay less (balance level - VDD/2) / (REF slope). The balance level is the static REF level at which the latch balances (benches/level.sp, enatune.level). The aperture study (studies/aperture/aperture.py) ran the offset search with up to 16 runs and the level search at every corner, on the schematic and on the extracted netlist of commit 5e3beb0, and wrote runs/aperture.csv. Skews are at the pins.
 
@@ -102,74 +112,92 @@ A compensation that tracks must move the balance level by the REF slope times th
 Front-end candidates
 ~~~~~~~~~~~~~~~~~~~~
 
-The front-end study replaces the static threshold by inverter chains that carry REF to one gate of the pair and CLK to the other (studies/frontend/variants.py writes the netlists, studies/frontend/study.py runs them). A delay common to both paths then appears on both sides and cancels, whatever the latch's aperture, as long as the two ramps reach the gates with equal slopes and equal delays. Each candidate was searched on the schematic at the seven corners, after a forced EARLY and a forced LATE decision, with REF at the specification's 50 ps 20-80% edge and with REF at 30 ps, equal to CLK. The figures are from runs/frontend.csv (``python studies/frontend/study.py`` on commit b1cbcaa, up to 16 runs a search). The sampled level is the pin-referred level at which a candidate compares the two ramps, VDD/2 - (skew at 50 ps - skew at 30 ps) / 27.8 ps/V.
+The front-end study replaces the static threshold by inverter chains that carry REF to one gate of the pair and CLK to the other (studies/frontend/variants.py writes the netlists from studies/frontend/static.spice, the first layout's netlist, and studies/frontend/study.py runs them). A delay common to both paths then appears on both sides and cancels, whatever the latch's aperture, as long as the two ramps reach the gates with equal slopes and equal delays. Each candidate was searched on the schematic at the seven corners, after a forced EARLY and a forced LATE decision, with REF at the specification's 50 ps 20-80% edge and with REF at 30 ps, equal to CLK. The figures are from runs/frontend.csv: the first four candidates from ``python studies/frontend/study.py`` on commit b1cbcaa (a settle run and up to 15 search runs), and the resistor candidate, which is the block's own netlist, from ``python studies/frontend/study.py --add resistor`` on the tree of this change. The sampled level is the pin-referred level at which a candidate compares the two ramps, VDD/2 - (skew at 50 ps - skew at 30 ps) / 27.8 ps/V.
 
 ==================  ======================================  =====================  =====================  ==================
 candidate           front end                               flip skew, REF 50 ps   flip skew, REF 30 ps   sampled level
 ==================  ======================================  =====================  =====================  ==================
-static threshold    none (the netlist of today)             -18.72 to -11.29 ps    -5.96 to +1.51 ps      1.034 to 1.074 V
+static threshold    none (the first layout)                 -18.72 to -11.29 ps    -5.96 to +1.51 ps      1.034 to 1.074 V
 buffer              inverters n 0.5 p 1 um, then n 1 p 2    -11.50 to -8.49 ps     -1.81 to -0.94 ps      0.872 to 0.949 V
 light               inverters n 0.15 p 0.5 um, then         -9.88 to -6.79 ps      -0.83 to -0.24 ps      0.836 to 0.930 V
                     n 0.5 p 1
 rc                  the light chains behind a transmission  -4.30 to -0.88 ps,     -3.59 to -1.14 ps,     0.591 to 0.632 V
                     gate of 0.15 x 1 um devices a side      none at ss_cold and    none at ss_cold and
                                                             ss_hot                 ss_hot
+resistor (chosen)   the buffer chains, an rppd of 0.5 x     -6.91 to -4.48 ps      +2.77 to +3.08 ps      0.872 to 0.945 V
+                    1.935 um before the CLK chain, pair
+                    units of two fingers
 ==================  ======================================  =====================  =====================  ==================
 
-With equal slopes the buffer and light chains cancel the aperture to within 2 ps and 0.83 ps at every corner, against a spread of 7.4 ps for the static threshold. With the specification's slower REF edge both keep an offset of about -7 to -12 ps, which is the slope error. A comparison of unequal slopes is a threshold comparison at the level where the ramps are sampled, and the flip moves by 27.8 ps for every volt by which that level departs from VDD/2. Both chains sample 0.24 to 0.35 V above mid-supply. Their first inverter's ratio of NMOS to PMOS width hardly moves this (a sweep of the light chain's first stage from n 0.15 p 0.5 to n 0.5 p 0.2 um at tt read 0.88 to 0.92 V, not recorded in runs/), so the level is not the inverter's switching point but the longer delay of a stage driven by a slower ramp.
+With equal slopes the buffer and light chains cancel the aperture to within 2 ps and 0.83 ps at every corner, against a spread of 7.4 ps for the static threshold. With the specification's slower REF edge both keep an offset of about -7 to -12 ps, which is the slope error. A comparison of unequal slopes is a threshold comparison at the level where the ramps are sampled, and the flip moves by 27.8 ps for every volt by which that level departs from VDD/2. Both chains sample 0.24 to 0.35 V above mid-supply. Their first inverter's ratio of NMOS to PMOS width hardly moves this (a sweep of the light chain's first stage from n 0.15 p 0.5 to n 0.5 p 0.2 um at tt read 0.88 to 0.92 V, not recorded in runs/), so the level is not the inverter's switching point but the longer delay of a stage driven by a slower ramp. A stage's output crosses mid-supply once its input has moved past the switching point for a time that grows as its input slope falls, and a faster, lightly loaded first stage shortens that time only slowly, as the square root of its load over its transconductance. A schematic sweep of first stages up to n 2 p 3 um (not recorded in runs/) left 6 to 10 ps, so a buffer alone cannot reach the 1 ps rows.
 
-The rc candidate gives both first stages ramps of about equal slope through matched transmission gates, and its sampled level lies within 32 mV of mid-supply at the five corners where it decides, as the architecture asks (36 mV). Its offset of -4.3 to -0.9 ps is what remains of the differences between the two paths, of which the REF pin's 1 kohm source is one; the study has not separated them. At ss the gates are too slow: at ss_hot the forced LATE decision does not take, and at ss_cold the latch is undecided 950 ps after the edge. The flips after EARLY and after LATE differ by 1.7 ps at tt_hot. The next attempt needs a faster filter at ss that still equalises the slopes, and a trim of the remaining offset that follows it over temperature.
+The rc candidate gives both first stages ramps of about equal slope through matched transmission gates, and its sampled level lies within 32 mV of mid-supply at the five corners where it decides, as the architecture asks (36 mV). Its offset of -4.3 to -0.9 ps is what remains of the differences between the two paths, of which the REF pin's 1 kohm source is one; the study has not separated them. At ss the gates are too slow: at ss_hot the forced LATE decision does not take, and at ss_cold the latch is undecided 950 ps after the edge. The flips after EARLY and after LATE differ by 1.7 ps at tt_hot.
 
-Sigma was taken over 40 fixed-seed mismatch samples at tt and at ss_cold with the 50 ps edge, on the schematic. A sample whose search did not close is left out, and the count is given. Energy is the energy testbench at tt and ff_hot with REF 5 ps either side of the candidate's own flip at that corner, so that the latch toggles every cycle as the testbench requires.
+The resistor candidate keeps the buffer chains and puts a poly resistor before the CLK chain (see Front end). On the schematic its flip lies 4.5 to 6.9 ps early, because its length was trimmed on the extracted netlist, where the wiring of CLKR adds to the RC. Its spread over the corners, 2.4 ps, is smaller than the buffer's 3.0 ps, and with REF at 30 ps the flip stays within 0.31 ps over the corners. Its sampled level is the buffer's, so the slope error is offset, not removed.
 
-==================  ===================  ===================  ===========  ===========
-candidate           sigma at tt          sigma at ss_cold     energy, tt   energy, ff_hot
-==================  ===================  ===================  ===========  ===========
-static threshold    5.35 ps (33 of 40)   4.47 ps (31 of 40)   79.2 fJ      85.6 fJ
-buffer              3.30 ps (40 of 40)   4.34 ps (40 of 40)   119.4 fJ     126.2 fJ
-light               5.30 ps (40 of 40)   7.28 ps (40 of 40)   101.7 fJ     107.6 fJ
-rc                  13.01 ps (33 of 40)  no sample decided    99.1 fJ      112.3 fJ
-==================  ===================  ===================  ===========  ===========
+Sigma was taken over 40 fixed-seed mismatch samples at tt and at ss_cold with the 50 ps edge, on the schematic. A sample whose search did not close is left out, and the count is given. Energy is the energy testbench at tt and ff_hot with REF 5 ps either side of the candidate's own flip at that corner, so that the latch toggles every cycle as the testbench requires. The held kickback is the specification's (REF held at the candidate's balance level through 1 kohm), and the edge kickback is the largest excursion of the REF pin from its source while REF's edges cross at the candidate's flip (studies/frontend/kickback_edge.sp). A ramp through 1 kohm into the pin's capacitance lags by a steady amount, about 33 mV for the buffer and resistor candidates and 15 mV for the light one, and that lag is part of the edge figure. The kickback columns of the first four candidates come from ``python studies/frontend/study.py --kickback-only`` on the tree of this change.
 
-Every candidate misses the 1 ps sigma row and the 60 fJ energy row on the schematic, the static threshold included. The minimum-width first stage of the light chain adds its own mismatch, as R16 of the design review warns, and the slow ramps behind the transmission gates turn the pair's offset voltage into a large time offset. The buffer chain has the smallest sigma, with the widest first stage, and costs 40 fJ more than the static threshold, because both chains switch every cycle on the CLK side.
+==================  ===================  ===================  ===========  ===========  =================  ===================
+candidate           sigma at tt          sigma at ss_cold     energy, tt   energy,      kickback, held     kickback, edge
+                                                                           ff_hot
+==================  ===================  ===================  ===========  ===========  =================  ===================
+static threshold    5.35 ps (33 of 40)   4.47 ps (31 of 40)   79.2 fJ      85.6 fJ      72.6 to 104.8 mV   110.0 to 135.7 mV
+buffer              3.30 ps (40 of 40)   4.34 ps (40 of 40)   119.4 fJ     126.2 fJ     1.7 to 3.3 mV      46.4 to 58.5 mV
+light               5.30 ps (40 of 40)   7.28 ps (40 of 40)   101.7 fJ     107.6 fJ     1.2 to 2.2 mV      21.2 to 26.9 mV
+rc                  13.01 ps (33 of 40)  no sample decided    99.1 fJ      112.3 fJ     0.2 to 0.4 mV, at  31.2 to 52.2 mV
+                                                                                        ff only
+resistor (chosen)   3.03 ps (40 of 40)   3.89 ps (39 of 40)   115.4 fJ     122.2 fJ     1.7 to 3.0 mV      46.4 to 58.5 mV
+==================  ===================  ===================  ===========  ===========  =================  ===================
 
-The hand check of the sampled level runs the static threshold at tt, where the level that the 50 and 30 ps runs give must agree with the balance level of the level testbench within a quarter of its distance from mid-supply (tests/test_frontend.py). The study has not yet run the kickback of the candidates, and the static threshold stays in the block until a candidate is chosen.
+Every candidate misses the 1 ps sigma row and the 60 fJ energy row on the schematic, the static threshold included. The minimum-width first stage of the light chain adds its own mismatch, as R16 of the design review warns, and the slow ramps behind the transmission gates turn the pair's offset voltage into a large time offset. The buffer chain has the smallest sigma of the first four, with the widest first stage, and costs 40 fJ more than the static threshold, because both chains switch every cycle. The held kickback falls from 73 to 105 mV for the static threshold to a few mV behind a buffer, because REF then drives only an inverter held at its switching point. The rc candidate's level search did not close at five corners.
+
+The resistor candidate was chosen. It has the buffer's sizes, it had the lowest sigma of all on the schematic (3.03 ps at tt), its energy is within 4 fJ of the buffer's, and its trim brings the flip within the 1 ps rows at the corners where the search closes after extraction. The light chain would save 14 fJ but has 75% more sigma on the schematic, and the rc candidate does not decide at ss. After extraction the chosen front end's sigma grows to 4 to 5 ps (see Sign-off).
+
+The hand check of the sampled level runs the static threshold at tt, where the level that the 50 and 30 ps runs give must agree with the balance level of the level testbench within a quarter of its distance from mid-supply (tests/test_frontend.py).
 
 Layout
 ------
 
-layout/bbpd.py draws the block in one top cell from the kit's SG13_dev PCells and reads every W, L and ng from the netlist. It stops with an error on a finger width outside the drawable set 0.15, 0.2, 0.3, 0.5, 1.0 and 2.0 um. The input pair is one ABBA row of four units with a dummy at each end. Every matched row has a dummy at each end, with gate, drain and source on its rail, so LVS drops it. A closed ptap guard ring surrounds the input pair, the tail and the latch NMOS, and every PMOS sits in one n-well with a 1 um ntap. P and Q, OP and ON and the two output nets are routed with mirrored shapes. Every port is labelled on metal in the top cell. `make layout` writes build/gds/bbpd.gds.
+layout/bbpd.py draws the block in one top cell from the kit's SG13_dev PCells and reads every W, L and ng, and the resistor's W and L, from the netlist. It stops with an error on a finger width outside the drawable set 0.15, 0.2, 0.3, 0.5, 1.0 and 2.0 um, and on a resistor below the PCell's 0.5 um. Rows are mirrored about the vertical axis, so the two buffers, their nets (REF and CLKR, REFB and CLKB, REFG and VREF), P and Q, OP and ON and the output nets are drawn as mirror images, and the CLK trunk runs on the axis, equidistant from both halves. The input pair is a cross-quad of two-finger units in two rows, XM1A and XM2A above XM2B and XM1B, with the tail switch on the axis between the lower two and a dummy at each end of both rows. Every matched row has a dummy at each end, with gate, drain and source on its rail, so LVS drops it. A closed ptap guard ring surrounds the input pair, the tail and the latch NMOS, and every PMOS sits in one n-well with a 1 um ntap. The NMOS of the buffers sit below the ring, the PMOS between the ring and the latch PMOS, and the resistor lies in a row of its own at the bottom, with its CLK end under the clock trunk. Every port is labelled on metal in the top cell. `make layout` writes build/gds/bbpd.gds, 11.07 x 25.84 um (286.0 um2).
+
+Where a pair of mirrored nets must cross, as REFG and VREF do in the lower pair row, the two wires take two Metal2 levels, so their extracted capacitance is not exactly equal. `make gatenet` extracts the block with `signoff extract` and compares, for REFG and VREF and for REFB and CLKB, the total wiring capacitance of each net and its coupling to CLK (enatune/gatenet.py). A schematic run of the two buffers gave a sensitivity of 2.84 ps per fF on a gate net and 7.0 ps per fF on REFB or CLKB at ss_hot, the worst corner (runs not recorded). With 0.1 ps allowed to each pair, the bounds are 35.2 aF and 14.3 aF. On the current layout the totals differ by 49.8 aF on the gate nets (7.59 against 7.64 fF) and by 19.9 aF on REFB and CLKB, worth about 0.14 ps each, so both rows miss and stand in signoff/pending (enatune:gatenet). The coupling to CLK is equal within 1.1 aF. On the gate nets most of the difference is the crossing in the lower pair row, where REFG couples 51 aF less to P than VREF does to Q. On REFB and CLKB it is the coupling to the first inverter's input, because the CLKR trunk runs down to the resistor and REF's does not. A mirror-image dummy resistor on REF would remove the second part, and is not drawn.
 
 Sign-off
 --------
 
-`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on commit 4e0c64b, which took 250 s wall and 1,835 CPU seconds on 8 cores. That run was made in a work tree where signoff had run before, and whether it reused earlier results was not checked. In CI on a fresh clone of commit 2eab6ff, with the machine otherwise idle, the signoff run took 489 s wall and 3,685 CPU seconds, over the budget of about 3,000 CPU seconds for the BBPD. The 127 offset searches (7 corners and 120 samples) took 2,509 of them, about 20 s each, and the noise, energy and sequence testbenches 439, 244 and 225. The offset testbench's time step was therefore raised from 2 to 4 ps. On the extracted netlist that cut a search from 15 to 17 s to 10 to 12 s at tt, tt_cold, ss_hot and ff_cold and moved the flips by 0.02 to 0.07 ps, while a 1 ps step moves them by 0.02 to 0.04 ps the other way (``python -m enatune.offset`` with copies of the testbench, not recorded in runs/). CI on commit d08e00b, with the 4 ps step and the machine otherwise idle, took 455 s wall and 3,368 CPU seconds for the signoff run. The offset searches took 1,952 of them, and noise, energy and sequence 511, 309 and 271. Those three took 15 to 25% longer than in the run on 2eab6ff without any change to them, so a figure of this kind varies by that much from run to run. The run is still about 12% over the budget, and the item stands open in signoff/pending (enatune:signoff_budget). Every row that fails stands in signoff/pending with its figure.
+`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist, with wire resistance (`parasitics = "rc"`), at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on the tree of this change with the machine otherwise idle (`make signoff-bbpd`, 824 s wall and 6,128 CPU seconds on 8 cores). CI repeats it on every commit. The budget for the BBPD is about 3,000 CPU seconds, so the run stands open in signoff/pending (enatune:signoff_budget). The offset searches took 3,782 of the CPU seconds, and noise, energy, sequence, regeneration, kickback and clock-to-output 836, 446, 406, 241, 201 and 163. Extraction with wire resistance doubled the time of a run against the earlier extraction without it. The clock-to-output, energy and sequence testbenches now print every 2 ps instead of 1 ps, which halved their time, and the offset, level and kickback testbenches no longer run the settle testbench. Every row that fails stands in signoff/pending with its figure.
 
 ================================  ==========  =============================================================  ==========
 row                               limit       after extraction                                               status
 ================================  ==========  =============================================================  ==========
-drc, lvs, pex                     clean       clean, 32 devices and 6 ports match                            met
-area                              300 um2     258.2 um2                                                      met
-time_offset_nominal               1 ps        -4.91 (ff_cold) to +4.30 ps (ss_hot), no figure at ss_cold     missed
-time_offset_mean                  1 ps        -1.70 ps at tt (38 of 40 samples), -4.85 ps at ff_hot, none    missed
-                                              at ss_cold
-time_offset_sigma                 1 ps        2.82 ps at tt (38 of 40), 3.01 ps at ff_hot, none at ss_cold   missed
+drc, lvs, pex                     clean       clean                                                          met
+area                              300 um2     286.0 um2                                                      met
+time_offset_nominal               1 ps        -0.85 (tt_cold) to +0.96 ps (tt_hot), -0.22 ps at tt, no       missed
+                                              figure at ss_cold and ss_hot
+time_offset_mean                  1 ps        +0.07 ps at tt, +1.13 ps at ff_hot (40 of 40 samples each),    missed
+                                              none at ss_cold
+time_offset_sigma                 1 ps        4.96 ps at tt, 4.02 ps at ff_hot, none at ss_cold              missed
 time offset after EARLY, LATE     1 ps        own rows, same limits, figures in signoff/pending              missed
-clk_to_q                          150 ps      266 to 389 ps, no figure at ss_cold and ss_hot                 missed
-energy                            60 fJ       122 to 139 fJ, no figure at ss_hot and ff_cold                 missed
-decision_errors                   0           8 at ss_hot, 7 at ff_cold, 0 elsewhere                         missed
-slow_reference_sequence           0           1 at ss_hot, 0 elsewhere                                       missed
-kickback                          40 mV       49.6 to 62.5 mV (ff_cold)                                      missed
-regeneration_tau (stretch)        20 ps       47.6 to 125.1 ps (ss_cold)                                     missed
-noise_resolution (stretch)        0.3 ps      0.047 to 0.208 ps (ss_hot)                                     met
+clk_to_q                          150 ps      369 to 647 ps (ss_hot)                                         missed
+energy                            60 fJ       218 to 227 fJ (ff_hot)                                         missed
+decision_errors                   0           0 at every corner                                              met
+slow_reference_sequence           0           1 at tt_hot, 0 elsewhere                                       missed
+kickback                          40 mV       9.8 to 16.0 mV (ss_cold)                                       met
+regeneration_tau (stretch)        20 ps       46.9 to 83.2 ps (ss_hot), no figure at ss_cold                 missed
+noise_resolution (stretch)        0.3 ps      0.13 to 0.38 ps (ss_cold)                                      missed
 ================================  ==========  =============================================================  ==========
 
-A sample or corner without a figure is one whose offset search did not close in its eight runs. At ss_cold every search stopped in an undecided window (see Time offset), and at tt two samples stopped with their bracket at 0.5 and 0.125 ps.
+At the five corners where the search closes, the trimmed front end holds the nominal flip within the 1 ps rows after either forced decision, against -4.9 to +4.3 ps for the static threshold of the first layout. The block still misses the offset rows, for two reasons. At ss_cold and ss_hot a probe near the flip leaves the SR latch undecided 50 ps before the next edge (EARLY and LATE between 0.38 and 0.79 V), so the search gives no figure; the latch regenerates with a tau of 83 to 125 ps there, and the buffers take about 100 ps of the evaluation phase before the pair conducts. The mismatch of the buffers gives a sigma of 4 to 5 ps after extraction, against 3.0 ps on the schematic, because their wiring lengthens their delays. The kickback row is met, because REF drives only the first inverter of its buffer.
+
 
 Testbenches
 ~~~~~~~~~~~
 
-The kickback, regeneration and noise testbenches start from the balance level of REF (benches/level.sp), found by the same search on a static REF level with the latch's differential 450 ps after the edge as the decision. The kickback testbench (benches/kickback.sp, enatune.kickback) holds the REF source at that level behind 1 kohm and reports the largest excursion of the REF pin over two clock periods after the first. The regeneration testbench (benches/regen.sp, enatune.regen) holds REF 0.5 mV either side of the balance level and takes tau from the times at which |v(OP) - v(ON)| crosses 20 and 200 mV, checked against the 40 to 100 mV pair, which must agree within 20%. The noise testbench (enatune.noise) refers the noise of the cell at the start of evaluation to REF by .noise, adds it as a trnoise source in series with REF over 1 to 20 GHz, and divides the spread of the latch differential over 32 cycles at the flip by its sensitivity to skew.
+The kickback and noise testbenches start from the balance level of REF (benches/level.sp), found by the flip search on a static REF level with the latch's differential 450 ps after the edge as the decision. Through the buffers the decision is a steep function of that level, so the search bisects a window of 400 to 900 mV to 0.25 mV before it interpolates, within 17 runs. The kickback testbench (benches/kickback.sp, enatune.kickback) holds the REF source at that level behind 1 kohm and reports the largest excursion of the REF pin over two clock periods after the first.
+
+The regeneration testbench (benches/regen.sp, enatune.regen) drives REF by one edge through 1 kohm against one clock edge held high for 2.5 ns, so both pair gates end at VDD as in operation. A flip search on that testbench places the source, and two runs 0.05 ps either side of the flip take tau from the times at which |v(OP) - v(ON)| crosses 20 and 200 mV, checked against the 40 to 100 mV pair, which must agree within 20%. The 20 mV crossing must come after both gates are within 5% of VDD, so that no input difference drives the growth. A static REF level leaves REFG below VDD while VREF reaches it, and the growth there is driven by the input, which is why the earlier form of this testbench read 8 ps on the schematic at tt.
+
+The noise testbench (enatune.noise) holds REF and CLK at the balance level, where both buffers switch, and refers the noise at REFG to REF and the noise at VREF to CLK by .noise, each through its own path's gain. The two densities add in power, because the CLK path's noise moves the decision as the same voltage at REF would. The CLK resistor counts as part of the cell, and REF's 1 kohm, the testbench's source, does not. The pair's and latch's own noise is divided by the buffer's gain and left out (about 1% of the power at tt). A trrandom source in series with REF carries the sum over 1 to 20 GHz, and the spread of the latch differential over 32 cycles at the flip, divided by its sensitivity to skew, is the time noise. ngspice's trnoise source was replaced by trrandom, because its runs did not repeat under a fixed seed.
 
 Each kind of figure is compared once with a second calculation at tt on the schematic, in the tests:
 
@@ -178,15 +206,19 @@ figure          compared with                                    result on this 
 ==============  ===============================================  ==========================================
 time offset     REF 10 ps before and after the reported flip     EARLY and LATE, both histories
                 must give EARLY and LATE (tests/test_offset.py)
-kickback        charge through the REF devices' gate-drain and   -87.1 mV against -100.7 mV by hand
-                gate-source capacitance over the fall of P and
-                the tail, through 1 kohm (tests/test_kickback.py)
-tau             C of OP over gm of one cross-coupled inverter    45.9 ps against 37.0 ps by hand
-                at the balance .op (tests/test_regen.py)
-trnoise         the .noise spectrum through the same filter      ratio 0.96 to 1.00 at the seven corners
-                (tests/test_noise.py, and in every noise run)
+kickback        current C dv/dt through the first REF            -2.30 mV against -2.46 mV by hand
+                inverter's gate-drain capacitance, from the
+                fastest slew of REFB, through 1 kohm
+                (tests/test_kickback.py)
+tau             C of OP over gm of one cross-coupled inverter    45.1 ps against 37.0 ps by hand
+                at the metastable .op (tests/test_regen.py)
+noise density   4kT/gm of the first inverter of each buffer,     14.66 against 13.36 nV/sqrt(Hz) by hand
+                and 4kTR of the CLK resistor
+                (tests/test_noise.py)
+noise source    the .noise spectrum through the same filter      ratio 0.90 to 0.97 (schematic tt, ss_cold,
+                (tests/test_noise.py, and in every noise run)    ff_hot, extracted tt)
 ==============  ===============================================  ==========================================
 
-The energy figure at tt is compared with switched capacitance times 1.2 V squared on the extracted netlist by tests/test_energy_hand.py, which allows a ratio between 0.7 and 1.4. On this tree the bench gave 125.1 fJ against 114.6 fJ by hand, and 15.3 fJ into CLK against 14.9 fJ from the CLK net's capacitance.
+The energy figure at tt is compared with switched capacitance times 1.2 V squared on the extracted netlist by tests/test_energy_hand.py, which allows a ratio between 0.7 and 1.4. On this tree the bench gave 221.0 fJ against 176.7 fJ by hand, and 22.8 fJ into CLK against 24.0 fJ from the capacitance of CLK and CLKR. The hand figure leaves out the crossing current of the buffers' first inverters, whose inputs are slow ramps.
 
-The hand-sized block is about twice the energy limit after extraction, because wiring (54 fF in all) is as large as the device capacitance of the small latch, and it is too slow, because the latch regenerates from a small imbalance at 5 ps skew through heavily loaded nodes. Sizing by the tool and a tighter layout must close both.
+The block is over three times the energy limit after extraction. Wiring is 70 fF in all, and the buffers' nets carry the most of it (VREF, REFG, CLKB and REFB 9.8 to 12.7 fF each with their devices), because their trunks cross the guard ring from the buffer rows to the pair. The latch is too slow, because it regenerates through heavily loaded nodes. Sizing by the tool and a tighter layout must close both.

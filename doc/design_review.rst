@@ -74,7 +74,7 @@ Findings R1 to R11
 Findings R12 to R16
 -------------------
 
-These findings came from the review of the architecture's front end that cancels the aperture. The front end is not chosen yet (enatune:frontend_study), so most of them are covered only in part.
+These findings came from the review of the architecture's front end that cancels the aperture. The block now has matched buffers on REF and CLK with a poly resistor on the CLK side (doc/bbpd.rst, Front end).
 
 .. list-table::
    :header-rows: 1
@@ -88,28 +88,28 @@ These findings came from the review of the architecture's front end that cancels
    * - R12
      - high
      - Unequal slopes of CLK and REF make a ramp comparison a threshold comparison at the sampled level, 27.8 ps per volt off mid-supply.
-     - Every candidate also runs with REF at 30 ps, and the sampled level is taken from the two runs.
-     - runs/frontend.csv (both edges at every corner) and tests/test_frontend.py, which checks the sampled level of the static threshold against its balance level at tt.
+     - Every candidate also runs with REF at 30 ps, and the sampled level is taken from the two runs. The chosen front end slows the CLK ramp at its first inverter with a resistor, so that both first inverters see like ramps.
+     - runs/frontend.csv (both edges at every corner, five front ends) and tests/test_frontend.py, which checks the sampled level of the static threshold against its balance level at tt.
    * - R13
      - high
      - Gate nets of the pair that are not mirror images move the flip by about 1 ps per few tenths of a femtofarad.
-     - Mirrored gate nets and an own check of their capacitance and coupling to CLK on the extracted netlist.
-     - Not built; it follows the choice of the front end (enatune:frontend_study).
+     - The buffers, their nets and the pair's gate nets are drawn as mirror images about the CLK trunk, with a cross-quad pair. enatune/gatenet.py compares the two sides' wiring capacitance and coupling to CLK on the extracted netlist against bounds of 0.1 ps each.
+     - `make gatenet` in CI and tests/test_gatenet.py (cases just past each bound with either side larger, a missing net, a garbled value). The totals miss their bounds by 14.6 and 5.6 aF, where the gate nets cross and where only CLKR runs down to the resistor (enatune:gatenet).
    * - R14
      - high
      - A biased front end slews slowly and recovers late after REF falls.
      - Biased candidates run the energy and sequence testbenches at all seven corners.
-     - No candidate so far is biased. Energy has not been run for any candidate (enatune:frontend_study).
+     - No candidate is biased. Every candidate switches rail to rail, and the chosen one runs the energy and sequence testbenches at all seven corners in the signoff run.
    * - R15
      - medium
      - Pair units of one finger leave the half-width fault no legal value.
      - Even finger counts, and the fault halves both units of one leg.
-     - Not built (enatune:fault:input_half_width).
+     - Every pair unit is w=1u ng=2, so one leg at w=0.5u ng=1 is a legal patch. The fault waits for time_offset_mean to pass (enatune:fault:input_half_width).
    * - R16
      - medium
      - Small buffers add sigma that energy pressure hides.
      - Each candidate records its sigma and is chosen on sigma, offset and energy together.
-     - The sigma columns of runs/frontend.csv, from 40 samples at tt and ss_cold.
+     - The sigma columns of runs/frontend.csv, from 40 samples at tt and ss_cold. The chosen front end keeps the buffer candidate's sizes, which had the lowest sigma.
 
 Cases from a second review
 --------------------------

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from enatune import kit, lut, lutcheck, pelgrom, pelgromcheck, pending, primitives
+from enatune import gatenet, kit, lut, lutcheck, pelgrom, pelgromcheck, pending, primitives
 from enatune.lut import LutError
 from enatune.netlist import NetlistError
 from enatune.pelgrom import PelgromError
@@ -89,6 +89,10 @@ def command_detect(arguments):
     return 0
 
 
+def command_gatenet(arguments):
+    return gatenet.run(arguments.netlist, pending_row="enatune:gatenet")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="enatune", description="equation-based sizing on " + kit.KIT)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -114,6 +118,10 @@ def main(argv=None):
     detection = commands.add_parser("detect", help="print the pairs, mirrors and matched groups of a design")
     detection.add_argument("design", type=Path, help="design folder with spec.toml, such as designs/bbpd")
     detection.set_defaults(handler=command_detect)
+
+    mirror = commands.add_parser("gatenet", help="compare the mirrored gate nets of an extracted netlist")
+    mirror.add_argument("netlist", type=Path, help="extracted netlist, such as build/extracted/bbpd.spice")
+    mirror.set_defaults(handler=command_gatenet)
 
     arguments = parser.parse_args(argv)
     try:

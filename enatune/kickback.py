@@ -50,9 +50,9 @@ def read_figures(figures, level):
     ]
 
 
-def measure(target):
-    level, _flip = flip_level(target)
-    params = {"ref_level": level, "vref_start": settled_reference(target)}
+def measure(target, settle=None):
+    level, _flip = flip_level(target, settle)
+    params = {"ref_level": level, "vref_start": settled_reference(target, settle)}
     figures = target.run(BENCH, params, expect=FIGURES)
     return read_figures(figures, level) + [("kickback_runs", float(target.runs))]
 

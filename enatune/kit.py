@@ -12,6 +12,9 @@ KIT = "ihp-sg13g2"
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 DEVICES = (NMOS, PMOS)
+RESISTOR = "rppd"
+# the rppd PCell's least width and length, in um
+RESISTOR_MIN = 0.5
 
 # sizes in um
 MIN_L = 0.13
@@ -23,6 +26,8 @@ VDD = 1.2
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 MODEL_LIBRARY = "cornerMOSlv.lib"
+# the poly resistors at their typical sheet resistance, as signoff loads them at corners that set no res
+RESISTOR_LIBRARY = "cornerRES.lib"
 
 
 class KitError(ValueError):
@@ -103,8 +108,10 @@ def deck_header(process="tt", temp=27.0, vdd=VDD, seed=None, mismatch=False, kit
     """Model, temperature, supply and seed lines that follow a deck's title line."""
     require(kit)
     library = models_dir(kit) / MODEL_LIBRARY
+    resistors = models_dir(kit) / RESISTOR_LIBRARY
     lines = [
         f".lib {library} {section(process, mismatch)}",
+        f".lib {resistors} res_typ" + ("_mismatch" if mismatch else ""),
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
     ]

@@ -4,8 +4,8 @@ With the reference held at a level through 1 kohm, one clock edge starts an eval
 latch's differential output at fixed times after the edge is the continuous quantity, and its
 sign 450 ps after the edge is the side. A high level gives EARLY, so the quantity is taken as
 v(on) - v(op), which grows with the level. The level is found by the flip search of
-enatune.search within seven runs after a settle run, to 0.05 mV (or to 2 mV with the differential on the side of
-each decision at both ends, by interpolation). Kickback, regeneration and noise benches start
+enatune.search within seventeen runs, to 0.05 mV (or to 0.25 mV with the
+differential on the side of each decision at both ends, by interpolation). Kickback, regeneration and noise benches start
 from this level.
 """
 
@@ -17,12 +17,13 @@ from enatune.search import FlipError, Probe, find_flips
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "level.sp"
 TIMES_PS = (40, 60, 80, 100, 150, 200, 300, 450)
-WINDOW_MV = (950.0, 1200.0)
-BISECTIONS = 1
-# one settle run and seven search runs
-RUNS = 8
+# the buffers' gain makes the decision a steep function of the level, so the search bisects to
+# within the 0.5 mV steps of the regeneration testbench before it interpolates
+WINDOW_MV = (400.0, 900.0)
+BISECTIONS = 11
+RUNS = 17
 RESOLUTION_MV = 0.05
-TOLERANCE_MV = 2.0
+TOLERANCE_MV = 0.25
 SATURATION = math.atanh(0.95)
 
 
@@ -38,10 +39,11 @@ def read_probe(figures, level_mv):
     return Probe(level_mv, values[-1] > 0, values, {"level_mv": level_mv})
 
 
-def flip_level(target):
-    """The balance level in volts, with the runs that found it; FlipError where none is found."""
+def flip_level(target, settle=None):
+    """The balance level in volts, with the runs that found it; FlipError where none is found.
+    A settle testbench, where given, starts the internal reference (enatune.offset)."""
 
-    vref_start = settled_reference(target)
+    vref_start = settled_reference(target, settle)
 
     def probe(points):
         (level_mv,) = points.values()
@@ -54,7 +56,7 @@ def flip_level(target):
         ["level"],
         *WINDOW_MV,
         bisections=BISECTIONS,
-        runs=RUNS - 1,
+        runs=RUNS,
         resolution=RESOLUTION_MV,
         tolerance=TOLERANCE_MV,
         saturation=SATURATION,

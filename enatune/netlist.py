@@ -10,9 +10,9 @@ from pathlib import Path
 from enatune import kit
 
 TERMINALS = ("d", "g", "s", "b")
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
-SUFFIXED = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])(?!\w)", re.IGNORECASE)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+SUFFIXED = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])(?!\w)", re.IGNORECASE)
 IGNORED_CARDS = (".end", ".global")
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv, ast.Pow: operator.pow}
 
@@ -228,6 +228,17 @@ def flatten(netlist, cell):
     return devices
 
 
+def check_kit_instance(instance, nets, params, count, where):
+    """A kit device or resistor must have its own number of nets, W and L, and no multiplier."""
+    if len(nets) != count:
+        raise NetlistError(f"{where}: {instance.name} has {len(nets)} nets, a {instance.cell} has {count}")
+    if "m" in params:
+        raise NetlistError(f"{where}: {instance.name} has m=, which this project does not use")
+    missing = [key for key in ("w", "l") if key not in params]
+    if missing:
+        raise NetlistError(f"{where}: {instance.name} has no {', '.join(missing)}")
+
+
 def expand(netlist, subcircuit, nets, scope, prefix, devices, stack):
     for instance in subcircuit.instances:
         where = f"{netlist.source}:{instance.line}"
@@ -236,19 +247,16 @@ def expand(netlist, subcircuit, nets, scope, prefix, devices, stack):
         for key, text in instance.params.items():
             params[key] = value(text, scope, where)
         if instance.cell in kit.DEVICES:
-            if len(local) != 4:
-                raise NetlistError(f"{where}: {instance.name} has {len(local)} nets, a {instance.cell} has four")
-            if "m" in params:
-                raise NetlistError(f"{where}: {instance.name} has m=, which this project does not use")
-            missing = [key for key in ("w", "l") if key not in params]
-            if missing:
-                raise NetlistError(f"{where}: {instance.name} has no {', '.join(missing)}")
+            check_kit_instance(instance, local, params, 4, where)
             fingers = params.get("ng", 1.0)
             if fingers < 1 or fingers != int(fingers):
                 raise NetlistError(f"{where}: {instance.name} has ng={fingers:g}")
             devices.append(
                 Device(prefix + instance.name, instance.cell, *local, w=params["w"] * 1e6, l=params["l"] * 1e6, fingers=int(fingers))
             )
+        elif instance.cell == kit.RESISTOR:
+            # a poly resistor is checked here but joins no primitive, so it stays out of the device list
+            check_kit_instance(instance, local, params, 3, where)
         elif instance.cell in netlist.subcircuits:
             child = netlist.subcircuits[instance.cell]
             if instance.cell in stack:

@@ -1,21 +1,33 @@
 """Noise-limited time resolution of the BBPD: the sigma, in ps of pin skew, of the decision
 threshold that device noise alone gives.
 
-ngspice has no device noise in a transient, so the noise is referred to the reference input. An
-.noise analysis of the cell biased as at the start of evaluation (clock high, reference at the
-balance level of enatune.level, P, Q, OP and ON held at the supply) gives the input-referred
-density, averaged over 1 to 20 GHz. That band covers the latch's noise bandwidth 1/(2 T) for an
-integration window T of 25 ps and longer; the density is flat within a few percent across it
-after the flicker corner. A trnoise source in series with the reference source then carries
-that density, 2 NA^2 NT, with NT = 4.8 ps, so that its own band of 104 GHz lies well above
-the latch's. Each run checks the trnoise setting against the .noise spectrum through a band-pass
-filter, and a setting that is off by more than 20% in rms fails the run.
+ngspice has no device noise in a transient, so the noise is referred to the reference input. REF
+and CLK each reach the input pair through a two-inverter buffer, and the first inverter of each
+gives most of the noise. An .noise analysis holds REF and CLK at the balance level of
+enatune.level, where both buffers switch, and P, Q, OP and ON at the supply. The REF path's
+noise is taken at REFG and referred to the REF source by that path's gain, and the CLK path's at
+VREF and referred to CLK by its own. The CLK path is the mirror image of the REF path, so its
+CLK-referred noise moves the decision as the same voltage at REF would, and the two densities
+add in power. The CLK path's resistor is part of the cell and counts, while REF's 1 kohm is the
+testbench's source and does not.
+
+The REF-referred density rises through 1 to 20 GHz as the buffer's gain falls, and white noise
+at REF reaches REFG through that same gain. Each path's density is therefore the one that gives
+the .noise power at its buffer output over the band, the band integral of the squared output
+density divided by that of the squared gain. A path whose gain at 1 GHz is below 2 is not at its
+switching point, and the run fails. A transient noise source in series with the reference source
+then carries the sum, 2 NA^2 NT, with a Gaussian value of rms NA every NT = 4.8 ps, so that its
+own band of 104 GHz lies well above the latch's. The source is ngspice's trrandom, because
+trnoise draws from a pool that ngspice fills from its process id at start-up, which setseed does
+not reach, and its runs do not repeat. Each run checks the source's setting against the .noise
+spectrum through a band-pass filter at 1 to 3 GHz, where the gain carries most of the output
+power, and a setting that is off by more than 20% in rms fails the run.
 
 The clock runs at 1 GHz with a reference edge every cycle. Noiseless runs on either side of the
-flip, after the internal threshold has settled, give the flip and the sensitivity of the latch
-differential output to pin skew at fixed times after the edge. A noisy run at the flip then
-gives the spread of that differential over 32 cycles (a linear drift removed), and the spread
-divided by the sensitivity is the time noise. Its statistical error is about 13%.
+flip, after two settling cycles, give the flip and the sensitivity of the latch differential
+output to pin skew at fixed times after the edge. A noisy run at the flip then gives the spread
+of that differential over 32 cycles (a linear drift removed), and the spread divided by the
+sensitivity is the time noise. Its statistical error is about 13%.
 """
 
 import math
@@ -30,15 +42,22 @@ NOISE_BENCH = ROOT / "benches" / "noise.sp"
 CHECK_BENCH = ROOT / "benches" / "noise_check.sp"
 CYCLES_BENCH = ROOT / "benches" / "noise_cycles.sp"
 
-# every trnoise step is a breakpoint, and one that falls on a clock corner (multiples of 25 ps)
+BAND_HZ = (1e9, 2e10)
+# the pair's and the latch's own noise are left out, because the buffer's gain cuts the pair's
+# 5 nV/sqrt(Hz) at its gate (tt, both gates at the supply) to about 1% of the power
+PATHS = ("ref", "clk")
+MIN_GAIN = 2.0
+
+# every noise step is a breakpoint, and one that falls on a clock corner (multiples of 25 ps)
 # can stop the run with a timestep too small, so the step keeps 0.6 ps clear of them
 NOISE_STEP_S = 4.8e-12
 FILTER_SECTIONS = 2
 CHECK_TOLERANCE = 0.2
 
 TIMES_PS = (60, 80, 100, 150, 200, 300)
-# the internal threshold settles over about ten cycles after the operating point
-SETTLE_CYCLES = 10
+# cycles run from the operating point before any is read; at tt on the schematic the first
+# already lay within 0.2% of the later ones, so two are kept
+SETTLE_CYCLES = 2
 MEASURED_CYCLES = 32
 # the pin lags the source by about 3 ps, and the settled flip lies a few ps early at the pin
 START_PS = -5.0
@@ -58,44 +77,94 @@ def series(figures, name):
 
 # .noise figures
 
+def noise_names():
+    return tuple(f"{path}_{quantity}" for path in PATHS for quantity in ("frequency", "density", "output"))
+
+
+def read_path(figures, path):
+    """(Hz, input-referred V/sqrt(Hz), output V/sqrt(Hz)) points of one path of a noise.sp run."""
+    frequencies = series(figures, f"{path}_frequency")
+    densities = series(figures, f"{path}_density")
+    outputs = series(figures, f"{path}_output")
+    if not len(frequencies) == len(densities) == len(outputs) or len(frequencies) < 2:
+        raise SpiceError(
+            f"the {path} spectrum has {len(frequencies)} frequencies, {len(densities)} densities "
+            f"and {len(outputs)} outputs"
+        )
+    if not frequencies[0] > 0 or any(not later > earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise SpiceError(f"the {path} spectrum's frequencies do not rise from above 0 Hz")
+    if not all(value > 0 for value in densities + outputs):
+        raise SpiceError(f"the {path} spectrum is not positive at every frequency")
+    return list(zip(frequencies, densities, outputs))
+
+
 def read_noise(figures):
-    """Band limits, band noise (V rms) and the input-referred spectrum of a noise.sp run."""
-    for name in ("pair_current_p", "pair_current_q"):
-        current = series(figures, name)[0]
-        if not current > 0:
-            raise SpiceError(f"the input pair draws no current from its drain ({name} = {current:.4g} A)")
-    low, high = series(figures, "band_low_hz")[0], series(figures, "band_high_hz")[0]
-    if not 0 < low < high:
-        raise SpiceError(f"the noise band {low:.4g} to {high:.4g} Hz is empty")
-    band_noise = series(figures, "band_noise")[0]
-    if not band_noise > 0:
-        raise SpiceError(f"the .noise analysis gives no input noise over the band ({band_noise:.4g} V)")
-
-    frequencies = series(figures, "spectrum_frequency")
-    densities = series(figures, "spectrum_density")
-    if len(frequencies) != len(densities) or len(frequencies) < 2:
-        raise SpiceError(f"the spectrum has {len(frequencies)} frequencies and {len(densities)} densities")
-    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
-        raise SpiceError("the spectrum's frequencies do not rise")
-    if not all(density > 0 for density in densities):
-        raise SpiceError("the input-referred spectrum is not positive at every frequency")
-    return (low, high), band_noise, list(zip(frequencies, densities))
+    """The points of the REF and CLK paths, on one frequency grid that spans the band."""
+    paths = {path: read_path(figures, path) for path in PATHS}
+    grids = [[point[0] for point in points] for points in paths.values()]
+    if any(len(grid) != len(grids[0]) or any(not math.isclose(a, b, rel_tol=1e-6) for a, b in zip(grid, grids[0]))
+           for grid in grids):
+        raise SpiceError("the REF and CLK spectra are not on one frequency grid")
+    low, high = BAND_HZ
+    if not grids[0][0] <= low < high <= grids[0][-1]:
+        raise SpiceError(f"the spectrum ({grids[0][0]:.4g} to {grids[0][-1]:.4g} Hz) does not span the band")
+    for path, points in paths.items():
+        gain = path_gain(points, low)
+        if gain < MIN_GAIN:
+            raise SpiceError(
+                f"the {path} buffer's gain at {low:.4g} Hz is {gain:.4g}, below {MIN_GAIN}, "
+                "so it is not at its switching point"
+            )
+    return paths
 
 
-def band_density(band, band_noise):
-    """The white density (V^2/Hz) that carries `band_noise` over `band`."""
+def value_at(points, frequency):
+    """A positive quantity at `frequency`, interpolated between (Hz, value) points on log scales."""
+    for (f0, v0), (f1, v1) in zip(points, points[1:]):
+        if f0 <= frequency <= f1:
+            share = math.log(frequency / f0) / math.log(f1 / f0)
+            return v0 * (v1 / v0) ** share
+    raise SpiceError(f"{frequency:.4g} Hz is outside the spectrum")
+
+
+def path_gain(points, frequency):
+    return value_at([(f, output / density) for f, density, output in points], frequency)
+
+
+def band_integral(points, low, high):
+    """Integral over frequency of (Hz, value) points from `low` to `high`, by trapezoids in log f."""
+    inside = [(low, value_at(points, low))] + [point for point in points if low < point[0] < high]
+    inside.append((high, value_at(points, high)))
+    return sum(
+        (f0 * v0 + f1 * v1) / 2 * math.log(f1 / f0) for (f0, v0), (f1, v1) in zip(inside, inside[1:])
+    )
+
+
+def path_density(points, band=BAND_HZ):
+    """The white density (V^2/Hz) at the input that gives the path's output power over `band`."""
     low, high = band
-    return band_noise**2 / (high - low)
+    output = band_integral([(f, output**2) for f, _, output in points], low, high)
+    gain = band_integral([(f, (output / density) ** 2) for f, density, output in points], low, high)
+    return output / gain
+
+
+def input_spectrum(paths):
+    """(Hz, V/sqrt(Hz)) of the paths' input-referred densities added in power."""
+    grid = [point[0] for point in paths[PATHS[0]]]
+    return [
+        (frequency, math.sqrt(sum(paths[path][index][1] ** 2 for path in PATHS)))
+        for index, frequency in enumerate(grid)
+    ]
 
 
 def trnoise_rms(density, step=NOISE_STEP_S):
-    """NA of a trnoise source with new values every `step` whose density is `density`."""
+    """rms NA of a source with a new Gaussian value every `step` whose density is `density`."""
     if not density > 0 or not step > 0:
-        raise SpiceError(f"no trnoise setting for a density of {density:.4g} V^2/Hz and a step of {step:.4g} s")
+        raise SpiceError(f"no noise source setting for a density of {density:.4g} V^2/Hz and a step of {step:.4g} s")
     return math.sqrt(density / (2 * step))
 
 
-# trnoise check
+# noise source check
 
 def filter_gain(frequency, low, high, sections=FILTER_SECTIONS):
     """Power gain of the check bench's filter."""
@@ -115,11 +184,11 @@ def filtered_rms(spectrum, low, high):
 def check_ratio(measured, expected, tolerance=CHECK_TOLERANCE):
     """measured / expected rms; a ratio off by more than `tolerance` fails."""
     if not expected > 0 or not measured > 0:
-        raise SpiceError(f"the trnoise check has no noise (transient {measured:.4g} V, .noise {expected:.4g} V)")
+        raise SpiceError(f"the noise check has no noise (transient {measured:.4g} V, .noise {expected:.4g} V)")
     ratio = measured / expected
     if abs(ratio - 1) > tolerance:
         raise SpiceError(
-            f"the trnoise source gives {measured * 1e3:.4g} mV rms through the check filter, where the "
+            f"the noise source gives {measured * 1e3:.4g} mV rms through the check filter, where the "
             f".noise spectrum gives {expected * 1e3:.4g} mV (ratio {ratio:.3f})"
         )
     return ratio
@@ -154,7 +223,7 @@ def read_cycles(figures, cycles):
 
 
 def run_cycles(target, at_ps, cycles, noise_rms=0.0):
-    # a noiseless run takes a long trnoise step, as every step is a breakpoint
+    # a noiseless run takes a long noise step, as every step is a breakpoint
     step = NOISE_STEP_S if noise_rms > 0 else 1e-9
     params = {"at": f"{at_ps:.6f}p", "noise_rms": noise_rms, "noise_step": step, "cycles": cycles}
     figures = target.run(CYCLES_BENCH, params, expect=cycle_names())
@@ -220,18 +289,14 @@ def detrended_sigma(values):
 
 
 def measure(target):
-    # input-referred noise and the trnoise setting
+    # input-referred noise and the source setting
     level, _ = flip_level(target)
-    figures = target.run(
-        NOISE_BENCH,
-        {"ref_level": level},
-        expect=("pair_current_p", "pair_current_q", "band_noise", "band_low_hz", "band_high_hz",
-                "spectrum_frequency", "spectrum_density"),
-    )
-    band, band_noise, spectrum = read_noise(figures)
-    density = band_density(band, band_noise)
+    figures = target.run(NOISE_BENCH, {"ref_level": level}, expect=noise_names())
+    paths = read_noise(figures)
+    densities = {path: path_density(points) for path, points in paths.items()}
+    density = sum(densities.values())
     noise_rms = trnoise_rms(density)
-    ratio = check_trnoise(target, spectrum, noise_rms)
+    ratio = check_trnoise(target, input_spectrum(paths), noise_rms)
 
     # flip and sensitivity without noise
     flip, low, high = find_flip(target)
@@ -250,6 +315,9 @@ def measure(target):
     return [
         ("time_noise_ps", sigma / slope),
         ("input_noise_nv", math.sqrt(density) * 1e9),
+        ("ref_noise_nv", math.sqrt(densities["ref"]) * 1e9),
+        ("clk_noise_nv", math.sqrt(densities["clk"]) * 1e9),
+        ("ref_gain", path_gain(paths["ref"], BAND_HZ[0])),
         ("trnoise_rms_mv", noise_rms * 1e3),
         ("trnoise_check_ratio", ratio),
         ("flip_skew_ps", low["skew"] + (flip - low["at"]) / (high["at"] - low["at"]) * (high["skew"] - low["skew"])),

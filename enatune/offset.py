@@ -1,5 +1,5 @@
 """Time offset of the BBPD: the pin skew at which the decision flips, after a forced EARLY and
-after a forced LATE decision, found by a search of at most eight transient runs.
+after a forced LATE decision, found by a search of at most twelve transient runs.
 
 The search moves the reference source (before its 1 kohm) in ps against the probed clock edge.
 It checks the bracket at both ends of the window, bisects twice, then takes secant steps on the
@@ -17,10 +17,13 @@ SETTLE = BENCH.with_name("settle.sp")
 HISTORIES = ("after_early", "after_late")
 TIMES_PS = (40, 60, 80, 100, 150, 200, 300, 400, 450)
 
+# the mismatch samples spread with a sigma of up to 5 ps after extraction, so the window holds
+# about four sigma
 WINDOW_PS = 24.0
 BISECTIONS = 2
-# one settle run and seven search runs
-RUNS = 8
+# the last runs close searches that end a step short near an undecided window, where the
+# latch has not resolved before its reset and only halving narrows the bracket
+RUNS = 12
 RESOLUTION_PS = 0.1
 # a bracket this narrow, with the latch differential on the side of each decision, gives the flip
 # by interpolation
@@ -31,6 +34,9 @@ SATURATION = math.atanh(0.95)
 SOURCE_LEAD_PS = -3.0
 # the internal reference counts as settled when its last period moves it less than this
 SETTLED_V = 1e-3
+# the CLK buffer drives VREF, which is low while CLK is low at the start of every testbench; the
+# static threshold of the first layout needed the settle run instead
+VREF_START = 0.0
 # a forced decision must reach 90% of the supply, and a probed one must put the outputs half
 # the supply apart, because the output stage settles slowly after a late flip at ss_hot
 LEVEL = 0.1
@@ -81,10 +87,13 @@ def read_probe(figures, points):
 
 
 def settled_reference(target, settle=None):
-    """The internal reference after 12 clock periods, at the phase where the testbench starts."""
+    """The internal reference at the phase where the testbench starts: VREF_START, or with a
+    settle testbench, its value after 12 clock periods of that testbench."""
+    if settle is None:
+        return VREF_START
     if "vref_start" in target.shared:
         return target.shared["vref_start"]
-    figures = target.run(settle or SETTLE, {}, expect=("vref_start", "vref_before"))
+    figures = target.run(settle, {}, expect=("vref_start", "vref_before"))
     start, before = figures["vref_start"][0], figures["vref_before"][0]
     if abs(start - before) > SETTLED_V:
         raise FlipError(f"the internal reference moved {1e3 * (start - before):.2f} mV in the last settle period")
@@ -94,8 +103,8 @@ def settled_reference(target, settle=None):
 
 def measure(target, centre=SOURCE_LEAD_PS, runs=RUNS, bench=None, settle=None):
     """Figures of the search on `target`; a study may move the window's centre (ps, at the
-    source), allow more runs than sign-off does, or run copies of the testbenches with other
-    source edges."""
+    source), allow more runs than sign-off does, run copies of the testbenches with other
+    source edges, or start the internal reference from a settle testbench."""
 
     vref_start = settled_reference(target, settle)
     bench = bench or BENCH
@@ -112,7 +121,7 @@ def measure(target, centre=SOURCE_LEAD_PS, runs=RUNS, bench=None, settle=None):
         centre - WINDOW_PS,
         centre + WINDOW_PS,
         bisections=BISECTIONS,
-        runs=runs - 1,
+        runs=runs,
         resolution=RESOLUTION_PS,
         tolerance=TOLERANCE_PS,
         saturation=SATURATION,

@@ -1,30 +1,47 @@
 """Regeneration time constant of the BBPD's latch, from the exponential growth of its
 differential output v(op) - v(on) near the metastable point.
 
-The reference is held at the flip level of enatune.level plus or minus half a millivolt, with
-the internal reference started where the settle testbench leaves it, as in the level search,
-so the latch settles close to its balance before it resolves, once toward EARLY and once
-toward LATE. In each run the time constant is taken from the last upward crossings of 20 mV and
-200 mV by |v(op) - v(on)|, and again from 40 mV and 100 mV; the two must agree within 20%,
-which shows that both pairs lie in the exponential growth. The larger of the two sides' time
-constants is reported.
+The reference source rises over 83 ps through 1 kohm against one clock edge, so both gates of
+the input pair are driven by edges through their buffers, as in operation. The flip search of
+enatune.search, run on the same testbench, finds the source position at which the decision
+flips. Two runs then place the source a small step either side of the flip, so the latch starts
+close to its balance and resolves once toward EARLY and once toward LATE.
+
+In each run the time constant is taken from the last upward crossings of 20 mV and 200 mV by
+|v(op) - v(on)|, and again from 40 mV and 100 mV. The two must agree within 20%, which shows
+that both pairs lie in the exponential growth, and the 20 mV crossing must come after both
+gates of the pair are within 5% of the supply, so that no input difference is left to drive the
+growth. The larger of the two sides' time constants is reported.
 """
 
 import math
 from pathlib import Path
 
 from enatune import command
-from enatune.level import flip_level
-from enatune.offset import settled_reference
+from enatune.offset import straighten
+from enatune.search import FlipError, Probe, find_flips
 from enatune.spice import SpiceError
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "regen.sp"
 
-# reference offsets from the flip level, in mV, with the decision that each must give
-OFFSETS_MV = {"early": 0.5, "late": -0.5}
+# search over the reference source's rise (50%) against the clock edge's, in ps
+TIMES_PS = (40, 60, 80, 100, 150, 200, 300, 450, 700, 1000, 1500)
+WINDOW_PS = (-27.0, 21.0)
+BISECTIONS = 2
+SEARCH_RUNS = 10
+RESOLUTION_PS = 0.005
+TOLERANCE_PS = 0.1
+SATURATION = math.atanh(0.95)
+
+# the source is placed this far before the flip for EARLY and after it for LATE
+STEP_PS = 0.05
+SIDES = {"early": -1, "late": 1}
+
 OUTER_MV = (20, 200)
 INNER_MV = (40, 100)
 LEVELS_MV = tuple(sorted(OUTER_MV + INNER_MV))
+CROSSINGS = tuple(f"t_{level}" for level in LEVELS_MV)
+GATES = ("t_refg", "t_vref")
 AGREEMENT = 0.2
 MAX_STEP = "2p"
 # a resolved output is within 10% of the supply
@@ -35,8 +52,12 @@ class RegenError(SpiceError):
     """A regeneration run that cannot give a time constant."""
 
 
+def search_names():
+    return ("vdd_level", "skew", "diff_end") + tuple(f"diff_{time}" for time in TIMES_PS)
+
+
 def figure_names():
-    return ("vdd_level", "diff_end") + tuple(f"t_{level}" for level in LEVELS_MV)
+    return ("vdd_level", "diff_end") + GATES + CROSSINGS
 
 
 def figure(figures, name):
@@ -47,6 +68,46 @@ def figure(figures, name):
         raise RegenError(f"figure {name} is not one finite number: {values!r}")
     return values[0]
 
+
+def parameters(at_ps, max_step):
+    return {"ref_at": f"{at_ps:.6f}p", "max_step": max_step}
+
+
+# flip search
+
+def read_probe(figures, at_ps):
+    """One search run at source position `at_ps`; the sign of the differential at the end of the
+    clock-high phase is the decision."""
+    vdd = figure(figures, "vdd_level")
+    end = figure(figures, "diff_end")
+    if end == 0:
+        raise FlipError(f"the latch has not left balance by the end of the evaluation at {at_ps:.6f} ps")
+    values = tuple(straighten(figure(figures, f"diff_{time}"), vdd) for time in TIMES_PS)
+    values += (straighten(end, vdd),)
+    return Probe(at_ps, end > 0, values, {"pin_skew_ps": figure(figures, "skew") * 1e12})
+
+
+def find_flip(target, max_step=MAX_STEP):
+    """The flip of the decision (search.Flip), over the source position in ps."""
+
+    def probe(points):
+        (at_ps,) = points.values()
+        figures = target.run(BENCH, parameters(at_ps, max_step), expect=search_names(), may_fail=CROSSINGS + GATES)
+        return {"flip": read_probe(figures, at_ps)}
+
+    return find_flips(
+        probe,
+        ["flip"],
+        *WINDOW_PS,
+        bisections=BISECTIONS,
+        runs=SEARCH_RUNS,
+        resolution=RESOLUTION_PS,
+        tolerance=TOLERANCE_PS,
+        saturation=SATURATION,
+    )["flip"]
+
+
+# time constant of one run
 
 def time_constant(figures, levels):
     """Seconds per neper between the crossings of two levels (mV)."""
@@ -60,11 +121,11 @@ def time_constant(figures, levels):
     return (end - start) / math.log(high / low)
 
 
-def read_run(figures, side):
+def read_run(figures, side, step_ps=STEP_PS):
     """The time constant of one run, toward `side` ("early" or "late"), from its figures."""
     vdd = figure(figures, "vdd_level")
     end = figure(figures, "diff_end")
-    times = [figure(figures, f"t_{level}") for level in LEVELS_MV]
+    times = [figure(figures, name) for name in CROSSINGS]
     if times != sorted(times):
         raise RegenError(f"{side}: the level crossings are out of order: {times}")
 
@@ -73,9 +134,19 @@ def read_run(figures, side):
         raise RegenError(f"{side}: the latch has not resolved before the reset (v(op) - v(on) = {end:.3f} V)")
     resolved = "late" if end > 0 else "early"
     if resolved != side:
+        where = "before" if SIDES[side] < 0 else "after"
         raise RegenError(
-            f"the reference {OFFSETS_MV[side]:+g} mV from the flip level gave {resolved.upper()}, "
+            f"the reference {step_ps:g} ps {where} the flip gave {resolved.upper()}, "
             f"so the latch did not start on the {side.upper()} side of its balance"
+        )
+
+    # the growth must start once the gates are level
+    gates = max(figure(figures, name) for name in GATES)
+    start = figure(figures, f"t_{OUTER_MV[0]}")
+    if not start > gates:
+        raise RegenError(
+            f"{side}: |v(op) - v(on)| passed {OUTER_MV[0]} mV at {start * 1e12:.2f} ps, before the pair's "
+            f"gates settled at {gates * 1e12:.2f} ps, so an input difference drove the growth"
         )
 
     outer = time_constant(figures, OUTER_MV)
@@ -96,29 +167,32 @@ def slowest(taus):
     return max(taus.items(), key=lambda item: item[1])
 
 
-def time_constants(target, level, vref_start, max_step=MAX_STEP):
-    """{side: seconds} from one run on each side of the flip level, with the internal reference
-    started at vref_start (volts)."""
-    taus = {}
-    for side, offset_mv in OFFSETS_MV.items():
-        params = {"ref_level": level + offset_mv * 1e-3, "vref_start": vref_start, "max_step": max_step}
-        figures = target.run(BENCH, params, expect=figure_names())
-        taus[side] = read_run(figures, side)
-    return taus
+def side_runs(target, flip_ps, max_step=MAX_STEP, step_ps=STEP_PS):
+    """{side: figures} of one run on each side of the flip at `flip_ps`."""
+    runs = {}
+    for side, sign in SIDES.items():
+        params = parameters(flip_ps + sign * step_ps, max_step)
+        runs[side] = target.run(BENCH, params, expect=figure_names())
+    return runs
+
+
+def time_constants(target, max_step=MAX_STEP, step_ps=STEP_PS):
+    """{side: seconds} and the flip, from a search and one run on each side, all at `max_step`."""
+    flip = find_flip(target, max_step)
+    runs = side_runs(target, flip.x, max_step, step_ps)
+    return {side: read_run(figures, side, step_ps) for side, figures in runs.items()}, flip
 
 
 def measure(target):
-    # the level search settles the internal reference in its own run but does not return it
-    level, _ = flip_level(target)
-    vref_start = settled_reference(target)
-    taus = time_constants(target, level, vref_start)
+    taus, flip = time_constants(target)
     _, tau = slowest(taus)
     return [
         ("tau_ps", tau * 1e12),
         ("tau_early_ps", taus["early"] * 1e12),
         ("tau_late_ps", taus["late"] * 1e12),
-        ("regen_level_v", level),
-        ("regen_vref_start_v", vref_start),
+        ("regen_flip_ps", flip.x),
+        ("regen_flip_skew_ps", flip.at_flip("pin_skew_ps")),
+        ("regen_step_ps", STEP_PS),
         ("regen_runs", float(target.runs)),
     ]
 

@@ -24,17 +24,20 @@ RAIL_MARGIN = 300
 RING_METAL_INSET = 140
 
 # bottom to top; a flipped row has its gates below and its rail above. the right half of a row is
-# drawn mirrored, except in the pair row, whose units all face one way so that every drain has sources
-# on both sides. the threshold PMOS sit below the latch PMOS, so that the output rows stand next to the
-# latch and the OP and ON trunks stay short
+# drawn mirrored, so the REF and CLK buffers, the two gate nets and the latch halves are mirror
+# images about x = 0. the pair is a cross-quad of two-finger units, so every unit has its drain
+# between two sources, with the tail switch on the axis between the lower two. the clock's resistor lies below the NMOS buffers, the buffers' PMOS sit
+# below the latch PMOS, so that the output rows stand next to the latch and the OP and ON trunks
+# stay short
 STACK = [
-    ("row", "threshold", ["XMVC"], True),
+    ("row", "clock_resistor", ["XRC"], True),
+    ("row", "front_n", [DUMMY, "XBR2N", "XBR1N", "XBC1N", "XBC2N", DUMMY], True),
     ("rail", "ring_bottom", "ring"),
-    ("row", "tail", ["XMT"], False),
-    ("row", "pair", [DUMMY, "XM1A", "XM2A", "XM2B", "XM1B", DUMMY], False, "unmirrored"),
+    ("row", "pair_b", [DUMMY, "XM2B", "XMT", "XM1B", DUMMY], False),
+    ("row", "pair_a", [DUMMY, "XM1A", "XM2A", DUMMY], False),
     ("row", "latch_n", [DUMMY, "XM3", "XM4", DUMMY], False),
     ("rail", "ring_top", "ring"),
-    ("row", "threshold_p", ["XMVT", "XMVB"], True),
+    ("row", "front_p", ["XBR2P", "XBR1P", "XBC1P", "XBC2P"], True),
     ("row", "latch_p", [DUMMY, "XM9", "XM7", "XM5", "XM6", "XM8", "XM10", DUMMY], True),
     ("rail", "well_tap", "ntap"),
     ("row", "output_p", [DUMMY, "XNA2", "XNA1", "XMIF", "XMIB", "XMID", "XMIH", "XNB1", "XNB2", DUMMY], False),
@@ -43,7 +46,10 @@ STACK = [
 ]
 
 # left net first; each pair is drawn as mirror images about x = 0
-MIRRORED = [("P", "Q"), ("OP", "ON"), ("SET", "RESET"), ("SETB", "RESETB"), ("EARLY", "LATE"), ("SA", "SB")]
+MIRRORED = [
+    ("REF", "CLKR"), ("REFB", "CLKB"), ("REFG", "VREF"), ("P", "Q"), ("OP", "ON"), ("SET", "RESET"), ("SETB", "RESETB"),
+    ("EARLY", "LATE"), ("SA", "SB"),
+]
 
 # trunks run long and side by side, so they keep twice the Metal3 space to cut their coupling
 TRUNK_PITCH = 620
@@ -107,7 +113,37 @@ def dummy_size(items, position, devices):
     raise LayoutError("a dummy needs a real device in its row")
 
 
+def build_resistor_row(builder, row, resistor):
+    """A poly resistor laid along the row, its first pad on the axis under the clock trunk, and its pads at the gate pads' height."""
+    row.kind = "resistor"
+    cell = builder.pcell(resistor.model, w=um(resistor.width), l=um(resistor.length))
+    pads = sorted({(b.left, b.bottom, b.right, b.top) for b in builder.shapes_of(cell, METAL1)}, key=lambda pad: pad[1])
+    if len(pads) != 2:
+        raise LayoutError(f"{resistor.name}: the {resistor.model} PCell drew {len(pads)} first-metal pads, not 2")
+
+    if resistor.body != "VSS":
+        raise LayoutError(f"{resistor.name}: body {resistor.body} is not VSS, the substrate under the resistor")
+
+    # turned three quarters, the PCell's first pad lies left
+    turn = pya.Trans(3, False, 0, 0)
+    first, second = (box(*pad).transformed(turn) for pad in pads)
+    dx = snap(-first.center().x)
+    dy = snap((GATE_PAD[0] + GATE_PAD[1]) / 2 - first.center().y)
+    trans = pya.Trans(3, False, dx, dy)
+    row.group.place(cell, trans, {PROPERTY_NAME: resistor.name, PROPERTY_ROW: row.name})
+    first, second = (box(*pad).transformed(trans) for pad in pads)
+    if not (first.bottom <= GATE_PAD[0] and first.top >= GATE_PAD[1]):
+        raise LayoutError(f"{resistor.name}: its pads do not cover the gate pad band")
+    for pad, net in ((first, resistor.first), (second, resistor.second)):
+        row.pins.append(Pin(net, snap(pad.center().x), GATE_PAD[0], GATE_PAD[1], "gate"))
+
+
 def build_row(builder, row, items, devices, rail_net):
+    if any(item != DUMMY and devices[item].kind == "resistor" for item in items):
+        if len(items) != 1:
+            raise LayoutError(f"row {row.name}: a resistor stands in a row of its own")
+        build_resistor_row(builder, row, devices[items[0]])
+        return
     kinds = {devices[item].kind for item in items if item != DUMMY}
     if len(kinds) != 1:
         raise LayoutError(f"row {row.name} mixes NMOS and PMOS or has no device")

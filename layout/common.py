@@ -28,6 +28,7 @@ VIA2 = (29, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 NBULAY = (32, 0)
+SALBLOCK = (28, 0)
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # sizes in nm, the database unit
@@ -72,8 +73,12 @@ STACK_SPACES = [
     (ACTIV, NBULAY, 500),
     (NWELL, ACTIV, 310),
     (ACTIV, NWELL, 310),
+    (SALBLOCK, ACTIV, 300),
+    (ACTIV, SALBLOCK, 300),
+    (SALBLOCK, GATPOLY, 300),
+    (GATPOLY, SALBLOCK, 300),
 ]
-LAYERS = [ACTIV, GATPOLY, CONT, METAL1, METAL2, VIA1, PSD, NWELL, NBULAY]
+LAYERS = [ACTIV, GATPOLY, CONT, METAL1, METAL2, VIA1, PSD, NWELL, NBULAY, SALBLOCK]
 
 
 # netlist
@@ -123,7 +128,7 @@ def logical_lines(path):
 
 
 def read_subckt(path, cell):
-    """Ports and MOS devices of subcircuit `cell` in a SPICE netlist, in file order."""
+    """Ports, MOS devices and poly resistors of subcircuit `cell` in a SPICE netlist, in file order."""
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"netlist {path} is missing")
@@ -157,6 +162,36 @@ def read_subckt(path, cell):
     return ports, devices
 
 
+@dataclass
+class Resistor:
+    name: str
+    model: str
+    first: str
+    second: str
+    body: str
+    width: float
+    length: float
+    kind: str = "resistor"
+
+
+def read_size(name, params, drawn, path):
+    """W and L in um of an instance whose parameters must all be among `drawn`."""
+    unknown = set(params) - set(drawn)
+    if unknown:
+        raise LayoutError(f"{path}: {name}: parameters {', '.join(sorted(unknown))} are not drawn")
+    for key in ("w", "l"):
+        if key not in params:
+            raise LayoutError(f"{path}: {name}: no {key}=")
+    return round(spice_number(params["w"], name) * 1e6, 6), round(spice_number(params["l"], name) * 1e6, 6)
+
+
+def read_resistor(name, nets, params, path):
+    width, length = read_size(name, params, ("w", "l"), path)
+    if width < kit.RESISTOR_MIN or length < kit.RESISTOR_MIN:
+        raise LayoutError(f"{name}: {kit.RESISTOR} of {width:g} x {length:g} um is below the PCell's {kit.RESISTOR_MIN:g} um")
+    return Resistor(name, kit.RESISTOR, *nets, width, length)
+
+
 def read_device(tokens, path):
     name = tokens[0]
     positional = [token for token in tokens[1:] if "=" not in token]
@@ -167,19 +202,16 @@ def read_device(tokens, path):
             if not key or not value:
                 raise LayoutError(f"{path}: {name}: parameter '{token}' is garbled")
             params[key.lower()] = value
+    if positional and positional[-1] == kit.RESISTOR:
+        if len(positional) != 4:
+            raise LayoutError(f"{path}: {name}: expected two ends, a body and {kit.RESISTOR}, found {' '.join(positional)}")
+        return read_resistor(name, positional[:3], params, path)
     if len(positional) != 5:
         raise LayoutError(f"{path}: {name}: expected drain, gate, source, body and a model, found {' '.join(positional)}")
     *nets, model = positional
     if model not in kit.DEVICES:
         raise LayoutError(f"{path}: {name}: model {model} is not one of {', '.join(kit.DEVICES)}")
-    unknown = set(params) - {"w", "l", "ng"}
-    if unknown:
-        raise LayoutError(f"{path}: {name}: parameters {', '.join(sorted(unknown))} are not drawn")
-    for key in ("w", "l"):
-        if key not in params:
-            raise LayoutError(f"{path}: {name}: no {key}=")
-    width = round(spice_number(params["w"], name) * 1e6, 6)
-    length = round(spice_number(params["l"], name) * 1e6, 6)
+    width, length = read_size(name, params, ("w", "l", "ng"), path)
     fingers_value = spice_number(params.get("ng", "1"), name)
     if fingers_value != int(fingers_value):
         raise LayoutError(f"{path}: {name}: ng={params['ng']} is not a whole number")

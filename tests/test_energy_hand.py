@@ -22,11 +22,17 @@ MOS_MODELS = {kit.NMOS, kit.PMOS}
 # in evaluation, but only one of OP and ON falls, so one of SET and RESET rises and falls again
 # and one of SETB and RESETB falls and is recharged. One of EARLY and LATE rises because the
 # latch toggles every cycle. TAIL is recharged in reset only to the level that the .op gives.
-# VREF is held by its divider, whose current is counted as static energy. The NAND2 stack
-# nodes (SA, SB) swing by part of the supply and are left out, and REF is charged by the
-# testbench's own source, whose energy is not counted.
+# Both buffers switch every cycle, because the testbench's REF rises and falls once a cycle;
+# CLKR is charged through the resistor by the clock source, which the clock energy counts. The
+# NAND2 stack nodes (SA, SB) swing by part of the supply and are left out, and REF is charged
+# by the testbench's own source, whose energy is not counted.
 ACTIVITY = {
     "CLK": 1.0,
+    "CLKR": 1.0,
+    "CLKB": 1.0,
+    "VREF": 1.0,
+    "REFB": 1.0,
+    "REFG": 1.0,
     "P": 1.0,
     "Q": 1.0,
     "OP": 0.5,
@@ -38,7 +44,6 @@ ACTIVITY = {
     "EARLY": 0.5,
     "LATE": 0.5,
     "TAIL": None,
-    "VREF": 0.0,
     "SA": 0.0,
     "SB": 0.0,
     "REF": 0.0,
@@ -52,10 +57,16 @@ TERMINAL_CAPS = {
 }
 
 
+def net_of(node):
+    """The net of an extracted node: with wire resistance a net is split into NET__* pieces."""
+    return node.split("__")[0].upper()
+
+
 def cell_devices(netlist):
-    """MOS devices of the bbpd subcircuit as (instance, model, {terminal: net}), and its wiring
-    capacitors as (net, net, farads). Net names are upper case, as the ports are."""
-    devices, wiring = [], []
+    """MOS devices of the bbpd subcircuit as (instance, model, {terminal: net}), its wiring
+    capacitors as (net, net, farads), and one node of each net. Net names are upper case, as
+    the ports are. Wire resistors and the poly resistor's own capacitance are left out."""
+    devices, wiring, nodes = [], [], {}
     inside = False
     for number, line in enumerate(Path(netlist).read_text().splitlines(), start=1):
         words = line.split()
@@ -71,21 +82,27 @@ def cell_devices(netlist):
         if not inside:
             continue
         if keyword.startswith("c") and len(words) == 4:
-            wiring.append((words[1].upper(), words[2].upper(), float(words[3])))
+            wiring.append((net_of(words[1]), net_of(words[2]), float(words[3])))
+            continue
+        if keyword.startswith("r") and len(words) == 4:
+            continue
+        if keyword.startswith("x") and len(words) > 4 and words[4] == kit.RESISTOR:
             continue
         if keyword.startswith("+") or not keyword.startswith("x") or len(words) < 6:
-            raise AssertionError(f"{netlist}:{number}: the hand check reads one MOS device or capacitor a line: {line!r}")
+            raise AssertionError(f"{netlist}:{number}: the hand check reads one device, resistor or capacitor a line: {line!r}")
         instance, drain, gate, source, _bulk, model = words[:6]
         if model not in MOS_MODELS:
             raise AssertionError(f"{netlist}:{number}: model {model} is not one the hand check knows")
-        terminals = {"drain": drain, "gate": gate, "source": source}
+        terminals = {"drain": net_of(drain), "gate": net_of(gate), "source": net_of(source)}
+        for node in (drain, gate, source):
+            nodes.setdefault(net_of(node), node)
         devices.append((instance.lower(), model, terminals))
     if not devices:
         raise AssertionError(f"{netlist} holds no bbpd subcircuit with devices")
-    return devices, wiring
+    return devices, wiring, nodes
 
 
-def capacitance_deck(netlist, devices, nets):
+def capacitance_deck(netlist, devices, nets, tail_node):
     """An .op deck that prints each net's capacitance in fF, in reset (CLK low) and in evaluation.
 
     The supply current is read in evaluation only, because in reset the SR latch of the .op
@@ -113,7 +130,7 @@ XDUT clk ref early late vdd vss bbpd
 set num_threads=1
 op
 {lets}
-let tail_reset = v(xdut.tail)
+let tail_reset = v(xdut.{tail_node})
 print tail_reset
 alterparam clk_level={VDD}
 reset
@@ -146,14 +163,14 @@ def bench(tmp_path_factory, extracted):
 
 @pytest.fixture(scope="module")
 def capacitances(tmp_path_factory, extracted):
-    devices, wiring = cell_devices(extracted)
+    devices, wiring, nodes = cell_devices(extracted)
     nets = sorted({net.upper() for _, _, terminals in devices for net in terminals.values()} - SUPPLIES)
     assert set(nets) == set(ACTIVITY), "the activity table must name exactly the nets of the cell"
 
     folder = tmp_path_factory.mktemp("capacitance")
     names = tuple(f"c_{net.lower()}" for net in nets)
     expect = names + ("tail_reset", "static_current_ua")
-    figures = spice.run_deck(capacitance_deck(extracted, devices, nets), folder, "capacitance", expect)
+    figures = spice.run_deck(capacitance_deck(extracted, devices, nets, nodes["TAIL"]), folder, "capacitance", expect)
     for name in names:
         assert len(figures[name]) == 2, f"{name} was not printed once in each state"
 
@@ -180,7 +197,7 @@ def test_energy_matches_switched_capacitance(bench, capacitances):
 
 def test_clock_energy_matches_gate_capacitance(bench, capacitances):
     caps = capacitances[0]
-    hand_fj = caps["CLK"] * VDD**2
+    hand_fj = (caps["CLK"] + caps["CLKR"]) * VDD**2
     ratio = bench["clock_energy_fj"][0] / hand_fj
     assert 0.7 < ratio < 1.4, f"bench {bench['clock_energy_fj'][0]:.1f} fJ, hand {hand_fj:.1f} fJ"
 

@@ -28,6 +28,8 @@ def test_sampled_level_of_the_static_threshold_matches_its_balance_level(tmp_pat
     rows = {edge: study.one("static_threshold", corner, edge) for edge in study.EDGES}
     sampled = study.sampled_level(float(rows["50"]["time_offset_ps"]), float(rows["30"]["time_offset_ps"]))
 
+    # the static threshold balances near 1.06 V, above the window that the buffered block needs
+    monkeypatch.setattr(level, "WINDOW_MV", (950.0, 1200.0))
     target = command.Target(netlist=study.CANDIDATES["static_threshold"][0], folder=tmp_path / "level", corner={"process": "tt", "temp": 27.0, "vdd": 1.2})
-    balance, _ = level.flip_level(target)
+    balance, _ = level.flip_level(target, offset.SETTLE)
     assert (sampled - 0.6) / (balance - 0.6) == pytest.approx(1.0, abs=0.25)

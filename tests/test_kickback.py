@@ -105,7 +105,7 @@ def run_command(environ, capsys):
 
 @pytest.mark.parametrize("deck, message", [("garbled.sp", "garbled"), ("missing.sp", "excursion_up")])
 def test_bad_output_exits_without_figures(deck, message, monkeypatch, signoff_environment, capsys):
-    monkeypatch.setattr(kickback, "flip_level", lambda target: (LEVEL, None))
+    monkeypatch.setattr(kickback, "flip_level", lambda target, settle=None: (LEVEL, None))
     monkeypatch.setattr(kickback, "BENCH", CASES / deck)
     status, output = run_command(signoff_environment, capsys)
     assert status == 1
@@ -114,8 +114,8 @@ def test_bad_output_exits_without_figures(deck, message, monkeypatch, signoff_en
 
 
 def test_garbled_figures_exit_without_figures(monkeypatch, signoff_environment, capsys):
-    monkeypatch.setattr(kickback, "flip_level", lambda target: (LEVEL, None))
-    monkeypatch.setattr(kickback, "settled_reference", lambda target: 1.08)
+    monkeypatch.setattr(kickback, "flip_level", lambda target, settle=None: (LEVEL, None))
+    monkeypatch.setattr(kickback, "settled_reference", lambda target, settle=None: 1.08)
     monkeypatch.setattr(Target, "run", lambda self, bench, params, expect=(), may_fail=(): {"excursion_down": [-0.05]})
     status, output = run_command(signoff_environment, capsys)
     assert status == 1
@@ -124,8 +124,8 @@ def test_garbled_figures_exit_without_figures(monkeypatch, signoff_environment, 
 
 
 def test_failed_level_search_exits_without_figures(monkeypatch, signoff_environment, capsys):
-    def no_level(target):
-        raise FlipError("level: no flip between 300 and 1200")
+    def no_level(target, settle=None):
+        raise FlipError("level: no flip between 400 and 900")
 
     monkeypatch.setattr(kickback, "flip_level", no_level)
     status, output = run_command(signoff_environment, capsys)
@@ -145,8 +145,7 @@ def bench(tmp_path_factory):
 def hand(tmp_path_factory, bench):
     folder = tmp_path_factory.mktemp("hand")
     params = {"ref_level": bench["kickback_level_v"]}
-    expect = ("clk_state", "gate_drain", "gate_source", "gate_total", "p_top", "p_bottom", "tail_top", "tail_bottom")
-    expect += ("p_fall_start", "p_fall_end", "tail_fall_start", "tail_fall_end")
+    expect = ("clk_state", "gate_drain", "refb_fall_slew", "refb_rise_slew")
     figures = spice.run_bench(CASES / "hand.sp", [SCHEMATIC], folder, expect=expect, params=params, **TT)
     assert figures["clk_state"] == [0.0, 1.2], "the operating points were not taken in reset and in evaluation"
     return {name: values if len(values) > 1 else values[0] for name, values in figures.items()}
@@ -157,34 +156,18 @@ def mean(values):
     return sum(values) / 2
 
 
-def test_kickback_matches_gate_charge(bench, hand):
-    # The input pair sees P fall in evaluation through its gate-drain capacitance, and the tail
-    # fall with it through its gate-source capacitance. The pair is off in reset and in triode
-    # at the end of evaluation, so each capacitance is the mean of the two operating points
-    # (intrinsic part and overlap). The gate-source part adds about 30% and is included. It is
-    # taken at the tail's own rate although the tail leads P by about 10 ps, so the sum is a
-    # little high.
-    p_swing = hand["p_top"] - hand["p_bottom"]
-    tail_swing = hand["tail_top"] - hand["tail_bottom"]
-    assert p_swing > 0.8 * 1.2, f"P swung only {p_swing:.3f} V in evaluation"
-
-    # full-swing fall times at the 80% to 20% rate
-    p_fall = (hand["p_fall_end"] - hand["p_fall_start"]) / 0.6
-    tail_fall = (hand["tail_fall_end"] - hand["tail_fall_start"]) / 0.6
-
-    # The pin's own RC is a few ps against a fall of about 30 ps, so the charge flows as a
-    # current through 1 kohm (R*Q/t), and Q/C_pin would overstate the peak several times.
-    pin_time = RESISTANCE * mean(hand["gate_total"])
-    assert pin_time < p_fall / 4, f"pin RC {pin_time * 1e12:.1f} ps is not small against the {p_fall * 1e12:.1f} ps fall of P"
-
-    # falling P and TAIL draw charge out of the gates, so REF is pulled down
-    drain_charge = -mean(hand["gate_drain"]) * p_swing
-    source_charge = -mean(hand["gate_source"]) * tail_swing
-    expected_mv = RESISTANCE * (drain_charge / p_fall + source_charge / tail_fall) * 1e3
-
-    assert bench["kickback_signed_mv"] == bench["kickback_down_mv"]
+def test_kickback_matches_buffer_miller_current(bench, hand):
+    # REF drives only the first inverter of its buffer, held at its switching point. The pair's
+    # kick reaches REFB through the second inverter, and REFB pulls REF through the first
+    # inverter's gate-drain capacitance. The current C * dv/dt flows through 1 kohm, because
+    # the pin's own RC is short against the movement of REFB.
+    capacitance = mean(hand["gate_drain"])
+    down_mv = RESISTANCE * capacitance * hand["refb_fall_slew"] * 1e3
+    up_mv = RESISTANCE * capacitance * hand["refb_rise_slew"] * 1e3
+    expected_mv = down_mv if abs(down_mv) > abs(up_mv) else up_mv
+    assert expected_mv != 0, "REFB did not move"
     ratio = bench["kickback_signed_mv"] / expected_mv
     assert 0.6 < ratio < 1.6, (
-        f"bench {bench['kickback_signed_mv']:.1f} mV, hand {expected_mv:.1f} mV "
-        f"(P {p_swing:.3f} V in {p_fall * 1e12:.1f} ps, TAIL {tail_swing:.3f} V in {tail_fall * 1e12:.1f} ps)"
+        f"bench {bench['kickback_signed_mv']:.2f} mV, hand {expected_mv:.2f} mV "
+        f"(C_gd {capacitance * 1e15:.3f} fF, REFB {hand['refb_fall_slew'] * 1e-9:.3f} to {hand['refb_rise_slew'] * 1e-9:.3f} mV/ps)"
     )

@@ -49,6 +49,10 @@ def test_deck_header_section(process, mismatch):
     library = kit.models_dir() / kit.MODEL_LIBRARY
     assert lines[0] == f".lib {library} {section}"
     assert f".LIB {section}\n" in library.read_text()
+    resistors = kit.models_dir() / kit.RESISTOR_LIBRARY
+    resistor_section = "res_typ" + ("_mismatch" if mismatch else "")
+    assert lines[1] == f".lib {resistors} {resistor_section}"
+    assert f".LIB {resistor_section}\n" in resistors.read_text()
     assert ".temp -40" in lines
     assert ".param vdd=1.2" in lines
     assert ".option seed=3" in lines

@@ -143,20 +143,53 @@ def test_bounding_box_is_under_the_area_limit(built):
     assert 0 < top.dbbox().area() < AREA_LIMIT
 
 
-def test_pair_row_is_abba_with_dummies_at_both_ends(built):
+def centres(top, names):
+    return {instance.property(PROPERTY_NAME): instance.bbox().center() for instance in top.each_inst() if instance.property(PROPERTY_NAME) in names}
+
+
+def test_pair_is_a_cross_quad_with_the_tail_on_the_axis(built):
     layout, top = read(built)
-    pair = rows(top)["pair"]
-    assert pair == ["dummy", "XM1A", "XM2A", "XM2B", "XM1B", "dummy"]
+    placed = rows(top)
+    assert placed["pair_a"] == ["dummy", "XM1A", "XM2A", "dummy"]
+    assert placed["pair_b"] == ["dummy", "XM2B", "XMT", "XM1B", "dummy"]
     gate = gates()
-    assert [gate[name] for name in pair[1:-1]] == ["REF", "VREF", "VREF", "REF"]
+    assert [gate[name] for name in placed["pair_b"][1:-1]] == ["VREF", "CLK", "REFG"]
+    centre = centres(top, {"XM1A", "XM1B", "XM2A", "XM2B", "XMT"})
+    assert centre["XMT"].x == 0
+    # each leg's units sit on a diagonal, mirror images of the other leg's
+    assert centre["XM1A"].x == -centre["XM2A"].x < 0
+    assert centre["XM1B"].x == -centre["XM2B"].x > 0
+    assert centre["XM1A"].y == centre["XM2A"].y != centre["XM1B"].y == centre["XM2B"].y
 
 
-@pytest.mark.parametrize("row", ["pair", "latch_n", "latch_p", "output_p", "output_n"])
+@pytest.mark.parametrize("row", ["front_n", "pair_a", "pair_b", "latch_n", "latch_p", "output_p", "output_n"])
 def test_matched_rows_end_in_dummies(built, row):
     layout, top = read(built)
     names = rows(top)[row]
     assert names[0] == names[-1] == "dummy"
     assert "dummy" not in names[1:-1]
+
+
+@pytest.mark.parametrize("row", ["front_n", "front_p"])
+def test_buffers_are_mirror_images(built, row):
+    layout, top = read(built)
+    names = rows(top)[row]
+    mirror = {"REF": "CLKR", "REFB": "CLKB", "REFG": "VREF"}
+    mirror.update({right: left for left, right in mirror.items()})
+    nets = devices()
+    centre = centres(top, set(names))
+    for left, right in zip(names, reversed(names)):
+        if left == "dummy":
+            assert right == "dummy"
+            continue
+        assert nets[left][3:] == nets[right][3:], (left, right)
+        assert [mirror.get(net, net) for net in nets[left][:3]] == nets[right][:3], (left, right)
+        assert centre[left].x == -centre[right].x, (left, right)
+
+
+def test_clock_resistor_lies_in_a_row_of_its_own(built):
+    layout, top = read(built)
+    assert rows(top)["clock_resistor"] == ["XRC"]
 
 
 @pytest.mark.parametrize("row", ["output_p", "output_n"])
@@ -242,6 +275,18 @@ def test_netlist_without_the_cell_fails(tmp_path):
 def test_netlist_cut_short_fails(tmp_path):
     output = tmp_path / "bbpd.gds"
     fails(generate(CASES / "no_ends.spice", output), output, "has no .ends")
+
+
+def test_resistor_below_the_pcell_minimum_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "short", lambda text: with_params(text, "XRC", l="0.3u"))
+    fails(generate(netlist, output), output, "XRC", "below the PCell's 0.5 um")
+
+
+def test_resistor_with_a_multiplier_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "multiplied", lambda text: with_params(text, "XRC", m="2"))
+    fails(generate(netlist, output), output, "XRC", "parameters m are not drawn")
 
 
 def test_missing_netlist_fails(tmp_path):

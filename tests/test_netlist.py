@@ -11,10 +11,11 @@ BBPD = Path(__file__).parent.parent / "designs" / "bbpd" / "bbpd.spice"
 
 def test_bbpd_flattens_to_its_transistors():
     devices = netlist.flatten(netlist.read(BBPD), "bbpd")
-    assert len(devices) == 32
+    assert len(devices) == 37
     pair = {device.name: device for device in devices}["XM1A"]
-    assert (pair.type, pair.d, pair.g, pair.s, pair.b) == ("sg13_lv_nmos", "p", "ref", "tail", "vss")
-    assert (pair.w, pair.l, pair.fingers) == (pytest.approx(1.0), pytest.approx(0.13), 1)
+    assert (pair.type, pair.d, pair.g, pair.s, pair.b) == ("sg13_lv_nmos", "p", "refg", "tail", "vss")
+    assert (pair.w, pair.l, pair.fingers) == (pytest.approx(1.0), pytest.approx(0.13), 2)
+    assert "XRC" not in {device.name for device in devices}
 
 
 def test_hierarchy_with_continuations_parameters_and_comments():
@@ -54,6 +55,8 @@ def test_values_with_suffixes_and_expressions():
     scope = {"wpair": 2e-6}
     assert netlist.value("0.13u", scope, "x") == pytest.approx(0.13e-6)
     assert netlist.value("1meg", scope, "x") == pytest.approx(1e6)
+    assert netlist.value("35.9a", scope, "x") == pytest.approx(3.59e-17)
+    assert netlist.value("{2a + 1f}", scope, "x") == pytest.approx(1.002e-15)
     assert netlist.value("{2*wpair + 1u}", scope, "x") == pytest.approx(5e-6)
     with pytest.raises(NetlistError, match="cannot read value"):
         netlist.value("{__import__('os')}", scope, "x")

@@ -4,14 +4,19 @@ from pathlib import Path
 import pytest
 
 from enatune import command, kit, noise
+from enatune.level import flip_level
 from enatune.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "designs" / "bbpd" / "bbpd.spice"
 CASES = Path(__file__).parent / "cases" / "noise"
 
-# a static reference level near the schematic's balance level
-LEVEL_V = 1.1
+# REF at the old static threshold's balance level, where the REF buffer is driven hard
+SATURATED_V = 1.1
+# the balance level given in place of a search, in runs whose benches do not use it
+LEVEL_V = 0.62
+BOLTZMANN = 1.380649e-23
+GRID = [1e8, 1e9, 1e10, 1e11, 1e12]
 
 
 def tt_target(folder):
@@ -20,13 +25,12 @@ def tt_target(folder):
 
 def noise_figures(**changes):
     figures = {
-        "pair_current_p": [2.3e-4],
-        "pair_current_q": [2.2e-4],
-        "band_low_hz": [1e9],
-        "band_high_hz": [2e10],
-        "band_noise": [7.5e-4],
-        "spectrum_frequency": [1e8, 1e9, 1e10, 1e11, 1e12],
-        "spectrum_density": [2e-8, 5.5e-9, 5.2e-9, 8e-9, 3e-8],
+        "ref_frequency": list(GRID),
+        "ref_density": [2e-8, 1e-8, 1.2e-8, 3e-8, 5e-8],
+        "ref_output": [2e-6, 1.5e-7, 1.2e-8, 3e-9, 5e-10],
+        "clk_frequency": list(GRID),
+        "clk_density": [2.1e-8, 1.1e-8, 1.2e-8, 2e-8, 4e-8],
+        "clk_output": [2.1e-6, 1.6e-7, 1.4e-8, 2.4e-9, 4e-10],
     }
     figures.update(changes)
     return figures
@@ -36,39 +40,59 @@ def probe(at, skew, **values):
     return {"at": at, "skew": skew, "values": {time: values.get(f"d{time}", 0.0) for time in noise.TIMES_PS}}
 
 
-# trnoise against .noise, on the schematic
+# .noise and the noise source on the schematic
 
 @pytest.fixture(scope="module")
 def static_noise(tmp_path_factory):
     target = tt_target(tmp_path_factory.mktemp("noise"))
-    figures = target.run(noise.NOISE_BENCH, {"ref_level": LEVEL_V})
-    band, band_noise, spectrum = noise.read_noise(figures)
-    return target, band, band_noise, spectrum
+    level, _ = flip_level(target)
+    paths = noise.read_noise(target.run(noise.NOISE_BENCH, {"ref_level": level}))
+    density = sum(noise.path_density(points) for points in paths.values())
+    return target, level, paths, density
 
 
-def test_noise_analysis_gives_input_pair_noise(static_noise):
-    _, band, band_noise, spectrum = static_noise
-    density = math.sqrt(noise.band_density(band, band_noise))
-    assert 1e-9 < density < 3e-8
-    assert all(value > 0 for _, value in spectrum)
+def test_noise_analysis_gives_first_inverter_noise(static_noise):
+    """Each path against 4kT gamma / gm of its first inverter, gamma = 1, and the CLK path's
+    resistor as the 1 kohm that it mirrors; the ratio of densities catches a factor of 2."""
+    target, level, paths, density = static_noise
+    figures = target.run(CASES / "first_stage.sp", {"ref_level": level}, expect=("gm_n", "gm_p"))
+    four_kt = 4 * BOLTZMANN * (27 + 273.15)
+    inverter = four_kt / (figures["gm_n"][0] + figures["gm_p"][0])
+    hand = {"ref": inverter, "clk": inverter + four_kt * 1e3}
+    for path, points in paths.items():
+        assert 0.7 < math.sqrt(noise.path_density(points) / hand[path]) < 1.4
+    assert 0.7 < math.sqrt(density / sum(hand.values())) < 1.4
+    assert noise.path_gain(paths["ref"], noise.BAND_HZ[0]) > 5
+
+
+def test_saturated_buffer_fails(static_noise):
+    target = static_noise[0]
+    figures = target.run(noise.NOISE_BENCH, {"ref_level": SATURATED_V})
+    with pytest.raises(SpiceError, match="ref buffer's gain .* not at its switching point"):
+        noise.read_noise(figures)
 
 
 def test_trnoise_setting_matches_noise(static_noise):
-    target, band, band_noise, spectrum = static_noise
-    setting = noise.trnoise_rms(noise.band_density(band, band_noise))
-    ratio = noise.check_trnoise(target, spectrum, setting)
+    target, _, paths, density = static_noise
+    ratio = noise.check_trnoise(target, noise.input_spectrum(paths), noise.trnoise_rms(density))
     assert 0.8 < ratio < 1.2
+
+
+def test_noise_source_repeats(static_noise):
+    target = static_noise[0]
+    params = {"noise_rms": 5e-3, "noise_step": noise.NOISE_STEP_S}
+    first, second = (target.run(noise.CHECK_BENCH, params)["band_rms"] for _ in range(2))
+    assert first == second
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_trnoise_setting_off_by_two_fails(static_noise, factor):
-    target, band, band_noise, spectrum = static_noise
-    setting = noise.trnoise_rms(noise.band_density(band, band_noise))
-    with pytest.raises(SpiceError, match="trnoise source gives"):
-        noise.check_trnoise(target, spectrum, factor * setting)
+    target, _, paths, density = static_noise
+    with pytest.raises(SpiceError, match="noise source gives"):
+        noise.check_trnoise(target, noise.input_spectrum(paths), factor * noise.trnoise_rms(density))
 
 
-# trnoise setting and check filter
+# noise source setting and check filter
 
 def test_trnoise_rms_carries_the_density():
     rms = noise.trnoise_rms(2.7e-17, 5e-12)
@@ -101,22 +125,26 @@ def test_check_ratio_limits():
 # .noise figures
 
 def test_read_noise():
-    band, band_noise, spectrum = noise.read_noise(noise_figures())
-    assert band == (1e9, 2e10)
-    assert band_noise == 7.5e-4
-    assert spectrum[1] == (1e9, 5.5e-9)
+    paths = noise.read_noise(noise_figures())
+    assert paths["ref"][1] == (1e9, 1e-8, 1.5e-7)
+    assert paths["clk"][4] == (1e12, 4e-8, 4e-10)
+    assert noise.path_gain(paths["ref"], 1e9) == pytest.approx(15.0)
 
 
 @pytest.mark.parametrize(
     "changes",
     [
-        {"band_noise": [0.0]},
-        {"band_noise": []},
-        {"pair_current_q": [0.0]},
-        {"band_low_hz": [2e10], "band_high_hz": [1e9]},
-        {"spectrum_density": [2e-8, 5.5e-9, 5.2e-9, 8e-9]},
-        {"spectrum_frequency": [1e8, 1e10, 1e9, 1e11, 1e12]},
-        {"spectrum_density": [2e-8, 5.5e-9, 0.0, 8e-9, 3e-8]},
+        {"ref_density": [2e-8, 1e-8, 1.2e-8, 3e-8]},
+        {"clk_output": [2.1e-6, 1.6e-7, 1.4e-8, 2.4e-9]},
+        {"ref_frequency": [1e8, 1e10, 1e9, 1e11, 1e12], "clk_frequency": [1e8, 1e10, 1e9, 1e11, 1e12]},
+        {"ref_density": [2e-8, 1e-8, 0.0, 3e-8, 5e-8]},
+        {"clk_output": [2.1e-6, 1.6e-7, 1.4e-8, -2.4e-9, 4e-10]},
+        {"ref_density": [2e-8, math.nan, 1.2e-8, 3e-8, 5e-8]},
+        {"clk_frequency": [1e8, 1.1e9, 1e10, 1e11, 1e12]},
+        {"ref_frequency": [2e9, 3e9, 1e10, 1e11, 1e12], "clk_frequency": [2e9, 3e9, 1e10, 1e11, 1e12]},
+        {"ref_frequency": [1e8, 1e9, 3e9, 1e10, 1.5e10], "clk_frequency": [1e8, 1e9, 3e9, 1e10, 1.5e10]},
+        {"ref_frequency": [1e8, 1e9], "ref_density": [1e-8, 1e-8], "ref_output": [1e-7, 1e-7],
+         "clk_frequency": [1e8, 1e9], "clk_density": [1e-8, 1e-8], "clk_output": [1e-7, 1e-7]},
     ],
 )
 def test_read_noise_rejects_bad_figures(changes):
@@ -124,11 +152,67 @@ def test_read_noise_rejects_bad_figures(changes):
         noise.read_noise(noise_figures(**changes))
 
 
-def test_read_noise_rejects_missing_figure():
+@pytest.mark.parametrize("name", noise.noise_names())
+def test_read_noise_rejects_missing_figure(name):
     figures = noise_figures()
-    del figures["spectrum_density"]
-    with pytest.raises(SpiceError, match="spectrum_density"):
+    del figures[name]
+    with pytest.raises(SpiceError, match=name):
         noise.read_noise(figures)
+
+
+@pytest.mark.parametrize("path", noise.PATHS)
+def test_gain_just_past_its_limit(path):
+    for gain, fails in ((noise.MIN_GAIN * 0.99, True), (noise.MIN_GAIN * 1.01, False)):
+        density = noise_figures()[f"{path}_density"]
+        changes = {f"{path}_output": [density[0] * 100, density[1] * gain, *density[2:]]}
+        if fails:
+            with pytest.raises(SpiceError, match=f"{path} buffer's gain"):
+                noise.read_noise(noise_figures(**changes))
+        else:
+            noise.read_noise(noise_figures(**changes))
+
+
+def test_path_density_is_the_input_density_where_flat():
+    grid = [10 ** (8 + index / 20) for index in range(61)]
+    points = [(frequency, 1e-8, 1e-8 * 40 / (1 + (frequency / 5e8) ** 2)) for frequency in grid]
+    assert noise.path_density(points) == pytest.approx(1e-16, rel=1e-9)
+
+
+def test_path_density_with_flat_gain_is_the_band_average():
+    grid = [10 ** (8 + index / 20) for index in range(61)]
+    points = [(frequency, 1e-8 * math.sqrt(frequency / 1e9), 3e-8 * math.sqrt(frequency / 1e9)) for frequency in grid]
+    low, high = noise.BAND_HZ
+    average = 1e-16 / 1e9 * (high**2 - low**2) / 2 / (high - low)
+    assert noise.path_density(points) == pytest.approx(average, rel=1e-3)
+
+
+def test_path_density_weights_by_the_gain_in_either_order():
+    # a rising density over a falling gain counts mostly where the gain is high, and the
+    # same density over a rising gain mostly where it is low
+    grid = [10 ** (8 + index / 20) for index in range(61)]
+    density = [1e-8 * frequency / 1e9 for frequency in grid]
+    falling = [(f, d, d * 10 * (1e9 / f) ** 2) for f, d in zip(grid, density)]
+    rising = [(f, d, d * 10 * (f / 1e9) ** 2) for f, d in zip(grid, density)]
+    average = noise.band_integral([(f, d**2) for f, d in zip(grid, density)], *noise.BAND_HZ) / 1.9e10
+    assert noise.path_density(falling) < 0.2 * average
+    assert noise.path_density(rising) > 1.5 * average
+
+
+def test_band_integral_of_a_power_law():
+    grid = [10 ** (8 + index / 20) for index in range(61)]
+    points = [(frequency, 1e-16 * (1e9 / frequency) ** 2) for frequency in grid]
+    exact = 1e-16 * 1e18 * (1 / 1e9 - 1 / 2e10)
+    assert noise.band_integral(points, *noise.BAND_HZ) == pytest.approx(exact, rel=2e-3)
+    with pytest.raises(SpiceError, match="outside the spectrum"):
+        noise.band_integral(points, 5e7, 1e9)
+
+
+def test_input_spectrum_adds_the_paths_in_power():
+    paths = noise.read_noise(noise_figures())
+    spectrum = noise.input_spectrum(paths)
+    assert spectrum[1] == (1e9, pytest.approx(math.hypot(1e-8, 1.1e-8)))
+    swapped = noise.input_spectrum({"ref": paths["clk"], "clk": paths["ref"]})
+    assert [density for _, density in swapped] == pytest.approx([density for _, density in spectrum])
 
 
 # cycles, sensitivity and spread
@@ -254,13 +338,13 @@ def test_flat_or_falling_sensitivity_fails_the_run(tmp_path, capsys, fixed_level
 
 
 def canned_answers(slope, spread=1e-3):
-    spectrum = list(zip(noise_figures()["spectrum_frequency"], noise_figures()["spectrum_density"]))
+    spectrum = noise.input_spectrum(noise.read_noise(noise_figures()))
     return {
         "noise.sp": lambda params: noise_figures(),
         "noise_check.sp": lambda params: {
-            "filter_low_hz": [2e9],
-            "filter_high_hz": [1e10],
-            "band_rms": [noise.filtered_rms(spectrum, 2e9, 1e10)],
+            "filter_low_hz": [1e9],
+            "filter_high_hz": [3e9],
+            "band_rms": [noise.filtered_rms(spectrum, 1e9, 3e9)],
         },
         "noise_cycles.sp": cycles_answer(slope, spread),
     }
@@ -275,6 +359,11 @@ def test_canned_run_gives_figures(tmp_path, capsys, fixed_level):
     assert float(figures["sensitivity_mv_per_ps"]) == pytest.approx(20.0)
     assert float(figures["flip_skew_ps"]) == pytest.approx(-2.0)
     assert float(figures["trnoise_check_ratio"]) == pytest.approx(1.0)
+    paths = noise.read_noise(noise_figures())
+    ref, clk = (noise.path_density(paths[path]) for path in ("ref", "clk"))
+    assert float(figures["ref_noise_nv"]) == pytest.approx(math.sqrt(ref) * 1e9, rel=1e-5)
+    assert float(figures["input_noise_nv"]) == pytest.approx(math.sqrt(ref + clk) * 1e9, rel=1e-5)
+    assert float(figures["ref_gain"]) == pytest.approx(15.0)
 
 
 def test_run_without_spread_fails(tmp_path, capsys, fixed_level):

@@ -60,10 +60,16 @@ def test_reference_still_moving_fails(monkeypatch, tmp_path):
     target = Target(netlist=SCHEMATIC, folder=tmp_path, corner=TT)
     monkeypatch.setattr(Target, "run", lambda self, *a, **k: {"vref_start": [1.0810], "vref_before": [1.0800 - 1e-6]})
     with pytest.raises(FlipError, match="moved 1.00 mV"):
-        offset.settled_reference(target)
+        offset.settled_reference(target, offset.SETTLE)
     target.shared.clear()
     monkeypatch.setattr(Target, "run", lambda self, *a, **k: {"vref_start": [1.0810], "vref_before": [1.0800 + 1e-6]})
-    assert offset.settled_reference(target) == pytest.approx(1.0810)
+    assert offset.settled_reference(target, offset.SETTLE) == pytest.approx(1.0810)
+
+
+def test_reference_without_settle_run_starts_low(monkeypatch, tmp_path):
+    target = Target(netlist=SCHEMATIC, folder=tmp_path, corner=TT)
+    monkeypatch.setattr(Target, "run", lambda self, *a, **k: pytest.fail("no settle run is expected"))
+    assert offset.settled_reference(target) == offset.VREF_START == 0.0
 
 
 # the command

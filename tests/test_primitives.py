@@ -27,6 +27,10 @@ BBPD_GROUPS = {
     ("matched", (("XNA1",), ("XNB1",))),
     ("matched", (("XNA3",), ("XNB3",))),
     ("matched", (("XNA4",), ("XNB4",))),
+    ("matched", (("XBR1N",), ("XBC1N",))),
+    ("matched", (("XBR1P",), ("XBC1P",))),
+    ("matched", (("XBR2N",), ("XBC2N",))),
+    ("matched", (("XBR2P",), ("XBC2P",))),
 }
 
 

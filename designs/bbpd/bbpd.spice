@@ -1,20 +1,29 @@
-* bang-bang phase detector: StrongARM latch, two inverters on each output and a NAND2 SR latch
+* bang-bang phase detector: buffered inputs, StrongARM latch, two inverters on each output and a NAND2 SR latch
 
 .subckt bbpd CLK REF EARLY LATE VDD VSS
 
-* threshold for the second input
-XMVT VREF VSS VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
-XMVB VSS VSS VREF VDD sg13_lv_pmos w=0.15u l=1u ng=1
-XMVC VSS VREF VSS VSS sg13_lv_nmos w=6u l=1u ng=6
+* front end: matched two-inverter buffers carry REF and CLK to the two gates of the input pair,
+* so the latch's aperture delay appears on both sides
+XBR1N REFB REF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBR1P REFB REF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XBR2N REFG REFB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XBR2P REFG REFB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* a poly resistor in front of the CLK buffer gives its first stage a ramp like the one that REF's
+* 1 kohm source gives the REF buffer; its length trims the flip
+XRC CLK CLKR VSS rppd w=0.5u l=1.935u
+XBC1N CLKB CLKR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBC1P CLKB CLKR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XBC2N VREF CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XBC2P VREF CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * tail switch
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
-* input pair, four units for the ABBA row
-XM1A P REF TAIL VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XM2A Q VREF TAIL VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XM2B Q VREF TAIL VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XM1B P REF TAIL VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* input pair, four units of two fingers each for the cross-quad
+XM1A P REFG TAIL VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XM2A Q VREF TAIL VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XM2B Q VREF TAIL VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XM1B P REFG TAIL VSS sg13_lv_nmos w=1u l=0.13u ng=2
 
 * cross-coupled latch
 XM3 OP ON P VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,4 +1,4 @@
-* bbpd front-end candidate buffer, written by studies/frontend/variants.py from designs/bbpd/bbpd.spice
+* bbpd front-end candidate buffer, written by studies/frontend/variants.py from static.spice
 
 .subckt bbpd CLK REF EARLY LATE VDD VSS
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the front-end candidates of the BBPD beside this script, from designs/bbpd/bbpd.spice.
+"""Writes the front-end candidates of the BBPD beside this script, from the static-threshold netlist
+of the first layout (static.spice).
 
 usage: python studies/frontend/variants.py
 
@@ -14,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-SOURCE = ROOT / "designs" / "bbpd" / "bbpd.spice"
+SOURCE = HERE / "static.spice"
 
 # (first inverter n, p), (second inverter n, p) in um of width, L = 0.13 um, and the transmission
 # gate in front of each chain as (w, l) of each of its devices
@@ -51,7 +52,7 @@ def variant(name, about, stages, gate=None):
             lines += inverter("XBR1", "REFB", ref_in, stages[0]) + inverter("XBR2", "REFG", "REFB", stages[1])
             lines += inverter("XBC1", "CLKB", clk_in, stages[0]) + inverter("XBC2", "VREF", "CLKB", stages[1])
         lines.append(line)
-    lines[0] = f"* bbpd front-end candidate {name}, written by studies/frontend/variants.py from designs/bbpd/bbpd.spice"
+    lines[0] = f"* bbpd front-end candidate {name}, written by studies/frontend/variants.py from static.spice"
     return "\n".join(lines) + "\n"
 
 

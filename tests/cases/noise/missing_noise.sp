@@ -1,4 +1,4 @@
-noise bench that prints its currents and no spectrum
+noise bench that prints the REF path and no CLK path
 
 * ref_level is given by enatune.noise and not used here
 VDD vdd 0 {vdd}
@@ -7,9 +7,14 @@ RLOAD vdd 0 1k
 .control
 set num_threads=1
 op
-let pair_current_p = 2e-4
-let pair_current_q = 2e-4
-print pair_current_p pair_current_q
+let ref_frequency = 1e9
+let ref_density = 1e-8
+let ref_output = 1.5e-7
+print ref_frequency ref_density ref_output
+let ref_frequency = 2e10
+let ref_density = 2e-8
+let ref_output = 6e-9
+print ref_frequency ref_density ref_output
 .endc
 
 .end

@@ -5,6 +5,8 @@ RLOAD vdd 0 10k
 op
 echo "vdd_level = 1.2"
 echo "diff_end = -1.2"
+echo "t_refg = 3.5e-10"
+echo "t_vref = 3.5e-10"
 echo "t_20 = 5.20e-10"
 echo "t_40 = 5.6e-10.3"
 echo "t_100 = 6.25e-10"

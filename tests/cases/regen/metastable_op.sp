@@ -1,12 +1,13 @@
-bbpd latch operating point at its balance, clock held high
+bbpd latch at its metastable point, with the clock and the reference held high
 
-* ref_level (V) has no default here. The operating point starts from a symmetric guess and
-* lands on the metastable point of the latch. Device names are those of the schematic.
+* Both gates of the input pair sit at the supply, as after the edges of the regeneration
+* testbench. The cell is symmetric about OP and ON, so the operating point from a symmetric guess
+* is the metastable point of the latch. Device names are those of the schematic.
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VCLK clk 0 {vdd}
-VREF ref_source 0 {ref_level}
+VREF ref_source 0 {vdd}
 RREF ref_source ref 1k
 
 XDUT clk ref early late vdd vss bbpd
@@ -17,7 +18,7 @@ CLATE late 0 5f
 set num_threads=1
 op
 
-print v(xdut.op) v(xdut.on) v(xdut.p) v(xdut.q)
+print v(xdut.op) v(xdut.on) v(xdut.p) v(xdut.q) v(xdut.refg) v(xdut.vref)
 
 * cross-coupled pair driving OP (drain OP, gate ON)
 print @n.xdut.xm3.nsg13_lv_nmos[gm] @n.xdut.xm3.nsg13_lv_nmos[gds]
