@@ -165,7 +165,7 @@ Where a pair of mirrored nets must cross, as REFG and VREF do in the lower pair 
 Sign-off
 --------
 
-`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist, with wire resistance (`parasitics = "rc"`), at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on the tree of this change with the machine otherwise idle (`make signoff-bbpd`, 824 s wall and 6,128 CPU seconds on 8 cores). CI repeats it on every commit, and on commit 1e868a0 it gave the same figures in 861 s wall and 6,592 CPU seconds (runs/ci_timing.csv). The budget for the BBPD is about 3,000 CPU seconds, so the run stands open in signoff/pending (enatune:signoff_budget). The offset searches took 3,782 of the CPU seconds, and noise, energy, sequence, regeneration, kickback and clock-to-output 836, 446, 406, 241, 201 and 163. Extraction with wire resistance doubled the time of a run against the earlier extraction without it. The clock-to-output, energy and sequence testbenches now print every 2 ps instead of 1 ps, which halved their time, and the offset, level and kickback testbenches no longer run the settle testbench. Every row that fails stands in signoff/pending with its figure.
+`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist, with wire resistance (`parasitics = "rc"`), at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on the tree of this change with the machine otherwise idle (`make signoff-bbpd`, 824 s wall and 6,128 CPU seconds on 8 cores). CI repeats it on every commit, and on commit 1e868a0 it gave the same figures in 861 s wall and 6,592 CPU seconds (runs/ci_timing.csv). The budget for the BBPD is about 3,000 CPU seconds, so the run stands open in signoff/pending (enatune:signoff_budget). The offset searches took 3,782 of the CPU seconds, and noise, energy, sequence, regeneration, kickback and clock-to-output 836, 446, 406, 241, 201 and 163. An offset run now takes about 3.8 s. On the first layout, extracted without wire resistance, a search of eight runs took 10 to 12 s at tt (commit d08e00b), about 1.2 to 1.5 s a run, and the effects of wire resistance and of the buffers were not timed apart. The clock-to-output, energy and sequence testbenches now print every 2 ps instead of 1 ps, which about halved their time between two local runs, and the offset, level and kickback testbenches no longer run the settle testbench. Every row that fails stands in signoff/pending with its figure.
 
 ================================  ==========  =============================================================  ==========
 row                               limit       after extraction                                               status
