@@ -67,6 +67,7 @@ class Row:
 
 
 def net_of(node):
+    """The net of an extracted node, in lower case: with wire resistance a net is split into NET__* pieces."""
     return node.split("__", 1)[0].lower()
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from enatune import kit, spice
+from enatune import gatenet, kit, spice
 from enatune.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,8 +58,8 @@ TERMINAL_CAPS = {
 
 
 def net_of(node):
-    """The net of an extracted node: with wire resistance a net is split into NET__* pieces."""
-    return node.split("__")[0].upper()
+    """The net of an extracted node, upper case as the ports are."""
+    return gatenet.net_of(node).upper()
 
 
 def cell_devices(netlist):
