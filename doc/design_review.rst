@@ -34,7 +34,7 @@ Findings R1 to R11
      - high
      - A 40-sample sigma has an 11% standard error, so it cannot verify a sigma equation to 5%.
      - The sigma equation is checked against a deterministic sensitivity run, and one 1,000-sample Monte Carlo checks that method outside CI.
-     - Not built. The equations issue covers it (enatune:equations).
+     - Not built. The verification framework exists and is checked on the two-stage OTA (doc/equations.rst); the BBPD's sigma equation, its sensitivity reference and the large Monte Carlo are not built (enatune:equations).
    * - R5
      - medium
      - The signed integral of v times i at CLK reads about 1 fJ, because the gate charge returns on the falling edge.

@@ -6,12 +6,14 @@ import sys
 import time
 from pathlib import Path
 
-from enatune import gatenet, kit, lut, lutcheck, pelgrom, pelgromcheck, pending, primitives
+from enatune import gatenet, kit, lut, lutcheck, pelgrom, pelgromcheck, pending, primitives, report, verify
+from enatune.equations import EquationError
 from enatune.lut import LutError
 from enatune.netlist import NetlistError
 from enatune.pelgrom import PelgromError
 from enatune.primitives import PrimitiveError
 from enatune.spice import SpiceError
+from enatune.verify import VerifyError
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
@@ -93,6 +95,65 @@ def command_gatenet(arguments):
     return gatenet.run(arguments.netlist, pending_row="enatune:gatenet")
 
 
+VERIFY_COLUMNS = ("metric", "unit", "profile", "equation", "simulation", "error_pct", "within")
+LATIN_COLUMNS = ("size", "metric", "unit", "equation", "simulation", "residual", "normalised", "error_pct")
+SUMMARY_COLUMNS = ("metric", "unit", "sizes", "mean", "sigma", "mae", "tolerance", "normalised_mean", "past_tolerance", "max_error_pct")
+
+
+def command_verify(arguments):
+    if arguments.block != "ota":
+        print(f"enatune verify: block {arguments.block} has no equations yet; only ota", file=sys.stderr)
+        return 1
+    names = None
+    if arguments.metrics:
+        names = [name.strip() for name in arguments.metrics.split(",") if name.strip()]
+        for name in names:
+            verify.metric(name)
+    cache = lut.Cache(workers=arguments.workers, progress=False)
+    command = "enatune verify ota" + (f" --metrics {arguments.metrics}" if arguments.metrics else "")
+    command += f" --sizes {arguments.sizes} --seed {arguments.seed}"
+
+    # the three profiles
+    start = time.time()
+    rows, verdicts, _ = verify.verify_profiles(arguments.workers, cache=cache, names=names)
+    report.write_csv(rows, arguments.report, VERIFY_COLUMNS)
+    header(arguments.report, command)
+    print(f"{'metric':18s} {'profile':11s} {'equation':>12s} {'simulation':>12s} {'error %':>8s}")
+    for row in rows:
+        print(
+            f"{row['metric']:18s} {row['profile']:11s} {row['equation']:12.5g} {row['simulation']:12.5g} "
+            f"{row['error_pct']:8.2f}{'' if row['within'] == 'yes' else '  past 5%'}"
+        )
+    print(f"  report {arguments.report} ({time.time() - start:.0f} s)")
+
+    status = 0
+    for name, (passed, largest, profile) in verdicts.items():
+        if passed:
+            print(f"{name}: within 5% at every profile (largest {largest:.2f}% at {profile})")
+        else:
+            print(f"{name}: 5% missed, {largest:.2f}% at {profile}")
+        status |= pending.verdict(f"enatune:equations:ota_{name}", 0 if passed else 1)
+
+    # generalisation
+    if arguments.sizes:
+        start = time.time()
+        latin, table, drawn = verify.generalisation(arguments.sizes, arguments.seed, arguments.workers, cache=cache)
+        report.write_csv(latin, arguments.generalisation, LATIN_COLUMNS)
+        header(arguments.generalisation, command + f" ({arguments.sizes} of {drawn} drawn sizes kept)")
+        summary_path = arguments.generalisation.with_name(arguments.generalisation.stem + "_summary.csv")
+        report.write_csv(table, summary_path, SUMMARY_COLUMNS)
+        header(summary_path, command)
+        print(f"generalisation on {arguments.sizes} Latin-hypercube sizes (of {drawn} drawn, seed {arguments.seed}):")
+        print(f"{'metric':18s} {'unit':5s} {'mean':>11s} {'sigma':>11s} {'MAE':>11s} {'past tol.':>9s}")
+        for row in table:
+            print(f"{row['metric']:18s} {row['unit']:5s} {row['mean']:11.4g} {row['sigma']:11.4g} {row['mae']:11.4g} {row['past_tolerance']:9d}")
+        print(f"  report {arguments.generalisation} and {summary_path} ({time.time() - start:.0f} s)")
+        if arguments.plot:
+            verify.box_plot(latin, arguments.plot, f"two-stage OTA, {arguments.sizes} Latin-hypercube sizes at tt, 27 C (seed {arguments.seed})")
+            print(f"  plot {arguments.plot}")
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="enatune", description="equation-based sizing on " + kit.KIT)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -123,10 +184,21 @@ def main(argv=None):
     mirror.add_argument("netlist", type=Path, help="extracted netlist, such as build/extracted/bbpd.spice")
     mirror.set_defaults(handler=command_gatenet)
 
+    check = commands.add_parser("verify", help="check each metric's equation against its testbench at three gm/ID profiles")
+    check.add_argument("block", help="the block whose equations are checked (ota)")
+    check.add_argument("--metrics", default="", help="comma-separated metrics; all when left out")
+    check.add_argument("--sizes", type=int, default=20, help="Latin-hypercube sizes for the generalisation (0 leaves it out)")
+    check.add_argument("--seed", type=int, default=7)
+    check.add_argument("--workers", type=int, default=lut.default_workers())
+    check.add_argument("--report", type=Path, default=ROOT / "runs" / "verify_ota.csv")
+    check.add_argument("--generalisation", type=Path, default=REPORTS / "generalisation_ota.csv")
+    check.add_argument("--plot", type=Path, default=None, help="box plot of the normalised residuals")
+    check.set_defaults(handler=command_verify)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (LutError, PelgromError, SpiceError, pending.PendingError, NetlistError, PrimitiveError) as error:
+    except (LutError, PelgromError, SpiceError, pending.PendingError, NetlistError, PrimitiveError, EquationError, VerifyError) as error:
         print(f"enatune {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -13,6 +13,7 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 DEVICES = (NMOS, PMOS)
 RESISTOR = "rppd"
+CAPACITOR = "cap_cmim"
 # the rppd PCell's least width and length, in um
 RESISTOR_MIN = 0.5
 
@@ -28,6 +29,13 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 MODEL_LIBRARY = "cornerMOSlv.lib"
 # the poly resistors at their typical sheet resistance, as signoff loads them at corners that set no res
 RESISTOR_LIBRARY = "cornerRES.lib"
+CAPACITOR_LIBRARY = "cornerCAP.lib"
+
+# the MIM capacitor's area and edge terms at cap_typ, in F/um2 and F/um
+MIM_AREA = 1.5e-15
+MIM_EDGE = 40e-18
+# least side of a MIM plate in um
+MIM_MIN = 1.14
 
 
 class KitError(ValueError):
@@ -109,12 +117,19 @@ def deck_header(process="tt", temp=27.0, vdd=VDD, seed=None, mismatch=False, kit
     require(kit)
     library = models_dir(kit) / MODEL_LIBRARY
     resistors = models_dir(kit) / RESISTOR_LIBRARY
+    capacitors = models_dir(kit) / CAPACITOR_LIBRARY
     lines = [
         f".lib {library} {section(process, mismatch)}",
         f".lib {resistors} res_typ" + ("_mismatch" if mismatch else ""),
+        f".lib {capacitors} cap_typ" + ("_mismatch" if mismatch else ""),
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
     ]
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     return "\n".join(lines) + "\n"
+
+
+def mim_capacitance(width, length):
+    """Capacitance in F of a MIM plate of `width` by `length` um."""
+    return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)

@@ -599,6 +599,42 @@ class Table:
 
         return self.grouped(length, width, shape, solve)
 
+    def at_current(self, length, finger_width, current, vds, vsb, diode=False, steps=36):
+        """As at_vgs, at the VGS that gives `current` per um of width; a diode has VDS = VGS and
+        ignores `vds`. Values are clipped to the table, and `inside` tells where none had to be."""
+        (length, width, target, vds, vsb), shape = self.broadcast(length, finger_width, current, vds, vsb)
+        if np.any(~np.isfinite(target)) or np.any(target <= 0):
+            raise LutError(f"drain currents per width must be positive numbers, not {target[~(target > 0)][:3]}")
+        inside = (vsb >= self.vsb[0] - 1e-9) & (vsb <= self.vsb[-1] + 1e-9)
+        if not diode:
+            inside &= (vds >= self.vds[0] - 1e-9) & (vds <= self.vds[-1] + 1e-9)
+        vds = np.clip(vds, self.vds[0], self.vds[-1])
+        vsb = np.clip(vsb, self.vsb[0], self.vsb[-1])
+
+        def solve(rows, length_index, width_index):
+            goal = np.log(target[rows])
+            low = np.full(len(rows), max(self.vgs[0], self.vds[0]))
+            high = np.full(len(rows), self.vgs[-1])
+
+            def log_current(vgs):
+                drain = vgs if diode else vds[rows]
+                return np.log(self.evaluate(length_index, width_index, vgs, drain, vsb[rows], capacitances=False)["id"])
+
+            reached = (log_current(low) <= goal) & (log_current(high) >= goal)
+            for _ in range(steps):
+                middle = 0.5 * (low + high)
+                above = log_current(middle) >= goal
+                high = np.where(above, middle, high)
+                low = np.where(above, low, middle)
+            vgs = 0.5 * (low + high)
+            result = self.evaluate(length_index, width_index, vgs, vgs if diode else vds[rows], vsb[rows])
+            result["inside"] = (reached & inside[rows]).astype(float)
+            return result
+
+        result = self.grouped(length, width, shape, solve)
+        result["inside"] = result["inside"] > 0.5
+        return result
+
     def gm_id_curve(self, length_index, width_index, vds, vsb):
         """gm/ID over the VGS grid, one row per (VDS, VSB)."""
         grid = np.broadcast_to(self.vgs, (len(vds), len(self.vgs)))

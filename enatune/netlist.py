@@ -257,6 +257,8 @@ def expand(netlist, subcircuit, nets, scope, prefix, devices, stack):
         elif instance.cell == kit.RESISTOR:
             # a poly resistor is checked here but joins no primitive, so it stays out of the device list
             check_kit_instance(instance, local, params, 3, where)
+        elif instance.cell == kit.CAPACITOR:
+            check_kit_instance(instance, local, params, 2, where)
         elif instance.cell in netlist.subcircuits:
             child = netlist.subcircuits[instance.cell]
             if instance.cell in stack:

@@ -53,6 +53,10 @@ def test_deck_header_section(process, mismatch):
     resistor_section = "res_typ" + ("_mismatch" if mismatch else "")
     assert lines[1] == f".lib {resistors} {resistor_section}"
     assert f".LIB {resistor_section}\n" in resistors.read_text()
+    capacitors = kit.models_dir() / kit.CAPACITOR_LIBRARY
+    capacitor_section = "cap_typ" + ("_mismatch" if mismatch else "")
+    assert lines[2] == f".lib {capacitors} {capacitor_section}"
+    assert f".LIB {capacitor_section}\n" in capacitors.read_text()
     assert ".temp -40" in lines
     assert ".param vdd=1.2" in lines
     assert ".option seed=3" in lines

@@ -343,3 +343,51 @@ def test_summary_names_a_point_without_lookup_by_gm_id():
     text, misses = lutcheck.summary(found)
     assert misses == 0
     assert "point 1: sg13_lv_nmos" in text and "no lookup by gm/ID" in text
+
+
+# lookup by current
+
+def sloped_table():
+    """The synthetic table with ID/W rising as 1 + 0.5 VDS, so that a diode's VDS shows in its current."""
+    table = synthetic_table()
+    slope = 1 + 0.5 * table.vds
+    table.dc[..., lut.QUANTITIES.index("id")] *= slope
+    return table
+
+
+def test_lookup_by_current_returns_to_the_same_current():
+    table = synthetic_table()
+    current = np.array([1e-5, 1e-4, 1e-3, 1e-2])
+    found = table.at_current([0.13, 0.5, 0.13, 0.5], [1.0, 1.0, 0.5, 0.5], current, 0.6, 0.2)
+    assert found["inside"].all()
+    assert found["vgs"] == pytest.approx(np.log(current / 1e-6) / 10, abs=1e-4)
+    back = table.at_vgs([0.13, 0.5, 0.13, 0.5], [1.0, 1.0, 0.5, 0.5], found["vgs"], 0.6, 0.2)
+    assert back["id"] == pytest.approx(current, rel=1e-3)
+    assert found["id"] == pytest.approx(current, rel=1e-3)
+
+
+def test_diode_lookup_sets_vds_to_vgs():
+    table = sloped_table()
+    current = np.array([1e-5, 1e-3])
+    found = table.at_current(0.13, 1.0, current, 5.0, 0.0, diode=True)
+    assert found["inside"].all()
+    assert table.at_vgs(0.13, 1.0, found["vgs"], found["vgs"], 0.0)["id"] == pytest.approx(current, rel=1e-3)
+    assert not np.allclose(table.at_vgs(0.13, 1.0, found["vgs"], 0.6, 0.0)["id"], current, rtol=1e-2)
+
+    # without the diode, the same VDS is clipped to the table
+    assert not table.at_current(0.13, 1.0, current, 5.0, 0.0)["inside"].any()
+
+
+def test_current_out_of_reach_is_marked_outside():
+    table = synthetic_table()
+    greatest = 1e-6 * math.exp(10 * 1.2)
+    least = 1e-6 * math.exp(10 * 0.025)
+    found = table.at_current(0.13, 1.0, [greatest * 1.001, greatest * 0.999, least * 1.001, least * 0.999], 0.6, 0.0)
+    assert found["inside"].tolist() == [False, True, True, False]
+    assert not table.at_current(0.13, 1.0, 1e-4, 0.6, 0.601)["inside"]
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-5, math.nan])
+def test_lookup_by_current_refuses_a_current_that_is_not_positive(current):
+    with pytest.raises(LutError, match="must be positive"):
+        synthetic_table().at_current(0.13, 1.0, [1e-4, current], 0.6, 0.0)

@@ -60,3 +60,25 @@ def test_values_with_suffixes_and_expressions():
     assert netlist.value("{2*wpair + 1u}", scope, "x") == pytest.approx(5e-6)
     with pytest.raises(NetlistError, match="cannot read value"):
         netlist.value("{__import__('os')}", scope, "x")
+
+
+# mim capacitors
+
+def test_mim_capacitor_is_checked_and_left_out_of_the_devices():
+    devices = netlist.flatten(netlist.read(CASES / "capacitor.spice"), "top")
+    assert sorted(device.name for device in devices) == ["xn", "xp"]
+    ota = netlist.flatten(netlist.read(Path(__file__).parent.parent / "designs" / "ota" / "ota.spice"), "ota2s")
+    assert sorted(device.name.lower() for device in ota) == [f"xm{index}" for index in range(8)]
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("capacitor_nets", r"capacitor_nets.spice:3: xc has 3 nets, a cap_cmim has 2"),
+        ("capacitor_multiplier", r"capacitor_multiplier.spice:3: xc has m="),
+        ("capacitor_no_length", r"capacitor_no_length.spice:3: xc has no l"),
+    ],
+)
+def test_garbled_mim_capacitor_fails_with_its_line(case, message):
+    with pytest.raises(NetlistError, match=message):
+        netlist.flatten(netlist.read(CASES / f"{case}.spice"), "top")

@@ -143,9 +143,10 @@ def test_bench_deck_order():
     assert lines[0] == "inverter output levels"
     assert lines[1].endswith("cornerMOSlv.lib mos_ss")
     assert lines[2].endswith("cornerRES.lib res_typ")
-    assert lines[3:7] == [".temp -40", ".param vdd=1", ".option seed=5", ".param skew=5e-12"]
-    assert lines[7] == f".include {INVERTER.resolve()}"
-    assert lines[8] == "xhigh 0 out_high vdd 0 inv"
+    assert lines[3].endswith("cornerCAP.lib cap_typ")
+    assert lines[4:8] == [".temp -40", ".param vdd=1", ".option seed=5", ".param skew=5e-12"]
+    assert lines[8] == f".include {INVERTER.resolve()}"
+    assert lines[9] == "xhigh 0 out_high vdd 0 inv"
 
 
 def test_bench_default_clashing_with_parameter_refused(tmp_path):

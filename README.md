@@ -1,13 +1,13 @@
 # enatune
 
-enatune sizes timing blocks on IHP SG13G2 with one analytical equation per metric, checks each equation against its own ngspice testbench, lays the block out in KLayout and signs it off. The first block is a bang-bang phase detector (doc/bbpd.rst). The device tables and mismatch coefficients that the sizing stands on are described in doc/devices.rst.
+enatune sizes timing blocks on IHP SG13G2 with one analytical equation per metric, checks each equation against its own ngspice testbench, lays the block out in KLayout and signs it off. The first block is a bang-bang phase detector (doc/bbpd.rst). The device tables and mismatch coefficients that the sizing stands on are described in doc/devices.rst, and the equations and their verification, on a two-stage OTA as the reference case, in doc/equations.rst.
 
 ## Commands
 
     make bbpd     # set-up, layout and sign-off of the BBPD
     make check    # set-up, tests and the sign-off run (what CI runs, through .ci/run)
 
-`make check` also builds the gm/ID tables (cached in build/lut) and runs the two device checks, the table's .op check and the check of the Pelgrom coefficients in data/pelgrom.toml, and `make gatenet` compares the mirrored nets of the extracted BBPD. `make characterise` refits those coefficients from single-device Monte Carlo, which takes about 3,000 CPU seconds, and runs both checks.
+`make check` also builds the gm/ID tables (cached in build/lut) and runs the two device checks, the table's .op check and the check of the Pelgrom coefficients in data/pelgrom.toml. `make equations` checks the OTA's equations against their testbenches (`enatune verify ota`), and `make gatenet` compares the mirrored nets of the extracted BBPD. `make study-ota` repeats the equation check on 1,000 Latin-hypercube sizes, outside CI. `make characterise` refits those coefficients from single-device Monte Carlo, which takes about 3,000 CPU seconds, and runs both checks.
 
 Set-up makes a virtual environment in .venv and installs the Python packages of pyproject.toml (numpy, scipy, pandas, pymoo, optuna, spicelib, klayout, networkx, matplotlib and pytest). Every named package is served by PyPI, so none is replaced. `PYTHON=...` chooses the interpreter (3.11 or later).
 
@@ -27,8 +27,9 @@ Set-up makes a virtual environment in .venv and installs the Python packages of 
 
 | path | content |
 |---|---|
-| enatune/ | the package (kit facts, ngspice runner) |
+| enatune/ | the package (kit facts, ngspice runner, gm/ID tables, equations and their verification) |
 | designs/bbpd | the BBPD netlist, the one source of device sizes |
+| designs/ota | the two-stage OTA of the equation check and its three gm/ID profiles |
 | benches/ | ngspice testbenches in signoff's deck form |
 | layout/ | KLayout generators |
 | signoff/ | sign-off configuration, locked limits and the pending list |
