@@ -70,6 +70,6 @@ While the output slews, the pair steers the whole tail current into node Y and t
 
   SR = I / (Cm (1 + 1/A2) + C1 / A2).
 
-On a rising step the conducting gate is INP at the high level, and on a falling step it is INN, which is the output. The tail current I is therefore read with the conducting gate at the high level for the rising step and at the middle of the step for the falling one, because the testbench reads the slope at the middle. A falling step is also limited by the sink, at I6 / (C2 + Cm (1 + 1/A2)), and the smaller of the two is kept.
+On a rising step the conducting gate is INP at the high level, and on a falling step it is INN, which is the output. The tail current I is therefore read with the conducting gate at the high level for the rising step and at the middle of the step for the falling one, because the testbench reads the slope at the middle. On a falling step the tail node follows the output down, so its capacitance (cdd5 and the idle input's cgs1) gives up charge that M5 would otherwise draw through the conducting input. It is added to the denominator of the falling rate. A falling step is also limited by the sink, at I6 / (C2 + Cm (1 + 1/A2)), and the smaller of the two is kept.
 
 DC power is VDD (IBIAS + I5 + I6) with the tail and sink currents from the tables. Active area is the sum of W L over M0 to M7. Neither has a free term, so both should agree exactly with the testbench, up to the tables' current error.

@@ -97,7 +97,7 @@ def command_gatenet(arguments):
 
 VERIFY_COLUMNS = ("metric", "unit", "profile", "equation", "simulation", "error_pct", "within")
 LATIN_COLUMNS = ("size", "metric", "unit", "equation", "simulation", "residual", "normalised", "error_pct")
-SUMMARY_COLUMNS = ("metric", "unit", "sizes", "mean", "sigma", "mae", "tolerance", "normalised_mean", "past_tolerance", "max_error_pct")
+SUMMARY_COLUMNS = ("subset", "metric", "unit", "sizes", "mean", "sigma", "mae", "tolerance", "normalised_mean", "past_tolerance", "max_error_pct")
 
 
 def command_verify(arguments):
@@ -144,9 +144,12 @@ def command_verify(arguments):
         report.write_csv(table, summary_path, SUMMARY_COLUMNS)
         header(summary_path, command)
         print(f"generalisation on {arguments.sizes} Latin-hypercube sizes (of {drawn} drawn, seed {arguments.seed}):")
-        print(f"{'metric':18s} {'unit':5s} {'mean':>11s} {'sigma':>11s} {'MAE':>11s} {'past tol.':>9s}")
+        print(f"{'sizes':13s} {'metric':18s} {'unit':5s} {'mean':>11s} {'sigma':>11s} {'MAE':>11s} {'past tol.':>9s}")
         for row in table:
-            print(f"{row['metric']:18s} {row['unit']:5s} {row['mean']:11.4g} {row['sigma']:11.4g} {row['mae']:11.4g} {row['past_tolerance']:9d}")
+            print(
+                f"{row['subset']:13s} {row['metric']:18s} {row['unit']:5s} {row['mean']:11.4g} {row['sigma']:11.4g} "
+                f"{row['mae']:11.4g} {row['past_tolerance']:4d}/{row['sizes']}"
+            )
         print(f"  report {arguments.generalisation} and {summary_path} ({time.time() - start:.0f} s)")
         if arguments.plot:
             verify.box_plot(latin, arguments.plot, f"two-stage OTA, {arguments.sizes} Latin-hypercube sizes at tt, 27 C (seed {arguments.seed})")

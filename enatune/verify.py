@@ -33,6 +33,8 @@ FINGER_WIDTHS = (0.5, 1.0, 2.0)
 FINGER_RANGES = {"ng_pair": (1, 16), "ng_load": (1, 24), "ng_ref": (1, 6), "ng_tail": (1, 12), "ng_sink": (4, 60), "ng_drive": (2, 40)}
 IBIAS_RANGE = (2e-6, 60e-6)
 CC_RANGE = (100e-15, 800e-15)
+# phase margin of the sizes whose slew is summarised apart, in degrees
+STABLE_PM = 45.0
 # least period of the slew testbench's input, in s
 SLEW_SPAN = 200e-9
 
@@ -297,38 +299,49 @@ def generalisation(count, seed, workers, cache=None, root=RUNS / "latin"):
 
 def summary(rows):
     """Mean, sigma and MAE of the signed residual per metric (NEMESIS2.0, Table II), with the
-    normalised residual's mean and the share of sizes past the tolerance."""
+    normalised residual's mean and the number of sizes past the tolerance; over every size, and
+    over the sizes whose testbench phase margin is at least STABLE_PM, where a follower's slew is
+    a settled figure."""
+    margins = {row["size"]: row["simulation"] for row in rows if row["metric"] == "phase_margin_deg"}
+    subsets = (("all", lambda size: True), (f"pm >= {STABLE_PM:g} deg", lambda size: margins.get(size, -math.inf) >= STABLE_PM))
     result = []
-    for item in METRICS:
-        chosen = [row for row in rows if row["metric"] == item.name]
-        if not chosen:
-            continue
-        residual = np.asarray([row["residual"] for row in chosen])
-        ratio = np.asarray([row["normalised"] for row in chosen])
-        result.append({
-            "metric": item.name, "unit": item.unit, "sizes": len(chosen),
-            "mean": float(np.mean(residual)), "sigma": float(np.std(residual, ddof=1)) if len(chosen) > 1 else 0.0,
-            "mae": float(np.mean(np.abs(residual))),
-            "tolerance": f"{item.tolerance} {item.scale:g}" if item.tolerance == "absolute" else f"relative {item.scale:.0%}",
-            "normalised_mean": float(np.mean(ratio)), "past_tolerance": int(np.sum(np.abs(ratio) > 1)),
-            "max_error_pct": float(max(row["error_pct"] for row in chosen)),
-        })
+    for subset, keep in subsets:
+        for item in METRICS:
+            chosen = [row for row in rows if row["metric"] == item.name and keep(row["size"])]
+            if not chosen:
+                continue
+            residual = np.asarray([row["residual"] for row in chosen])
+            ratio = np.asarray([row["normalised"] for row in chosen])
+            result.append({
+                "subset": subset, "metric": item.name, "unit": item.unit, "sizes": len(chosen),
+                "mean": float(np.mean(residual)), "sigma": float(np.std(residual, ddof=1)) if len(chosen) > 1 else 0.0,
+                "mae": float(np.mean(np.abs(residual))),
+                "tolerance": f"{item.tolerance} {item.scale:g}" if item.tolerance == "absolute" else f"relative {item.scale:.0%}",
+                "normalised_mean": float(np.mean(ratio)), "past_tolerance": int(np.sum(np.abs(ratio) > 1)),
+                "max_error_pct": float(max(row["error_pct"] for row in chosen)),
+            })
     return result
 
 
-def box_plot(rows, path, title):
+def box_plot(rows, path, title, limit=6.0):
+    """Normalised residuals per metric; points past +-limit are counted on the plot, not drawn."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     names = [item.name for item in METRICS if any(row["metric"] == item.name for row in rows)]
-    data = [[row["normalised"] for row in rows if row["metric"] == name] for name in names]
-    figure, axes = plt.subplots(figsize=(7.5, 3.6))
-    axes.boxplot(data, showmeans=True, meanline=True, flierprops={"markersize": 3})
+    data = [np.asarray([row["normalised"] for row in rows if row["metric"] == name]) for name in names]
+    figure, axes = plt.subplots(figsize=(7.5, 3.8))
+    axes.boxplot(data, showmeans=True, meanline=True, flierprops={"markersize": 2})
     axes.axhline(0, color="black", linewidth=0.8)
     for level in (-1, 1):
         axes.axhline(level, color="grey", linestyle="--", linewidth=0.8)
+    for position, values in enumerate(data, start=1):
+        outside = int(np.sum(np.abs(values) > limit))
+        if outside:
+            axes.text(position, limit * 0.92, f"{outside} past", ha="center", va="top", fontsize=7)
+    axes.set_ylim(-limit, limit)
     axes.set_xticks(range(1, len(names) + 1), names, rotation=30, ha="right", fontsize=8)
     axes.set_ylabel("residual / tolerance")
     axes.set_title(title, fontsize=9)

@@ -153,11 +153,15 @@ def test_far_second_pole_gives_90_degrees_and_gm1_over_cc():
 
 
 def test_slew_fall_takes_the_smaller_of_first_stage_and_sink():
-    # equal tail currents on both steps and a strong sink give equal rising and falling rates
+    # equal tail currents on both steps and a strong sink: the fall is slower only by the tail node's capacitance
     op = made_up_op()
     op["m5_rise"]["id"] = op["m5_fall"]["id"] = 30e-6
     op["m6"]["id"] = 1.0
-    assert float(ota.slew_fall_v_us(op)) == pytest.approx(float(ota.slew_rise_v_us(op)), rel=1e-12)
+    load, _ = ota.slew_currents(op)
+    tail = op["m5"]["cdd"] + op["m1"]["cgs"]
+    assert tail > 0
+    expected = float(ota.slew_rise_v_us(op)) * float(load / (load + tail))
+    assert float(ota.slew_fall_v_us(op)) == pytest.approx(expected, rel=1e-12)
 
     sink_limited = copied(op)
     sink_limited["m6"]["id"] = 1e-6

@@ -271,7 +271,11 @@ def slew_rise_v_us(op):
 
 def slew_fall_v_us(op):
     load, output = slew_currents(op)
-    first_stage = quantity(op, "m5_fall", "id") / load
+
+    # the tail node follows the output down, so the tail's drain and the idle input's gate-source
+    # capacitance give up charge that M5 would otherwise draw through the conducting input
+    tail = quantity(op, "m5", "cdd") + quantity(op, "m1", "cgs")
+    first_stage = quantity(op, "m5_fall", "id") / (load + tail)
     sink = quantity(op, "m6", "id") / output
     return np.minimum(first_stage, sink) * 1e-6
 
