@@ -324,7 +324,7 @@ def summary(rows):
 
 
 def box_plot(rows, path, title, limit=6.0):
-    """Normalised residuals per metric; points past +-limit are counted on the plot, not drawn."""
+    """Normalised residuals per metric; points outside +-limit are counted above the plot, not drawn."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -340,11 +340,11 @@ def box_plot(rows, path, title, limit=6.0):
     for position, values in enumerate(data, start=1):
         outside = int(np.sum(np.abs(values) > limit))
         if outside:
-            axes.text(position, limit * 0.92, f"{outside} past", ha="center", va="top", fontsize=7)
+            axes.text(position, limit, f"{outside} outside", ha="center", va="bottom", fontsize=7)
     axes.set_ylim(-limit, limit)
     axes.set_xticks(range(1, len(names) + 1), names, rotation=30, ha="right", fontsize=8)
     axes.set_ylabel("residual / tolerance")
-    axes.set_title(title, fontsize=9)
+    axes.set_title(title, fontsize=9, pad=14)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=120)
