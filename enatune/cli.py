@@ -29,10 +29,11 @@ def commit():
     return head + (" with changes" if changed else "")
 
 
-def header(path, command):
-    """Put a line naming the command and commit above a CSV report."""
+def header(path, command, tree=None):
+    """Put a line naming the command and commit above a CSV report; `tree` is the commit as read
+    before the command wrote anything, since a rewritten report would mark the tree as changed."""
     path = Path(path)
-    path.write_text(f"# command: {command} on commit {commit()}\n" + path.read_text())
+    path.write_text(f"# command: {command} on commit {tree or commit()}\n" + path.read_text())
 
 
 def command_lut(arguments):
@@ -109,6 +110,7 @@ def command_verify(arguments):
         names = [name.strip() for name in arguments.metrics.split(",") if name.strip()]
         for name in names:
             verify.metric(name)
+    tree = commit()
     cache = lut.Cache(workers=arguments.workers, progress=False)
     command = "enatune verify ota" + (f" --metrics {arguments.metrics}" if arguments.metrics else "")
     command += f" --sizes {arguments.sizes} --seed {arguments.seed}"
@@ -117,7 +119,7 @@ def command_verify(arguments):
     start = time.time()
     rows, verdicts, _ = verify.verify_profiles(arguments.workers, cache=cache, names=names)
     report.write_csv(rows, arguments.report, VERIFY_COLUMNS)
-    header(arguments.report, command)
+    header(arguments.report, command, tree)
     print(f"{'metric':18s} {'profile':11s} {'equation':>12s} {'simulation':>12s} {'error %':>8s}")
     for row in rows:
         print(
@@ -139,10 +141,10 @@ def command_verify(arguments):
         start = time.time()
         latin, table, drawn = verify.generalisation(arguments.sizes, arguments.seed, arguments.workers, cache=cache)
         report.write_csv(latin, arguments.generalisation, LATIN_COLUMNS)
-        header(arguments.generalisation, command + f" ({arguments.sizes} of {drawn} drawn sizes kept)")
+        header(arguments.generalisation, command + f" ({arguments.sizes} of {drawn} drawn sizes kept)", tree)
         summary_path = arguments.generalisation.with_name(arguments.generalisation.stem + "_summary.csv")
         report.write_csv(table, summary_path, SUMMARY_COLUMNS)
-        header(summary_path, command)
+        header(summary_path, command, tree)
         print(f"generalisation on {arguments.sizes} Latin-hypercube sizes (of {drawn} drawn, seed {arguments.seed}):")
         print(f"{'sizes':13s} {'metric':18s} {'unit':5s} {'mean':>11s} {'sigma':>11s} {'MAE':>11s} {'past tol.':>9s}")
         for row in table:
