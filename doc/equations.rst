@@ -10,17 +10,17 @@ The OTA
 
 designs/ota/ota.spice holds the subcircuit ``ota2s`` (pins INP, INN, OUT, IBIAS, VDD, VSS). Its sizes are parameters of the subcircuit, so that one netlist serves every candidate. The defaults are the sizes of the balanced profile.
 
-======  ============  ====================================  ==========
-device  type          role                                  group
-======  ============  ====================================  ==========
+======  ============  =====================================  ======
+device  type          role                                   group
+======  ============  =====================================  ======
 M0, M1  sg13_lv_nmos  input pair (M1 drives node Y)          pair
 M2, M3  sg13_lv_pmos  mirror load (M2 is the diode, node X)  load
 M4      sg13_lv_nmos  reference diode on IBIAS               bias
 M5      sg13_lv_nmos  tail                                   bias
 M6      sg13_lv_nmos  second-stage sink                      bias
 M7      sg13_lv_pmos  second stage, gate on Y                drive
-XCC     cap_cmim      Miller capacitor from Y to OUT         \-
-======  ============  ====================================  ==========
+XCC     cap_cmim      Miller capacitor from Y to OUT
+======  ============  =====================================  ======
 
 Each group shares L and finger width, and the bias group's three devices differ only in finger count, so the reference current sets the tail and sink currents by their finger ratios. The Miller capacitor is a square MIM plate of the kit (1.5 fF/um2 and 40 aF/um of edge at cap_typ). The paper's nulling resistor is left out, so the right-half-plane zero gm7/Cc stays in the equations. The kit deck header loads cornerCAP.lib for it.
 
@@ -73,3 +73,104 @@ While the output slews, the pair steers the whole tail current into node Y and t
 On a rising step the conducting gate is INP at the high level, and on a falling step it is INN, which is the output. The tail current I is therefore read with the conducting gate at the high level for the rising step and at the middle of the step for the falling one, because the testbench reads the slope at the middle. On a falling step the tail node follows the output down, so its capacitance (cdd5 and the idle input's cgs1) gives up charge that M5 would otherwise draw through the conducting input. It is added to the denominator of the falling rate. A falling step is also limited by the sink, at I6 / (C2 + Cm (1 + 1/A2)), and the smaller of the two is kept.
 
 DC power is VDD (IBIAS + I5 + I6) with the tail and sink currents from the tables. Active area is the sum of W L over M0 to M7. Neither has a free term, so both should agree exactly with the testbench, up to the tables' current error.
+
+Profiles
+--------
+
+designs/ota/profiles.toml holds the three profiles, with one gm/ID and one L per group, the tail, reference and sink currents, and the Miller capacitor. ``ota.size_profile`` reads each group's current density from the tables at its gm/ID, L and finger width (at an assumed bias) and rounds the width to whole fingers. The operating point is then solved from the tables as above, so the gm/ID that the equations see is the one the rounded sizes give, not the target.
+
+==============  ======================  ======================  ======================
+                high_speed              balanced                high_gain
+==============  ======================  ======================  ======================
+gm/ID target    12 / 9 / 10 / 8         15 / 11 / 12 / 9        18 / 14 / 14 / 12
+L (um)          0.25 / 0.25 / 0.25 /    0.5 / 0.5 / 0.5 / 0.35  1.0 / 1.0 / 1.0 / 0.5
+                0.18
+currents asked  80 / 40 / 400 uA        30 / 15 / 150 uA        10 / 5 / 60 uA
+Cc              300 fF                  400 fF                  400 fF
+fingers         4 / 6 / 3, 5, 26 / 18   5 / 7 / 3, 5, 26 / 16   5 / 8 / 2, 5, 29 / 18
+gm/ID reached   13.1 / 10.4 / 11.1 /    16.2 / 12.2 / 12.8 /    16.6 / 13.0 / 13.1 /
+                8.1                     8.9                     10.6
+I5, I6          57.0, 391 uA            24.2, 153 uA            12.6, 84.5 uA
+==============  ======================  ======================  ======================
+
+Groups are listed as pair / load / bias / drive, and currents as tail / reference / sink. Finger widths are 1 um, and 2 um for M7. The reached figures come from the tables' operating point at tt, 27 C. The tail carries less than asked because M5's drain sits 0.26 to 0.38 V above ground while M4's sits at its VGS, so the mirror does not copy the reference by the finger ratio alone.
+
+Verification at the three profiles
+----------------------------------
+
+The error is NEMESIS2.0 Eq. 5, 100 abs(equation - testbench) / max(abs(testbench), floor), and a metric is accepted only when the error is at most 5% at all three profiles (Eq. 6). The floors are 1 dB, 1 kHz, 1 Hz, 1 degree, 0.1 V/us, 1 nW and 0.01 um2, far below every figure here. The gain is judged in dB, as the paper gives it, so 5% of a 41 to 53 dB gain is 2.1 to 2.6 dB.
+
+The figures below come from ``make study-ota`` on commit 554c8fb (runs/verify_ota.csv). ``enatune verify ota`` in CI runs the same profile rows.
+
+==================  ===========  ===========  ===========  =================
+metric              high_speed   balanced     high_gain    accepted
+==================  ===========  ===========  ===========  =================
+DC gain             0.09%        0.05%        0.05%        yes
+UGF                 4.16%        3.49%        3.18%        yes
+3 dB bandwidth      4.07%        3.62%        2.83%        yes
+phase margin        0.34%        0.31%        1.62%        yes
+slew rate, rising   0.27%        1.06%        0.01%        yes
+slew rate, falling  0.06%        0.79%        0.71%        yes
+DC power            0.16%        0.11%        0.00%        yes
+active area         0.00%        0.00%        0.00%        yes
+==================  ===========  ===========  ===========  =================
+
+The gain equation agrees within 0.1%. In a scratch run at the high-speed profile (not recorded), the first stage's gain read at node Y agreed with A1 within 1%. UGF and bandwidth read 3 to 4% high at every profile. A sweep of the high-speed sizes over Miller plates of 38 fF to 938 fF and loads of 100 fF to 2 pF (scratch runs, not recorded) showed the bandwidth 0.8 to 4.4% high and nearly independent of Cc at the smaller loads, so the gap is a near-constant factor rather than a missing capacitance on one node. Its cause was not traced. Before the tail node's capacitance was added to its equation, the falling slew rate read 5.24% high at the high-gain profile (``enatune verify ota`` on commit 431f69a).
+
+Generalisation
+--------------
+
+``enatune verify ota --sizes N`` draws 8 N sizes by Latin hypercube (scipy.stats.qmc, seed 7) over ranges wider than the profiles:
+
+=====================  ==============================================
+variable               range
+=====================  ==============================================
+L of each group        0.13, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0 um
+finger width           0.5, 1.0, 2.0 um
+fingers                pair 1-16, load 1-24, reference 1-6, tail 1-12, sink 4-60, second stage 2-40
+reference current      2 to 60 uA, log-uniform
+Miller capacitor       100 to 800 fF, log-uniform, as a square plate
+=====================  ==============================================
+
+It keeps the first N whose operating point from the tables stays inside the tables, puts every device that is not a diode at least 50 mV above VDSAT, and gives at least 20 dB of gain, and runs both testbenches on each. The slew testbench's input period is stretched for slow sizes to eight times the step over the nominal tail current into Cc (at least 200 ns), so that each step completes. A failed testbench fails the whole run. CI runs 20 sizes and ``make study-ota`` runs 1,000.
+
+The residual is the equation less the testbench value. The table sets the 1,000-size run (``make study-ota`` on commit 554c8fb, runs/generalisation_ota.csv and its summary) beside the OTA-3 column of NEMESIS2.0, Table II. That run took 277 s on 8 cores and about 1,800 CPU seconds. The paper's circuit is in another process at a 1 V supply, so the absolute figures compare only in kind, and the normalised residual (residual over the tolerance of Table II) is the common scale.
+
+==================  =========  ===========================  ===========================  ===============
+metric              unit       enatune mean / sigma / MAE   OTA-3 mean / sigma / MAE     past tolerance
+==================  =========  ===========================  ===========================  ===============
+DC gain             dB         0.045 / 0.087 / 0.071        -0.29 / 0.13 / 0.29          0 of 1000
+UGF                 MHz        0.34 / 6.21 / 2.97           2.01 / 4.75 / 3.10           280 of 1000
+3 dB bandwidth      MHz        0.018 / 0.048 / 0.021        0.16 / 0.81 / 0.21           192 of 1000
+phase margin        degree     1.83 / 3.71 / 2.83           -4.21 / 4.68 / 4.60          169 of 1000
+slew rate, rising   V/us       4.71 / 17.4 / 7.17           5.35 / 8.95 / 7.05           249 of 1000
+slew rate, falling  V/us       3.22 / 12.0 / 5.75           5.29 / 4.83 / 5.84           405 of 1000
+DC power            uW         0.40 / 1.26 / 0.64           not in Table II              0 of 1000
+active area         um2        0 / 0 / 0                    not in Table II              0 of 1000
+==================  =========  ===========================  ===========================  ===============
+
+The tolerances are those of Table II: 2 dB for gain and 5 degrees for phase margin, 5% for UGF and bandwidth and 10% for slew rate. Power and area are not in Table II, and are held here to 5%.
+
+Gain, power and area generalise as well as at the profiles. The small-signal figures and the slew rates spread much more than at the profiles, and most of the spread comes from sizes that are barely stable. 355 of the 1,000 sizes have less than 45 degrees of phase margin in the testbench, and a follower with little margin rings through the middle of its step, so its slope there is not a slew rate. Over the 645 sizes with at least 45 degrees, the rising slew rate's mean residual is 0.17 V/us with a sigma of 7.4 V/us and 88 sizes past 10%, and the falling one's is 1.10 V/us with 9.3 V/us and 181 past. The phase margin has 79 past 5 degrees there and the UGF 149 past 5%.
+
+.. image:: generalisation_ota.png
+
+The box plot shows the normalised residual of each metric over the 1,000 sizes, with the mean dashed and the tolerance at +-1. Residuals beyond +-6 are counted above the plot and not drawn.
+
+The gds-swap fault
+------------------
+
+tests/faults/gds_swap.patch swaps gds3 and gds6 in the gain equation, so that the first stage's load takes the second stage's sink conductance and the other way round. It stands as a [[fault]] in signoff/bbpd.toml, whose command runs ``enatune verify ota --metrics dc_gain_db --sizes 0``, and signoff's faults check requires the patched copy to fail with "dc_gain_db: 5% missed". The sink carries 13 to 14 times M3's current, so its conductance is 27 to 53 times larger, and the swap moves the gain far past 5% at every profile:
+
+==========  =======  ===========  =======  ========  =======
+profile     I6 / I3  gds6 / gds3  gain     swapped   change
+==========  =======  ===========  =======  ========  =======
+high_speed  13.7     27.5         41.6 dB  32.1 dB   -22.7%
+balanced    12.7     40.3         47.3 dB  41.1 dB   -13.2%
+high_gain   13.4     52.5         52.9 dB  46.2 dB   -12.6%
+==========  =======  ===========  =======  ========  =======
+
+Not covered
+-----------
+
+Only tt at 27 C is verified. CMRR, PSRR+ and PSRR-, and the input and output common-mode ranges have no equations or testbenches yet, and stand in signoff/pending as enatune:ota_cmrr, enatune:ota_psrr, enatune:ota_icmr and enatune:ota_ocmr. The tables have no junction capacitance, so the equations leave it out.
