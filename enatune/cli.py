@@ -97,7 +97,7 @@ def command_gatenet(arguments):
 
 
 VERIFY_COLUMNS = ("metric", "unit", "profile", "equation", "simulation", "error_pct", "within")
-LATIN_COLUMNS = ("size", "metric", "unit", "equation", "simulation", "residual", "normalised", "error_pct")
+LATIN_COLUMNS = ("size",) + tuple(f"{item.name}_{side}" for item in verify.METRICS for side in ("equation", "simulation"))
 SUMMARY_COLUMNS = ("subset", "metric", "unit", "sizes", "mean", "sigma", "mae", "tolerance", "normalised_mean", "past_tolerance", "max_error_pct")
 
 
@@ -140,7 +140,7 @@ def command_verify(arguments):
     if arguments.sizes:
         start = time.time()
         latin, table, drawn = verify.generalisation(arguments.sizes, arguments.seed, arguments.workers, cache=cache)
-        report.write_csv(latin, arguments.generalisation, LATIN_COLUMNS)
+        report.write_csv(verify.by_size(latin), arguments.generalisation, LATIN_COLUMNS)
         header(arguments.generalisation, command + f" ({arguments.sizes} of {drawn} drawn sizes kept)", tree)
         summary_path = arguments.generalisation.with_name(arguments.generalisation.stem + "_summary.csv")
         report.write_csv(table, summary_path, SUMMARY_COLUMNS)

@@ -297,6 +297,16 @@ def generalisation(count, seed, workers, cache=None, root=RUNS / "latin"):
     return rows, summary(rows), drawn
 
 
+def by_size(rows):
+    """One row per size with each metric's equation and testbench value, for the record."""
+    sizes = {}
+    for row in rows:
+        entry = sizes.setdefault(row["size"], {"size": row["size"]})
+        entry[f"{row['metric']}_equation"] = row["equation"]
+        entry[f"{row['metric']}_simulation"] = row["simulation"]
+    return [sizes[size] for size in sorted(sizes)]
+
+
 def summary(rows):
     """Mean, sigma and MAE of the signed residual per metric (NEMESIS2.0, Table II), with the
     normalised residual's mean and the number of sizes past the tolerance; over every size, and

@@ -226,3 +226,16 @@ def test_slow_candidate_slews_within_its_period(tmp_path):
     figures = verify.simulate(["slow"], [SLOW], [dict(bench(), ibias=2.2e-6)], tmp_path / "runs", workers=1)
     assert 0.3 < float(figures["slew_rise_v_us"][0]) < 1.2
     assert 0.3 < float(figures["slew_fall_v_us"][0]) < 1.2
+
+
+def test_record_holds_one_row_per_size_in_order():
+    rows = [
+        {"size": 7, "metric": "dc_gain_db", "equation": 40.0, "simulation": 39.5},
+        {"size": 2, "metric": "dc_gain_db", "equation": 50.0, "simulation": 50.5},
+        {"size": 7, "metric": "area_um2", "equation": 12.0, "simulation": 12.0},
+        {"size": 2, "metric": "area_um2", "equation": 30.0, "simulation": 30.0},
+    ]
+    record = verify.by_size(rows)
+    assert [row["size"] for row in record] == [2, 7]
+    assert record[0] == {"size": 2, "dc_gain_db_equation": 50.0, "dc_gain_db_simulation": 50.5, "area_um2_equation": 30.0, "area_um2_simulation": 30.0}
+    assert record[1]["dc_gain_db_simulation"] == 39.5
