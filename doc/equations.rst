@@ -100,7 +100,7 @@ Verification at the three profiles
 
 The error is NEMESIS2.0 Eq. 5, 100 abs(equation - testbench) / max(abs(testbench), floor), and a metric is accepted only when the error is at most 5% at all three profiles (Eq. 6). The floors are 1 dB, 1 kHz, 1 Hz, 1 degree, 0.1 V/us, 1 nW and 0.01 um2, far below every figure here. The gain is judged in dB, as the paper gives it, so 5% of a 41 to 53 dB gain is 2.1 to 2.6 dB.
 
-The figures below come from ``make study-ota`` on commit 554c8fb (runs/verify_ota.csv). ``enatune verify ota`` in CI runs the same profile rows.
+The figures below come from ``make study-ota`` on commit 01b1049 (runs/verify_ota.csv). ``enatune verify ota`` in CI runs the same profile rows.
 
 ==================  ===========  ===========  ===========  =================
 metric              high_speed   balanced     high_gain    accepted
@@ -134,7 +134,7 @@ Miller capacitor       100 to 800 fF, log-uniform, as a square plate
 
 It keeps the first N whose operating point from the tables stays inside the tables, puts every device that is not a diode at least 50 mV above VDSAT, and gives at least 20 dB of gain, and runs both testbenches on each. The slew testbench's input period is stretched for slow sizes to eight times the step over the nominal tail current into Cc (at least 200 ns), so that each step completes. A failed testbench fails the whole run. CI runs 20 sizes and ``make study-ota`` runs 1,000.
 
-The residual is the equation less the testbench value. The table sets the 1,000-size run (``make study-ota`` on commit 554c8fb, runs/generalisation_ota.csv and its summary) beside the OTA-3 column of NEMESIS2.0, Table II. That run took 277 s on 8 cores and about 1,800 CPU seconds. The paper's circuit is in another process at a 1 V supply, so the absolute figures compare only in kind, and the normalised residual (residual over the tolerance of Table II) is the common scale.
+The residual is the equation less the testbench value. The table sets the 1,000-size run (``make study-ota`` on commit 01b1049, runs/generalisation_ota.csv and its summary) beside the OTA-3 column of NEMESIS2.0, Table II. That run took 296 s on 8 cores and about 1,900 CPU seconds. The paper's circuit is in another process at a 1 V supply, so the absolute figures compare only in kind, and the normalised residual (residual over the tolerance of Table II) is the common scale.
 
 ==================  =========  ===========================  ===========================  ===============
 metric              unit       enatune mean / sigma / MAE   OTA-3 mean / sigma / MAE     past tolerance

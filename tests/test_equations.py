@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from enatune import kit
+from enatune import kit, verify
 from enatune.equations import EquationError, ota
 
 METRICS = (
@@ -29,13 +29,7 @@ USED = {
     "area_um2": ("m3", "w"),
 }
 
-BALANCED = {
-    "l_pair": 0.5, "fw_pair": 1.0, "ng_pair": 6,
-    "l_load": 0.5, "fw_load": 1.0, "ng_load": 10,
-    "l_bias": 0.5, "fw_bias": 1.0, "ng_ref": 3, "ng_tail": 6, "ng_sink": 30,
-    "l_drive": 0.35, "fw_drive": 2.0, "ng_drive": 10,
-    "cc_side": 16.3,
-}
+BALANCED = ota.netlist_sizes(verify.NETLIST)
 BENCH = {"vdd": 1.2, "vcm": 0.75, "ibias": 15e-6, "cl": 500e-15, "low": 0.5, "high": 0.9}
 
 
@@ -243,3 +237,12 @@ def test_circuit_refuses_a_missing_or_garbled_size():
         ota.circuit(sizes, BENCH)
     with pytest.raises(EquationError, match="l_pair"):
         ota.circuit(dict(BALANCED, l_pair="garbled"), BENCH)
+
+
+def test_netlist_sizes_are_the_balanced_defaults(tmp_path):
+    assert BALANCED["ng_sink"] == 30 and BALANCED["l_drive"] == pytest.approx(0.35) and BALANCED["cc_side"] == pytest.approx(16.3)
+    text = verify.NETLIST.read_text()
+    cut = tmp_path / "no_miller.spice"
+    cut.write_text(text.replace("+ cc_side=16.3u\n", ""))
+    with pytest.raises(EquationError, match="no default for cc_side"):
+        ota.netlist_sizes(cut)

@@ -8,13 +8,7 @@ from enatune.equations import ota
 from enatune.spice import SpiceError
 from enatune.verify import VerifyError
 
-BALANCED = {
-    "l_pair": 0.5, "fw_pair": 1.0, "ng_pair": 6,
-    "l_load": 0.5, "fw_load": 1.0, "ng_load": 10,
-    "l_bias": 0.5, "fw_bias": 1.0, "ng_ref": 3, "ng_tail": 6, "ng_sink": 30,
-    "l_drive": 0.35, "fw_drive": 2.0, "ng_drive": 10,
-    "cc_side": 16.3,
-}
+BALANCED = ota.netlist_sizes(verify.NETLIST)
 
 
 # errors of Eq. 5

@@ -289,6 +289,25 @@ def area_um2(op):
     return sum(quantity(op, device, "w") * quantity(op, device, "l") for device in DEVICES)
 
 
+# sizes
+
+def netlist_sizes(path):
+    """The default sizes on the .subckt line of the OTA's netlist, in um and whole fingers."""
+    from enatune import netlist
+
+    cell = netlist.read(path).subcircuits.get("ota2s")
+    if cell is None:
+        raise EquationError(f"{path} holds no subcircuit ota2s")
+    missing = [name for name in SIZES if name not in cell.params]
+    if missing:
+        raise EquationError(f"{path}: ota2s gives no default for {', '.join(missing)}")
+    sizes = {}
+    for name in SIZES:
+        value = netlist.value(cell.params[name], {}, f"{path}:{cell.line}")
+        sizes[name] = int(round(value)) if name.startswith("ng_") else round(value * 1e6, 6)
+    return sizes
+
+
 # sizes from a profile
 
 # bias guesses for sizing, |VDS| and VSB in V; the operating point is solved afterwards
