@@ -173,4 +173,4 @@ high_gain   13.4     52.5         52.9 dB  46.2 dB   -12.6%
 Not covered
 -----------
 
-Only tt at 27 C is verified. CMRR, PSRR+ and PSRR-, and the input and output common-mode ranges have no equations or testbenches yet, and stand in signoff/pending as enatune:ota_cmrr, enatune:ota_psrr, enatune:ota_icmr and enatune:ota_ocmr. The tables have no junction capacitance, so the equations leave it out.
+The equations are compared with their testbenches at tt, 27 C only. CMRR, PSRR+ and PSRR-, and the input and output common-mode ranges have no equations or testbenches yet, and stand in signoff/pending as enatune:ota_cmrr, enatune:ota_psrr, enatune:ota_icmr and enatune:ota_ocmr. The tables have no junction capacitance, so the equations leave it out.

@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from enatune import kit, lut, spice
-from enatune.equations import EquationError, ota
-from enatune.spice import SpiceError
+from enatune.equations import ota
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "ota"
@@ -278,7 +277,7 @@ def generalisation(count, seed, workers, cache=None, root=RUNS / "latin"):
     kept = usable[gain >= LEAST_GAIN_DB][:count]
     if len(kept) < count:
         raise VerifyError(f"only {len(kept)} of {drawn} drawn sizes bias every device in saturation with gain; {count} were asked for")
-    predicted = {name: values for name, values in equations(ota.select(op, kept)).items()}
+    predicted = equations(ota.select(op, kept))
     tags = [f"size{index:04d}" for index in kept]
     simulated = simulate(tags, [candidates[i] for i in kept], [benches[i] for i in kept], root, workers)
 
@@ -360,5 +359,3 @@ def box_plot(rows, path, title, limit=6.0):
     figure.savefig(path, dpi=120)
     plt.close(figure)
 
-
-__all__ = ["EquationError", "SpiceError", "VerifyError"]

@@ -78,9 +78,7 @@ def operating_point(sizes, bench, corner, cache=None):
 
     def size(device, table, current, vds, vsb, diode=False):
         group = DEVICES[device][1]
-        width = c[f"w_{device}"]
-        values = table.at_current(c[f"l_{group}"], c[f"fw_{group}"], current / width, vds, vsb, diode=diode)
-        return values
+        return table.at_current(c[f"l_{group}"], c[f"fw_{group}"], current / c[f"w_{device}"], vds, vsb, diode=diode)
 
     def bias(device, table, vgs, vds, vsb):
         group = DEVICES[device][1]
@@ -90,6 +88,21 @@ def operating_point(sizes, bench, corner, cache=None):
         values["inside"] = within
         return values
 
+    def tail_node(gate, share):
+        """M5 and the tail voltage at which M5's current, `share` of it through one input, gives
+        that input a VGS (with its body effect) that puts its source there; by bisection."""
+        low = np.zeros(shape)
+        high = gate.copy()
+        for _ in range(ROUNDS):
+            tail_v = 0.5 * (low + high)
+            tail = bias("m5", nmos, vgs_bias, tail_v, 0.0)["id"] * c["w_m5"]
+            pair = size("m1", nmos, share * tail, first_stage - tail_v, tail_v)
+            higher = gate - pair["vgs"] > tail_v
+            low = np.where(higher, tail_v, low)
+            high = np.where(higher, high, tail_v)
+        tail_v = 0.5 * (low + high)
+        return bias("m5", nmos, vgs_bias, tail_v, 0.0), tail_v, high - low
+
     # reference diode, sink and second stage
     m4 = size("m4", nmos, c["ibias"], 0.0, 0.0, diode=True)
     vgs_bias = m4["vgs"]
@@ -98,21 +111,9 @@ def operating_point(sizes, bench, corner, cache=None):
     m7 = size("m7", pmos, sink, vdd - vout, 0.0)
     first_stage = vdd - m7["vgs"]
 
-    # tail node, by bisection between ground and the input level
-    low = np.zeros(shape)
-    high = vcm.copy()
-    for _ in range(ROUNDS):
-        tail_v = 0.5 * (low + high)
-        tail = bias("m5", nmos, vgs_bias, tail_v, 0.0)["id"] * c["w_m5"]
-        pair = size("m1", nmos, tail / 2, first_stage - tail_v, tail_v)
-        settled_v = vcm - pair["vgs"]
-        higher = settled_v > tail_v
-        low = np.where(higher, tail_v, low)
-        high = np.where(higher, high, tail_v)
-    tail_v = 0.5 * (low + high)
-    inside &= (high - low) < TOLERANCE
-
-    m5 = bias("m5", nmos, vgs_bias, tail_v, 0.0)
+    # tail node, input pair and mirror
+    m5, tail_v, spread = tail_node(vcm, 0.5)
+    inside &= spread < TOLERANCE
     tail = m5["id"] * c["w_m5"]
     m1 = size("m1", nmos, tail / 2, first_stage - tail_v, tail_v)
     m2 = size("m2", pmos, tail / 2, 0.0, 0.0, diode=True)
@@ -122,21 +123,8 @@ def operating_point(sizes, bench, corner, cache=None):
 
     # tail current while the pair slews, as the output crosses the middle of the step. On a rising
     # step the conducting gate is the input, at the high level; on a falling step it is the output
-    def slewing_tail(gate):
-        low = np.zeros(shape)
-        high = gate.copy()
-        for _ in range(ROUNDS):
-            slew_v = 0.5 * (low + high)
-            slew_tail = bias("m5", nmos, vgs_bias, slew_v, 0.0)["id"] * c["w_m5"]
-            conducting = size("m1", nmos, slew_tail, first_stage - slew_v, slew_v)
-            higher = gate - conducting["vgs"] > slew_v
-            low = np.where(higher, slew_v, low)
-            high = np.where(higher, high, slew_v)
-        slew_v = 0.5 * (low + high)
-        return bias("m5", nmos, vgs_bias, slew_v, 0.0), slew_v
-
-    m5_rise, rise_v = slewing_tail(c["high"])
-    m5_fall, fall_v = slewing_tail(0.5 * (c["high"] + c["low"]))
+    m5_rise, rise_v, _ = tail_node(c["high"], 1.0)
+    m5_fall, fall_v, _ = tail_node(0.5 * (c["high"] + c["low"]), 1.0)
 
     states = {
         "m0": (m0, mirror_v - tail_v, tail_v),
