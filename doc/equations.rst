@@ -45,7 +45,7 @@ The equations need every device's bias, and the tables give quantities per um of
 #. The tail node is found by bisection: M5's current at the tail voltage, shared equally by the pair, must give the pair a VGS (with its body effect) that puts the source at that voltage.
 #. M2 carries half the tail current as a diode, which gives node X. M0 and M3 carry the same current at their own VDS.
 
-Each device's quantities are then read at its VGS, VDS and VSB and scaled by its width. A candidate whose bias leaves the tables, or whose tail node does not settle, is marked outside. At the three profiles the solved nodes Y and TAIL agree with the testbench's .op within 1 mV.
+Each device's quantities are then read at its VGS, VDS and VSB and scaled by its width. A candidate whose bias leaves the tables, or whose tail node does not settle, is marked outside. At the three profiles the solved nodes Y and TAIL agreed within 1 mV with first_stage_v and tail_v that benches/ota_ac.sp prints (a scratch run, not recorded in runs/).
 
 The tables hold no drain junction capacitance, because it depends on the drawn diffusions. The equations leave it out.
 
