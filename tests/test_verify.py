@@ -233,3 +233,102 @@ def test_record_holds_one_row_per_size_in_order():
     assert [row["size"] for row in record] == [2, 7]
     assert record[0] == {"size": 2, "dc_gain_db_equation": 50.0, "dc_gain_db_simulation": 50.5, "area_um2_equation": 30.0, "area_um2_simulation": 30.0}
     assert record[1]["dc_gain_db_simulation"] == 39.5
+
+
+# generalisation summary
+
+def rows_of(size, values):
+    """Record rows of one size: metric -> (equation, simulation)."""
+    rows = []
+    for name, (model, reference) in values.items():
+        item = verify.metric(name)
+        rows.append({
+            "size": size, "metric": name, "unit": item.unit, "equation": model, "simulation": reference,
+            "residual": model - reference, "normalised": float(verify.normalised(model, reference, item)),
+            "error_pct": float(verify.error_percent(model, reference, item.floor)),
+        })
+    return rows
+
+
+def test_summary_by_hand_over_all_and_stable_sizes():
+    rows = rows_of(1, {"dc_gain_db": (41.0, 40.0), "phase_margin_deg": (62.0, 60.0)})
+    rows += rows_of(2, {"dc_gain_db": (47.0, 50.0), "phase_margin_deg": (33.0, 30.0)})
+    table = {(row["subset"], row["metric"]): row for row in verify.summary(rows)}
+    gain = table[("all", "dc_gain_db")]
+    assert gain["sizes"] == 2
+    assert gain["mean"] == pytest.approx(-1.0)
+    assert gain["sigma"] == pytest.approx(math.sqrt(8.0))
+    assert gain["mae"] == pytest.approx(2.0)
+    assert gain["past_tolerance"] == 1
+    assert gain["max_error_pct"] == pytest.approx(6.0)
+    stable = table[("pm >= 45 deg", "dc_gain_db")]
+    assert stable["sizes"] == 1 and stable["mean"] == pytest.approx(1.0) and stable["past_tolerance"] == 0
+    assert table[("all", "phase_margin_deg")]["normalised_mean"] == pytest.approx(0.5)
+
+
+def test_summary_takes_the_greatest_error_in_either_order():
+    first = rows_of(1, {"ugf_hz": (1.10e6, 1e6)}) + rows_of(2, {"ugf_hz": (1.02e6, 1e6)})
+    second = rows_of(1, {"ugf_hz": (1.02e6, 1e6)}) + rows_of(2, {"ugf_hz": (1.10e6, 1e6)})
+    for rows in (first, second):
+        row = verify.summary(rows)[0]
+        assert row["max_error_pct"] == pytest.approx(10.0)
+        assert row["past_tolerance"] == 1
+
+
+def test_summary_leaves_a_size_without_phase_margin_out_of_the_stable_sizes():
+    rows = rows_of(1, {"dc_gain_db": (41.0, 40.0)})
+    assert [row["subset"] for row in verify.summary(rows)] == ["all"]
+
+
+def test_box_plot_is_written(tmp_path):
+    rows = rows_of(1, {"dc_gain_db": (41.0, 40.0), "ugf_hz": (9e6, 1e6)}) + rows_of(2, {"dc_gain_db": (39.0, 40.0), "ugf_hz": (1e6, 1e6)})
+    path = tmp_path / "plot" / "box.png"
+    verify.box_plot(rows, path, "two sizes")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# generalisation draws
+
+def test_generalisation_keeps_only_usable_sizes_and_fails_short(tmp_path, monkeypatch):
+    drawn = []
+
+    def draws(count, seed):
+        drawn.append(count)
+        return [dict(BALANCED) for _ in range(count)], [bench() for _ in range(count)]
+
+    margins = np.array([0.10, 0.02, 0.10, 0.10, 0.10, 0.10, 0.10, 0.10])
+    gains = np.array([40.0, 40.0, 10.0, 40.0, 40.0, 40.0, 40.0, 40.0])
+    inside = np.array([True, True, True, False, True, True, True, True])
+    monkeypatch.setattr(verify, "DRAWS_PER_SIZE", 4)
+    monkeypatch.setattr(verify, "latin_sizes", draws)
+    monkeypatch.setattr(verify, "operating_points", lambda candidates, benches, cache=None: ({"index": np.arange(len(candidates))}, inside))
+    monkeypatch.setattr(ota, "saturation_margin", lambda op: margins)
+    monkeypatch.setattr(ota, "select", lambda op, index: {"index": op["index"][index]})
+    monkeypatch.setattr(ota, "dc_gain_db", lambda op: gains[op["index"]])
+    monkeypatch.setattr(verify, "equations", lambda op, names=None: {item.name: np.full(len(op["index"]), 1.0) for item in verify.METRICS})
+    kept_tags = []
+
+    def simulated(tags, candidates, benches, root, workers):
+        kept_tags.extend(tags)
+        return {item.name: np.full(len(tags), 1.0) for item in verify.METRICS}
+
+    monkeypatch.setattr(verify, "simulate", simulated)
+    rows, table, count = verify.generalisation(2, 7, 1, cache=object(), root=tmp_path)
+    assert drawn == [8] and count == 8
+    assert kept_tags == ["size0000", "size0004"]
+    assert all(row["residual"] == 0.0 for row in rows)
+
+    monkeypatch.setattr(verify, "DRAWS_PER_SIZE", 1)
+    with pytest.raises(VerifyError, match="only 5 of 8"):
+        verify.generalisation(8, 7, 1, cache=object(), root=tmp_path)
+
+
+# command line
+
+def test_command_refuses_an_unknown_block_and_metric(capsys):
+    from enatune import cli
+
+    assert cli.main(["verify", "nokit_block"]) == 1
+    assert "no equations" in capsys.readouterr().err
+    assert cli.main(["verify", "ota", "--metrics", "dc_gain_db,nokit_gain", "--sizes", "0"]) == 1
+    assert "nokit_gain is not one of" in capsys.readouterr().err
