@@ -115,7 +115,7 @@ DC power            0.16%        0.11%        0.00%        yes
 active area         0.00%        0.00%        0.00%        yes
 ==================  ===========  ===========  ===========  =================
 
-The gain equation agrees within 0.1%. In a scratch run at the high-speed profile (not recorded), the first stage's gain read at node Y agreed with A1 within 1%. UGF and bandwidth read 3 to 4% high at every profile. A sweep of the high-speed sizes over Miller plates of 38 fF to 938 fF and loads of 100 fF to 2 pF (scratch runs, not recorded) showed the bandwidth 0.8 to 4.4% high and nearly independent of Cc at the smaller loads, so the gap is a near-constant factor rather than a missing capacitance on one node. Its cause was not traced. Before the tail node's capacitance was added to its equation, the falling slew rate read 5.24% high at the high-gain profile (``enatune verify ota`` on commit 431f69a).
+The gain equation agrees within 0.1%. In a scratch run at the high-speed profile (not recorded), the first stage's gain read at node Y agreed with A1 within 1%. UGF and bandwidth read 3 to 4% high at every profile. A sweep of the high-speed sizes over Miller plates of 38 fF to 938 fF and loads of 100 fF to 2 pF (scratch runs, not recorded) showed the bandwidth 0.8 to 4.4% high and nearly independent of Cc at the smaller loads, so the gap is a near-constant factor rather than a missing capacitance on one node. An ideal capacitor in place of the MIM plate changed nothing. ngspice's pole-zero analysis of the high-speed testbench (also a scratch run) puts the dominant pole at 1.330 MHz and the right-half-plane zero at 1.37 GHz, against 1.381 MHz and 1.60 GHz from the equations. The cause was not traced. Before the tail node's capacitance was added to its equation, the falling slew rate read 5.24% high at the high-gain profile (``enatune verify ota`` on commit 431f69a).
 
 Generalisation
 --------------
