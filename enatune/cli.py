@@ -117,7 +117,7 @@ def command_verify(arguments):
 
     # the three profiles
     start = time.time()
-    rows, verdicts, _ = verify.verify_profiles(arguments.workers, cache=cache, names=names)
+    rows, verdicts = verify.verify_profiles(arguments.workers, cache=cache, names=names)
     report.write_csv(rows, arguments.report, VERIFY_COLUMNS)
     header(arguments.report, command, tree)
     print(f"{'metric':18s} {'profile':11s} {'equation':>12s} {'simulation':>12s} {'error %':>8s}")

@@ -207,7 +207,8 @@ def equations(op, names=None):
 # the three profiles
 
 def verify_profiles(workers, cache=None, names=None, profile_path=PROFILES, root=RUNS / "profiles"):
-    """Rows of metric, profile, equation, testbench value and Eq. 5 error, and the verdict per metric."""
+    """Rows of metric, profile, equation, testbench value and Eq. 5 error, and the verdict per metric
+    (accepted, largest error, its profile)."""
     cache = cache or lut.Cache(progress=False)
     bench, profiles = load_profiles(profile_path)
     corner = (CORNER["process"], CORNER["temp"])
@@ -234,7 +235,7 @@ def verify_profiles(workers, cache=None, names=None, profile_path=PROFILES, root
                 "error_pct": float(errors[index]), "within": "yes" if errors[index] <= ACCEPT else "no",
             })
         verdicts[item.name] = (accepted(errors), *worst(errors, tags))
-    return rows, verdicts, candidates
+    return rows, verdicts
 
 
 # generalisation

@@ -151,7 +151,7 @@ def test_slew_fall_takes_the_smaller_of_first_stage_and_sink():
     op = made_up_op()
     op["m5_rise"]["id"] = op["m5_fall"]["id"] = 30e-6
     op["m6"]["id"] = 1.0
-    load, _ = ota.slew_currents(op)
+    load, _ = ota.slew_loads(op)
     tail = op["m5"]["cdd"] + op["m1"]["cgs"]
     assert tail > 0
     expected = float(ota.slew_rise_v_us(op)) * float(load / (load + tail))
@@ -192,7 +192,7 @@ def test_two_candidates_give_the_values_of_each_alone():
     for equation in METRICS:
         together = equation(both)
         assert together.shape == (2,), equation.__name__
-        assert together == pytest.approx([float(equation(first)), float(equation(second))], rel=1e-9), equation.__name__
+        assert together == pytest.approx([float(equation(first)), float(equation(second))], rel=1e-9, abs=0), equation.__name__
 
 
 # sizes
@@ -223,7 +223,7 @@ def test_miller_side_of_a_garbled_capacitance_fails_clearly(capacitance):
 def test_circuit_refuses_a_fractional_finger_count():
     values = ota.circuit(BALANCED, BENCH)
     assert float(values["w_m7"]) == pytest.approx(20.0)
-    assert float(values["cc"]) == pytest.approx(kit.mim_capacitance(16.3, 16.3))
+    assert float(values["cc"]) == pytest.approx(kit.mim_capacitance(16.3, 16.3), rel=1e-9, abs=0)
     with pytest.raises(EquationError, match="finger count ng_sink"):
         ota.circuit(dict(BALANCED, ng_sink=30.5), BENCH)
     with pytest.raises(EquationError, match="finger count ng_pair"):

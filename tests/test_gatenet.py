@@ -28,9 +28,9 @@ def test_bound_is_the_budget_over_the_worst_sensitivity():
 
 
 def test_suffixed_capacitance_reads_as_its_plain_form():
-    assert gatenet.farads("35.9a", "x") == pytest.approx(3.59e-17)
-    assert gatenet.farads("0.0359f", "x") == pytest.approx(3.59e-17)
-    assert gatenet.farads("0.0359fF", "x") == pytest.approx(3.59e-17)
+    assert gatenet.farads("35.9a", "x") == pytest.approx(3.59e-17, rel=1e-9, abs=0)
+    assert gatenet.farads("0.0359f", "x") == pytest.approx(3.59e-17, rel=1e-9, abs=0)
+    assert gatenet.farads("0.0359fF", "x") == pytest.approx(3.59e-17, rel=1e-9, abs=0)
     assert gatenet.farads("3.59e-17", "x") == 3.59e-17
 
 

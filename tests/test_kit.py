@@ -117,3 +117,29 @@ def test_copy_spiceinit(tmp_path):
     osdi = [line for line in lines if line.startswith("osdi ")]
     assert any("psp103.osdi" in line for line in osdi)
     assert all("$PDK_ROOT/$PDK/" in line for line in osdi)
+
+
+# mim capacitor
+
+@pytest.mark.parametrize("width, length", [(16.3, 16.3), (20.0, 5.0)])
+def test_mim_capacitance_matches_the_kit_model(tmp_path, width, length):
+    from enatune import spice
+
+    deck = "\n".join([
+        "mim capacitance at 1 MHz",
+        kit.deck_header("tt").rstrip("\n"),
+        "vplate top 0 dc 0 ac 1",
+        f"xc top 0 {kit.CAPACITOR} w={width}u l={length}u",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let capacitance = imag(-i(vplate)) / (2 * pi * 1e6)",
+        "print capacitance",
+        ".endc",
+        ".end",
+    ])
+    figures = spice.run_deck(deck, tmp_path, name="mim", expect=["capacitance"])
+    expected = kit.mim_capacitance(width, length)
+    assert abs(figures["capacitance"][0] / expected - 1) < 0.005
+
+    # the edge term is large enough to be caught if it went missing
+    assert abs(kit.MIM_AREA * width * length / figures["capacitance"][0] - 1) > 0.005

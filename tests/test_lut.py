@@ -184,7 +184,7 @@ def test_gate_capacitance_matches_an_ac_run(small, tmp_path):
     )
     measured = spice.run_deck(deck, tmp_path / "ac", expect=("cgate",))["cgate"][-1]
     found = small.table(kit.NMOS, "tt", 27).at_vgs(0.13, 1.0, 0.6, 0.6, 0.0)
-    assert float(found["cgg"] * 4 + found["cgg_fixed"]) == pytest.approx(measured, rel=0.01)
+    assert float(found["cgg"] * 4 + found["cgg_fixed"]) == pytest.approx(measured, rel=0.01, abs=0)
 
 
 # cache

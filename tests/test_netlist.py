@@ -55,8 +55,8 @@ def test_values_with_suffixes_and_expressions():
     scope = {"wpair": 2e-6}
     assert netlist.value("0.13u", scope, "x") == pytest.approx(0.13e-6)
     assert netlist.value("1meg", scope, "x") == pytest.approx(1e6)
-    assert netlist.value("35.9a", scope, "x") == pytest.approx(3.59e-17)
-    assert netlist.value("{2a + 1f}", scope, "x") == pytest.approx(1.002e-15)
+    assert netlist.value("35.9a", scope, "x") == pytest.approx(3.59e-17, rel=1e-9, abs=0)
+    assert netlist.value("{2a + 1f}", scope, "x") == pytest.approx(1.002e-15, rel=1e-9, abs=0)
     assert netlist.value("{2*wpair + 1u}", scope, "x") == pytest.approx(5e-6)
     with pytest.raises(NetlistError, match="cannot read value"):
         netlist.value("{__import__('os')}", scope, "x")

@@ -96,7 +96,7 @@ def test_trnoise_setting_off_by_two_fails(static_noise, factor):
 
 def test_trnoise_rms_carries_the_density():
     rms = noise.trnoise_rms(2.7e-17, 5e-12)
-    assert 2 * rms**2 * 5e-12 == pytest.approx(2.7e-17)
+    assert 2 * rms**2 * 5e-12 == pytest.approx(2.7e-17, rel=1e-9, abs=0)
     with pytest.raises(SpiceError):
         noise.trnoise_rms(0.0)
 
@@ -175,15 +175,21 @@ def test_gain_just_past_its_limit(path):
 def test_path_density_is_the_input_density_where_flat():
     grid = [10 ** (8 + index / 20) for index in range(61)]
     points = [(frequency, 1e-8, 1e-8 * 40 / (1 + (frequency / 5e8) ** 2)) for frequency in grid]
-    assert noise.path_density(points) == pytest.approx(1e-16, rel=1e-9)
+    assert noise.path_density(points) == pytest.approx(1e-16, rel=1e-9, abs=0)
 
 
+# listed in signoff/pending as enatune:noise_band_average
+@pytest.mark.xfail(
+    strict=True,
+    reason="trapezoids in log f leave 0.33% on a density that rises with f at 20 points a decade, "
+    "past the 0.1% asked; the check had no effect before its absolute tolerance was set to zero",
+)
 def test_path_density_with_flat_gain_is_the_band_average():
     grid = [10 ** (8 + index / 20) for index in range(61)]
     points = [(frequency, 1e-8 * math.sqrt(frequency / 1e9), 3e-8 * math.sqrt(frequency / 1e9)) for frequency in grid]
     low, high = noise.BAND_HZ
     average = 1e-16 / 1e9 * (high**2 - low**2) / 2 / (high - low)
-    assert noise.path_density(points) == pytest.approx(average, rel=1e-3)
+    assert noise.path_density(points) == pytest.approx(average, rel=1e-3, abs=0)
 
 
 def test_path_density_weights_by_the_gain_in_either_order():
@@ -212,7 +218,7 @@ def test_input_spectrum_adds_the_paths_in_power():
     spectrum = noise.input_spectrum(paths)
     assert spectrum[1] == (1e9, pytest.approx(math.hypot(1e-8, 1.1e-8)))
     swapped = noise.input_spectrum({"ref": paths["clk"], "clk": paths["ref"]})
-    assert [density for _, density in swapped] == pytest.approx([density for _, density in spectrum])
+    assert [density for _, density in swapped] == pytest.approx([density for _, density in spectrum], rel=1e-6, abs=0)
 
 
 # cycles, sensitivity and spread

@@ -82,7 +82,7 @@ def test_run_deck_reads_figures(tmp_path):
 
 def test_run_deck_reads_measures(tmp_path):
     figures = run_case("rc_step", tmp_path, expect=("delay", "vpeak"))
-    assert figures["delay"][0] == pytest.approx(9.1e-12, rel=0.01)
+    assert figures["delay"][0] == pytest.approx(9.1e-12, rel=0.01, abs=0)
     assert figures["vpeak"] == [pytest.approx(1.2)]
 
 

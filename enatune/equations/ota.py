@@ -10,7 +10,7 @@ import math
 
 import numpy as np
 
-from enatune import kit, lut
+from enatune import kit, lut, netlist
 from enatune.equations import EquationError, parameter, quantity
 
 DEVICES = {
@@ -25,6 +25,7 @@ DEVICES = {
 }
 GROUPS = ("pair", "load", "bias", "drive")
 FINGER_GROUPS = {fingers: group for _, group, fingers in DEVICES.values()}
+GROUP_TYPES = {group: kind for kind, group, _ in DEVICES.values()}
 SIZES = (
     "l_pair", "fw_pair", "ng_pair",
     "l_load", "fw_load", "ng_load",
@@ -48,7 +49,7 @@ def circuit(sizes, bench):
         values[name] = parameter(sizes, name)
     for name in BENCH:
         values[name] = parameter(bench, name)
-    for name in ("ng_pair", "ng_load", "ng_ref", "ng_tail", "ng_sink", "ng_drive"):
+    for name in FINGER_GROUPS:
         if np.any(values[name] != np.round(values[name])):
             raise EquationError(f"finger count {name} is not a whole number: {values[name]}")
     for device, (_, group, fingers) in DEVICES.items():
@@ -244,21 +245,21 @@ def phase_margin_deg(op):
     return 180 - np.degrees(lag)
 
 
-def slew_currents(op):
-    """Charge that the Miller capacitor and the first-stage output take per volt of output slope:
-    that node moves by the output step over the second stage's gain."""
+def slew_loads(op):
+    """Capacitance that the first stage's current and the sink's current each charge per volt of
+    output, in F; the first-stage output moves by the output step over the second stage's gain."""
     gain2 = stage_gains(op)[1]
     first, output, miller, _ = node_capacitances(op)
     return miller * (1 + 1 / gain2) + first / gain2, output + miller * (1 + 1 / gain2)
 
 
 def slew_rise_v_us(op):
-    load, _ = slew_currents(op)
+    load, _ = slew_loads(op)
     return quantity(op, "m5_rise", "id") / load * 1e-6
 
 
 def slew_fall_v_us(op):
-    load, output = slew_currents(op)
+    load, output = slew_loads(op)
 
     # the tail node follows the output down, so the tail's drain and the idle input's gate-source
     # capacitance give up charge that M5 would otherwise draw through the conducting input
@@ -281,8 +282,6 @@ def area_um2(op):
 
 def netlist_sizes(path):
     """The default sizes on the .subckt line of the OTA's netlist, in um and whole fingers."""
-    from enatune import netlist
-
     cell = netlist.read(path).subcircuits.get("ota2s")
     if cell is None:
         raise EquationError(f"{path} holds no subcircuit ota2s")
@@ -295,8 +294,6 @@ def netlist_sizes(path):
         sizes[name] = int(round(value)) if name.startswith("ng_") else round(value * 1e6, 6)
     return sizes
 
-
-# sizes from a profile
 
 # bias guesses for sizing, |VDS| and VSB in V; the operating point is solved afterwards
 SIZING_BIAS = {"pair": (0.3, 0.3), "load": (0.5, 0.0), "bias": (0.35, 0.0), "drive": (0.45, 0.0)}
@@ -329,11 +326,10 @@ def size_profile(profile, corner, cache=None):
     }
     sizes = {}
     for group in GROUPS:
-        device = kit.PMOS if group in ("load", "drive") else kit.NMOS
         length = float(profile["length"][group])
         finger = float(profile["finger_width"][group])
         vds, vsb = SIZING_BIAS[group]
-        density = lut.lookup(device, length, finger, float(profile["gm_id"][group]), vds, vsb, (process, temp), cache=cache)["id"]
+        density = lut.lookup(GROUP_TYPES[group], length, finger, float(profile["gm_id"][group]), vds, vsb, (process, temp), cache=cache)["id"]
         sizes[f"l_{group}"] = length
         sizes[f"fw_{group}"] = finger
         for name, current in currents.items():
