@@ -82,6 +82,8 @@ The testbenches keep a settle run (benches/settle.sp), which clocks the block fo
 
 The flip is found by a search of at most twelve transient runs: both ends of a window of +-24 ps around a REF source lead of -3 ps, two bisections, and then secant steps. The secant works on the latch's differential output v(OP) - v(ON) at fixed times from 40 to 450 ps after the edge, mapped by atanh(v / VDD) so that it stays nearly linear in the skew as the outputs approach the rails, and it takes the latest time at which neither end exceeds 95% of the supply. The flip is found when its bracket is at most 0.1 ps wide, or at most 2 ps wide with the differential on the side of each end's decision, in which case the flip is where the line between the two ends crosses zero. A search that cannot bracket the flip in its window, or does not close in its runs, fails the run and prints no number.
 
+A mismatch sample starts from a narrower bracket. The nominal flip of each history at the sample's corner is found first, with the kit's nominal models, by the search above, and the sample's bracket is that flip plus and minus 6 ps, with no bisection. Where the bracket holds no flip, up to three further runs step it outward from the end nearest the flip, each step twice the last, within 24 ps of the nominal flip. The nominal search runs once for a netlist, testbench and corner. The first sample that needs it runs it under a lock in its own run folder and writes a record under build/benches/offset_nominal, which the other samples of the corner read. Where a probe of the nominal search fails after both flips are bracketed, as at ss_cold, the middle of each bracket places the samples, and where no flip is bracketed the samples search the full window. A sample whose search fails names its seed and corner in the error. The nominal rows always run the full window with signoff's own header. A run ends after edge B when only the history after EARLY is still searched.
+
 Near its flip the latch can leave the clock-high phase without having resolved. The SR latch then keeps the previous decision, so the decision flips later than the differential crosses zero (an undecided window on the side away from the previous decision). The search steps out of such a window by steps that grow fourfold, and inside it only halving narrows the bracket, which is why the search has twelve runs. With the buffered front end both pair gates end at VDD, so near the flip only regeneration decides. At ss_cold and ss_hot after extraction a probe near the flip leaves EARLY and LATE both between 0.38 and 0.79 V 50 ps before the next edge, so the SR latch itself has not resolved, and the run fails without a figure. A probe so close to the flip that the outputs are less than half the supply apart when read, 50 ps before the next edge, also fails the run.
 
 Aperture

@@ -27,6 +27,11 @@ class Target:
     folder: Path
     header: Path | None = None
     corner: dict = field(default_factory=dict)
+    # the corner's name, process, temperature and supply, and the mismatch seed, which a header
+    # from signoff holds but does not tell
+    label: str = ""
+    conditions: dict = field(default_factory=dict)
+    seed: int | None = None
     runs: int = 0
     # figures of runs that several benches share, such as the settled internal reference
     shared: dict = field(default_factory=dict)
@@ -46,10 +51,28 @@ def from_environment(environ):
     missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
     if missing:
         raise SpiceError(f"signoff set SIGNOFF_HEADER but not {', '.join(missing)}")
+
+    # signoff sets all three; a bench that needs them refuses a target without them
+    names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    given = [name for name in names if environ.get(name)]
+    if given and len(given) < len(names):
+        raise SpiceError(f"signoff set {', '.join(given)} but not the rest of {', '.join(names)}")
+    try:
+        conditions = {
+            "process": environ["SIGNOFF_PROCESS"],
+            "temp": float(environ["SIGNOFF_TEMP"]),
+            "vdd": float(environ["SIGNOFF_VDD"]),
+        } if given else {}
+        seed = int(environ["SIGNOFF_SEED"]) if environ.get("SIGNOFF_SEED") else None
+    except ValueError as error:
+        raise SpiceError(f"signoff's corner settings cannot be read: {error}") from error
     return Target(
         netlist=Path(environ["SIGNOFF_NETLIST"]),
         folder=Path(environ["SIGNOFF_DIR"]),
         header=Path(environ["SIGNOFF_HEADER"]),
+        label=environ.get("SIGNOFF_CORNER", ""),
+        conditions=conditions,
+        seed=seed,
     )
 
 
@@ -74,7 +97,9 @@ def from_arguments(name, argv):
     netlist = arguments.netlist.resolve()
     key = hashlib.sha1(str(netlist).encode()).hexdigest()[:8]
     folder = ROOT / "build" / "benches" / name / f"{netlist.stem}_{key}_{label}"
-    return Target(netlist=netlist, folder=folder, corner=settings)
+    conditions = {"process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"]}
+    return Target(netlist=netlist, folder=folder, corner=settings, label=arguments.corner, conditions=conditions,
+                  seed=arguments.seed)
 
 
 def main(name, measure, argv=None, environ=None):

@@ -2,18 +2,29 @@
 after a forced LATE decision, found by a search of at most twelve transient runs.
 
 The search moves the reference source (before its 1 kohm) in ps against the probed clock edge.
-It checks the bracket at both ends of the window, bisects twice, then takes secant steps on the
-latch's differential output at fixed times after the edge. Each run probes both histories.
+Without mismatch it checks the bracket at both ends of the window, bisects twice, then takes
+secant steps on the latch's differential output at fixed times after the edge. A mismatch
+sample starts from a narrower bracket about the nominal flip at its corner, which the samples
+of a corner share through a file under build/benches, and steps that bracket outward where it
+holds no flip. Each run probes both histories, and ends after edge B once only the history
+after EARLY is still searched.
 """
 
+import dataclasses
+import fcntl
+import hashlib
+import json
 import math
+import os
 from pathlib import Path
 
-from enatune import command
+from enatune import command, kit
 from enatune.search import FlipError, Probe, find_flips
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "offset.sp"
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "offset.sp"
 SETTLE = BENCH.with_name("settle.sp")
+NOMINAL = ROOT / "build" / "benches" / "offset_nominal"
 HISTORIES = ("after_early", "after_late")
 TIMES_PS = (40, 60, 80, 100, 150, 200, 300, 400, 450)
 
@@ -32,6 +43,11 @@ TOLERANCE_PS = 2.0
 SATURATION = math.atanh(0.95)
 # the pin lags the source by a few ps, so the window is centred there
 SOURCE_LEAD_PS = -3.0
+# a sample's starting bracket about the nominal flip, and the runs that may step it outward,
+# each step twice the last, within WINDOW_PS of the nominal flip
+SAMPLE_HALF_PS = 6.0
+SAMPLE_BISECTIONS = 0
+WIDEN = 3
 # the internal reference counts as settled when its last period moves it less than this
 SETTLED_V = 1e-3
 # the CLK buffer drives VREF, which is low while CLK is low at the start of every testbench; the
@@ -43,10 +59,10 @@ LEVEL = 0.1
 DECIDED = 0.5
 
 
-def figure_names():
-    names = ["forced_early", "forced_late", "after_early_skew", "after_late_skew", "vdd_level"]
-    for history in HISTORIES:
-        names += [f"{history}_early", f"{history}_late"]
+def figure_names(histories=HISTORIES):
+    names = ["vdd_level"]
+    for history in histories:
+        names += [f"forced_{history.removeprefix('after_')}", f"{history}_skew", f"{history}_early", f"{history}_late"]
         names += [f"{history}_diff_{time}" for time in TIMES_PS]
     return tuple(names)
 
@@ -73,10 +89,11 @@ def read_probe(figures, points):
     """Probes of one run from its figures; the forced decisions must have taken."""
     vdd = figures["vdd_level"][0]
     high = (1 - LEVEL) * vdd
-    if not figures["forced_early"][0] > high:
-        raise FlipError(f"the forced EARLY decision did not take (EARLY at {figures['forced_early'][0]:.3f} V)")
-    if not figures["forced_late"][0] > high:
-        raise FlipError(f"the forced LATE decision did not take (LATE at {figures['forced_late'][0]:.3f} V)")
+    for history in points:
+        forced = history.removeprefix("after_")
+        level = figures[f"forced_{forced}"][0]
+        if not level > high:
+            raise FlipError(f"the forced {forced.upper()} decision did not take ({forced.upper()} at {level:.3f} V)")
 
     probes = {}
     for history, x in points.items():
@@ -101,31 +118,131 @@ def settled_reference(target, settle=None):
     return start
 
 
-def measure(target, centre=SOURCE_LEAD_PS, runs=RUNS, bench=None, settle=None):
-    """Figures of the search on `target`; a study may move the window's centre (ps, at the
-    source), allow more runs than sign-off does, run copies of the testbenches with other
-    source edges, or start the internal reference from a settle testbench."""
-
-    vref_start = settled_reference(target, settle)
-    bench = bench or BENCH
+def search(target, bench, vref_start, runs, brackets):
+    """Flips of both histories on `target` from `brackets`, the keyword arguments of find_flips
+    that set the starting brackets, bisections and outward steps."""
 
     def probe(points):
+        # the history after LATE needs edges C and D; without it the run ends after edge B
+        late = "after_late" in points.open
+        measured = {history: x for history, x in points.items() if late or history == "after_early"}
         params = {f"{history.removeprefix('after_')}_at": f"{x:.6f}p" for history, x in points.items()}
         params["vref_start"] = vref_start
-        figures = target.run(bench, params, expect=figure_names())
-        return read_probe(figures, points)
+        params["late_probe"] = int(late)
+        figures = target.run(bench, params, expect=figure_names(measured))
+        return read_probe(figures, measured)
 
-    flips = find_flips(
+    return find_flips(
         probe,
         HISTORIES,
-        centre - WINDOW_PS,
-        centre + WINDOW_PS,
-        bisections=BISECTIONS,
         runs=runs,
         resolution=RESOLUTION_PS,
         tolerance=TOLERANCE_PS,
         saturation=SATURATION,
+        **brackets,
     )
+
+
+def window(centre):
+    return {"low": centre - WINDOW_PS, "high": centre + WINDOW_PS, "bisections": BISECTIONS}
+
+
+def about(nominal):
+    """Starting brackets of SAMPLE_HALF_PS about each history's nominal flip, stepped outward
+    within WINDOW_PS of it."""
+    return {
+        "low": {history: x - SAMPLE_HALF_PS for history, x in nominal.items()},
+        "high": {history: x + SAMPLE_HALF_PS for history, x in nominal.items()},
+        "bisections": SAMPLE_BISECTIONS,
+        "widen": WIDEN,
+        "outer": (min(nominal.values()) - WINDOW_PS, max(nominal.values()) + WINDOW_PS),
+    }
+
+
+def nominal_key(target, bench):
+    """A name for the nominal search of `target`'s netlist and corner with this code."""
+    digest = hashlib.sha1()
+    for path in (Path(target.netlist), Path(bench), Path(__file__), Path(__file__).with_name("search.py")):
+        digest.update(path.read_bytes())
+    conditions = target.conditions
+    digest.update(kit.deck_header(conditions["process"], conditions["temp"], conditions["vdd"]).encode())
+    return f"{target.label or conditions['process']}_{digest.hexdigest()[:16]}"
+
+
+def nominal_flips(target, bench=None, centre=SOURCE_LEAD_PS, runs=RUNS, store=None):
+    """Source skews of the nominal flips at a sample's corner, {history: ps}, or None where the
+    nominal search brackets no flip. Where a probe of the nominal search fails after both flips
+    are bracketed (an undecided output), the middle of each bracket stands in.
+
+    The nominal search runs once for a netlist, testbench and corner, with the kit's nominal
+    models, in a folder of the sample that needs it first; the others wait on a lock and read its
+    record. Returns the flips and the runs that this call spent.
+    """
+    bench = bench or BENCH
+    store = Path(store or NOMINAL)
+    store.mkdir(parents=True, exist_ok=True)
+    key = nominal_key(target, bench)
+    record_path = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record_path.is_file():
+            record = read_nominal(record_path)
+            return record["flips"], 0
+
+        nominal = dataclasses.replace(target, folder=Path(target.folder) / "nominal", header=None,
+                                      corner=dict(target.conditions), seed=None, runs=0, shared={})
+        try:
+            flips = search(nominal, bench, VREF_START, runs, window(centre))
+            record = {"flips": {history: flip.x for history, flip in flips.items()}, "reason": ""}
+        except FlipError as error:
+            # a search that bracketed both flips before a probe failed still places the samples
+            record = {"flips": None, "reason": str(error)}
+            if set(error.brackets) == set(HISTORIES):
+                record["flips"] = {history: (low + high) / 2 for history, (low, high) in error.brackets.items()}
+        record["runs"] = nominal.runs
+        temporary = record_path.with_suffix(f".{os.getpid()}")
+        temporary.write_text(json.dumps(record, indent=1) + "\n")
+        temporary.replace(record_path)
+        return record["flips"], nominal.runs
+
+
+def read_nominal(path):
+    try:
+        record = json.loads(Path(path).read_text())
+        flips = record["flips"]
+        if flips is not None:
+            if set(flips) != set(HISTORIES) or not all(math.isfinite(float(x)) for x in flips.values()):
+                raise ValueError(f"flips {flips!r}")
+            flips = {history: float(x) for history, x in flips.items()}
+        return {"flips": flips, "reason": str(record["reason"])}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FlipError(f"the nominal flip record {path} cannot be read: {error}") from error
+
+
+def measure(target, centre=SOURCE_LEAD_PS, runs=RUNS, bench=None, settle=None, store=None):
+    """Figures of the search on `target`; a study may move the window's centre (ps, at the
+    source), allow more runs than sign-off does, run copies of the testbenches with other
+    source edges, or start the internal reference from a settle testbench. A mismatch sample
+    starts about the nominal flip of its corner where that flip is found, and from the window
+    otherwise."""
+
+    vref_start = settled_reference(target, settle)
+    bench = bench or BENCH
+    nominal_runs = 0
+    brackets = window(centre)
+    if target.seed is not None and settle is None:
+        if not target.conditions:
+            raise FlipError(f"sample {target.seed} has no corner conditions for its nominal search")
+        nominal, nominal_runs = nominal_flips(target, bench, centre, runs, store)
+        if nominal is not None:
+            brackets = about(nominal)
+
+    try:
+        flips = search(target, bench, vref_start, runs, brackets)
+    except FlipError as error:
+        if target.seed is None:
+            raise
+        raise FlipError(f"sample {target.seed} at {target.label}: {error}") from error
     after_early = flips["after_early"].at_flip("pin_skew_ps")
     after_late = flips["after_late"].at_flip("pin_skew_ps")
     return [
@@ -133,6 +250,7 @@ def measure(target, centre=SOURCE_LEAD_PS, runs=RUNS, bench=None, settle=None):
         ("time_offset_after_early_ps", after_early),
         ("time_offset_after_late_ps", after_late),
         ("offset_runs", float(target.runs)),
+        ("offset_nominal_runs", float(nominal_runs)),
     ]
 
 

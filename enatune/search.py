@@ -15,7 +15,13 @@ from enatune.spice import SpiceError
 
 
 class FlipError(SpiceError):
-    """A flip that was not bracketed, or not narrowed within the runs."""
+    """A flip that was not bracketed, or not narrowed within the runs.
+
+    `brackets` holds {key: (low, high)} of the searches that had bracketed their flips when a
+    probe failed, where that is known.
+    """
+
+    brackets = {}
 
 
 @dataclass
@@ -164,57 +170,160 @@ class Search:
         self.history.append(probe)
 
 
-def find_flips(probe, keys, low, high, bisections=2, runs=8, resolution=0.1, tolerance=None, saturation=math.inf):
+class Points(dict):
+    """The points of one run, {key: x}; `open` names the keys whose searches are still going,
+    so that a probe may skip the work that only finished searches would need."""
+
+    def __init__(self, points, open_keys):
+        super().__init__(points)
+        self.open = frozenset(open_keys)
+
+
+class Widening:
+    """A search whose starting bracket held no flip: it keeps the end nearest the flip and steps
+    outward from it, each step twice the last, as far as the outer window allows."""
+
+    def __init__(self, key, near, step, limit):
+        self.key = key
+        self.near = near
+        self.step = step
+        self.limit = limit
+        self.below = near.high
+
+    def next_point(self):
+        point = self.near.x - self.step if self.below else self.near.x + self.step
+        return max(point, self.limit) if self.below else min(point, self.limit)
+
+    def at_limit(self):
+        return self.near.x == self.limit
+
+    def take(self, probe):
+        """The search once `probe` brackets the flip, or None while it does not."""
+        if probe.high == self.near.high:
+            if self.below and probe.x >= self.near.x or not self.below and probe.x <= self.near.x:
+                raise FlipError(f"{self.key}: probe at {probe.x:.6g} does not step out of the bracket")
+            self.near = probe
+            self.step *= 2
+            return None
+        return (probe, self.near) if self.below else (self.near, probe)
+
+
+def find_flips(probe, keys, low, high, bisections=2, runs=8, resolution=0.1, tolerance=None, saturation=math.inf,
+               widen=0, outer=None):
     """Flips of several searches run in lockstep, one point each in every run.
 
-    `probe(points)` takes {key: x} and returns {key: Probe}. The first two runs check the
-    bracket at `low` and `high`, the next `bisections` halve it, and the rest take secant steps
-    until every flip is found (see the module's text; `tolerance` defaults to `resolution`). A
-    search that is not bracketed, or not found within `runs`, raises FlipError.
+    `probe(points)` takes {key: x} and returns {key: Probe}; `points.open` names the keys whose
+    answers are still used. The first two runs check the bracket at `low` and `high`, which may
+    be one bracket for every key or {key: x} each, the next `bisections` halve it, and the rest
+    take secant steps until every flip is found (see the module's text; `tolerance` defaults to
+    `resolution`). Where a starting bracket holds no flip, up to `widen` further runs step it
+    outward, each step twice the last, within `outer` (low, high), which defaults to the
+    starting bracket itself. A search that is not bracketed, or not found within `runs`, raises
+    FlipError.
     """
     keys = list(keys)
     tolerance = resolution if tolerance is None else tolerance
     if not keys:
         raise ValueError("a flip search needs at least one key")
-    if not low < high:
-        raise ValueError(f"the window {low:g} to {high:g} is empty")
-    if not (0 < resolution < high - low and resolution <= tolerance):
-        raise ValueError(f"resolution {resolution:g} and tolerance {tolerance:g} do not fit the window")
+    lows = low if isinstance(low, dict) else dict.fromkeys(keys, low)
+    highs = high if isinstance(high, dict) else dict.fromkeys(keys, high)
+    if set(lows) != set(keys) or set(highs) != set(keys):
+        raise ValueError(f"the starting brackets name {sorted(set(lows) | set(highs))}, not the keys {keys}")
+    for key in keys:
+        if not lows[key] < highs[key]:
+            raise ValueError(f"{key}: the window {lows[key]:g} to {highs[key]:g} is empty")
+        if not (0 < resolution < highs[key] - lows[key] and resolution <= tolerance):
+            raise ValueError(f"resolution {resolution:g} and tolerance {tolerance:g} do not fit the window")
+    if outer is not None:
+        outer_low, outer_high = outer
+        if any(not outer_low <= lows[key] < highs[key] <= outer_high for key in keys):
+            raise ValueError(f"the outer window {outer_low:g} to {outer_high:g} does not hold every starting bracket")
+    if widen < 0:
+        raise ValueError(f"{widen} widening runs")
     if runs < 2 + bisections:
         raise ValueError(f"{runs} runs leave no room for the bracket check and {bisections} bisections")
 
     # bracket check
-    ends = [ask(probe, {key: x for key in keys}) for x in (low, high)]
+    ends = [ask(probe, Points({key: ends[key] for key in keys}, keys)) for ends in (lows, highs)]
     searches = {}
+    widenings = {}
     failures = []
     for key in keys:
         at_low, at_high = ends[0][key], ends[1][key]
-        if at_low.high or not at_high.high:
+        if not at_low.high and at_high.high:
+            searches[key] = Search(key, at_low, at_high, resolution, tolerance, saturation)
+            continue
+        # both ends on one side: the flip lies beyond the end nearest it
+        limit = None
+        if at_low.high == at_high.high and widen and outer is not None:
+            limit = outer[0] if at_low.high else outer[1]
+            near = at_low if at_low.high else at_high
+        if limit is not None and near.x != limit:
+            widenings[key] = Widening(key, near, at_high.x - at_low.x, limit)
+        else:
             failures.append(
-                f"{key}: no flip between {low:g} and {high:g} (decision {side(at_low)} at the low end, "
+                f"{key}: no flip between {lows[key]:g} and {highs[key]:g} (decision {side(at_low)} at the low end, "
                 f"{side(at_high)} at the high end)"
             )
-        else:
-            searches[key] = Search(key, at_low, at_high, resolution, tolerance, saturation)
     if failures:
         raise FlipError("; ".join(failures))
     used = 2
+    widened = 0
+    bisected = dict.fromkeys(keys, 0)
 
-    # bisection, then secant steps
-    while used < runs and not all(search.done for search in searches.values()):
-        if used < 2 + bisections:
-            points = {key: (search.low.x + search.high.x) / 2 for key, search in searches.items()}
-        else:
-            # a finished search probes its middle, because every run holds a point for each key
-            points = {
-                key: search.next_point() if not search.done else (search.low.x + search.high.x) / 2
-                for key, search in searches.items()
-            }
-        answers = ask(probe, points)
+    # outward steps, bisection, then secant steps
+    while used < runs and (widenings or not all(search.done for search in searches.values())):
+        if widenings and widened == widen:
+            break
+        points = {}
+        for key in keys:
+            if key in widenings:
+                points[key] = widenings[key].next_point()
+            elif searches[key].done:
+                # a finished search probes its middle, because every run holds a point for each key
+                points[key] = (searches[key].low.x + searches[key].high.x) / 2
+            elif bisected[key] < bisections:
+                points[key] = (searches[key].low.x + searches[key].high.x) / 2
+                bisected[key] += 1
+            else:
+                points[key] = searches[key].next_point()
+        open_keys = [key for key in keys if key in widenings or not searches[key].done]
+        try:
+            answers = ask(probe, Points(points, open_keys))
+        except FlipError as error:
+            error.brackets = {key: (search.low.x, search.high.x) for key, search in searches.items()}
+            raise
         used += 1
-        for key, search in searches.items():
-            search.take(answers[key])
+        if widenings:
+            widened += 1
+        for key in keys:
+            if key not in open_keys:
+                # a finished search still narrows on its middle where the run gave an answer
+                if key in answers:
+                    searches[key].take(answers[key])
+            elif key in widenings:
+                found = widenings[key].take(answers[key])
+                if found is not None:
+                    searches[key] = Search(key, *found, resolution, tolerance, saturation)
+                    del widenings[key]
+                elif widenings[key].at_limit():
+                    failures.append(
+                        f"{key}: no flip between {outer[0]:g} and {outer[1]:g} (decision {side(answers[key])} "
+                        f"at {answers[key].x:g}, the end of the outer window)"
+                    )
+            else:
+                searches[key].take(answers[key])
+        if failures:
+            raise FlipError("; ".join(failures))
 
+    if widenings:
+        raise FlipError(
+            "; ".join(
+                f"{key}: no flip found by {widened} steps out of the starting bracket "
+                f"(decision {side(widening.near)} at {widening.near.x:.6g})"
+                for key, widening in widenings.items()
+            )
+        )
     open_keys = [key for key, search in searches.items() if not search.done]
     if open_keys:
         raise FlipError(
@@ -228,11 +337,13 @@ def find_flips(probe, keys, low, high, bisections=2, runs=8, resolution=0.1, tol
 
 
 def ask(probe, points):
-    answers = probe(dict(points))
-    missing = [key for key in points if key not in answers]
+    answers = probe(points)
+    missing = [key for key in points.open if key not in answers]
     if missing:
-        raise FlipError(f"the probe gave no answer for {', '.join(map(str, missing))}")
+        raise FlipError(f"the probe gave no answer for {', '.join(map(str, sorted(missing)))}")
     for key, x in points.items():
+        if key not in answers:
+            continue
         answer = answers[key]
         if answer.x != x:
             raise FlipError(f"{key}: asked for {x:.6g}, answered for {answer.x:.6g}")

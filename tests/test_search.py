@@ -165,3 +165,116 @@ def test_bad_settings_refused():
         find_flips(latch(0), ["a"], -1, 1, resolution=0.1, tolerance=0.05)
     with pytest.raises(ValueError):
         find_flips(latch(0), ["a"], -1, 1, bisections=7, runs=8)
+
+
+# starting brackets about a known flip, stepped outward where they hold none
+
+def about(centre, half=6.0, window=24.0, **keys):
+    flips = keys or {"a": centre}
+    return {
+        "low": {key: flips[key] - half for key in flips},
+        "high": {key: flips[key] + half for key in flips},
+        "bisections": 0,
+        "widen": 3,
+        "outer": (min(flips.values()) - window, max(flips.values()) + window),
+    }
+
+
+@pytest.mark.parametrize("flip", [5.99, -5.99])
+def test_flip_just_inside_the_starting_bracket_needs_no_step_out(flip):
+    probe = latch(flip)
+    found = find_flips(probe, ["a"], resolution=0.1, tolerance=1.0, saturation=0.6, runs=12, **about(0.0))["a"]
+    assert abs(found.x - flip) < 0.02
+    assert [calls["a"] for calls in probe.calls[:2]] == [-6.0, 6.0]
+    assert all(-6.0 <= calls["a"] <= 6.0 for calls in probe.calls)
+
+
+@pytest.mark.parametrize("flip", [6.01, -6.01])
+def test_flip_just_outside_the_starting_bracket_is_found_by_a_step_out(flip):
+    probe = latch(flip)
+    found = find_flips(probe, ["a"], resolution=0.1, tolerance=1.0, saturation=0.6, runs=12, **about(0.0))["a"]
+    assert abs(found.x - flip) < 0.02
+    # the third run steps out by the bracket's width from the end nearest the flip
+    assert probe.calls[2]["a"] == pytest.approx(18.0 if flip > 0 else -18.0)
+
+
+def test_steps_out_double_and_stop_at_the_outer_window():
+    probe = latch(23.0)
+    found = find_flips(probe, ["a"], resolution=0.1, tolerance=1.0, saturation=0.6, runs=12, **about(0.0))["a"]
+    assert abs(found.x - 23.0) < 0.02
+    assert [calls["a"] for calls in probe.calls[2:4]] == [18.0, 24.0]
+
+
+@pytest.mark.parametrize("flip", [24.5, -24.5])
+def test_flip_beyond_the_outer_window_fails(flip):
+    with pytest.raises(FlipError, match="no flip between -24 and 24"):
+        find_flips(latch(flip), ["a"], resolution=0.1, tolerance=1.0, saturation=0.6, runs=12, **about(0.0))
+
+
+def test_steps_out_end_after_their_count():
+    settings = about(0.0, window=200.0)
+    with pytest.raises(FlipError, match="no flip found by 3 steps out of the starting bracket"):
+        find_flips(latch(150.0), ["a"], resolution=0.1, tolerance=1.0, saturation=0.6, runs=12, **settings)
+
+
+def test_steps_out_end_after_the_runs():
+    with pytest.raises(FlipError, match="no flip found by 1 steps out"):
+        find_flips(latch(23.0), ["a"], resolution=0.1, tolerance=1.0, saturation=0.6, runs=3, **about(0.0))
+
+
+@pytest.mark.parametrize("flips", [{"early": 1.3, "late": 9.7}, {"early": 9.7, "late": 1.3}])
+def test_two_keys_with_unequal_flips_in_both_orders(flips):
+    # one flip inside its starting bracket and one outside, each key bracketed about 0
+    def probe(points):
+        return {key: latch(flips[key])({key: x})[key] for key, x in points.items()}
+
+    settings = about(0.0, early=0.0, late=0.0)
+    found = find_flips(probe, ["early", "late"], resolution=0.1, tolerance=1.0, saturation=0.6, runs=12, **settings)
+    for key, flip in flips.items():
+        assert abs(found[key].x - flip) < 0.02
+
+
+def test_each_key_keeps_its_own_starting_bracket():
+    calls = []
+
+    def probe(points):
+        calls.append(dict(points))
+        return {key: latch(-4.0 if key == "early" else 11.0)({key: x})[key] for key, x in points.items()}
+
+    settings = about(0.0, early=-4.5, late=10.0)
+    found = find_flips(probe, ["early", "late"], resolution=0.1, tolerance=1.0, saturation=0.6, runs=12, **settings)
+    assert calls[0] == {"early": -10.5, "late": 4.0}
+    assert calls[1] == {"early": 1.5, "late": 16.0}
+    assert abs(found["early"].x + 4.0) < 0.02 and abs(found["late"].x - 11.0) < 0.02
+
+
+def test_finished_key_is_not_needed_in_the_answers():
+    open_sets = []
+
+    def probe(points):
+        open_sets.append(set(points.open))
+        return {key: latch(2.0 if key == "fast" else 2.0 + 1e-3)({key: x})[key] for key, x in points.items()
+                if key in points.open}
+
+    find_flips(probe, ["fast", "slow"], -24, 24, resolution=0.1, tolerance=1.0, saturation=0.6, runs=12)
+    assert open_sets[0] == open_sets[1] == {"fast", "slow"}
+
+
+def test_failed_probe_reports_the_brackets():
+    def probe(points):
+        if len(probe.calls) == 3:
+            raise FlipError("undecided")
+        probe.calls.append(points)
+        return {key: Probe(x, x > 1.0, ()) for key, x in points.items()}
+
+    probe.calls = []
+    with pytest.raises(FlipError, match="undecided") as raised:
+        find_flips(probe, ["a"], -24, 24, bisections=4, runs=8, resolution=0.1)
+    assert raised.value.brackets == {"a": (0.0, 24.0)}
+
+
+def test_starting_brackets_must_name_every_key_and_fit_the_outer_window():
+    with pytest.raises(ValueError, match="starting brackets"):
+        find_flips(latch(0), ["a", "b"], {"a": -1}, {"a": 1}, resolution=0.1)
+    with pytest.raises(ValueError, match="outer window"):
+        find_flips(latch(0), ["a"], -6, 6, resolution=0.1, widen=2, outer=(-5, 24))
