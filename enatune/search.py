@@ -217,9 +217,8 @@ def find_flips(probe, keys, low, high, bisections=2, runs=8, resolution=0.1, tol
     be one bracket for every key or {key: x} each, the next `bisections` halve it, and the rest
     take secant steps until every flip is found (see the module's text; `tolerance` defaults to
     `resolution`). Where a starting bracket holds no flip, up to `widen` further runs step it
-    outward, each step twice the last, within `outer` (low, high), which defaults to the
-    starting bracket itself. A search that is not bracketed, or not found within `runs`, raises
-    FlipError.
+    outward, each step twice the last, within `outer` (low, high); without `outer` no bracket
+    is stepped. A search that is not bracketed, or not found within `runs`, raises FlipError.
     """
     keys = list(keys)
     tolerance = resolution if tolerance is None else tolerance
