@@ -32,7 +32,8 @@ let early_at = early_skew - 7e-12
 * each source is set by regula falsi (Illinois) on the skew error at the pin, because the pin
 * stalls near half supply while the clock edge turns the input pair on, so its crossing
 * can move several times faster than the source
-* the search stops after edge 6, and the full run repeats its start exactly
+* search passes measure edges 3 and 4, which follow a LATE and an EARLY decision as edges 5 and 6
+* do, and stop at 4.3 ns; the full run checks the skew at every counted edge
 * search state is made before the first run, because a vector made after a run belongs
 * to that run's plot and is gone after the next one
 let late_lo = 0
@@ -51,13 +52,13 @@ while pass lt 8
   alterparam late_at = $&late_at
   alterparam early_at = $&early_at
   reset
-  tran 2p 6.3n
+  tran 2p 4.3n
 
   let half = 0.5 * v(vdd)[0]
-  meas tran clk_late when v(clk)=$&half rise=1 td=4.8n
-  meas tran clk_early when v(clk)=$&half rise=1 td=5.8n
-  meas tran ref_late_pin when v(ref)=$&half rise=1 td=4.8n
-  meas tran ref_early_pin when v(ref)=$&half rise=1 td=5.8n
+  meas tran clk_late when v(clk)=$&half rise=1 td=2.8n
+  meas tran clk_early when v(clk)=$&half rise=1 td=3.8n
+  meas tran ref_late_pin when v(ref)=$&half rise=1 td=2.8n
+  meas tran ref_early_pin when v(ref)=$&half rise=1 td=3.8n
   let late_error = ref_late_pin - clk_late - late_skew
   let early_error = ref_early_pin - clk_early - early_skew
   if (abs(late_error) lt 0.02e-12) and (abs(early_error) lt 0.02e-12)

@@ -1,21 +1,23 @@
 bbpd decisions on a 50 MHz reference that rises 10 ps after a clock edge
 
 .param period=1n clk_ramp=50p ref_ramp=83.333p ref_period=20n
-.param rise_at=0
+.param rise_at=0 ref_edge=5
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VCLK clk 0 pulse(0 {vdd} {period-clk_ramp/2} {clk_ramp} {clk_ramp} {period/2-clk_ramp} {period})
 
-* reference rising after clock edge 5; it falls half a clock period later than a 50% duty would,
-* between two clock edges, because only the rising edge has a specified offset
-VREF ref_source 0 pulse(0 {vdd} {5*period+rise_at-ref_ramp/2} {ref_ramp} {ref_ramp} {ref_period/2+period/2-ref_ramp} {ref_period})
+* reference rising after clock edge ref_edge; it falls half a clock period later than a 50% duty
+* would, between two clock edges, because only the rising edge has a specified offset
+VREF ref_source 0 pulse(0 {vdd} {ref_edge*period+rise_at-ref_ramp/2} {ref_ramp} {ref_ramp} {ref_period/2+period/2-ref_ramp} {ref_period})
 RREF ref_source ref 1k
 
 XDUT clk ref early late vdd vss bbpd
 CEARLY early 0 5f
 CLATE late 0 5f
 
+* energy and tcq keep the default solver, because klu stops them with a time step too small
+.options klu
 .control
 set num_threads=1
 
@@ -30,7 +32,8 @@ let rise_at = rise_skew - 7e-12
 * the source is set by regula falsi (Illinois) on the skew error at the pin, because the pin
 * stalls near half supply while the clock edge turns the input pair on, so its crossing
 * can move several times faster than the source
-* the search stops after edge 5, and the full run repeats its start exactly
+* search passes put the REF edge at clock edge 2, which follows a decision with REF low as
+* edge 5 does, and stop at 2.3 ns; the full run checks the skew that this gives at edge 5
 * search state is made before the first run, because a vector made after a run belongs
 * to that run's plot and is gone after the next one
 let rise_lo = 0
@@ -39,15 +42,16 @@ let rise_error_lo = 0
 let rise_error_hi = 0
 let rise_side = 0
 let pass = 0
+alterparam ref_edge = 2
 while pass lt 8
   let pass = pass + 1
   alterparam rise_at = $&rise_at
   reset
-  tran 2p 5.3n
+  tran 2p 2.3n
 
   let half = 0.5 * v(vdd)[0]
-  meas tran clk_rise when v(clk)=$&half rise=1 td=4.8n
-  meas tran ref_rise_pin when v(ref)=$&half rise=1 td=4.8n
+  meas tran clk_rise when v(clk)=$&half rise=1 td=1.8n
+  meas tran ref_rise_pin when v(ref)=$&half rise=1 td=1.8n
   let rise_error = ref_rise_pin - clk_rise - rise_skew
   if abs(rise_error) lt 0.02e-12
     break
@@ -76,6 +80,7 @@ while pass lt 8
 end
 
 * full run
+alterparam ref_edge = 5
 alterparam rise_at = $&rise_at
 reset
 tran 2p 25n

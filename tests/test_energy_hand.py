@@ -212,3 +212,33 @@ def test_missing_energy_figure_fails(tmp_path):
 def test_garbled_energy_figure_fails(tmp_path):
     with pytest.raises(SpiceError, match="garbled"):
         spice.run_bench(CASES / "energy_garbled.sp", [], tmp_path, expect=("energy_fj",), process="tt", temp=27, vdd=VDD)
+
+
+def test_search_at_edges_three_and_four_sets_the_skew_of_the_counted_edges(tmp_path):
+    figures = spice.run_bench(
+        BENCH, [CASES / "ideal_bbpd.spice"], tmp_path, expect=("decision_errors", "energy_fj"), process="tt", temp=27, vdd=VDD
+    )
+    assert figures["decision_errors"] == [0.0]
+    passes = len(figures["clk_late"])
+    assert figures["clk_late"] == pytest.approx([3e-9] * passes, rel=0, abs=1e-15)
+    assert figures["clk_early"] == pytest.approx([4e-9] * passes, rel=0, abs=1e-15)
+    assert len(figures["ref_pin"]) == 16
+
+
+# the extra load delays the stand-in's REF pin by 1 ps/fF from 4.5 ns on, after the search
+def test_load_change_after_the_search_within_the_skew_limit(tmp_path):
+    netlists = [CASES / "ideal_bbpd_late_load.spice"]
+    figures = spice.run_bench(
+        BENCH, netlists, tmp_path, params={"extra_load": "0.09f"}, process="tt", temp=27, vdd=VDD
+    )
+    assert figures["decision_errors"] == [0.0]
+    assert "energy_fj" in figures
+
+
+def test_load_change_after_the_search_past_the_skew_limit_gives_no_figure(tmp_path):
+    netlists = [CASES / "ideal_bbpd_late_load.spice"]
+    with pytest.raises(SpiceError, match="energy: skew at the pin not reached"):
+        spice.run_bench(BENCH, netlists, tmp_path, params={"extra_load": "0.11f"}, process="tt", temp=27, vdd=VDD)
+    figures = spice.parse_figures((tmp_path / "energy.log").read_text(), "energy.log")
+    assert "decision_errors" not in figures
+    assert "energy_fj" not in figures
