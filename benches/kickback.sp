@@ -18,6 +18,9 @@ XDUT clk ref early late vdd vss bbpd
 CEARLY early 0 5f
 CLATE late 0 5f
 
+* no .options klu: it moved kickback_mv by 4% at tt_cold (python -m enatune.kickback on the
+* extracted netlist of a31c08f, with the level testbench unchanged)
+
 .control
 set num_threads=1
 tran 2p 3n 0 2p

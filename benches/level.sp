@@ -16,6 +16,12 @@ XDUT clk ref early late vdd vss bbpd
 CEARLY early 0 5f
 CLATE late 0 5f
 
+* KLU took the level search of the seven corners from 73 to 43 CPU seconds (mean of three
+* sweeps each), and flip_level_v moved by at most 7 uV (tt_cold), a seventh of the search's
+* resolution, where the DC start leaves the SR latch in another state (python -m enatune.level
+* on the extracted netlist of a31c08f)
+.options klu
+
 .control
 set num_threads=1
 tran 2p 0.72n

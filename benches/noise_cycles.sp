@@ -17,6 +17,11 @@ XDUT clk ref early late vdd vss bbpd
 CEARLY early 0 5f
 CLATE late 0 5f
 
+* only the vectors that the measures read are kept, which took the noisy runs of the seven
+* corners from 313 to 299 CPU seconds (mean of three sweeps each) and from 144 to 22 MB at tt,
+* with the same figures (python -m enatune.noise on the extracted netlist of a31c08f)
+.save v(vdd) v(clk) v(ref) v(xdut.op) v(xdut.on)
+
 .csparam cycles={cycles}
 
 .control
@@ -24,6 +29,9 @@ set num_threads=1
 * fixed noise sequence
 setseed 7
 let stop = (cycles - 0.4) * 1n
+* the noiseless and noisy runs share this step. A 4 ps step took 12% off the noisy run but moved
+* time_noise_ps by 15% at tt_hot, and .options klu stopped a run at every corner with a timestep
+* too small (same runs)
 tran 2p $&stop
 
 let vdd_level = v(vdd)[0]

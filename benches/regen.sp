@@ -18,6 +18,10 @@ XDUT clk ref early late vdd vss bbpd
 CEARLY early 0 5f
 CLATE late 0 5f
 
+* no .options klu: at ss_cold on the extracted netlist of a31c08f its DC start put the SR latch
+* in another state, the differential 450 ps after the edge moved by 4%, and the flip search
+* closed where it does not with the default solver (python -m enatune.regen)
+
 .control
 set num_threads=1
 tran $&max_step 2.7n 0 $&max_step

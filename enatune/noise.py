@@ -28,6 +28,13 @@ flip, after two settling cycles, give the flip and the sensitivity of the latch 
 output to pin skew at fixed times after the edge. A noisy run at the flip then gives the spread
 of that differential over 32 cycles (a linear drift removed), and the spread divided by the
 sensitivity is the time noise. Its statistical error is about 13%.
+
+That error holds only while no cycle stands out. Near the flip the SR latch can still be
+undecided when the reset starts, which left 4.6 to 9.7 mV on OP - ON at the next edge (0.7 mV
+in the median cycle), and one or two such cycles can set the spread. At tt_hot on the extracted
+netlist of a31c08f the noisy run of python -m enatune.noise gave 0.17 ps, and 0.70 ps when rerun
+with the source 6 fs later, so a change of step or solver cannot be judged there by a paired
+comparison of the figure.
 """
 
 import math

@@ -274,6 +274,26 @@ def test_detrended_sigma_removes_a_drift():
         noise.detrended_sigma([0.01, 0.02, 0.03])
 
 
+# the cycles deck on the schematic
+
+def test_cycles_deck_prints_every_cycle(tmp_path):
+    skews, values = noise.run_cycles(tt_target(tmp_path), noise.START_PS, 3)
+    assert len(skews) == 3
+    assert all(-8 < skew < 2 for skew in skews)
+    assert all(len(series) == 3 and all(abs(value) < 1.3 for value in series) for series in values.values())
+
+
+def test_cycles_deck_without_a_saved_vector_fails(tmp_path, monkeypatch):
+    deck = noise.CYCLES_BENCH.read_text()
+    save = next(line for line in deck.splitlines() if line.startswith(".save"))
+    assert " v(xdut.on)" in save
+    partial = tmp_path / "noise_cycles.sp"
+    partial.write_text(deck.replace(save, save.replace(" v(xdut.on)", "")))
+    monkeypatch.setattr(noise, "CYCLES_BENCH", partial)
+    with pytest.raises(SpiceError, match="xdut.on is not available"):
+        noise.run_cycles(tt_target(tmp_path / "runs"), noise.START_PS, 3)
+
+
 # whole runs that fail print no figure
 
 class CannedTarget:
