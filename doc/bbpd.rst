@@ -82,7 +82,7 @@ The testbenches keep a settle run (benches/settle.sp), which clocks the block fo
 
 The flip is found by a search of at most twelve transient runs: both ends of a window of +-24 ps around a REF source lead of -3 ps, two bisections, and then secant steps. The secant works on the latch's differential output v(OP) - v(ON) at fixed times from 40 to 450 ps after the edge, mapped by atanh(v / VDD) so that it stays nearly linear in the skew as the outputs approach the rails, and it takes the latest time at which neither end exceeds 95% of the supply. The flip is found when its bracket is at most 0.1 ps wide, or at most 2 ps wide with the differential on the side of each end's decision, in which case the flip is where the line between the two ends crosses zero. A search that cannot bracket the flip in its window, or does not close in its runs, fails the run and prints no number.
 
-A mismatch sample starts from a narrower bracket. The nominal flip of each history at the sample's corner is found first, with the kit's nominal models, by the search above, and the sample's bracket is that flip plus and minus 6 ps, with no bisection. Where the bracket holds no flip, up to three further runs step it outward from the end nearest the flip, each step twice the last, within 24 ps of the nominal flip. The nominal search runs once for a netlist, testbench and corner. The first sample that needs it runs it under a lock in its own run folder and writes a record under build/benches/offset_nominal, which the other samples of the corner read. Where a probe of the nominal search fails after both flips are bracketed, as at ss_cold, the middle of each bracket places the samples, and where no flip is bracketed the samples search the full window. A sample whose search fails names its seed and corner in the error. The nominal rows always run the full window with signoff's own header. A run ends after edge B when only the history after EARLY is still searched.
+A mismatch sample starts from a narrower bracket. The nominal flip of each history at the sample's corner is found first, with the kit's nominal models, by the search above, and the sample's bracket is that flip plus and minus 6 ps, with no bisection. Where the bracket holds no flip, up to three further runs step it outward from the end nearest the flip, each step twice the last, within 24 ps of the nominal flip. The nominal search runs once for a netlist, testbench and corner. The first sample that needs it runs it under a lock in its own run folder and writes a record under build/benches/offset_nominal, which the other samples of the corner read. The record's name covers the netlist, the testbench, the search code and the model header. Where a probe of the nominal search fails after both flips are bracketed, as at ss_cold, the middle of each bracket places the samples, and where no flip is bracketed the samples search the full window. A sample whose search fails names its seed and corner in the error. The nominal rows always run the full window with signoff's own header. A run ends after edge B when only the history after EARLY is still searched.
 
 Near its flip the latch can leave the clock-high phase without having resolved. The SR latch then keeps the previous decision, so the decision flips later than the differential crosses zero (an undecided window on the side away from the previous decision). The search steps out of such a window by steps that grow fourfold, and inside it only halving narrows the bracket, which is why the search has twelve runs. With the buffered front end both pair gates end at VDD, so near the flip only regeneration decides. At ss_cold and ss_hot after extraction a probe near the flip leaves EARLY and LATE both between 0.38 and 0.79 V 50 ps before the next edge, so the SR latch itself has not resolved, and the run fails without a figure. A probe so close to the flip that the outputs are less than half the supply apart when read, 50 ps before the next edge, also fails the run.
 
@@ -195,7 +195,7 @@ At the five corners where the search closes, the trimmed front end holds the nom
 Testbenches
 ~~~~~~~~~~~
 
-The kickback and noise testbenches start from the balance level of REF (benches/level.sp), found by the flip search on a static REF level with the latch's differential 450 ps after the edge as the decision. Through the buffers the decision is a steep function of that level, so the search bisects a window of 400 to 900 mV to 0.25 mV before it interpolates, within 17 runs. The kickback testbench (benches/kickback.sp, enatune.kickback) holds the REF source at that level behind 1 kohm and reports the largest excursion of the REF pin over two clock periods after the first.
+The kickback and noise testbenches start from the balance level of REF (benches/level.sp), found by the flip search on a static REF level with the latch's differential 450 ps after the edge as the decision. The two testbenches of one corner share one level search. The first of them runs it and writes a record under build/benches/level, and the other reads it. The record's name covers the netlist, the level testbench, the search code and the model header, so a change of any of them starts a new search. Through the buffers the decision is a steep function of that level, so the search bisects a window of 400 to 900 mV to 0.25 mV before it interpolates, within 17 runs. The kickback testbench (benches/kickback.sp, enatune.kickback) holds the REF source at that level behind 1 kohm and reports the largest excursion of the REF pin over two clock periods after the first.
 
 The regeneration testbench (benches/regen.sp, enatune.regen) drives REF by one edge through 1 kohm against one clock edge held high for 2.5 ns, so both pair gates end at VDD as in operation. A flip search on that testbench places the source, and two runs 0.05 ps either side of the flip take tau from the times at which |v(OP) - v(ON)| crosses 20 and 200 mV, checked against the 40 to 100 mV pair, which must agree within 20%. The 20 mV crossing must come after both gates are within 5% of VDD, so that no input difference drives the growth. A static REF level leaves REFG below VDD while VREF reaches it, and the growth there is driven by the input, which is why the earlier form of this testbench read 8 ps on the schematic at tt.
 

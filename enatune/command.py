@@ -6,12 +6,15 @@ limits file and puts its runs under build/benches.
 """
 
 import argparse
+import fcntl
 import hashlib
+import json
 import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from enatune import kit as kitfacts
 from enatune import spice
 from enatune.spice import SpiceError
 
@@ -42,6 +45,44 @@ class Target:
         name = Path(bench).stem
         deck = spice.bench_deck(bench, [self.netlist], params=params, header=self.header, **self.corner)
         return spice.run_deck(deck, self.folder / f"{name}_{self.runs}", name=name, expect=expect, may_fail=may_fail)
+
+
+def digest(*parts):
+    """A short name for files and texts: each part a Path, whose bytes count, or a str."""
+    hashed = hashlib.sha1()
+    for part in parts:
+        hashed.update(part.read_bytes() if isinstance(part, Path) else str(part).encode())
+        hashed.update(b"\0")
+    return hashed.hexdigest()[:16]
+
+
+def header_text(target):
+    """The model, corner and seed lines that `target`'s runs take."""
+    if target.header is not None:
+        return Path(target.header).read_text()
+    return kitfacts.deck_header(**target.corner)
+
+
+def once(path, compute):
+    """The record at `path`, a dict; the first caller makes it with compute() under a lock, and the
+    others, such as the benches of one corner that signoff runs side by side, wait and read it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            try:
+                record = json.loads(path.read_text())
+            except (OSError, ValueError) as error:
+                raise SpiceError(f"the record {path} cannot be read: {error}") from error
+            if not isinstance(record, dict):
+                raise SpiceError(f"the record {path} is not a table")
+            return record, False
+        record = compute()
+        temporary = path.with_suffix(f".{os.getpid()}")
+        temporary.write_text(json.dumps(record, indent=1) + "\n")
+        temporary.replace(path)
+        return record, True
 
 
 def from_environment(environ):

@@ -12,10 +12,13 @@ from this level.
 import math
 from pathlib import Path
 
+from enatune import command
 from enatune.offset import settled_reference, straighten
 from enatune.search import FlipError, Probe, find_flips
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "level.sp"
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "level.sp"
+STORE = ROOT / "build" / "benches" / "level"
 TIMES_PS = (40, 60, 80, 100, 150, 200, 300, 450)
 # the buffers' gain makes the decision a steep function of the level, so the search bisects to
 # within the 0.5 mV steps of the regeneration testbench before it interpolates
@@ -39,9 +42,42 @@ def read_probe(figures, level_mv):
     return Probe(level_mv, values[-1] > 0, values, {"level_mv": level_mv})
 
 
-def flip_level(target, settle=None):
-    """The balance level in volts, with the runs that found it; FlipError where none is found.
-    A settle testbench, where given, starts the internal reference (enatune.offset)."""
+def flip_level(target, settle=None, store=None):
+    """The balance level in volts, with the runs that this call spent; FlipError where none is
+    found. The kickback and noise testbenches of one corner share one search, which the first
+    of them runs and records under build/benches/level. A settle testbench, where given, starts
+    the internal reference (enatune.offset), and its search is not shared."""
+    if settle is not None:
+        level, flip = search_level(target, settle)
+        return level, flip.runs
+
+    key = command.digest(Path(target.netlist), BENCH, Path(__file__), Path(__file__).with_name("search.py"),
+                         Path(__file__).with_name("offset.py"), command.header_text(target))
+    path = Path(store or STORE) / f"{target.label or 'level'}_{key}.json"
+    before = target.runs
+
+    def compute():
+        try:
+            level, _ = search_level(target)
+            return {"level_v": level, "reason": ""}
+        except FlipError as error:
+            return {"level_v": None, "reason": str(error)}
+
+    record, _ = command.once(path, compute)
+    try:
+        level, reason = record["level_v"], str(record["reason"])
+        if level is None:
+            raise FlipError(reason)
+        level = float(level)
+    except (KeyError, TypeError, ValueError) as error:
+        raise FlipError(f"the level record {path} cannot be read: {error}") from error
+    if not math.isfinite(level):
+        raise FlipError(f"the level record {path} holds {level}")
+    return level, target.runs - before
+
+
+def search_level(target, settle=None):
+    """The balance level in volts found by a search on `target`, with its flip."""
 
     vref_start = settled_reference(target, settle)
 
@@ -65,11 +101,9 @@ def flip_level(target, settle=None):
 
 
 def measure(target):
-    level, flip = flip_level(target)
+    level, flip = search_level(target)
     return [("flip_level_v", level), ("level_runs", float(flip.runs))]
 
 
 if __name__ == "__main__":
-    from enatune import command
-
     raise SystemExit(command.main("level", measure))

@@ -11,15 +11,12 @@ after EARLY is still searched.
 """
 
 import dataclasses
-import fcntl
-import hashlib
-import json
 import math
-import os
 from pathlib import Path
 
-from enatune import command, kit
+from enatune import command
 from enatune.search import FlipError, Probe, find_flips
+from enatune.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "offset.sp"
@@ -159,16 +156,6 @@ def about(nominal):
     }
 
 
-def nominal_key(target, bench):
-    """A name for the nominal search of `target`'s netlist and corner with this code."""
-    digest = hashlib.sha1()
-    for path in (Path(target.netlist), Path(bench), Path(__file__), Path(__file__).with_name("search.py")):
-        digest.update(path.read_bytes())
-    conditions = target.conditions
-    digest.update(kit.deck_header(conditions["process"], conditions["temp"], conditions["vdd"]).encode())
-    return f"{target.label or conditions['process']}_{digest.hexdigest()[:16]}"
-
-
 def nominal_flips(target, bench=None, centre=SOURCE_LEAD_PS, runs=RUNS, store=None):
     """Source skews of the nominal flips at a sample's corner, {history: ps}, or None where the
     nominal search brackets no flip. Where a probe of the nominal search fails after both flips
@@ -179,18 +166,12 @@ def nominal_flips(target, bench=None, centre=SOURCE_LEAD_PS, runs=RUNS, store=No
     record. Returns the flips and the runs that this call spent.
     """
     bench = bench or BENCH
-    store = Path(store or NOMINAL)
-    store.mkdir(parents=True, exist_ok=True)
-    key = nominal_key(target, bench)
-    record_path = store / f"{key}.json"
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if record_path.is_file():
-            record = read_nominal(record_path)
-            return record["flips"], 0
+    nominal = dataclasses.replace(target, folder=Path(target.folder) / "nominal", header=None,
+                                  corner=dict(target.conditions), seed=None, runs=0, shared={})
+    key = command.digest(Path(target.netlist), Path(bench), Path(__file__), Path(__file__).with_name("search.py"),
+                         command.header_text(nominal), centre, runs)
 
-        nominal = dataclasses.replace(target, folder=Path(target.folder) / "nominal", header=None,
-                                      corner=dict(target.conditions), seed=None, runs=0, shared={})
+    def compute():
         try:
             flips = search(nominal, bench, VREF_START, runs, window(centre))
             record = {"flips": {history: flip.x for history, flip in flips.items()}, "reason": ""}
@@ -200,22 +181,26 @@ def nominal_flips(target, bench=None, centre=SOURCE_LEAD_PS, runs=RUNS, store=No
             if set(error.brackets) == set(HISTORIES):
                 record["flips"] = {history: (low + high) / 2 for history, (low, high) in error.brackets.items()}
         record["runs"] = nominal.runs
-        temporary = record_path.with_suffix(f".{os.getpid()}")
-        temporary.write_text(json.dumps(record, indent=1) + "\n")
-        temporary.replace(record_path)
-        return record["flips"], nominal.runs
+        return record
 
-
-def read_nominal(path):
+    path = Path(store or NOMINAL) / f"{target.label or target.conditions['process']}_{key}.json"
     try:
-        record = json.loads(Path(path).read_text())
+        record, _ = command.once(path, compute)
+    except SpiceError as error:
+        raise FlipError(f"the nominal flip record {path} cannot be read: {error}") from error
+    return read_nominal(record, path), nominal.runs
+
+
+def read_nominal(record, path):
+    try:
         flips = record["flips"]
+        str(record["reason"])
         if flips is not None:
             if set(flips) != set(HISTORIES) or not all(math.isfinite(float(x)) for x in flips.values()):
                 raise ValueError(f"flips {flips!r}")
             flips = {history: float(x) for history, x in flips.items()}
-        return {"flips": flips, "reason": str(record["reason"])}
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        return flips
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise FlipError(f"the nominal flip record {path} cannot be read: {error}") from error
 
 

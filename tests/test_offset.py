@@ -265,16 +265,16 @@ def test_nominal_search_without_a_bracket_leaves_the_window(tmp_path):
     assert found["time_offset_after_early_ps"] == pytest.approx(4.0 + LAG_PS, abs=0.02)
 
 
-@pytest.mark.parametrize("text", ["", "{", '{"flips": {"after_early": 1.0}, "reason": ""}',
+@pytest.mark.parametrize("text", ["", "{", "[1]", '{"flips": {"after_early": 1.0}, "reason": ""}',
                                   '{"flips": {"after_early": "nan", "after_late": 1.0}, "reason": ""}',
                                   '{"reason": ""}'])
 def test_garbled_nominal_record_fails(tmp_path, text):
     store = tmp_path / "nominal"
-    target = latch_target(tmp_path, NOMINAL_FLIPS, NOMINAL_FLIPS, seed=7)
-    store.mkdir()
-    (store / f"{offset.nominal_key(target, offset.BENCH)}.json").write_text(text)
+    offset.measure(latch_target(tmp_path / "first", NOMINAL_FLIPS, NOMINAL_FLIPS, seed=7), store=store)
+    (record,) = store.glob("*.json")
+    record.write_text(text)
     with pytest.raises(FlipError, match="nominal flip record"):
-        offset.measure(target, store=store)
+        offset.measure(latch_target(tmp_path / "second", NOMINAL_FLIPS, NOMINAL_FLIPS, seed=8), store=store)
 
 
 def test_sample_without_corner_conditions_fails(tmp_path):
