@@ -16,6 +16,9 @@ XDUT clk ref early late vdd vss bbpd
 CEARLY early 0 5f
 CLATE late 0 5f
 
+* a 4 ps step moved energy_fj by -0.013 to -0.037% against 2 ps at the seven corners after
+* extraction, with the same decisions, and took 43% less time (the decks of a signoff run of
+* commit 34a68f2, run again with ngspice)
 .control
 set num_threads=1
 
@@ -52,7 +55,7 @@ while pass lt 8
   alterparam late_at = $&late_at
   alterparam early_at = $&early_at
   reset
-  tran 2p 4.3n
+  tran 4p 4.3n
 
   let half = 0.5 * v(vdd)[0]
   meas tran clk_late when v(clk)=$&half rise=1 td=2.8n
@@ -112,7 +115,7 @@ end
 alterparam late_at = $&late_at
 alterparam early_at = $&early_at
 reset
-tran 2p 21n
+tran 4p 21n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 let high = 0.9 * supply

@@ -18,6 +18,10 @@ CLATE late 0 5f
 
 * energy and tcq keep the default solver, because klu stops them with a time step too small
 .options klu
+
+* a 4 ps step gave the same decisions at the seven corners after extraction, with the pin skew
+* within 1 fs of 10 ps, and took 44% less time than 2 ps (the decks of a signoff run of commit
+* 34a68f2, run again with ngspice)
 .control
 set num_threads=1
 
@@ -47,7 +51,7 @@ while pass lt 8
   let pass = pass + 1
   alterparam rise_at = $&rise_at
   reset
-  tran 2p 2.3n
+  tran 4p 2.3n
 
   let half = 0.5 * v(vdd)[0]
   meas tran clk_rise when v(clk)=$&half rise=1 td=1.8n
@@ -83,7 +87,7 @@ end
 alterparam ref_edge = 5
 alterparam rise_at = $&rise_at
 reset
-tran 2p 25n
+tran 4p 25n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 let high = 0.9 * supply

@@ -16,6 +16,9 @@ XDUT clk ref early late vdd vss bbpd
 CEARLY early 0 5f
 CLATE late 0 5f
 
+* a 4 ps step moved clk_to_q_ps by at most 0.41 ps (ss_hot) against 2 ps at the seven corners
+* after extraction and took 44% less time (the decks of a signoff run of commit 34a68f2, run
+* again with ngspice)
 .control
 set num_threads=1
 
@@ -48,7 +51,7 @@ while pass lt 8
   alterparam late_at = $&late_at
   alterparam early_at = $&early_at
   reset
-  tran 2p 5n
+  tran 4p 5n
 
   let half = 0.5 * v(vdd)[0]
   meas tran clk_late when v(clk)=$&half rise=1 td=2.8n

@@ -56,6 +56,12 @@ def digest(*parts):
     return hashed.hexdigest()[:16]
 
 
+def circuit_text(netlist):
+    """A netlist's text without its comment lines, which signoff fills with the bench's name."""
+    lines = Path(netlist).read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lstrip().startswith("*"))
+
+
 def header_text(target):
     """The model, corner and seed lines that `target`'s runs take."""
     if target.header is not None:

@@ -51,7 +51,7 @@ def flip_level(target, settle=None, store=None):
         level, flip = search_level(target, settle)
         return level, flip.runs
 
-    key = command.digest(Path(target.netlist), BENCH, Path(__file__), Path(__file__).with_name("search.py"),
+    key = command.digest(command.circuit_text(target.netlist), BENCH, Path(__file__), Path(__file__).with_name("search.py"),
                          Path(__file__).with_name("offset.py"), command.header_text(target))
     path = Path(store or STORE) / f"{target.label or 'level'}_{key}.json"
     before = target.runs

@@ -168,7 +168,7 @@ def nominal_flips(target, bench=None, centre=SOURCE_LEAD_PS, runs=RUNS, store=No
     bench = bench or BENCH
     nominal = dataclasses.replace(target, folder=Path(target.folder) / "nominal", header=None,
                                   corner=dict(target.conditions), seed=None, runs=0, shared={})
-    key = command.digest(Path(target.netlist), Path(bench), Path(__file__), Path(__file__).with_name("search.py"),
+    key = command.digest(command.circuit_text(target.netlist), Path(bench), Path(__file__), Path(__file__).with_name("search.py"),
                          command.header_text(nominal), centre, runs)
 
     def compute():

@@ -116,3 +116,23 @@ def test_garbled_level_record_fails(tmp_path, text, message):
     record.write_text(text)
     with pytest.raises(command.SpiceError, match=message):
         level.flip_level(balance_target(tmp_path, "second"), store=store)
+
+
+def test_netlists_that_differ_only_in_comments_share_the_level(tmp_path):
+    store = tmp_path / "levels"
+    netlists = []
+    for bench in ("kickback", "noise"):
+        path = tmp_path / f"{bench}.spice"
+        path.write_text(f"* The cells of bench {bench}\n" + SCHEMATIC.read_text())
+        netlists.append(path)
+    first = balance_target(tmp_path, "kickback")
+    first.netlist = netlists[0]
+    level.flip_level(first, store=store)
+    second = balance_target(tmp_path, "noise")
+    second.netlist = netlists[1]
+    assert level.flip_level(second, store=store)[1] == 0
+    changed = tmp_path / "changed.spice"
+    changed.write_text(SCHEMATIC.read_text().replace("w=1u", "w=2u", 1))
+    third = balance_target(tmp_path, "third")
+    third.netlist = changed
+    assert level.flip_level(third, store=store)[1] > 0
