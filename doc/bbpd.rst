@@ -167,7 +167,7 @@ Where a pair of mirrored nets must cross, as REFG and VREF do in the lower pair 
 Sign-off
 --------
 
-`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist, with wire resistance (`parasitics = "rc"`), at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on the tree of this change with the machine otherwise idle (`make signoff-bbpd`, 824 s wall and 6,128 CPU seconds on 8 cores). CI repeats it on every commit, and on commit 1e868a0 it gave the same figures in 861 s wall and 6,592 CPU seconds (runs/ci_timing.csv). The budget for the BBPD is about 3,000 CPU seconds, so the run stands open in signoff/pending (enatune:signoff_budget). The offset searches took 3,782 of the CPU seconds, and noise, energy, sequence, regeneration, kickback and clock-to-output 836, 446, 406, 241, 201 and 163. An offset run now takes about 3.8 s. On the first layout, extracted without wire resistance, a search of eight runs took 10 to 12 s at tt (commit d08e00b), about 1.2 to 1.5 s a run, and the effects of wire resistance and of the buffers were not timed apart. The clock-to-output, energy and sequence testbenches now print every 2 ps instead of 1 ps, which about halved their time between two local runs, and the offset, level and kickback testbenches no longer run the settle testbench. Every row that fails stands in signoff/pending with its figure.
+`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist, with wire resistance (`parasitics = "rc"`), at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on commit 188247d with the machine otherwise idle (8 cores, 273 s wall and 1,911 CPU seconds, Run time below). The offset rows give the figures of the run on commit a31c08f to within 0.06 ps, and the other rows within 0.41 ps, 0.04% and 3.2% (Run time). Every row that fails stands in signoff/pending with its figure.
 
 ================================  ==========  =============================================================  ==========
 row                               limit       after extraction                                               status
@@ -176,20 +176,69 @@ drc, lvs, pex                     clean       clean                             
 area                              300 um2     286.0 um2                                                      met
 time_offset_nominal               1 ps        -0.85 (tt_cold) to +0.96 ps (tt_hot), -0.22 ps at tt, no       missed
                                               figure at ss_cold and ss_hot
-time_offset_mean                  1 ps        +0.07 ps at tt, +1.13 ps at ff_hot (40 of 40 samples each),    missed
+time_offset_mean                  1 ps        +0.08 ps at tt, +1.18 ps at ff_hot (40 of 40 samples each),    missed
                                               none at ss_cold
-time_offset_sigma                 1 ps        4.96 ps at tt, 4.02 ps at ff_hot, none at ss_cold              missed
+time_offset_sigma                 1 ps        4.95 ps at tt, 4.04 ps at ff_hot, none at ss_cold              missed
 time offset after EARLY, LATE     1 ps        own rows, same limits, figures in signoff/pending              missed
-clk_to_q                          150 ps      369 to 647 ps (ss_hot)                                         missed
+clk_to_q                          150 ps      369 to 646 ps (ss_hot)                                         missed
 energy                            60 fJ       218 to 227 fJ (ff_hot)                                         missed
 decision_errors                   0           0 at every corner                                              met
-slow_reference_sequence           0           1 at tt_hot, 0 elsewhere                                       missed
-kickback                          40 mV       9.8 to 16.0 mV (ss_cold)                                       met
+slow_reference_sequence           0           1 at tt_hot, ss_cold and ss_hot, 0 elsewhere                   missed
+kickback                          40 mV       9.8 to 15.9 mV (ss_cold)                                       met
 regeneration_tau (stretch)        20 ps       46.9 to 83.2 ps (ss_hot), no figure at ss_cold                 missed
 noise_resolution (stretch)        0.3 ps      0.13 to 0.38 ps (ss_cold)                                      missed
 ================================  ==========  =============================================================  ==========
 
 At the five corners where the search closes, the trimmed front end holds the nominal flip within the 1 ps rows after either forced decision, against -4.9 to +4.3 ps for the static threshold of the first layout. The block still misses the offset rows, for two reasons. At ss_cold and ss_hot a probe near the flip leaves the SR latch undecided 50 ps before the next edge (EARLY and LATE between 0.38 and 0.79 V), so the search gives no figure; the latch regenerates with a tau of 83 to 125 ps there, and the buffers take about 100 ps of the evaluation phase before the pair conducts. The mismatch of the buffers gives a sigma of 4 to 5 ps after extraction, against 3.0 ps on the schematic, because their wiring lengthens their delays. The kickback row is met, because REF drives only the first inverter of its buffer.
+
+Run time
+~~~~~~~~
+
+The table gives each testbench's runs and their CPU seconds in the signoff run of commit a31c08f and in that of commit 188247d, as before / after, on one 8-core machine that was otherwise idle. A run's seconds are the modification time of its log less that of its deck, read from the run folders by studies/timing/bench_times.py. With one ngspice process to a core they stand for the run's CPU seconds. By /usr/bin/time the whole run took 3,267 CPU seconds (441 s wall) before and 1,911 (273 s) after, 58% of the first. The architecture's budget is two thirds of the first figure on the same machine, because the same run took 6,128 CPU seconds on another machine.
+
+==================  ======  =============  =============  ===============
+testbench           points  runs a point   CPU s a run    CPU s in all
+==================  ======  =============  =============  ===============
+offset, nominal     7       6.86 / 6.86    2.04 / 1.03    98 / 50
+offset, samples     120     7.15 / 5.94    2.12 / 1.34    1,815 / 955
+noise               7       18.43 / 5.29   3.46 / 9.56    447 / 354
+energy              7       1 / 1          35.0 / 14.8    245 / 103
+sequence            7       1 / 1          29.6 / 7.8     207 / 54
+regen               7       9.29 / 9.29    1.84 / 1.88    120 / 122
+kickback            7       14.14 / 14.14  0.93 / 0.65    92 / 64
+tcq                 7       1 / 1          12.3 / 6.1     86 / 43
+all runs                                                  3,111 / 1,745
+==================  ======  =============  =============  ===============
+
+The offset rows share their searches. The rows with samples take the 120 sample searches (40 each at tt, ss_cold and ff_hot), and the nominal rows the 7 nominal searches. The sample searches include the nominal searches that the samples ran at tt, ss_cold and ff_hot for their brackets (20 runs). A sample search took 6.33 runs of its own before and 4.33 after at tt, and 6.12 and 4.43 at ff_hot. At ss_cold every sample search ends on an undecided probe, in 9.0 runs before and 8.78 after, so those 40 searches take 351 of the 761 offset runs.
+
+Each change was measured against the testbench it replaced, at the seven corners on the extracted netlist unless the table says otherwise:
+
+========================================  ======================  ==========================================================
+change                                    CPU                     effect on the figures
+========================================  ======================  ==========================================================
+KLU in the offset testbench               1.75 to 2.10 s a run    the same printed figures to every digit (one run at tt);
+                                          against 1.09 to 1.28    the same flips within 0.1 ps at every corner on the
+                                                                  schematic (tests/test_offset.py, in CI)
+samples bracketed about the nominal flip  6.3 to 4.3 runs a       each sample's flip within 0.29 ps of the old search's,
+                                          search at tt            mean and sigma at tt and ff_hot within 0.06 ps (both
+                                                                  signoff runs); where an undecided window lies near the
+                                                                  flip, the flip depends on where the probes fall
+run ends after edge B                     49 of 761 runs, all     none: edge B reads the same with and without the rest
+                                          at ss_cold              of the run (tests/test_offset.py, every corner)
+KLU in the level testbench                73 to 43 s for the      level within 7 uV, kickback_mv +3.2% at tt_cold and
+                                          seven level searches    -1.0% at ss_cold
+level search shared by kickback, noise    92 fewer runs           none
+only the measured vectors saved in the    313 to 299 s            none
+noisy noise run
+sequence: search passes at edge 2, KLU,   207 to 54 s             the same decisions at every corner, pin skew within 1 fs
+4 ps step                                                         of 10 ps
+energy: search passes at edges 3 and 4,   245 to 103 s            energy_fj -0.013 to -0.037%, the same decisions
+4 ps step
+clock-to-output at a 4 ps step            86 to 43 s              clk_to_q_ps within 0.41 ps (ss_hot)
+========================================  ======================  ==========================================================
+
+The noise testbench keeps its 32 measured cycles and its fixed noise sequence, so its statistical error is unchanged. Its noisy run, about 45 s a corner, was not made cheaper. A 4 ps step moved time_noise_ps by 15% at tt_hot, a 4.8 ps maximum step by 65% at tt, and KLU stopped every corner with a time step too small. The figure is set by one or two of its cycles, which makes such a paired comparison unreliable (enatune:noise_outlier_cycles in signoff/pending). KLU was also tried and not kept in the energy and clock-to-output testbenches (a time step too small at four corners, 6 to 49 times slower at the others), in the regeneration testbench (at ss_cold its waveform moved 4% away from the default solver's and from a run at a finer step) and in the kickback run (4% at tt_cold for 0.7 s a corner). Sample brackets of 4 and 8 ps about the nominal flip took 4.36 and 4.78 runs a search at tt against 4.33 for 6 ps (40 samples each), and one sample failed on an undecided probe with 4 ps.
 
 
 Testbenches
