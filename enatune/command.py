@@ -83,12 +83,12 @@ def once(path, compute):
                 raise SpiceError(f"the record {path} cannot be read: {error}") from error
             if not isinstance(record, dict):
                 raise SpiceError(f"the record {path} is not a table")
-            return record, False
+            return record
         record = compute()
         temporary = path.with_suffix(f".{os.getpid()}")
         temporary.write_text(json.dumps(record, indent=1) + "\n")
         temporary.replace(path)
-        return record, True
+        return record
 
 
 def from_environment(environ):

@@ -51,8 +51,8 @@ def flip_level(target, settle=None, store=None):
         level, flip = search_level(target, settle)
         return level, flip.runs
 
-    key = command.digest(command.circuit_text(target.netlist), BENCH, Path(__file__), Path(__file__).with_name("search.py"),
-                         Path(__file__).with_name("offset.py"), command.header_text(target))
+    code = (Path(__file__), Path(__file__).with_name("search.py"), Path(__file__).with_name("offset.py"))
+    key = command.digest(command.circuit_text(target.netlist), BENCH, *code, command.header_text(target))
     path = Path(store or STORE) / f"{target.label or 'level'}_{key}.json"
     before = target.runs
 
@@ -63,7 +63,7 @@ def flip_level(target, settle=None, store=None):
         except FlipError as error:
             return {"level_v": None, "reason": str(error)}
 
-    record, _ = command.once(path, compute)
+    record = command.once(path, compute)
     try:
         level, reason = record["level_v"], str(record["reason"])
         if level is None:

@@ -168,8 +168,8 @@ def nominal_flips(target, bench=None, centre=SOURCE_LEAD_PS, runs=RUNS, store=No
     bench = bench or BENCH
     nominal = dataclasses.replace(target, folder=Path(target.folder) / "nominal", header=None,
                                   corner=dict(target.conditions), seed=None, runs=0, shared={})
-    key = command.digest(command.circuit_text(target.netlist), Path(bench), Path(__file__), Path(__file__).with_name("search.py"),
-                         command.header_text(nominal), centre, runs)
+    code = (Path(__file__), Path(__file__).with_name("search.py"))
+    key = command.digest(command.circuit_text(target.netlist), Path(bench), *code, command.header_text(nominal), centre, runs)
 
     def compute():
         try:
@@ -185,7 +185,7 @@ def nominal_flips(target, bench=None, centre=SOURCE_LEAD_PS, runs=RUNS, store=No
 
     path = Path(store or NOMINAL) / f"{target.label or target.conditions['process']}_{key}.json"
     try:
-        record, _ = command.once(path, compute)
+        record = command.once(path, compute)
     except SpiceError as error:
         raise FlipError(f"the nominal flip record {path} cannot be read: {error}") from error
     return read_nominal(record, path), nominal.runs
@@ -194,7 +194,8 @@ def nominal_flips(target, bench=None, centre=SOURCE_LEAD_PS, runs=RUNS, store=No
 def read_nominal(record, path):
     try:
         flips = record["flips"]
-        str(record["reason"])
+        if not isinstance(record["reason"], str):
+            raise ValueError(f"reason {record['reason']!r}")
         if flips is not None:
             if set(flips) != set(HISTORIES) or not all(math.isfinite(float(x)) for x in flips.values()):
                 raise ValueError(f"flips {flips!r}")
