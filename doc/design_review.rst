@@ -111,6 +111,26 @@ These findings came from the review of the architecture's front end that cancels
      - Each candidate records its sigma and is chosen on sigma, offset and energy together.
      - The sigma columns of runs/frontend.csv, from 40 samples at tt and ss_cold. The chosen front end keeps the buffer candidate's sizes, which had the lowest sigma.
 
+Finding R19
+-----------
+
+This finding came from the review of the architecture's plan for the BBPD's equations. Its other findings (R17, R18 and R20 to R22) belong to the equation work that follows and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - tag
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R19
+     - high
+     - CI had about 9 s left of its 60 minutes on two cores, with the BBPD's signoff run at 6,128 CPU seconds on one machine, before three equation items add verification to CI.
+     - The signoff run of the BBPD gets about two thirds of its former CPU seconds on the same machine, and CI stays within 60 minutes pinned to two cores.
+     - The signoff run took 3,267 CPU seconds on commit a31c08f and 1,911 on commit 188247d on one idle 8-core machine, 58% (doc/bbpd.rst, Sign-off, Run time, with each testbench's share and the cost of each change). CI pinned to two cores by taskset on a fresh clone of commit 86a64c3 took 1,528 s wall and 2,795 CPU seconds, of which the signoff run took 1,018 s and 1,978 CPU seconds (runs/ci_timing.csv).
+
 Cases from a second review
 --------------------------
 
