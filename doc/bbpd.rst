@@ -194,7 +194,7 @@ At the five corners where the search closes, the trimmed front end holds the nom
 Run time
 ~~~~~~~~
 
-The table gives each testbench's runs and their CPU seconds in the signoff run of commit a31c08f and in that of commit 188247d, as before / after, on one 8-core machine that was otherwise idle. A run's seconds are the modification time of its log less that of its deck, read from the run folders by studies/timing/bench_times.py. With one ngspice process to a core they stand for the run's CPU seconds. By /usr/bin/time the whole run took 3,267 CPU seconds (441 s wall) before and 1,911 (273 s) after, 58% of the first. The architecture's budget is two thirds of the first figure on the same machine, because the same run took 6,128 CPU seconds on another machine. CI pinned to two cores took 1,528 s in all on a fresh clone of commit 86a64c3, of which the signoff run took 1,018 s (runs/ci_timing.csv).
+The table gives each testbench's runs and their CPU seconds in the signoff run of commit a31c08f and in that of commit 188247d, as before / after, on one 8-core machine that was otherwise idle. A run's seconds are the modification time of its log less that of its deck, read from the run folders by studies/timing/bench_times.py. With one ngspice process to a core they stand for the run's CPU seconds. By /usr/bin/time the whole run took 3,267 CPU seconds (441 s wall) before and 1,911 (273 s) after, 58% of the first. A second pair, run later on the same machine with commit 5cf3040 (the same testbenches as 188247d), took 2,925 and 1,922 CPU seconds, 66%, so the same run's CPU seconds differ by up to 10% between runs here. The signoff run inside CI on 8 cores took 2,221 CPU seconds on commit 5cf3040. The architecture's budget is two thirds of the first figure on the same machine, because the same run took 6,128 CPU seconds on another machine. CI pinned to two cores took 1,528 s in all on a fresh clone of commit 86a64c3, of which the signoff run took 1,018 s (runs/ci_timing.csv).
 
 ==================  ======  =============  =============  ===============
 testbench           points  runs a point   CPU s a run    CPU s in all
