@@ -229,12 +229,10 @@ run ends after edge B                     49 of 761 runs, all     none: edge B r
 KLU in the level testbench                73 to 43 s for the      level within 7 uV, kickback_mv +3.2% at tt_cold and
                                           seven level searches    -1.0% at ss_cold
 level search shared by kickback, noise    92 fewer runs           none
-only the measured vectors saved in the    313 to 299 s            none
-noisy noise run
-sequence: search passes at edge 2, KLU,   207 to 54 s             the same decisions at every corner, pin skew within 1 fs
-4 ps step                                                         of 10 ps
-energy: search passes at edges 3 and 4,   245 to 103 s            energy_fj -0.013 to -0.037%, the same decisions
-4 ps step
+measured vectors only, noisy noise run    313 to 299 s            none
+sequence: passes at edge 2, KLU, 4 ps     207 to 54 s             the same decisions at every corner, pin skew within 1 fs
+                                                                  of 10 ps
+energy: passes at edges 3 and 4, 4 ps     245 to 103 s            energy_fj -0.013 to -0.037%, the same decisions
 clock-to-output at a 4 ps step            86 to 43 s              clk_to_q_ps within 0.41 ps (ss_hot)
 ========================================  ======================  ==========================================================
 
@@ -246,7 +244,7 @@ Testbenches
 
 The kickback and noise testbenches start from the balance level of REF (benches/level.sp), found by the flip search on a static REF level with the latch's differential 450 ps after the edge as the decision. The two testbenches of one corner share one level search. The first of them runs it and writes a record under build/benches/level, and the other reads it. The record's name covers the netlist, the level testbench, the search code and the model header, so a change of any of them starts a new search. Through the buffers the decision is a steep function of that level, so the search bisects a window of 400 to 900 mV to 0.25 mV before it interpolates, within 17 runs. The kickback testbench (benches/kickback.sp, enatune.kickback) holds the REF source at that level behind 1 kohm and reports the largest excursion of the REF pin over two clock periods after the first.
 
-The regeneration testbench (benches/regen.sp, enatune.regen) drives REF by one edge through 1 kohm against one clock edge held high for 2.5 ns, so both pair gates end at VDD as in operation. A flip search on that testbench places the source, and two runs 0.05 ps either side of the flip take tau from the times at which |v(OP) - v(ON)| crosses 20 and 200 mV, checked against the 40 to 100 mV pair, which must agree within 20%. The 20 mV crossing must come after both gates are within 5% of VDD, so that no input difference drives the growth. A static REF level leaves REFG below VDD while VREF reaches it, and the growth there is driven by the input, which is why the earlier form of this testbench read 8 ps on the schematic at tt.
+The regeneration testbench (benches/regen.sp, enatune.regen) drives REF by one edge through 1 kohm against one clock edge held high for 2.5 ns, so both pair gates end at VDD as in operation. A flip search on that testbench places the source, and two runs 0.05 ps either side of the flip take tau from the times at which the magnitude of v(OP) - v(ON) crosses 20 and 200 mV, checked against the 40 to 100 mV pair, which must agree within 20%. The 20 mV crossing must come after both gates are within 5% of VDD, so that no input difference drives the growth. A static REF level leaves REFG below VDD while VREF reaches it, and the growth there is driven by the input, which is why the earlier form of this testbench read 8 ps on the schematic at tt.
 
 The noise testbench (enatune.noise) holds REF and CLK at the balance level, where both buffers switch, and refers the noise at REFG to REF and the noise at VREF to CLK by .noise, each through its own path's gain. The two densities add in power, because the CLK path's noise moves the decision as the same voltage at REF would. The CLK resistor counts as part of the cell, and REF's 1 kohm, the testbench's source, does not. The pair's and latch's own noise is divided by the buffer's gain and left out (about 1% of the power at tt). A trrandom source in series with REF carries the sum over 1 to 20 GHz, and the spread of the latch differential over 32 cycles at the flip, divided by its sensitivity to skew, is the time noise. ngspice's trnoise source was replaced by trrandom, because its runs did not repeat under a fixed seed.
 
