@@ -104,7 +104,7 @@ def test_offset_figures_refuse_a_garbled_or_short_log(tmp_path):
     with pytest.raises(SystemExit, match="lacks time_offset_after_early_ps"):
         offset_figures.main([str(offset)])
     (offset / "tt" / "command.log").write_text("time_offset_ps = fast\n")
-    with pytest.raises(SystemExit, match="is not a figure"):
+    with pytest.raises(SystemExit, match="not a finite number"):
         offset_figures.main([str(offset)])
     (offset / "tt" / "command.log").unlink()
     with pytest.raises(SystemExit, match="no command.log"):

@@ -3,13 +3,13 @@ nominal flips, and the mean and sigma over the samples where every sample gave a
 
 import argparse
 import csv
-import re
 import statistics
 import sys
 from pathlib import Path
 
+from enatune import spice
+
 FIGURES = ("time_offset_ps", "time_offset_after_early_ps", "time_offset_after_late_ps")
-LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def read_point(folder):
@@ -17,20 +17,16 @@ def read_point(folder):
     log = folder / "command.log"
     if not log.is_file():
         raise SystemExit(f"{folder} holds no command.log")
-    values = {}
-    for line in log.read_text().splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise SystemExit(f"{log}: {line.strip()!r} is not a figure") from None
-    if not values:
+    try:
+        figures = spice.parse_figures(log.read_text(), log)
+    except spice.SpiceError as error:
+        raise SystemExit(str(error)) from None
+    if not figures:
         return None
-    missing = [name for name in FIGURES + ("offset_runs",) if name not in values]
+    missing = [name for name in FIGURES + ("offset_runs",) if name not in figures]
     if missing:
         raise SystemExit(f"{log} lacks {', '.join(missing)}")
-    return values
+    return {name: values[0] for name, values in figures.items()}
 
 
 def summarise(offset):
