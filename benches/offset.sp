@@ -29,7 +29,8 @@ CEARLY early 0 5f
 CLATE late 0 5f
 
 * klu printed the default solver's figures to every digit in one run at tt after extraction,
-* in 1.09 to 1.28 s against 1.75 to 2.10 s
+* in 1.09 to 1.28 s against 1.75 to 2.10 s (a deck of the signoff run of commit a31c08f, run
+* again with ngspice)
 .options klu
 .csparam late_probe={late_probe}
 
