@@ -1,4 +1,4 @@
-import re
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +10,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from enatune import kit  # noqa: E402
+from enatune.netlist import NetlistError, logical_lines, scope_of, split_assignments, value  # noqa: E402
 
 
 class LayoutError(Exception):
@@ -83,15 +84,8 @@ LAYERS = [ACTIV, GATPOLY, CONT, METAL1, METAL2, VIA1, PSD, NWELL, NBULAY, SALBLO
 
 # netlist
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
-
-
-def spice_number(text, where):
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise LayoutError(f"{where}: '{text}' is not a number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+# sizes are read with enatune.netlist, as the sizer and the testbenches read them, and an expression
+# takes the defaults of the subcircuit's parameters
 
 
 @dataclass
@@ -112,51 +106,67 @@ class Device:
         return "nmos" if self.model == kit.NMOS else "pmos"
 
 
-def logical_lines(path):
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split(";")[0].split("$ ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise LayoutError(f"{path}: continuation line with nothing to continue")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
+def read_lines(path):
+    """(line number, text) of a netlist with continuations joined and comments removed."""
+    try:
+        return logical_lines(Path(path).read_text(), str(path))
+    except NetlistError as error:
+        raise LayoutError(str(error)) from None
+
+
+def assignments(tokens, path, number):
+    """Positional tokens and key=value pairs of a card, read as enatune.netlist reads them."""
+    try:
+        return split_assignments(tokens, str(path), number)
+    except NetlistError as error:
+        raise LayoutError(str(error)) from None
 
 
 def read_subckt(path, cell):
-    """Ports, MOS devices and poly resistors of subcircuit `cell` in a SPICE netlist, in file order."""
+    """Ports, MOS devices and poly resistors of subcircuit `cell` in a SPICE netlist, in file order.
+
+    Instance values are evaluated with the defaults of the subcircuit's parameters."""
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"netlist {path} is missing")
     ports = None
-    devices = {}
+    defaults = {}
+    defaults_line = 0
+    cards = []
     ended = False
-    for line in logical_lines(path):
+    for number, line in read_lines(path):
         tokens = line.split()
         head = tokens[0].lower()
         if ports is None:
             if head == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
-                ports = [token for token in tokens[2:] if "=" not in token]
+                positional, defaults = assignments(tokens[1:], path, number)
+                ports = positional[1:]
+                defaults_line = number
             continue
         if head == ".ends":
             ended = True
             break
         if head.startswith("."):
-            raise LayoutError(f"{path}: '{tokens[0]}' inside subcircuit {cell} is not drawn")
+            raise LayoutError(f"{path}:{number}: '{tokens[0]}' inside subcircuit {cell} is not drawn")
         if head[0] != "x":
-            raise LayoutError(f"{path}: element {tokens[0]} is not a transistor that the generator can draw")
-        device = read_device(tokens, path)
-        if device.name in devices:
-            raise LayoutError(f"{path}: instance {device.name} appears twice")
-        devices[device.name] = device
+            raise LayoutError(f"{path}:{number}: element {tokens[0]} is not a transistor that the generator can draw")
+        cards.append((number, tokens))
     if ports is None:
         raise LayoutError(f"{path}: no .subckt {cell}")
     if not ended:
         raise LayoutError(f"{path}: subcircuit {cell} has no .ends")
+    try:
+        scope = scope_of(defaults, {}, f"{path}:{defaults_line}: .subckt {cell}")
+    except NetlistError as error:
+        raise LayoutError(str(error)) from None
+    except ArithmeticError as error:
+        raise LayoutError(f"{path}:{defaults_line}: .subckt {cell}: a default cannot be evaluated: {error}") from None
+    devices = {}
+    for number, tokens in cards:
+        device = read_device(tokens, scope, path, number)
+        if device.name in devices:
+            raise LayoutError(f"{path}: instance {device.name} appears twice")
+        devices[device.name] = device
     if not devices:
         raise LayoutError(f"{path}: subcircuit {cell} has no transistors")
     return ports, devices
@@ -174,7 +184,21 @@ class Resistor:
     kind: str = "resistor"
 
 
-def read_size(name, params, drawn, path):
+def evaluate(name, key, text, scope, path, number):
+    """The value of one instance parameter, a number or an expression of the subcircuit's parameters."""
+    where = f"{path}:{number}: {name} {key}"
+    try:
+        result = value(text, scope, where)
+    except NetlistError as error:
+        raise LayoutError(str(error)) from None
+    except ArithmeticError as error:
+        raise LayoutError(f"{where}: {text} cannot be evaluated: {error}") from None
+    if not math.isfinite(result):
+        raise LayoutError(f"{where}: {text} is not a finite number")
+    return result
+
+
+def read_size(name, params, drawn, scope, path, number):
     """W and L in um of an instance whose parameters must all be among `drawn`."""
     unknown = set(params) - set(drawn)
     if unknown:
@@ -182,39 +206,32 @@ def read_size(name, params, drawn, path):
     for key in ("w", "l"):
         if key not in params:
             raise LayoutError(f"{path}: {name}: no {key}=")
-    return round(spice_number(params["w"], name) * 1e6, 6), round(spice_number(params["l"], name) * 1e6, 6)
+    return tuple(round(evaluate(name, key, params[key], scope, path, number) * 1e6, 6) for key in ("w", "l"))
 
 
-def read_resistor(name, nets, params, path):
-    width, length = read_size(name, params, ("w", "l"), path)
+def read_resistor(name, nets, params, scope, path, number):
+    width, length = read_size(name, params, ("w", "l"), scope, path, number)
     if width < kit.RESISTOR_MIN or length < kit.RESISTOR_MIN:
         raise LayoutError(f"{name}: {kit.RESISTOR} of {width:g} x {length:g} um is below the PCell's {kit.RESISTOR_MIN:g} um")
     return Resistor(name, kit.RESISTOR, *nets, width, length)
 
 
-def read_device(tokens, path):
+def read_device(tokens, scope, path, number):
     name = tokens[0]
-    positional = [token for token in tokens[1:] if "=" not in token]
-    params = {}
-    for token in tokens[1:]:
-        if "=" in token:
-            key, _, value = token.partition("=")
-            if not key or not value:
-                raise LayoutError(f"{path}: {name}: parameter '{token}' is garbled")
-            params[key.lower()] = value
+    positional, params = assignments(tokens[1:], path, number)
     if positional and positional[-1] == kit.RESISTOR:
         if len(positional) != 4:
             raise LayoutError(f"{path}: {name}: expected two ends, a body and {kit.RESISTOR}, found {' '.join(positional)}")
-        return read_resistor(name, positional[:3], params, path)
+        return read_resistor(name, positional[:3], params, scope, path, number)
     if len(positional) != 5:
         raise LayoutError(f"{path}: {name}: expected drain, gate, source, body and a model, found {' '.join(positional)}")
     *nets, model = positional
     if model not in kit.DEVICES:
         raise LayoutError(f"{path}: {name}: model {model} is not one of {', '.join(kit.DEVICES)}")
-    width, length = read_size(name, params, ("w", "l", "ng"), path)
-    fingers_value = spice_number(params.get("ng", "1"), name)
-    if fingers_value != int(fingers_value):
-        raise LayoutError(f"{path}: {name}: ng={params['ng']} is not a whole number")
+    width, length = read_size(name, params, ("w", "l", "ng"), scope, path, number)
+    fingers_value = evaluate(name, "ng", params["ng"], scope, path, number) if "ng" in params else 1.0
+    if fingers_value < 1 or fingers_value != int(fingers_value):
+        raise LayoutError(f"{path}: {name}: ng={params['ng']} gives {fingers_value:g}, not a whole number of at least 1")
     device = Device(name, model, *nets, width, length, int(fingers_value))
     try:
         device.finger = kit.finger_width(width, device.fingers)

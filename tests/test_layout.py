@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -9,6 +10,8 @@ import klayout.db as db
 import pytest
 
 from enatune import kit
+from enatune.netlist import flatten
+from enatune.netlist import read as read_spice
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = ROOT / "layout" / "bbpd.py"
@@ -53,6 +56,7 @@ def instance_line(text, name):
 
 
 def with_params(text, name, **params):
+    """The netlist with instance parameters of `name` set to values of its own, numbers or expressions."""
     match = instance_line(text, name)
     line = match.group(0)
     for key, value in params.items():
@@ -60,6 +64,23 @@ def with_params(text, name, **params):
         if count == 0:
             line += f" {key}={value}"
     return text[:match.start()] + line + text[match.end():]
+
+
+def header(text):
+    """The .subckt bbpd card with its continuation lines, which hold the parameters' defaults."""
+    match = re.search(r"^\.subckt bbpd\b.*(?:\n\+.*)*", text, flags=re.MULTILINE)
+    assert match, f"{NETLIST} has no .subckt bbpd"
+    return match
+
+
+def with_defaults(text, **params):
+    """The netlist with defaults of the subcircuit's parameters changed; each must be among them already."""
+    match = header(text)
+    card = match.group(0)
+    for key, value in params.items():
+        card, count = re.subn(rf"(?<=\s){key}=\S+", f"{key}={value}", card)
+        assert count == 1, f"{NETLIST}: .subckt bbpd has no parameter {key}"
+    return text[:match.start()] + card + text[match.end():]
 
 
 def gates():
@@ -228,24 +249,77 @@ def test_continuation_lines_give_the_same_layout(built, tmp_path):
     assert rows(top) == rows(reference)
 
 
-def test_size_change_reaches_the_layout(built, tmp_path):
+def widths(top, names):
+    return {instance.property(PROPERTY_NAME): instance.bbox().width() for instance in top.each_inst()
+            if instance.property(PROPERTY_NAME) in names}
+
+
+def tail_width(path):
+    layout, top = read(path)
+    return widths(top, {"XMT"})["XMT"]
+
+
+# a size reaches the layout through the subcircuit's default, which every instance of the group
+# reads, or through a value on the instance itself; both give the tail four 1 um fingers
+@pytest.mark.parametrize("route, edit", [
+    ("default", lambda text: with_defaults(text, ng_tail="4")),
+    ("instance", lambda text: with_params(text, "XMT", w="4u", ng="4")),
+])
+def test_size_change_reaches_the_layout(built, tmp_path, route, edit):
     output = tmp_path / "wider.gds"
-    netlist = variant(tmp_path, "wider", lambda text: with_params(text, "XMT", w="4u", ng="4"))
+    netlist = variant(tmp_path, f"wider_{route}", edit)
+    result = generate(netlist, output)
+    assert result.returncode == 0, result.stderr
+    assert tail_width(output) > tail_width(built)
+
+
+def test_default_reaches_every_instance_of_its_group(built, tmp_path):
+    output = tmp_path / "pair.gds"
+    netlist = variant(tmp_path, "pair", lambda text: with_defaults(text, ng_pair="4"))
     result = generate(netlist, output)
     assert result.returncode == 0, result.stderr
     layout, top = read(output)
     reference_layout, reference = read(built)
-    tail = [instance for instance in top.each_inst() if instance.property(PROPERTY_NAME) == "XMT"]
-    before = [instance for instance in reference.each_inst() if instance.property(PROPERTY_NAME) == "XMT"]
-    assert tail[0].bbox().width() > before[0].bbox().width()
+    units = {"XM1A", "XM1B", "XM2A", "XM2B"}
+    wider = widths(top, units)
+    before = widths(reference, units)
+    assert sorted(wider) == sorted(units)
+    assert all(wider[name] > before[name] for name in units), (wider, before)
+
+
+def test_generator_reads_the_sizes_that_the_netlist_flattens_to():
+    spec = importlib.util.spec_from_file_location("layout_common", GENERATOR.parent / "common.py")
+    common = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(common)
+    _, drawn = common.read_subckt(NETLIST, "bbpd")
+    flat = {device.name: device for device in flatten(read_spice(NETLIST), "bbpd")}
+    transistors = {name: device for name, device in drawn.items() if device.kind != "resistor"}
+    assert sorted(transistors) == sorted(flat)
+    for name, device in transistors.items():
+        assert device.model == flat[name].type, name
+        assert device.width == pytest.approx(flat[name].w, abs=1e-9), name
+        assert device.length == pytest.approx(flat[name].l, abs=1e-9), name
+        assert device.fingers == flat[name].fingers, name
 
 
 # netlists that must stop the generator
 
 def test_undrawable_finger_stops_before_drawing(tmp_path):
     output = tmp_path / "bbpd.gds"
-    netlist = variant(tmp_path, "finger", lambda text: with_params(text, "XM3", w="0.255u", ng="1"))
+    netlist = variant(tmp_path, "finger", lambda text: with_defaults(text, fw_latchn="0.255u"))
     fails(generate(netlist, output), output, "XM3", "finger width 0.255 um")
+
+
+def test_undrawable_finger_on_an_instance_stops_before_drawing(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "finger_instance", lambda text: with_params(text, "XM4", w="0.255u", ng="1"))
+    fails(generate(netlist, output), output, "XM4", "finger width 0.255 um")
+
+
+def test_fractional_finger_count_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "fractional", lambda text: with_defaults(text, ng_pair="1.5"))
+    fails(generate(netlist, output), output, "XM1A", "ng={ng_pair} gives 1.5, not a whole number")
 
 
 def test_missing_instance_fails(tmp_path):
@@ -256,15 +330,39 @@ def test_missing_instance_fails(tmp_path):
 
 def test_unknown_instance_fails(tmp_path):
     output = tmp_path / "bbpd.gds"
-    extra = "XM11 Q CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1\n"
+    extra = "XM11 Q CLK VDD VDD sg13_lv_pmos w={ng_reset*fw_reset} l={l_reset} ng={ng_reset}\n"
     netlist = variant(tmp_path, "extra", lambda text: text.replace(".ends bbpd", extra + ".ends bbpd"))
     fails(generate(netlist, output), output, "no place in the layout: XM11")
 
 
 def test_garbled_width_fails(tmp_path):
     output = tmp_path / "bbpd.gds"
-    netlist = variant(tmp_path, "garbled", lambda text: with_params(text, "XM4", w="abc"))
-    fails(generate(netlist, output), output, "XM4", "'abc' is not a number")
+    netlist = variant(tmp_path, "garbled", lambda text: with_params(text, "XM4", w="1.2.3u"))
+    fails(generate(netlist, output), output, "XM4", "cannot read value '1.2.3u'")
+
+
+def test_garbled_expression_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "garbled_expression", lambda text: with_params(text, "XM4", w="{ng_latchn*}"))
+    fails(generate(netlist, output), output, "XM4", "cannot read value 'ng_latchn*'")
+
+
+def test_expression_with_an_undefined_parameter_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "undefined", lambda text: with_params(text, "XM4", w="{ng_latchn*fw_latch}"))
+    fails(generate(netlist, output), output, "XM4", "parameter fw_latch in 'ng_latchn*fw_latch' is not defined")
+
+
+def test_default_with_an_undefined_parameter_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "undefined_default", lambda text: with_defaults(text, fw_pair="{fw_unit/2}"))
+    fails(generate(netlist, output), output, ".subckt bbpd", "parameter fw_unit in 'fw_unit/2' is not defined")
+
+
+def test_expression_that_divides_by_zero_fails(tmp_path):
+    output = tmp_path / "bbpd.gds"
+    netlist = variant(tmp_path, "zero", lambda text: with_params(text, "XM4", w="{fw_latchn/(ng_latchn-1)}"))
+    fails(generate(netlist, output), output, "XM4", "cannot be evaluated")
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
@@ -279,7 +377,7 @@ def test_netlist_cut_short_fails(tmp_path):
 
 def test_resistor_below_the_pcell_minimum_fails(tmp_path):
     output = tmp_path / "bbpd.gds"
-    netlist = variant(tmp_path, "short", lambda text: with_params(text, "XRC", l="0.3u"))
+    netlist = variant(tmp_path, "short", lambda text: with_defaults(text, l_trim="0.3u"))
     fails(generate(netlist, output), output, "XRC", "below the PCell's 0.5 um")
 
 
