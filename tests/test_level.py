@@ -132,7 +132,10 @@ def test_netlists_that_differ_only_in_comments_share_the_level(tmp_path):
     second.netlist = netlists[1]
     assert level.flip_level(second, store=store)[1] == 0
     changed = tmp_path / "changed.spice"
-    changed.write_text(SCHEMATIC.read_text().replace("w=1u", "w=2u", 1))
+    # a size is a default of the subcircuit's parameters
+    text = SCHEMATIC.read_text()
+    assert " fwp_buffer1=1u " in text
+    changed.write_text(text.replace(" fwp_buffer1=1u ", " fwp_buffer1=2u ", 1))
     third = balance_target(tmp_path, "third")
     third.netlist = changed
     assert level.flip_level(third, store=store)[1] > 0
