@@ -60,8 +60,8 @@ TERMINAL_CAPS = {
 # P, Q and the buffer outputs are bootstrapped up to 0.17 V past the rails by the clock edges for
 # long enough to set those percentiles, and that charge comes from the clock, not from VDD. Each
 # plateau is therefore the level where the net dwells longest on its side of the middle (the
-# fullest 10 mV bin). A rise is counted once the net has passed the middle by a tenth of its
-# swing on both sides, so that ringing at the middle is not counted twice.
+# median of its fullest 10 mV bin). A rise is counted once the net has passed the middle by a
+# tenth of its swing on both sides, so that ringing at the middle is not counted twice.
 BOUNDS = (2.0, 98.0)
 BIN = 0.01
 STEP = 1e-12
@@ -341,13 +341,13 @@ def read_waveform(times, values, start, end, step=STEP, band=BAND):
 
 
 def dwell_level(wave, width=BIN):
-    """Mean of the samples in the fullest bin of a histogram; a tie goes to the lower bin."""
+    """Median of the samples in the fullest bin of a histogram; a tie goes to the lower bin."""
     if wave.size == 0:
         raise EnergyNetsError("a waveform has no samples on one side of its middle")
     bins = np.floor(wave / width).astype(int)
     numbers, counts = np.unique(bins, return_counts=True)
     fullest = numbers[np.argmax(counts)]
-    return float(wave[bins == fullest].mean())
+    return float(np.median(wave[bins == fullest]))
 
 
 def probe_node(extraction, net):
