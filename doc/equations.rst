@@ -174,3 +174,37 @@ Not covered
 -----------
 
 The equations are compared with their testbenches at tt, 27 C only. CMRR, PSRR+ and PSRR-, and the input and output common-mode ranges have no equations or testbenches yet, and stand in signoff/pending as enatune:ota_cmrr, enatune:ota_psrr, enatune:ota_icmr and enatune:ota_ocmr. The tables have no junction capacitance, so the equations leave it out.
+
+BBPD kickback
+-------------
+
+The kickback testbench holds REF's source at the balance level behind 1 kohm, and REF drives only the gates of the first REF inverter (XBR1N, XBR1P), which sits near its switching point. On the schematic at tt (a scratch run of benches/kickback.sp with the waveforms written, not recorded) the largest excursion, -2.30 mV, comes 16 ps after the rising CLK edge's 50% point. The tail switch discharges the tail at up to 39 mV/ps, the pair's gate-source capacitance pulls REFG down at 11.8 mV/ps, the second inverter's gate-drain capacitance carries 27% of that slew to REFB, and the first inverter's gate-drain capacitance turns the slew of REFB into a current through the 1 kohm source. The falling edge kicks the other way (+1.90 mV), because the reset switches charge OP, P, Q and the tail together and the pair, in triode, pushes REFG up. REF's own RC (about 2 ps) is short against the 5 ps pulse, so it lowers the peak by about 7% and delays it. Every sized copy below moved the figure the way this account predicts.
+
+enatune/equations/kickback.py gives each edge as
+
+  V_kick = R C_gd1 eta C_gd2 S_G / (C_B + g_m1 R C_gd1 eta),  S_G = (I_pair - (g_ds2 + g_m2 C_gd2 / C_B) dV_G) / C_G
+
+where S_G is REFG's slew, I_pair the current that the pair couples into REFG (C_gs S_T + C_gd S_P at the rising edge, (C_gs + C_gd) S_U at the falling one), dV_G REFG's displacement from its reset level at the peak, C_B and C_G the capacitances of REFB and REFG, g_m1 and g_m2 the first and second inverters' transconductances, and eta the peak that a Gaussian pulse of the edge's width keeps behind REF's lag R C_gg1. The tail's slew S_T is the tail switch's current, less the pair's and the clock feedthrough, over the tail's capacitance at the point where the tail falls fastest. The falling edge's slew S_U is the current of the three reset switches that conduct over the capacitance of the nodes that they charge. ``kickback_v(op)`` returns the larger of the two in magnitude, with its sign.
+
+``kickback.operating_point(sizes, corner, level)`` solves the states from the tables. REFB and REFG come from the inverters' transfer at the level that enatune.level finds, by bisection on their NMOS and PMOS currents. The tail's reset level is where the pair's gm times the half period equals the tail's capacitance, which is where a node charged in weak inversion stops. The fastest points of both edges are found by stepping the tail's charge, and that of the nodes that the reset switches charge, through the clock edge with the tables' currents. Junction capacitance is estimated from the kit's juncap parameters and the diffusions that its schematic subcircuit draws, with the corner's scale on the area and edge terms and without their temperature dependence.
+
+The table compares it with ``python -m enatune.kickback`` on sized copies of the netlist, one size changed at a time (``python studies/kickback/compare.py --tables /work/main/build/lut`` on commit c75a1ef, runs/kickback_equation.csv). The error is that of the larger excursion's magnitude.
+
+==================  =======  ==========  ==========  ==========  ==========  =====  =======
+case                corner   bench fall  equation    bench rise  equation    error  sign
+==================  =======  ==========  ==========  ==========  ==========  =====  =======
+signed off          tt       -2.301 mV   -2.268 mV   +1.898 mV   +1.927 mV   1.4%   same
+buffer1 ng x2       tt       -3.700 mV   -3.483 mV   +2.800 mV   +2.889 mV   5.9%   same
+buffer1 L x1.9      tt       -2.000 mV   -1.911 mV   +1.760 mV   +1.787 mV   4.5%   same
+buffer2 width x0.5  tt       -3.477 mV   -3.506 mV   +2.391 mV   +2.615 mV   0.8%   same
+buffer2 ng x3       tt       -0.907 mV   -0.930 mV   +0.942 mV   +0.694 mV   1.3%   swapped
+pair width x2       tt       -2.941 mV   -2.675 mV   +2.033 mV   +2.311 mV   9.1%   same
+pair ng x0.5        tt       -1.909 mV   -1.944 mV   +1.563 mV   +1.382 mV   1.9%   same
+pair L x1.9         tt       -2.994 mV   -3.442 mV   +2.156 mV   +2.890 mV   15.0%  same
+tail ng x3          tt       -2.913 mV   -3.093 mV   +1.786 mV   +1.894 mV   6.2%   same
+tail width x0.5     tt       -1.834 mV   -1.666 mV   +1.931 mV   +1.962 mV   1.6%   same
+signed off          ss_cold  -3.018 mV   -2.729 mV   +1.976 mV   +2.075 mV   9.6%   same
+signed off          ff_hot   -1.627 mV   -1.664 mV   +1.716 mV   +1.361 mV   3.0%   swapped
+==================  =======  ==========  ==========  ==========  ==========  =====  =======
+
+The "bench fall" and "bench rise" columns are the pin's excursions down (at the rising clock edge) and up (at the falling one). Six of the twelve meet 5%. The rising edge's excursion is within 10% everywhere but for the longer pair (15%), and the falling edge's ranges from -26% to +34%. Where the two edges lie within 4% of each other (buffer2 ng x3 and ff_hot), the equation picks the other edge and so gives the wrong sign. The falling edge's model takes OP as the low latch output and one Gaussian pulse for a slew that starts as a step when the clock reaches zero and then decays, and its coupling through the pair in triode is read at the lowest VDS of the tables. The equation has been compared at tt on the schematic and at ss_cold and ff_hot for the signed-off sizes only, not after extraction. tests/test_kickback_equation.py checks the signs, the choice of the larger edge in both orders, the tail switch's limit and missing or garbled quantities on a made-up operating point.
