@@ -191,7 +191,7 @@ where S_G is REFG's slew, I_pair the current that the pair couples into REFG (C_
 The table compares it with ``python -m enatune.kickback`` on sized copies of the netlist, one size changed at a time (``python studies/kickback/compare.py --tables /work/main/build/lut`` on commit c75a1ef, runs/kickback_equation.csv). The error is that of the larger excursion's magnitude.
 
 ==================  =======  ==========  ==========  ==========  ==========  =====  =======
-case                corner   bench fall  equation    bench rise  equation    error  sign
+case                corner   bench down  equation    bench up    equation    error  sign
 ==================  =======  ==========  ==========  ==========  ==========  =====  =======
 signed off          tt       -2.301 mV   -2.268 mV   +1.898 mV   +1.927 mV   1.4%   same
 buffer1 ng x2       tt       -3.700 mV   -3.483 mV   +2.800 mV   +2.889 mV   5.9%   same
@@ -207,4 +207,4 @@ signed off          ss_cold  -3.018 mV   -2.729 mV   +1.976 mV   +2.075 mV   9.6
 signed off          ff_hot   -1.627 mV   -1.664 mV   +1.716 mV   +1.361 mV   3.0%   swapped
 ==================  =======  ==========  ==========  ==========  ==========  =====  =======
 
-The "bench fall" and "bench rise" columns are the pin's excursions down (at the rising clock edge) and up (at the falling one). Six of the twelve meet 5%. The rising edge's excursion is within 10% everywhere but for the longer pair (15%), and the falling edge's ranges from -26% to +34%. Where the two edges lie within 4% of each other (buffer2 ng x3 and ff_hot), the equation picks the other edge and so gives the wrong sign. The falling edge's model takes OP as the low latch output and one Gaussian pulse for a slew that starts as a step when the clock reaches zero and then decays, and its coupling through the pair in triode is read at the lowest VDS of the tables. The equation has been compared at tt on the schematic and at ss_cold and ff_hot for the signed-off sizes only, not after extraction. tests/test_kickback_equation.py checks the signs, the choice of the larger edge in both orders, the tail switch's limit and missing or garbled quantities on a made-up operating point.
+The pin moves down at the rising clock edge and up at the falling one. Seven of the twelve meet 5% in magnitude, and two of those seven have the wrong sign. The rising edge's excursion is within 10% everywhere but for the longer pair (15%), and the falling edge's ranges from -26% to +34%. Where the two edges lie within 4% of each other (buffer2 ng x3 and ff_hot), the equation picks the other edge and so gives the wrong sign. The falling edge's model takes OP as the low latch output and one Gaussian pulse for a slew that starts as a step when the clock reaches zero and then decays, and its coupling through the pair in triode is read at the lowest VDS of the tables. The equation has been compared at tt on the schematic and at ss_cold and ff_hot for the signed-off sizes only, not after extraction. tests/test_kickback_equation.py checks the signs, the choice of the larger edge in both orders, the tail switch's limit and missing or garbled quantities on a made-up operating point.
