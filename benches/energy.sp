@@ -2,6 +2,9 @@ bbpd energy per decision at 1 GHz with alternating 5 ps skew
 
 .param period=1n clk_ramp=50p ref_ramp=83.333p ref_fall=700p
 .param late_at=0 early_at=0
+* the skews are placed about skew_centre (s), a candidate's own flip in equation checks; sign-off keeps 0
+.param skew_centre=0
+.csparam centre={skew_centre}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -25,8 +28,8 @@ set num_threads=1
 * edges 1 to 4 are lead-in, edges 5 (late) to 20 (early) are counted
 let first = 5
 let last = 20
-let late_skew = 5e-12
-let early_skew = -5e-12
+let late_skew = centre + 5e-12
+let early_skew = centre - 5e-12
 * the pin lags the source by about 7 ps
 let late_at = late_skew - 7e-12
 let early_at = early_skew - 7e-12

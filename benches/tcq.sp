@@ -2,6 +2,9 @@ bbpd clock to output with REF 5 ps early and 5 ps late
 
 .param period=1n clk_ramp=50p ref_ramp=83.333p ref_fall=700p
 .param late_at=0 early_at=0
+* the skews are placed about skew_centre (s), a candidate's own flip in equation checks; sign-off keeps 0
+.param skew_centre=0
+.csparam centre={skew_centre}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -23,8 +26,8 @@ CLATE late 0 5f
 set num_threads=1
 
 * edges 1 and 2 set LATE then EARLY, edges 3 (late) and 4 (early) are measured
-let late_skew = 5e-12
-let early_skew = -5e-12
+let late_skew = centre + 5e-12
+let early_skew = centre - 5e-12
 * the pin lags the source by about 7 ps
 let late_at = late_skew - 7e-12
 let early_at = early_skew - 7e-12

@@ -115,7 +115,7 @@ def settled_reference(target, settle=None):
     return start
 
 
-def search(target, bench, vref_start, runs, brackets):
+def search(target, bench, vref_start, runs, brackets, resolution=RESOLUTION_PS):
     """Flips of both histories on `target` from `brackets`, the keyword arguments of find_flips
     that set the starting brackets, bisections and outward steps."""
 
@@ -133,7 +133,7 @@ def search(target, bench, vref_start, runs, brackets):
         probe,
         HISTORIES,
         runs=runs,
-        resolution=RESOLUTION_PS,
+        resolution=resolution,
         tolerance=TOLERANCE_PS,
         saturation=SATURATION,
         **brackets,

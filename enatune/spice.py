@@ -221,11 +221,13 @@ def tail(text, lines=8):
     return "\n  " + "\n  ".join(kept) if kept else ""
 
 
-def bench_deck(bench_path, netlists, process="tt", temp=27, vdd=1.2, seed=None, mismatch=False, params=None, header=None):
+def bench_deck(bench_path, netlists, process="tt", temp=27, vdd=1.2, seed=None, mismatch=False, params=None, header=None,
+               defaults=None):
     """A runnable deck from a bench in signoff's form, with kit models, corner and cells added.
 
     `header`, when given, is a file of model, corner and seed lines (signoff's $SIGNOFF_HEADER)
-    that is included in place of the kit header made from the other arguments.
+    that is included in place of the kit header made from the other arguments. `defaults` gives
+    other values to parameters that the bench's own .param lines set.
     """
     bench_path = Path(bench_path)
     try:
@@ -233,6 +235,7 @@ def bench_deck(bench_path, netlists, process="tt", temp=27, vdd=1.2, seed=None, 
     except OSError as error:
         raise SpiceError(f"bench {bench_path} cannot be read: {error}") from error
     lines = text.splitlines()
+    lines = bench_defaults(lines, defaults or {}, bench_path)
 
     # bench form
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
@@ -287,6 +290,21 @@ def bench_deck(bench_path, netlists, process="tt", temp=27, vdd=1.2, seed=None, 
         header_text = f".include {header_path}\n"
     parts = [lines[0], header_text.rstrip("\n"), *parameter_lines, *include_lines, *lines[1:]]
     return "\n".join(parts) + "\n"
+
+
+def bench_defaults(lines, defaults, bench_path):
+    """Lines of a bench with the defaults of its own .param lines replaced; each must be set there once."""
+    lines = list(lines)
+    for key, value in defaults.items():
+        if not PARAMETER_NAME.match(key):
+            raise SpiceError(f"parameter name {key!r} is not a SPICE name")
+        pattern = re.compile(rf"(?<![\w]){re.escape(key)}\s*=\s*(\{{[^}}]*\}}|\S+)", re.IGNORECASE)
+        found = [index for index, line in enumerate(lines) if line.lstrip().lower().startswith(".param") and pattern.search(line)]
+        if len(found) != 1:
+            raise SpiceError(f"bench {bench_path} sets {key} on {len(found)} .param lines, not one, so its default cannot be replaced")
+        index = found[0]
+        lines[index] = pattern.sub(lambda match: f"{key}={parameter_text(value)}", lines[index], count=1)
+    return lines
 
 
 def parameter_text(value):
