@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from enatune import gatenet, kit, lut, lutcheck, pelgrom, pelgromcheck, pending, primitives, report, verify
+from enatune import gatenet, kit, lut, lutcheck, pelgrom, pelgromcheck, pending, primitives, report, verify, verify_bbpd
 from enatune.equations import EquationError
 from enatune.lut import LutError
 from enatune.netlist import NetlistError
@@ -101,9 +101,18 @@ LATIN_COLUMNS = ("size",) + tuple(f"{item.name}_{side}" for item in verify.METRI
 SUMMARY_COLUMNS = ("subset", "metric", "unit", "sizes", "mean", "sigma", "mae", "tolerance", "normalised_mean", "past_tolerance", "max_error_pct")
 
 
+BBPD_COLUMNS = ("metric", "unit", "profile", "corner", "flip_ps", "equation", "simulation", "error_pct", "within")
+BBPD_LATIN_COLUMNS = ("size", "flip_ps") + tuple(f"{item.name}_{side}" for item in verify_bbpd.METRICS for side in ("equation", "simulation"))
+BBPD_SUMMARY_COLUMNS = ("metric", "unit", "sizes", "mean", "sigma", "mae", "mean_pct", "sigma_pct", "mae_pct", "past_5pct", "max_error_pct")
+
+
 def command_verify(arguments):
+    arguments.report = arguments.report or ROOT / "runs" / f"verify_{arguments.block}.csv"
+    arguments.generalisation = arguments.generalisation or REPORTS / f"generalisation_{arguments.block}.csv"
+    if arguments.block == "bbpd":
+        return command_verify_bbpd(arguments)
     if arguments.block != "ota":
-        print(f"enatune verify: block {arguments.block} has no equations yet; only ota", file=sys.stderr)
+        print(f"enatune verify: block {arguments.block} has no equations yet; only ota and bbpd", file=sys.stderr)
         return 1
     names = None
     if arguments.metrics:
@@ -159,6 +168,63 @@ def command_verify(arguments):
     return status
 
 
+def command_verify_bbpd(arguments):
+    names = None
+    if arguments.metrics:
+        names = [name.strip() for name in arguments.metrics.split(",") if name.strip()]
+        for name in names:
+            verify_bbpd.metric(name)
+    tree = commit()
+    cache = lut.Cache(workers=arguments.workers, progress=False)
+    command = "enatune verify bbpd" + (f" --metrics {arguments.metrics}" if arguments.metrics else "")
+    command += f" --sizes {arguments.sizes} --seed {arguments.seed}"
+    report_path = arguments.report
+
+    # the three profiles
+    start = time.time()
+    rows, verdicts = verify_bbpd.verify_profiles(arguments.workers, cache=cache, names=names)
+    report.write_csv(rows, report_path, BBPD_COLUMNS)
+    header(report_path, command, tree)
+    print(f"{'metric':12s} {'profile':11s} {'corner':8s} {'flip ps':>8s} {'equation':>10s} {'simulation':>10s} {'error %':>8s}")
+    for row in rows:
+        print(
+            f"{row['metric']:12s} {row['profile']:11s} {row['corner']:8s} {row['flip_ps']:8.2f} {row['equation']:10.4g} "
+            f"{row['simulation']:10.4g} {row['error_pct']:8.2f}{'' if row['within'] == 'yes' else '  past 5%'}"
+        )
+    print(f"  report {report_path} ({time.time() - start:.0f} s)")
+
+    status = 0
+    for name, (passed, largest, where) in verdicts.items():
+        if passed:
+            print(f"{name}: within 5% at every profile (largest {largest:.2f}% at {where})")
+        else:
+            print(f"{name}: 5% missed, {largest:.2f}% at {where}")
+        status |= pending.verdict(f"enatune:equations:bbpd_{name}", 0 if passed else 1)
+
+    # generalisation
+    if arguments.sizes:
+        start = time.time()
+        generalisation = arguments.generalisation
+        latin, table, drawn, left_out = verify_bbpd.generalisation(arguments.sizes, arguments.seed, arguments.workers, cache=cache)
+        report.write_csv(verify_bbpd.by_size(latin), generalisation, BBPD_LATIN_COLUMNS)
+        header(generalisation, command + f" ({arguments.sizes} kept of {len(left_out) + arguments.sizes} run, {drawn} drawn)", tree)
+        summary_path = generalisation.with_name(generalisation.stem + "_summary.csv")
+        report.write_csv(table, summary_path, BBPD_SUMMARY_COLUMNS)
+        header(summary_path, command, tree)
+        print(f"generalisation on {arguments.sizes} Latin-hypercube sizes at tt (seed {arguments.seed}); "
+              f"{len(left_out)} sizes run before them gave no figure and were left out:")
+        for index, reason in left_out:
+            print(f"  size{index:04d}: {reason.splitlines()[0][:160]}")
+        print(f"{'metric':12s} {'unit':5s} {'mean':>10s} {'sigma':>10s} {'MAE':>10s} {'MAE %':>7s} {'past 5%':>8s}")
+        for row in table:
+            print(
+                f"{row['metric']:12s} {row['unit']:5s} {row['mean']:10.4g} {row['sigma']:10.4g} {row['mae']:10.4g} "
+                f"{row['mae_pct']:7.2f} {row['past_5pct']:4d}/{row['sizes']}"
+            )
+        print(f"  report {generalisation} and {summary_path} ({time.time() - start:.0f} s)")
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="enatune", description="equation-based sizing on " + kit.KIT)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -190,13 +256,13 @@ def main(argv=None):
     mirror.set_defaults(handler=command_gatenet)
 
     check = commands.add_parser("verify", help="check each metric's equation against its testbench at three gm/ID profiles")
-    check.add_argument("block", help="the block whose equations are checked (ota)")
+    check.add_argument("block", help="the block whose equations are checked (ota or bbpd)")
     check.add_argument("--metrics", default="", help="comma-separated metrics; all when left out")
     check.add_argument("--sizes", type=int, default=20, help="Latin-hypercube sizes for the generalisation (0 leaves it out)")
     check.add_argument("--seed", type=int, default=7)
     check.add_argument("--workers", type=int, default=lut.default_workers())
-    check.add_argument("--report", type=Path, default=ROOT / "runs" / "verify_ota.csv")
-    check.add_argument("--generalisation", type=Path, default=REPORTS / "generalisation_ota.csv")
+    check.add_argument("--report", type=Path, default=None, help="default runs/verify_BLOCK.csv")
+    check.add_argument("--generalisation", type=Path, default=None, help="default build/reports/generalisation_BLOCK.csv")
     check.add_argument("--plot", type=Path, default=None, help="box plot of the normalised residuals")
     check.set_defaults(handler=command_verify)
 

@@ -1,10 +1,12 @@
 """StrongARM BBPD (designs/bbpd): sizes per functional group, the devices that they set, and one
 equation per metric in the devices' .op quantities."""
 
+from pathlib import Path
+
 import numpy as np
 
 from enatune import kit, netlist
-from enatune.equations import EquationError, parameter
+from enatune.equations import EquationError, parameter, quantity
 
 CELL = "bbpd"
 
@@ -145,3 +147,279 @@ def size_text(name, value):
             raise EquationError(f"finger count {name} = {value!r} is not a whole number")
         return str(int(value))
     return f"{float(value):.6g}u"
+
+
+# profiles
+
+# |VDS| and VSB at which a group's gm/ID and current density are read when it is sized
+SIZING_BIAS = {group: (0.6, 0.0) for group in GROUPS} | {"pair": (0.5, 0.2)}
+
+
+def size_profile(profile, corner, cache=None):
+    """Sizes of one gm/ID profile: each group's finger count from its current over the density that
+    the tables give at its gm/ID, L and (NMOS) finger width, at least one finger."""
+    from enatune import lut
+
+    cache = cache or lut.Cache(progress=False)
+    process, temp = lut.corner_parts(corner)
+    sizes = {}
+    for group, kind in GROUPS.items():
+        try:
+            gm_id = float(profile["gm_id"][group])
+            length = float(profile["length"][group])
+            current = float(profile["current"][group])
+            width = profile["finger_width"][group]
+        except (KeyError, TypeError, ValueError) as error:
+            raise EquationError(f"profile {profile.get('name', '?')} gives no usable gm_id, length, current or finger_width for {group}: {error}") from error
+        if kind == "inverter":
+            if not isinstance(width, list) or len(width) != 2:
+                raise EquationError(f"profile {profile.get('name', '?')}: {group} needs an NMOS and a PMOS finger width, not {width!r}")
+            sizes[f"fwn_{group}"], sizes[f"fwp_{group}"] = float(width[0]), float(width[1])
+            device, finger = kit.NMOS, float(width[0])
+        else:
+            sizes[f"fw_{group}"] = float(width)
+            device, finger = kind, float(width)
+        if not current > 0:
+            raise EquationError(f"profile {profile.get('name', '?')}: current of {group} must be positive, not {current}")
+        vds, vsb = SIZING_BIAS[group]
+        density = float(lut.lookup(device, length, finger, gm_id, vds, vsb, (process, temp), cache=cache)["id"])
+        sizes[f"ng_{group}"] = max(1, round(current / (density * finger)))
+        sizes[f"l_{group}"] = length
+    try:
+        sizes["w_trim"] = float(profile["trim"]["width"])
+        sizes["l_trim"] = float(profile["trim"]["length"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise EquationError(f"profile {profile.get('name', '?')} gives no trim width and length: {error}") from error
+    return sizes
+
+
+# operating point
+
+NETLIST = Path(__file__).resolve().parents[2] / "designs" / "bbpd" / "bbpd.spice"
+SUPPLIES = ("vdd", "vss")
+
+# node voltages in the reset phase and after an EARLY and a LATE decision, as fractions of VDD;
+# "tail" stands for the level that the tail node is charged to in reset
+SNAPSHOTS = {
+    "reset": {
+        "clk": 0, "clkr": 0, "clkb": 1, "vref": 0, "ref": 0, "refb": 1, "refg": 0,
+        "p": 1, "q": 1, "op": 1, "on": 1, "tail": "tail",
+        "set": 0, "reset": 0, "setb": 1, "resetb": 1, "early": 1, "late": 0, "sa": 0, "sb": 0,
+    },
+    "early": {
+        "clk": 1, "clkr": 1, "clkb": 0, "vref": 1, "ref": 1, "refb": 0, "refg": 1,
+        "p": 0, "q": 0, "op": 0, "on": 1, "tail": 0,
+        "set": 1, "reset": 0, "setb": 0, "resetb": 1, "early": 1, "late": 0, "sa": 0, "sb": 0,
+    },
+    "late": {
+        "clk": 1, "clkr": 1, "clkb": 0, "vref": 1, "ref": 1, "refb": 0, "refg": 1,
+        "p": 0, "q": 0, "op": 1, "on": 0, "tail": 0,
+        "set": 0, "reset": 1, "setb": 1, "resetb": 0, "early": 0, "late": 1, "sa": 0, "sb": 0,
+    },
+}
+
+
+def topology(path=NETLIST):
+    """Terminal nets (d, g, s, b) of every transistor of the cell, lower case."""
+    devices = netlist.flatten(netlist.read(path), CELL)
+    return {device.name.lower(): {"d": device.d, "g": device.g, "s": device.s, "b": device.b} for device in devices}
+
+
+def node_voltage(snapshot, net, vdd, tail):
+    if net == "vdd":
+        return vdd
+    if net == "vss":
+        return np.zeros_like(vdd)
+    level = SNAPSHOTS[snapshot][net]
+    return tail if level == "tail" else level * vdd
+
+
+def device_state(kind, nets, snapshot, vdd, tail):
+    """|VGS|, |VDS|, VSB magnitudes and which netlist terminal acts as the drain (the one further
+    from the bulk's rail) in a snapshot."""
+    volts = {terminal: node_voltage(snapshot, net, vdd, tail) for terminal, net in nets.items()}
+    if kind == kit.PMOS:
+        volts = {terminal: vdd - value for terminal, value in volts.items()}
+    drain_is_d = volts["d"] >= volts["s"]
+    source = np.where(drain_is_d, volts["s"], volts["d"])
+    drain = np.where(drain_is_d, volts["d"], volts["s"])
+    return volts["g"] - source, drain - source, source - volts["b"], drain_is_d
+
+
+def tail_level(c, table, vdd):
+    """Level that the tail node reaches in reset, charged from P through the input device whose
+    gate is high: one threshold below VDD, read at the highest VSB of the tables."""
+    vsb = table.vsb[-1]
+    values = table.at_vgs(c["l_pair"], c["fw_pair"], np.clip(vdd - vsb, 0, table.vgs[-1]), np.clip(vdd - vsb, table.vds[0], table.vds[-1]), vsb)
+    return vdd - values["vth"]
+
+
+def terminal_charges(c, nets, tables, junctions, corner, vdd, tail, devices):
+    """Charge (C) that each net takes from its low to its high snapshot, summed over the device
+    terminals on it, and its low and high levels. Gates count cgg, a terminal acting as drain
+    counts cdd and one acting as source cgs, each the mean of its two snapshots, plus the junction
+    charge of its diffusion over the swing."""
+    charges = {}
+    for net in nets:
+        levels = {name: node_voltage(name, net, vdd, tail) for name in SNAPSHOTS}
+        low_name = min(levels, key=lambda name: float(np.mean(levels[name])))
+        high_name = max(levels, key=lambda name: float(np.mean(levels[name])))
+        low, high = levels[low_name], levels[high_name]
+        swing = high - low
+        total = np.zeros_like(np.asarray(vdd, dtype=float))
+        for device, terminals in devices.items():
+            kind = DEVICES[device][0]
+            touched = [terminal for terminal in ("g", "d", "s") if terminals[terminal] == net]
+            if not touched:
+                continue
+            table = tables[kind]
+            length, finger = c[f"l_{device}"], c[finger_width_name(device)] + 0 * vdd
+            width, fingers = c[f"w_{device}"], c[f"ng_{device}"]
+            mean = {}
+            for snapshot in (low_name, high_name):
+                vgs, vds, vsb, drain_is_d = device_state(kind, terminals, snapshot, vdd, tail)
+                values = table.at_vgs(length, finger, np.clip(vgs, 0, table.vgs[-1]), np.clip(vds, table.vds[0], table.vds[-1]), np.clip(vsb, 0, table.vsb[-1]))
+                for terminal in touched:
+                    if terminal == "g":
+                        name = "cgg"
+                    else:
+                        acts_as_drain = drain_is_d if terminal == "d" else ~drain_is_d
+                        name = np.where(acts_as_drain, 1, 0)
+                    if terminal == "g":
+                        value = values["cgg"] * width + values["cgg_fixed"]
+                    else:
+                        value = np.where(name == 1, values["cdd"] * width + values["cdd_fixed"], values["cgs"] * width + values["cgs_fixed"])
+                    mean[terminal] = mean.get(terminal, 0) + value / 2
+            for terminal in touched:
+                total = total + mean[terminal] * swing
+                if terminal != "g":
+                    bulk_low = node_voltage(low_name, terminals["b"], vdd, tail)
+                    bulk_high = node_voltage(high_name, terminals["b"], vdd, tail)
+                    sign = 1 if kind == kit.NMOS else -1
+                    start, stop = sign * (low - bulk_low), sign * (high - bulk_high)
+                    side = "drain" if terminal == "d" else "source"
+                    charge = junctions(kind, finger, fingers, np.minimum(start, stop), np.maximum(start, stop), corner, side)
+                    total = total + charge
+        charges[net] = {"charge": total, "swing": swing, "low": low, "high": high}
+    return charges
+
+
+# nets charged from VDD once per decision (the REF and CLK buffers switch every cycle, P and Q
+# are both discharged in evaluation, one of each output pair rises); OP and ON, SET and RESET,
+# SETB and RESETB, EARLY and LATE each count half, because REF alternates. The clock source
+# charges CLK and CLKR
+ACTIVITY = {
+    "refb": 1.0, "refg": 1.0, "clkb": 1.0, "vref": 1.0, "p": 1.0, "q": 1.0, "tail": 1.0,
+    "op": 0.5, "on": 0.5, "set": 0.5, "reset": 0.5, "setb": 0.5, "resetb": 0.5, "early": 0.5, "late": 0.5,
+}
+CLOCK_NETS = ("clk", "clkr")
+# stage that charges each net, for the breakdown
+STAGE_OF = {
+    "refb": "buffer1", "clkb": "buffer1", "refg": "buffer2", "vref": "buffer2",
+    "p": "reset", "q": "reset", "tail": "reset", "op": "reset", "on": "reset",
+    "set": "inverter1", "reset": "inverter1", "setb": "inverter2", "resetb": "inverter2", "early": "sr", "late": "sr",
+}
+LOAD = 5e-15
+
+
+def read_wiring(path):
+    """Wiring capacitance per net in F from a generated wiring file's [total] table (fF)."""
+    import tomllib
+
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)["total"]
+        return {net.lower(): float(value) * 1e-15 for net, value in table.items()}
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise EquationError(f"wiring file {path} cannot be read: {error}") from error
+
+
+def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctions=None, path=NETLIST, level=None):
+    """The quantities that the energy, kickback and area equations read, vectorised over
+    candidates. wiring maps a net (lower case) to its wiring capacitance in F; none is schematic.
+    level is the REF level at which the latch balances (V), which the kickback equation needs."""
+    from enatune import junction, lut
+
+    cache = cache or lut.Cache(progress=False)
+    junction_cache = junctions or junction.Cache()
+    process, temp = lut.corner_parts(corner)
+    c = circuit(sizes)
+    shape = np.broadcast_shapes(*[np.shape(value) for value in c.values()])
+    c = {key: np.broadcast_to(value, shape).astype(float) for key, value in c.items()}
+    supply = np.full(shape, float(vdd))
+    tables = {kind: cache.table(kind, process, temp) for kind in kit.DEVICES}
+    devices = topology(path)
+    unknown = sorted(set(devices) - set(DEVICES))
+    if unknown:
+        raise EquationError(f"{path}: devices {', '.join(unknown)} belong to no group")
+    tail = tail_level(c, tables[kit.NMOS], supply)
+
+    def junction_charge(kind, finger, fingers, start, stop, where, side):
+        return junction.junction_charge(kind, finger, fingers, start, stop, where, side=side, cache=junction_cache)
+
+    nets = sorted({net for terminals in devices.values() for net in terminals.values()} - set(SUPPLIES) - {"ref"})
+    charges = terminal_charges(c, nets, tables, junction_charge, (process, temp), supply, tail, devices)
+    wiring = {} if wiring is None else wiring
+    for net, entry in charges.items():
+        entry["wiring"] = np.full(shape, float(wiring.get(net, 0.0)))
+
+    # the losing latch node dips by about one PMOS threshold before the cross-coupled PMOS turns on
+    pmos = tables[kit.PMOS].at_vgs(c["l_latchp"], c["fw_latchp"], 0.5 * supply, 0.5 * supply, 0.0)
+    op = {
+        "net": charges,
+        "circuit": {"vdd": supply, "tail": tail, "dip": pmos["vth"], "load": np.full(shape, LOAD)},
+        "sizes": c,
+    }
+    if level is not None:
+        from enatune.equations import kickback
+
+        # a bias past the tables' edge is read at the edge and flagged, not refused
+        kick, inside = kickback.operating_point(sizes, (process, temp), level, cache=cache, vdd=float(vdd))
+        op["kickback"] = kick
+        op["circuit"]["kickback_inside"] = inside
+    return op
+
+
+def net_energies(op):
+    """Energy per decision (J) of each net charged from VDD, the clock's charge as 'clock'."""
+    vdd = quantity(op, "circuit", "vdd")
+    energies = {}
+    for net, activity in ACTIVITY.items():
+        entry = op["net"].get(net)
+        if entry is None:
+            raise EquationError(f"net {net} is not in the operating point")
+        charge = entry["charge"] + entry["wiring"] * entry["swing"]
+        if net in ("early", "late"):
+            charge = charge + quantity(op, "circuit", "load") * entry["swing"]
+        energies[net] = activity * vdd * charge
+
+    # the node that loses the decision dips and is pulled back by the latch PMOS
+    for net in ("op", "on"):
+        entry = op["net"][net]
+        capacitance = (entry["charge"] + entry["wiring"] * entry["swing"]) / entry["swing"]
+        energies[f"{net}_dip"] = 0.5 * vdd * capacitance * quantity(op, "circuit", "dip")
+
+    clock = 0
+    for net in CLOCK_NETS:
+        entry = op["net"][net]
+        clock = clock + vdd * (entry["charge"] + entry["wiring"] * entry["swing"])
+    energies["clock"] = clock
+    return energies
+
+
+def energy_fj(op):
+    return sum(net_energies(op).values()) * 1e15
+
+
+def area_um2(op):
+    c = op["sizes"]
+    return sum(c[f"w_{device}"] * c[f"l_{device}"] for device in DEVICES)
+
+
+def kickback_mv(op):
+    """Largest excursion of the REF pin in mV, signed, from the kickback operating point."""
+    from enatune.equations import kickback
+
+    if "kickback" not in op:
+        raise EquationError("the operating point was built without the balance level, so it has no kickback quantities")
+    return kickback.kickback_v(op["kickback"]) * 1e3
