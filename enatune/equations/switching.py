@@ -1,0 +1,288 @@
+"""Supply energy of one CMOS stage per input edge, split into the net charge of its output and
+the short-circuit part that the supply gives beyond it.
+
+The net-charge part is C_out VDD^2 on the edge that charges the output (the falling input) and
+zero on the other, with C_out the load, the next stage's input capacitance, both devices' cdd
+(gate off, averaged over the drain swing) and their drain junction charge over the swing divided
+by VDD. The short-circuit part is the rest of what the supply gives, and has three terms:
+
+* the Miller charge. Both gates swing opposite to the output, so the output must also take
+  VDD (cgd_n + cgd_p), with cgd read at VDS = 0 and averaged over the gate swing. cdd holds the
+  gate-drain capacitance once, and this is its second VDD. It is drawn on the charging edge.
+* the exchange with the capacitances to VDD. The PMOS gate's capacitance to its source and bulk
+  (cgg - cgd) returns VDD (cgg_p - cgd_p) to the supply on the rising input and takes it on the
+  falling one. The PMOS drain's capacitance to VDD (cdd_p - cgd_off_p plus its junction) does the
+  opposite, because it is charged while the output falls. The two cancel over a cycle. Here
+  cgd_p is read at VDS = 0 and cgd_off_p with the gate off, as in cdd_p.
+* the crossing charge, which passes through the device that turns off while both conduct. It
+  is the channel charge of that device over the edge, from integrating the output node
+
+    C_node(Vin, Vout) dVout/dt = I_p(Vin, Vout) - I_n(Vin, Vout) + cgd(Vin, Vout) dVin/dt
+
+  with the currents, cdd and cgd of both devices taken from the gm/ID tables on a grid of gate
+  and drain voltages. The output follows the input through cgd past a rail on fast ramps, and
+  the device whose drain is pushed past its source then conducts in reverse, which makes the
+  crossing charge negative.
+
+The first two terms are differences of terminal charges between the stage's two static states,
+so they do not depend on the ramp. They are found along a path on which the gate moves at
+VDS = 0, where cdg equals cgd and the tables suffice.
+"""
+
+import numpy as np
+
+from enatune import junction, kit, lut
+from enatune.equations import EquationError, parameter, quantity
+
+# bias grid of the channel currents, magnitudes in V
+GATE = np.round(np.linspace(0.0, 1.2, 49), 6)
+DRAIN = np.round(np.linspace(0.025, 1.2, 48), 6)
+
+# capacitances are averaged over a swing on these points of the tables' capacitance grid
+CAPACITANCE_SWEEP = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
+
+# steps of the output integration on the ramp and after it, and bisection rounds per step
+RAMP_STEPS = 240
+SETTLE_STEPS = 160
+ROUNDS = 30
+# time after the ramp, in time constants C VDD / I_on of the output node
+SETTLE_SPAN = 8.0
+# bracket of the output's overshoot past a rail, in V
+OVERSHOOT = 1.0
+
+GRIDS = {"current": "id", "cdd_grid": "cdd", "cgd_grid": "cgd"}
+AVERAGES = tuple(f"{name}_{side}" for name in ("cdd", "cgd_off", "cgd", "cgg", "junction") for side in "np")
+
+
+# stage quantities from the tables
+
+def stage_quantities(sizes, corner, vdd=kit.VDD, cache=None, junctions=None):
+    """Table quantities of one inverter stage, vectorised over candidates.
+
+    sizes holds fwn and fwp (finger widths, um), fingers and length (um). Returns for each device
+    (suffix _n, _p) the channel current and its cdd and cgd on the GATE x DRAIN grid (A, F), the
+    swing averages cdd and cgd_off (gate off, over the drain swing) and cgd and cgg (drain at the
+    source, over the gate swing) in F, and the drain junction charge of a full swing (C).
+    """
+    values = {name: parameter(sizes, name) for name in ("fwn", "fwp", "fingers", "length")}
+    if np.any(values["fingers"] != np.round(values["fingers"])):
+        raise EquationError(f"finger counts must be whole numbers: {values['fingers']}")
+    supply = float(vdd)
+    if not 0 < supply <= GATE[-1] + 1e-9:
+        raise EquationError(f"VDD = {supply:g} V is outside the grid of the tables (up to {GATE[-1]:g} V)")
+    shape = np.broadcast(*values.values()).shape
+    values = {name: np.broadcast_to(value, shape).ravel() for name, value in values.items()}
+    cache = cache or lut.Cache(progress=False)
+    junctions = junctions or junction.Cache()
+    process, temp = lut.corner_parts(corner)
+
+    result = {}
+    for side, device in (("n", kit.NMOS), ("p", kit.PMOS)):
+        table = cache.table(device, process, temp)
+        finger_width = values[f"fw{side}"]
+        width = finger_width * values["fingers"]
+        for name, grid in device_grids(table, values["length"], finger_width, width).items():
+            result[f"{name}_{side}"] = grid
+
+        # swing averages
+        sweep = np.asarray(CAPACITANCE_SWEEP)
+        sweep = sweep[sweep <= supply + 1e-9]
+        count = len(finger_width)
+        swing = lambda value: np.broadcast_to(value, (count, len(sweep)))
+        length = swing(values["length"][:, None])
+        fw = swing(finger_width[:, None])
+        off = table.at_vgs(length, fw, 0.0, swing(np.maximum(sweep, table.vds[0])), 0.0)
+        on = table.at_vgs(length, fw, swing(sweep), table.vds[0], 0.0)
+        total = lambda read, name: read[name] * width[:, None] + read[f"{name}_fixed"]
+        mean = lambda values: np.trapezoid(values, sweep, axis=-1) / (sweep[-1] - sweep[0])
+        result[f"cdd_{side}"] = mean(total(off, "cdd"))
+        result[f"cgd_off_{side}"] = mean(total(off, "cgd"))
+        result[f"cgd_{side}"] = mean(total(on, "cgd"))
+        result[f"cgg_{side}"] = mean(total(on, "cgg"))
+        result[f"junction_{side}"] = junction.junction_charge(
+            device, finger_width, values["fingers"], 0.0, supply, (process, temp), cache=junctions
+        )
+    return {name: value.reshape(shape + value.shape[1:]) for name, value in result.items()}
+
+
+def device_grids(table, length, finger_width, width):
+    """Channel current, cdd and cgd of whole devices on the GATE x DRAIN grid, looked up once per
+    (L, finger width)."""
+    pairs, inverse = np.unique(np.stack([length, finger_width], axis=-1), axis=0, return_inverse=True)
+    gate, drain = np.meshgrid(GATE, DRAIN, indexing="ij")
+    reads = [table.at_vgs(pair_length, pair_width, gate, drain, 0.0) for pair_length, pair_width in pairs]
+    inverse = np.ravel(inverse)
+    grids = {}
+    for name in GRIDS:
+        read_name = GRIDS[name]
+        per_width = np.stack([read[read_name] for read in reads])[inverse] * width[:, None, None]
+        fixed = 0.0 if name == "current" else np.stack([read[f"{read_name}_fixed"] for read in reads])[inverse]
+        grids[name] = per_width + fixed
+    return grids
+
+
+# energy per edge
+
+def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0):
+    """Supply energy (J) per input edge of one stage, split into the net-charge and short-circuit
+    parts, and the output's 10-90% transition time (s), vectorised over candidates.
+
+    stage is the dict of stage_quantities; transition is the input's 0-100% ramp time (s), load
+    and next_input are capacitances (F) on the output. Keys end in _rise for the rising input
+    (falling output) and _fall for the falling input (rising output).
+    """
+    grids = {}
+    for name in GRIDS:
+        for side in "np":
+            key = f"{name}_{side}"
+            array = quantity({"stage": stage}, "stage", key, positive=False)
+            if array.shape[-2:] != (len(GATE), len(DRAIN)):
+                raise EquationError(f"{key} is on a {array.shape[-2:]} grid, not the {len(GATE)} x {len(DRAIN)} grid of GATE and DRAIN")
+            if np.any(array < 0):
+                raise EquationError(f"{key} holds negative values")
+            grids[key] = array
+    c = {name: quantity({"stage": stage}, "stage", name) for name in AVERAGES}
+    ramp = parameter({"transition": transition}, "transition")
+    load = parameter({"load": load}, "load", positive=False)
+    following = parameter({"next_input": next_input}, "next_input", positive=False)
+    supply = parameter({"vdd": vdd}, "vdd")
+    if np.any(load < 0) or np.any(following < 0):
+        raise EquationError("load and next_input must not be negative")
+    if np.any(supply > GATE[-1] + 1e-9):
+        raise EquationError(f"VDD = {np.max(supply):g} V is past the grid of the tables (up to {GATE[-1]:g} V)")
+
+    shape = np.broadcast(*[grid[..., 0, 0] for grid in grids.values()], ramp, load, following, supply, *c.values()).shape
+    flat = lambda value: np.broadcast_to(value, shape).ravel().astype(float)
+    grids = {key: np.broadcast_to(value, shape + value.shape[-2:]).reshape(-1, len(GATE), len(DRAIN)) for key, value in grids.items()}
+    c = {name: flat(value) for name, value in c.items()}
+    ramp, load, following, supply = flat(ramp), flat(load), flat(following), flat(supply)
+
+    # charges of a full swing
+    junctions = (c["junction_n"] + c["junction_p"]) / supply
+    output = load + following + c["cdd_n"] + c["cdd_p"] + junctions
+    swing = supply * (output + c["cgd_n"] + c["cgd_p"])
+    to_supply = supply * (c["cdd_p"] - c["cgd_off_p"]) + c["junction_p"]
+    gate_to_supply = supply * (c["cgg_p"] - c["cgd_p"])
+    if np.any(to_supply < 0) or np.any(gate_to_supply < 0):
+        raise EquationError("the PMOS's capacitances give a negative part to the supply")
+    fixed = load + following + junctions
+
+    result = {}
+    for edge, rising in (("rise", True), ("fall", False)):
+        crossing, moved, overshoot = crossing_charge(grids, fixed, ramp, supply, rising)
+        if rising:
+            charge = crossing + to_supply - gate_to_supply
+            net = np.zeros_like(charge)
+        else:
+            charge = swing + crossing - to_supply + gate_to_supply
+            net = output * supply**2
+        total = supply * charge
+        result[f"energy_{edge}"] = total.reshape(shape)
+        result[f"net_{edge}"] = net.reshape(shape)
+        result[f"short_circuit_{edge}"] = (total - net).reshape(shape)
+        result[f"crossing_{edge}"] = (supply * crossing).reshape(shape)
+        result[f"output_transition_{edge}"] = moved.reshape(shape)
+        result[f"overshoot_{edge}"] = overshoot.reshape(shape)
+    result["output_capacitance"] = output.reshape(shape)
+    return result
+
+
+def crossing_charge(grids, fixed, ramp, supply, rising):
+    """Channel charge (C) of the device that turns off over one input edge, which crosses from
+    the supply to ground, the output's 10-90% time (s) and how far (V) the output passes a rail
+    on its way. The output node is integrated with implicit Euler steps in the currents, each
+    solved by bisection, with its capacitances taken at the start of the step."""
+    count = len(fixed)
+    rows = np.arange(count)
+    slope = (1.0 if rising else -1.0) * supply / ramp
+
+    def bilinear(grid, gate, drain):
+        gate_position = np.clip(gate, GATE[0], GATE[-1]) / (GATE[1] - GATE[0])
+        gate_index = np.minimum(np.floor(gate_position).astype(int), len(GATE) - 2)
+        gate_share = gate_position - gate_index
+        drain_position = (np.clip(drain, DRAIN[0], DRAIN[-1]) - DRAIN[0]) / (DRAIN[1] - DRAIN[0])
+        drain_index = np.minimum(np.floor(drain_position).astype(int), len(DRAIN) - 2)
+        drain_share = drain_position - drain_index
+        value = 0.0
+        for gate_step, gate_weight in ((0, 1 - gate_share), (1, gate_share)):
+            for drain_step, drain_weight in ((0, 1 - drain_share), (1, drain_share)):
+                value = value + gate_weight * drain_weight * grid[rows, gate_index + gate_step, drain_index + drain_step]
+        return value
+
+    def forward(grid, gate, drain):
+        # below the grid's least drain voltage the channel is taken as a resistor
+        value = bilinear(grid, gate, drain)
+        return np.where(drain < DRAIN[0], value * np.maximum(drain, 0.0) / DRAIN[0], value)
+
+    def along(row, drain):
+        position = (np.clip(drain, DRAIN[0], DRAIN[-1]) - DRAIN[0]) / (DRAIN[1] - DRAIN[0])
+        index = np.minimum(np.floor(position).astype(int), len(DRAIN) - 2)
+        share = position - index
+        value = row[rows, index] * (1 - share) + row[rows, index + 1] * share
+        return np.where(drain < DRAIN[0], value * np.maximum(drain, 0.0) / DRAIN[0], value)
+
+    def gate_row(grid, gate):
+        position = np.clip(gate, GATE[0], GATE[-1]) / (GATE[1] - GATE[0])
+        index = np.minimum(np.floor(position).astype(int), len(GATE) - 2)
+        share = (position - index)[:, None]
+        return grid[rows, index] * (1 - share) + grid[rows, index + 1] * share
+
+    def channel(side, gate, drain, row=None):
+        # an output pushed past a rail swaps the device's source and drain; the body effect of
+        # the swapped source is left out
+        grid = grids[f"current_{side}"]
+        value = along(gate_row(grid, gate) if row is None else row, drain)
+        if np.any(drain < 0):
+            value = value - forward(grid, gate - drain, -drain)
+        return value
+
+    def capacitances(gate, output):
+        node = fixed + bilinear(grids["cdd_grid_n"], gate, output) + bilinear(grids["cdd_grid_p"], supply - gate, supply - output)
+        feed = bilinear(grids["cgd_grid_n"], gate, output) + bilinear(grids["cgd_grid_p"], supply - gate, supply - output)
+        return node, feed
+
+    # time after the ramp, from the pulling device fully on
+    pulling = grids["current_n"][:, -1, -1] if rising else grids["current_p"][:, -1, -1]
+    settle = SETTLE_SPAN * capacitances(supply, 0.5 * supply)[0] * supply / pulling
+    steps = [(ramp / RAMP_STEPS, True)] * RAMP_STEPS + [(settle / SETTLE_STEPS, False)] * SETTLE_STEPS
+
+    output = supply.copy() if rising else np.zeros(count)
+    gate = np.zeros(count) if rising else supply.copy()
+    crossing = np.zeros(count)
+    overshoot = np.zeros(count)
+    time = np.zeros(count)
+    marks = (0.9 * supply, 0.1 * supply) if rising else (0.1 * supply, 0.9 * supply)
+    crossed = [np.full(count, np.nan), np.full(count, np.nan)]
+    for step, on_ramp in steps:
+        gate_next = np.clip(gate + (slope * step if on_ramp else 0.0), 0.0, supply)
+        node, feed = capacitances(gate, output)
+        kick = feed * (gate_next - gate)
+        low = np.full(count, -OVERSHOOT)
+        high = supply + OVERSHOOT
+        row_n = gate_row(grids["current_n"], gate_next)
+        row_p = gate_row(grids["current_p"], supply - gate_next)
+        for _ in range(ROUNDS):
+            middle = 0.5 * (low + high)
+            current = channel("p", supply - gate_next, supply - middle, row_p) - channel("n", gate_next, middle, row_n)
+            above = node * (middle - output) - kick - step * current > 0
+            high = np.where(above, middle, high)
+            low = np.where(above, low, middle)
+        output_next = 0.5 * (low + high)
+        if np.any(np.abs(output_next - 0.5 * supply) > 0.5 * supply + OVERSHOOT - 1e-6):
+            raise EquationError(f"the output left the bracket of {OVERSHOOT:g} V past the rails; the ramp is too fast for the stage")
+        if rising:
+            crossing += step * channel("p", supply - gate_next, supply - output_next, row_p)
+        else:
+            crossing += step * channel("n", gate_next, output_next, row_n)
+
+        # 10% and 90% crossings, interpolated inside the step
+        for mark, store in zip(marks, crossed):
+            passed = np.isnan(store) & ((output - mark) * (output_next - mark) <= 0) & (output != output_next)
+            share = np.where(passed, (mark - output) / np.where(output_next != output, output_next - output, 1.0), 0.0)
+            store[passed] = (time + share * step)[passed]
+        overshoot = np.maximum(overshoot, np.maximum(output_next - supply, -output_next))
+        output, gate, time = output_next, gate_next, time + step
+
+    if np.any(np.isnan(crossed[0])) or np.any(np.isnan(crossed[1])):
+        raise EquationError("the output did not cross 10% and 90% of the supply within the integration")
+    return crossing, crossed[1] - crossed[0], overshoot
