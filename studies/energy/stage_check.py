@@ -63,7 +63,7 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(
         f"# command: PYTHONPATH=. python studies/energy/stage_check.py --workers {arguments.workers} on commit {tree}; "
-        f"{len(rows)} testbench runs, {time.time() - start:.0f} s wall, {cpu:.0f} CPU s in ngspice and {own.ru_utime + own.ru_stime:.0f} CPU s in Python; "
+        f"{len(rows)} testbench runs, {time.time() - start:.0f} s wall, {cpu:.0f} CPU s in the pool workers and ngspice and {own.ru_utime + own.ru_stime:.0f} CPU s in the main process; "
         f"errors are 100 |equation - testbench| / |testbench|; rise and fall name the input edge"
     )
     writer = csv.DictWriter(sys.stdout, fieldnames=list(rows[0]), lineterminator="\n")
