@@ -2,7 +2,7 @@ kit inverter driven by a linear ramp: supply and input charge per input edge, ou
 
 * sizes fwn, fwp (finger widths), fingers and length; the ramp's 0-100% time and the load are parameters
 .param edge_rise=100p
-.param window={ramp + 1n}
+.param window={ramp + 4n}
 .param edge_fall={edge_rise + window}
 
 VDD vdd 0 {vdd}
@@ -36,6 +36,12 @@ let supply_fall_fc = -(supply_fall - static_low * window) * 1e15
 let input_rise_fc = -input_rise * 1e15
 let input_fall_fc = -input_fall * 1e15
 
+* how far the output is from its rail where the static current is read
+meas tran low_end find v(out) at=$&rise_settled
+meas tran high_end find v(out) at=$&fall_settled
+let settle_rise_mv = abs(low_end) * 1000
+let settle_fall_mv = abs(supply - high_end) * 1000
+
 * output transition times from 10% to 90% of the supply
 let low = 0.1 * supply
 let high = 0.9 * supply
@@ -45,6 +51,6 @@ meas tran rise_from when v(out)=$&low rise=1
 meas tran rise_to when v(out)=$&high rise=1
 let out_fall_ps = (fall_to - fall_from) * 1e12
 let out_rise_ps = (rise_to - rise_from) * 1e12
-print supply_rise_fc supply_fall_fc input_rise_fc input_fall_fc out_fall_ps out_rise_ps
+print supply_rise_fc supply_fall_fc input_rise_fc input_fall_fc out_fall_ps out_rise_ps settle_rise_mv settle_fall_mv
 .endc
 .end

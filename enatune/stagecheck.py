@@ -9,13 +9,17 @@ from enatune.equations import EquationError, switching
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "inverter_energy.sp"
-FIGURES = ("supply_rise_fc", "supply_fall_fc", "input_rise_fc", "input_fall_fc", "out_fall_ps", "out_rise_ps")
+FIGURES = ("supply_rise_fc", "supply_fall_fc", "input_rise_fc", "input_fall_fc", "out_fall_ps", "out_rise_ps", "settle_rise_mv", "settle_fall_mv")
 POINT = ("fwn", "fwp", "fingers", "length", "transition_ps", "load_ff")
 
 # the total of the charging edge and of the cycle must agree within this share where the
 # short-circuit part is at least SHORT_CIRCUIT_SHARE of the charging edge's energy
 TOLERANCE = 0.05
 SHORT_CIRCUIT_SHARE = 0.3
+
+# an output farther than this from its rail at the end of a window has not settled, and the
+# charge of that window is short
+SETTLED_MV = 1.0
 
 
 def bench_job(name, point, corner):
@@ -39,6 +43,12 @@ def bench_figures(figures, source):
         if not printed or len(printed) != 1 or not np.isfinite(printed[0]):
             raise spice.SpiceError(f"{source}: figure {name} is missing or garbled: {printed!r}")
         values[name] = printed[0]
+    for edge in ("rise", "fall"):
+        if values[f"settle_{edge}_mv"] > SETTLED_MV:
+            raise spice.SpiceError(
+                f"{source}: the output is {values[f'settle_{edge}_mv']:.3g} mV from its rail at the end of the {edge} window, "
+                f"more than {SETTLED_MV:g} mV, so its charge is short"
+            )
     return values
 
 

@@ -153,6 +153,15 @@ def test_missing_and_garbled_testbench_figures_fail():
         spice.parse_figures("supply_fall_fc = garbled\n", "case")
 
 
+def test_settling_at_and_past_the_limit():
+    figures = {name: [1.0] for name in stagecheck.FIGURES}
+    figures["settle_fall_mv"] = [stagecheck.SETTLED_MV]
+    stagecheck.bench_figures(figures, "case")
+    figures["settle_fall_mv"] = [stagecheck.SETTLED_MV * 1.01]
+    with pytest.raises(SpiceError, match="fall window"):
+        stagecheck.bench_figures(figures, "case")
+
+
 def test_a_point_without_a_size_fails():
     point = dict(POINTS[0])
     del point["fwp"]
