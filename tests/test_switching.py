@@ -199,7 +199,7 @@ def mirror_stage(strength_n, strength_p, miller=0.2e-15):
         "cgd_grid_p": np.full(gate.shape, miller),
     }
     for side in "np":
-        stage.update({f"cdd_{side}": 0.4e-15, f"cgd_off_{side}": 0.2e-15, f"cgd_{side}": 0.3e-15, f"cgg_{side}": 1e-15, f"junction_{side}": 0.2e-15})
+        stage.update({f"cdd_{side}": 0.4e-15, f"cgd_off_{side}": 0.2e-15, f"cgd_{side}": 0.3e-15, f"cgg_{side}": 1e-15, f"junction_{side}": 0.2e-15, f"body_{side}": 0.1})
     return stage
 
 

@@ -22,7 +22,8 @@ by VDD. The short-circuit part is the rest of what the supply gives, and has thr
   with the currents, cdd and cgd of both devices taken from the gm/ID tables on a grid of gate
   and drain voltages. The output follows the input through cgd past a rail on fast ramps, and
   the device whose drain is pushed past its source then conducts in reverse, which makes the
-  crossing charge negative.
+  crossing charge negative. Its threshold is then lowered by the forward bias of the swapped
+  source times the body coefficient, which the tables give between VSB = 0 and 0.2 V.
 
 The first two terms are differences of terminal charges between the stage's two static states,
 so they do not depend on the ramp. They are found along a path on which the gate moves at
@@ -51,7 +52,8 @@ SETTLE_SPAN = 8.0
 OVERSHOOT = 1.0
 
 GRIDS = {"current": "id", "cdd_grid": "cdd", "cgd_grid": "cgd"}
-AVERAGES = tuple(f"{name}_{side}" for name in ("cdd", "cgd_off", "cgd", "cgg", "junction") for side in "np")
+AVERAGES = tuple(f"{name}_{side}" for name in ("cdd", "cgd_off", "cgd", "cgg", "junction", "body") for side in "np")
+BODY_BIAS = 0.2
 
 
 # stage quantities from the tables
@@ -99,6 +101,11 @@ def stage_quantities(sizes, corner, vdd=kit.VDD, cache=None, junctions=None):
         result[f"cgd_off_{side}"] = mean(total(off, "cgd"))
         result[f"cgd_{side}"] = mean(total(on, "cgd"))
         result[f"cgg_{side}"] = mean(total(on, "cgg"))
+        # threshold shift per volt of source-bulk bias, for the reverse conduction past a rail
+        middle = np.full(count, 0.5 * supply)
+        quarter = np.full(count, 0.25 * supply)
+        shifted = table.at_vgs(values["length"], finger_width, middle, quarter, BODY_BIAS)["vth"]
+        result[f"body_{side}"] = (shifted - table.at_vgs(values["length"], finger_width, middle, quarter, 0.0)["vth"]) / BODY_BIAS
         result[f"junction_{side}"] = junction.junction_charge(
             device, finger_width, values["fingers"], 0.0, supply, (process, temp), cache=junctions
         )
@@ -169,7 +176,7 @@ def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0):
 
     result = {}
     for edge, rising in (("rise", True), ("fall", False)):
-        crossing, moved, overshoot = crossing_charge(grids, fixed, ramp, supply, rising)
+        crossing, moved, overshoot = crossing_charge(grids, {"n": c["body_n"], "p": c["body_p"]}, fixed, ramp, supply, rising)
         if rising:
             charge = crossing + to_supply - gate_to_supply
             net = np.zeros_like(charge)
@@ -187,7 +194,7 @@ def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0):
     return result
 
 
-def crossing_charge(grids, fixed, ramp, supply, rising):
+def crossing_charge(grids, body, fixed, ramp, supply, rising):
     """Channel charge (C) of the device that turns off over one input edge, which crosses from
     the supply to ground, the output's 10-90% time (s) and how far (V) the output passes a rail
     on its way. The output node is integrated with implicit Euler steps in the currents, each
@@ -228,12 +235,12 @@ def crossing_charge(grids, fixed, ramp, supply, rising):
         return grid[rows, index] * (1 - share) + grid[rows, index + 1] * share
 
     def channel(side, gate, drain, row=None):
-        # an output pushed past a rail swaps the device's source and drain; the body effect of
-        # the swapped source is left out
+        # an output pushed past a rail swaps the device's source and drain, and the swapped
+        # source forward-biases the body, which lowers the threshold by the body coefficient
         grid = grids[f"current_{side}"]
         value = along(gate_row(grid, gate) if row is None else row, drain)
         if np.any(drain < 0):
-            value = value - forward(grid, gate - drain, -drain)
+            value = value - forward(grid, gate - drain * (1 + body[side]), -drain)
         return value
 
     def capacitances(gate, output):

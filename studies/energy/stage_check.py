@@ -42,7 +42,10 @@ def grid():
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    # the report itself is opened for writing before this runs, so runs/ is not counted
+    dirty = subprocess.run(
+        ["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!runs"], cwd=ROOT, capture_output=True, text=True, check=True
+    ).stdout.strip()
     return head + (" with uncommitted changes" if dirty else "")
 
 
