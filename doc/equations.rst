@@ -170,6 +170,71 @@ balanced    12.7     40.3         47.3 dB  41.1 dB   -13.2%
 high_gain   13.4     52.5         52.9 dB  46.2 dB   -12.6%
 ==========  =======  ===========  =======  ========  =======
 
+Switching energy of a stage
+---------------------------
+
+The BBPD's energy equation sums C_net VDD^2 over its nets and adds a short-circuit term per stage. Both parts are built for one CMOS stage in enatune/equations/switching.py and checked on a single inverter before they enter the block's equation.
+
+``switching.stage_quantities(sizes, corner)`` reads from the tables the channel current, cdd and cgd of both devices on a grid of gate and drain voltages (25 mV steps), the swing averages of cdd and cgd with the gate off, of cgd and cgg with the drain at the source, each device's body coefficient, and the drain junction charge of a full swing. ``switching.switching_energy(stage, transition, load, vdd, next_input)`` gives for each input edge the supply energy, its net-charge and short-circuit parts, the crossing charge, the output's 10-90% time and its overshoot past a rail. Both are vectorised over candidates.
+
+The net-charge part is C_out VDD^2 on the edge that charges the output (the falling input) and zero on the other. C_out is the load, the next stage's input capacitance, cdd of both devices with the gate off and their drain junction charge over the swing divided by VDD. The short-circuit part is everything else that the supply gives on the edge:
+
+* The Miller charge VDD (cgd_n + cgd_p) on the charging edge. cdd holds the gate-drain capacitance once, and the input's opposite swing adds a second VDD across it. cgd is read at VDS = 0 and averaged over the gate swing.
+* The exchange with the capacitances to VDD. The PMOS gate's capacitance to its source and bulk returns VDD (cgg_p - cgd_p) to the supply on the rising input and takes it on the falling one, and the PMOS drain's capacitance to VDD (cdd_p - cgd_p with the gate off, and its junction) does the opposite. The exchange cancels over a cycle, so the supply energy of a rising input is often negative.
+* The crossing charge, the channel charge of the device that turns off while both conduct. The output node is integrated over the ramp and after it with implicit Euler steps, with the table currents and the node's cdd and cgd at the present gate and output voltages. A fast ramp pushes the output past a rail through cgd. The device whose drain is pushed past its source then conducts in reverse, with its threshold lowered by the body coefficient times the forward bias of its swapped source, which makes the crossing charge negative.
+
+The first two terms are differences of terminal charges between the two static states, so they do not depend on the ramp. They are found on a path along which the gate moves at VDS = 0, where cdg equals cgd and the tables suffice.
+
+Junction capacitance
+~~~~~~~~~~~~~~~~~~~~
+
+The kit's device subcircuits draw the drain and source diffusions from w, ng, z1 and z2, with one formula for odd and one for even finger counts, and PSP reports the junction capacitance as cjd and cjs. enatune/junction.py fits at each reverse bias C = k_A A + k_P P + k_W ng fw + k_N ng, with A and P the kit's area and perimeter of the diffusion. The last term carries the gate edge's width offset. The fit reads six geometries (0.15 um x 1, 2 um x 1, 0.5 um x 2, 1 um x 3, 0.3 um x 4, 2 um x 4) at 17 reverse biases from -0.2 to 1.4 V, one deck per device type and corner of signoff/bbpd.limits.toml, and is cached in build/junction under a digest of the kit's model files. The capacitance does not depend on L. ``junction.junction_charge(kind, finger_width, fingers, v_from, v_to, corner, side)`` integrates the fit between two reverse biases.
+
+``PYTHONPATH=. python studies/energy/junction_check.py`` on commit a783727 (runs/junction_check.csv) built the fit in a scratch folder with 14 decks in 2.0 CPU s. The worst fit residual was 8e-7 of the read capacitance. Against the trapezoid integral of direct .op reads on a 25 mV grid, at 0.7 um x 3, 1.3 um x 2, 0.45 um x 6 and 0.25 um x 5, both sides, swings from 0 V to 0.3, 0.6, 0.9 and 1.2 V, both device types and tt, ss_cold and ff_hot, the charge agreed within 0.006% (192 rows, 6 decks, 0.8 CPU s).
+
+Single-stage testbench
+~~~~~~~~~~~~~~~~~~~~~~
+
+benches/inverter_energy.sp holds one inverter of kit devices (parameters fwn, fwp, fingers, length) with an ideal load capacitor (cload), driven by an ideal linear ramp (ramp, 0-100%) that rises 100 ps into the run and falls one window later. Each window is the ramp and 4 ns.
+
+==================  ==========================================================================================
+figure              meaning
+==================  ==========================================================================================
+supply_rise_fc      charge drawn from VDD over the rising input's window, less the static current at its end
+supply_fall_fc      the same for the falling input
+input_rise_fc       charge that the input source delivers over the rising input's window
+input_fall_fc       the same for the falling input
+out_fall_ps         output's 10-90% fall time on the rising input
+out_rise_ps         output's 10-90% rise time on the falling input
+settle_rise_mv      output's distance from its rail where the static current is read, rising input
+settle_fall_mv      the same for the falling input
+==================  ==========================================================================================
+
+enatune/stagecheck.py refuses a run whose output is more than 1 mV from its rail at the end of a window, because that window's charge would be short.
+
+Check against the testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``PYTHONPATH=. python studies/energy/stage_check.py --workers 3`` on commit b1cc933 (runs/stage_energy.csv) ran the testbench at tt on finger widths 0.3/0.5, 0.5/1, 1/2, 2/2, 0.3/2 and 2/0.3 um (NMOS/PMOS), 1 and 4 fingers, L of 0.13 and 0.25 um, ramps of 20, 50, 100 and 200 ps and loads of 0.5, 2, 5 and 12 fF (384 points), and 24 points each at ss_cold and ff_hot (L = 0.13 um). It took 88 s on 3 workers, 233 CPU s in ngspice and the pool's workers and 12 CPU s for the equations. The error is 100 abs(equation - testbench) / abs(testbench). The cycle is the sum of both edges. Light loads are 0.5 and 2 fF and heavy ones 5 and 12 fF, and slow ramps are 100 and 200 ps and fast ones 20 and 50 ps.
+
+=============  ==========  ======  =======================  =================  ==========  =======================
+corner, L      ramps       loads   charging edge, total     short-circuit      cycle       rising input, total
+                                   (max %)                  part (max %)       (max %)     (max %)
+=============  ==========  ======  =======================  =================  ==========  =======================
+tt, 0.13 um    slow        light   0.4                      0.9                1.3         2.9
+tt, 0.13 um    fast        light   0.5                      1.4                1.2         3.5
+tt, 0.13 um    all         heavy   0.3                      1.5                0.9         2.8
+tt, 0.25 um    slow        light   2.3                      3.4                6.7         6.3
+tt, 0.25 um    fast        light   4.2                      9.4                10.2        8.5
+tt, 0.25 um    all         heavy   2.3                      4.0                5.0         5.8
+ss_cold        all         all     0.5                      2.0                0.5         3.2
+ff_hot         all         all     0.8                      1.6                2.1         44.5
+=============  ==========  ======  =======================  =================  ==========  =======================
+
+The total of the charging edge is within 4.2% at every point. On the 278 points where the short-circuit part is at least 30% of that edge, the cycle total misses 5% at 29, all at L = 0.25 um (four fingers at every ramp, one finger at 20 ps), by up to 10.2%. There the equation reads high on both edges, less so on slow ramps, and the equation's overshoot past a rail reaches 0.39 V. Before the body effect of the reverse conduction was added the worst was 13.9% (the same study on commit 345c459 with 1 ns windows, recorded in commit 609e500), so part of the gap is the overshoot, and the part that stays on 200 ps ramps (5.8% with four fingers) was not traced. The rising input's total is a small difference of the Miller, coupling and crossing charges, so its relative error is large where it nears zero (44.5% at ff_hot on 0.04 fJ). Its absolute error is at most 0.59 fJ, or 1.7% of the charging edge. The output's 10-90% times agree within 13%.
+
+tests/test_switching.py runs four of these points at tt (slow ramps and light loads, unequal strengths in both orders, one at L = 0.25 um with four fingers) against the 5% limit on both edges and the cycle, in 6 CPU s, and the junction check at tt.
+
 Not covered
 -----------
 
