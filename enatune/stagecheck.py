@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from enatune import junction, lut, spice
+from enatune import spice
 from enatune.equations import EquationError, switching
 
 ROOT = Path(__file__).resolve().parent.parent
