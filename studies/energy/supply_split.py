@@ -19,12 +19,19 @@ STAGES = {
     "xbr1p": "buffer1_ref", "xbc1p": "buffer1_clk", "xbr2p": "buffer2_ref", "xbc2p": "buffer2_clk",
     "xm5": "latch", "xm6": "latch", "xm7": "reset", "xm8": "reset", "xm9": "reset", "xm10": "reset",
     "xmib": "inverter1", "xmid": "inverter1", "xmif": "inverter2", "xmih": "inverter2",
+    "xmvt": "reference",
 }
 
 
 def split_netlist(text):
-    """The netlist with each listed PMOS on VDD_<stage>, a pin added per stage."""
-    names = sorted(set(STAGES.values()))
+    """The netlist with each listed PMOS on VDD_<stage>, a pin added per stage. Stages whose
+    devices the netlist lacks (the front-end forms drop some) get no pin."""
+    present = {line.split()[0].lower() for line in text.splitlines() if line.split() and line.split()[0].lower() in STAGES}
+    if not present:
+        raise ValueError("the netlist holds none of the PMOS devices whose supplies are split")
+    if not any(line.split()[:1] and line.split()[0].lower() == ".subckt" and " VDD VSS" in line for line in text.splitlines()):
+        raise ValueError("the netlist has no .subckt line with the pins VDD VSS")
+    names = sorted({STAGES[device] for device in present})
     lines = []
     for line in text.splitlines():
         words = line.split()
