@@ -98,6 +98,8 @@ def hand_op(charges, wiring, swing=1.2, vdd=1.2, dip=0.4):
     op = {
         "net": {net: {"charge": np.asarray(charges.get(net, 0.0)), "wiring": np.asarray(wiring.get(net, 0.0)), "swing": np.asarray(swing)} for net in nets},
         "circuit": {"vdd": np.asarray(vdd), "dip": np.asarray(dip), "load": np.asarray(bbpd.LOAD)},
+        "feedthrough": {"reset": np.asarray(0.5e-15), "pair": np.asarray(0.0)},
+        "leakage": np.asarray(1e-6),
     }
     return op
 
@@ -112,8 +114,12 @@ def test_energy_sum_against_a_hand_count():
     assert energies["op_dip"] == pytest.approx(0.5 * 1.2 * 2e-15 * 0.4)
     assert energies["early"] == pytest.approx(0.5 * 1.2 * 5e-15 * 1.2)
     assert energies["clock"] == pytest.approx(1.2 * 3.6e-15)
+    # half a fF of gate-drain capacitance on the reset switches, 1 uA of leakage over 1 ns
+    assert energies["reset_feedthrough"] == pytest.approx(1.2 * 1.2 * 0.5e-15)
+    assert energies["leakage"] == pytest.approx(1.2 * 1e-6 * 1e-9)
     hand = 1.2 * 2.4e-15 + 2 * (0.5 * 1.2 * 2.4e-15 + 0.5 * 1.2 * 2e-15 * 0.4) + 2 * 0.5 * 1.2 * 6e-15 + 1.2 * 3.6e-15
-    assert float(bbpd.energy_fj(hand_op(charges, wiring))) == pytest.approx(hand * 1e15)
+    hand += 1.2 * 1.2 * 0.5e-15 + 1.2e-15
+    assert sum(float(value) for value in energies.values()) == pytest.approx(hand)
 
 
 def test_energy_with_a_missing_net_fails():

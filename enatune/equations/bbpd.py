@@ -199,17 +199,19 @@ NETLIST = Path(__file__).resolve().parents[2] / "designs" / "bbpd" / "bbpd.spice
 SUPPLIES = ("vdd", "vss")
 
 # node voltages in the reset phase and after an EARLY and a LATE decision, as fractions of VDD;
-# "tail" stands for the level that the tail node is charged to in reset
+# "tail" stands for the level that the tail node is charged to in reset, and "stack" for the level
+# of the NAND2 stack node while EARLY is held. The snapshots follow an EARLY decision held into
+# reset; the LATE side mirrors them, and its stack node SB is counted through SA
 SNAPSHOTS = {
     "reset": {
         "clk": 0, "clkr": 0, "clkb": 1, "vref": 0, "ref": 0, "refb": 1, "refg": 0,
         "p": 1, "q": 1, "op": 1, "on": 1, "tail": "tail",
-        "set": 0, "reset": 0, "setb": 1, "resetb": 1, "early": 1, "late": 0, "sa": 0, "sb": 0,
+        "set": 0, "reset": 0, "setb": 1, "resetb": 1, "early": 1, "late": 0, "sa": "stack", "sb": 0,
     },
     "early": {
         "clk": 1, "clkr": 1, "clkb": 0, "vref": 1, "ref": 1, "refb": 0, "refg": 1,
         "p": 0, "q": 0, "op": 0, "on": 1, "tail": 0,
-        "set": 1, "reset": 0, "setb": 0, "resetb": 1, "early": 1, "late": 0, "sa": 0, "sb": 0,
+        "set": 1, "reset": 0, "setb": 0, "resetb": 1, "early": 1, "late": 0, "sa": "stack", "sb": 0,
     },
     "late": {
         "clk": 1, "clkr": 1, "clkb": 0, "vref": 1, "ref": 1, "refb": 0, "refg": 1,
@@ -225,19 +227,22 @@ def topology(path=NETLIST):
     return {device.name.lower(): {"d": device.d, "g": device.g, "s": device.s, "b": device.b} for device in devices}
 
 
-def node_voltage(snapshot, net, vdd, tail):
+def node_voltage(snapshot, net, vdd, levels):
+    """A net's voltage in a snapshot; levels gives the named ones (tail, stack)."""
     if net == "vdd":
         return vdd
     if net == "vss":
         return np.zeros_like(vdd)
     level = SNAPSHOTS[snapshot][net]
-    return tail if level == "tail" else level * vdd
+    if isinstance(level, str):
+        return levels[level]
+    return level * vdd
 
 
-def device_state(kind, nets, snapshot, vdd, tail):
+def device_state(kind, nets, snapshot, vdd, levels):
     """|VGS|, |VDS|, VSB magnitudes and which netlist terminal acts as the drain (the one further
     from the bulk's rail) in a snapshot."""
-    volts = {terminal: node_voltage(snapshot, net, vdd, tail) for terminal, net in nets.items()}
+    volts = {terminal: node_voltage(snapshot, net, vdd, levels) for terminal, net in nets.items()}
     if kind == kit.PMOS:
         volts = {terminal: vdd - value for terminal, value in volts.items()}
     drain_is_d = volts["d"] >= volts["s"]
@@ -246,25 +251,27 @@ def device_state(kind, nets, snapshot, vdd, tail):
     return volts["g"] - source, drain - source, source - volts["b"], drain_is_d
 
 
-def tail_level(c, table, vdd):
-    """Level that the tail node reaches in reset, charged from P through the input device whose
-    gate is high: one threshold below VDD, read at the highest VSB of the tables."""
+def follower_level(c, group, table, vdd):
+    """Level that a node charged through an NMOS of `group` with its gate at VDD reaches (the tail
+    through the input device, the NAND2 stack node): one threshold below VDD, read at the highest
+    VSB of the tables."""
     vsb = table.vsb[-1]
-    values = table.at_vgs(c["l_pair"], c["fw_pair"], np.clip(vdd - vsb, 0, table.vgs[-1]), np.clip(vdd - vsb, table.vds[0], table.vds[-1]), vsb)
+    finger = c[f"fw_{group}"] if f"fw_{group}" in c else c[f"fwn_{group}"]
+    values = table.at_vgs(c[f"l_{group}"], finger, np.clip(vdd - vsb, 0, table.vgs[-1]), np.clip(vdd - vsb, table.vds[0], table.vds[-1]), vsb)
     return vdd - values["vth"]
 
 
-def terminal_charges(c, nets, tables, junctions, corner, vdd, tail, devices):
+def terminal_charges(c, nets, tables, junctions, corner, vdd, levels, devices):
     """Charge (C) that each net takes from its low to its high snapshot, summed over the device
     terminals on it, and its low and high levels. Gates count cgg, a terminal acting as drain
     counts cdd and one acting as source cgs, each the mean of its two snapshots, plus the junction
     charge of its diffusion over the swing."""
     charges = {}
     for net in nets:
-        levels = {name: node_voltage(name, net, vdd, tail) for name in SNAPSHOTS}
-        low_name = min(levels, key=lambda name: float(np.mean(levels[name])))
-        high_name = max(levels, key=lambda name: float(np.mean(levels[name])))
-        low, high = levels[low_name], levels[high_name]
+        voltages = {name: node_voltage(name, net, vdd, levels) for name in SNAPSHOTS}
+        low_name = min(voltages, key=lambda name: float(np.mean(voltages[name])))
+        high_name = max(voltages, key=lambda name: float(np.mean(voltages[name])))
+        low, high = voltages[low_name], voltages[high_name]
         swing = high - low
         total = np.zeros_like(np.asarray(vdd, dtype=float))
         for device, terminals in devices.items():
@@ -277,7 +284,7 @@ def terminal_charges(c, nets, tables, junctions, corner, vdd, tail, devices):
             width, fingers = c[f"w_{device}"], c[f"ng_{device}"]
             mean = {}
             for snapshot in (low_name, high_name):
-                vgs, vds, vsb, drain_is_d = device_state(kind, terminals, snapshot, vdd, tail)
+                vgs, vds, vsb, drain_is_d = device_state(kind, terminals, snapshot, vdd, levels)
                 values = table.at_vgs(length, finger, np.clip(vgs, 0, table.vgs[-1]), np.clip(vds, table.vds[0], table.vds[-1]), np.clip(vsb, 0, table.vsb[-1]))
                 for terminal in touched:
                     if terminal == "g":
@@ -293,8 +300,8 @@ def terminal_charges(c, nets, tables, junctions, corner, vdd, tail, devices):
             for terminal in touched:
                 total = total + mean[terminal] * swing
                 if terminal != "g":
-                    bulk_low = node_voltage(low_name, terminals["b"], vdd, tail)
-                    bulk_high = node_voltage(high_name, terminals["b"], vdd, tail)
+                    bulk_low = node_voltage(low_name, terminals["b"], vdd, levels)
+                    bulk_high = node_voltage(high_name, terminals["b"], vdd, levels)
                     sign = 1 if kind == kit.NMOS else -1
                     start, stop = sign * (low - bulk_low), sign * (high - bulk_high)
                     side = "drain" if terminal == "d" else "source"
@@ -310,16 +317,17 @@ def terminal_charges(c, nets, tables, junctions, corner, vdd, tail, devices):
 # charges CLK and CLKR
 ACTIVITY = {
     "refb": 1.0, "refg": 1.0, "clkb": 1.0, "vref": 1.0, "p": 1.0, "q": 1.0, "tail": 1.0,
-    "op": 0.5, "on": 0.5, "set": 0.5, "reset": 0.5, "setb": 0.5, "resetb": 0.5, "early": 0.5, "late": 0.5,
+    "op": 0.5, "on": 0.5, "set": 0.5, "reset": 0.5, "setb": 0.5, "resetb": 0.5, "early": 0.5, "late": 0.5, "sa": 1.0,
 }
 CLOCK_NETS = ("clk", "clkr")
 # stage that charges each net, for the breakdown
 STAGE_OF = {
     "refb": "buffer1", "clkb": "buffer1", "refg": "buffer2", "vref": "buffer2",
     "p": "reset", "q": "reset", "tail": "reset", "op": "reset", "on": "reset",
-    "set": "inverter1", "reset": "inverter1", "setb": "inverter2", "resetb": "inverter2", "early": "sr", "late": "sr",
+    "set": "inverter1", "reset": "inverter1", "setb": "inverter2", "resetb": "inverter2", "early": "sr", "late": "sr", "sa": "sr",
 }
 LOAD = 5e-15
+PERIOD = 1e-9
 
 
 def read_wiring(path):
@@ -352,23 +360,70 @@ def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctio
     unknown = sorted(set(devices) - set(DEVICES))
     if unknown:
         raise EquationError(f"{path}: devices {', '.join(unknown)} belong to no group")
-    tail = tail_level(c, tables[kit.NMOS], supply)
+    levels = {"tail": follower_level(c, "pair", tables[kit.NMOS], supply), "stack": follower_level(c, "sr", tables[kit.NMOS], supply)}
 
     def junction_charge(kind, finger, fingers, start, stop, where, side):
         return junction.junction_charge(kind, finger, fingers, start, stop, where, side=side, cache=junction_cache)
 
     nets = sorted({net for terminals in devices.values() for net in terminals.values()} - set(SUPPLIES) - {"ref"})
-    charges = terminal_charges(c, nets, tables, junction_charge, (process, temp), supply, tail, devices)
+    charges = terminal_charges(c, nets, tables, junction_charge, (process, temp), supply, levels, devices)
     wiring = {} if wiring is None else wiring
     for net, entry in charges.items():
         entry["wiring"] = np.full(shape, float(wiring.get(net, 0.0)))
+
+    # inverter stages, for their short-circuit terms
+    from enatune.equations import switching
+
+    stages = {}
+    for group in INVERTER_STAGES:
+        sizes_of = {"fwn": c[f"fwn_{group}"], "fwp": c[f"fwp_{group}"], "fingers": c[f"ng_{group}"], "length": c[f"l_{group}"]}
+        stages[group] = switching.stage_quantities(sizes_of, (process, temp), vdd=float(vdd), cache=cache, junctions=junction_cache)
+
+    # each half of the latch is an inverter (XM5 over XM3) while the other half's output falls
+    latch = {"fwn": c["fw_latchn"], "fwp": c["fw_latchp"], "fingers": c["ng_latchn"], "length": c["l_latchn"],
+             "fingers_p": c["ng_latchp"], "length_p": c["l_latchp"]}
+    stages["latch"] = switching.stage_quantities(latch, (process, temp), vdd=float(vdd), cache=cache, junctions=junction_cache)
+    # gate-drain capacitance of the reset switches and input devices over a falling gate, their drains
+    # held high (reset switches at VSD near 0, input devices above the charged tail)
+    sweep = np.linspace(0.0, 1.0, 11).reshape((-1,) + (1,) * supply.ndim) * supply
+    feedthrough = {}
+    for name, kind, group, device, count, vds, vsb in (("reset", kit.PMOS, "reset", "xm7", 4, tables[kit.PMOS].vds[0], 0.0),
+                                                       ("pair", kit.NMOS, "pair", "xm1a", 4, supply - levels["tail"], levels["tail"])):
+        values = tables[kind].at_vgs(c[f"l_{group}"], c[f"fw_{group}"], np.clip(sweep - (vsb if kind == kit.NMOS else 0), 0, None),
+                                     np.clip(vds, tables[kind].vds[0], tables[kind].vds[-1]), np.clip(vsb, 0, tables[kind].vsb[-1]))
+        per_device = values["cgd"] * c[f"w_{device}"] + values["cgd_fixed"]
+        feedthrough[name] = count * np.mean(per_device, axis=0)
+
+    # leakage: every device held off with the whole supply across it, over half a period in reset
+    # and half after the decision
+    leakage = np.zeros(shape)
+    for snapshot, weight in (("reset", 0.5), ("early", 0.25), ("late", 0.25)):
+        for device, terminals in devices.items():
+            kind = DEVICES[device][0]
+            vgs, vds, vsb, _ = device_state(kind, terminals, snapshot, supply, levels)
+            off = (vgs < 0.5 * supply * 1e-3 + 1e-9) & (vds > 0.9 * supply)
+            if not np.any(off):
+                continue
+            table = tables[kind]
+            values = table.at_vgs(c[f"l_{device}"], c[finger_width_name(device)], 0.0, np.clip(vds, table.vds[0], table.vds[-1]), np.clip(vsb, 0, table.vsb[-1]))
+            leakage = leakage + weight * np.where(off, values["id"] * c[f"w_{device}"], 0.0)
+
+    on = {
+        name: tables[kind].at_vgs(c[f"l_{group}"], c[f"fw_{group}"], supply, 0.5 * supply, 0.0)["id"] * c[f"w_{device}"]
+        for name, kind, group, device in (("latchn", kit.NMOS, "latchn", "xm3"), ("pair", kit.NMOS, "pair", "xm1a"),
+                                          ("tail", kit.NMOS, "tail", "xmt"), ("reset", kit.PMOS, "reset", "xm7"))
+    }
 
     # the losing latch node dips by about one PMOS threshold before the cross-coupled PMOS turns on
     pmos = tables[kit.PMOS].at_vgs(c["l_latchp"], c["fw_latchp"], 0.5 * supply, 0.5 * supply, 0.0)
     op = {
         "net": charges,
-        "circuit": {"vdd": supply, "tail": tail, "dip": pmos["vth"], "load": np.full(shape, LOAD)},
+        "circuit": {"vdd": supply, "tail": levels["tail"], "stack": levels["stack"], "dip": pmos["vth"], "load": np.full(shape, LOAD)},
         "sizes": c,
+        "stage": stages,
+        "on": on,
+        "feedthrough": feedthrough,
+        "leakage": leakage,
     }
     if level is not None:
         from enatune.equations import kickback
@@ -399,6 +454,14 @@ def net_energies(op):
         capacitance = (entry["charge"] + entry["wiring"] * entry["swing"]) / entry["swing"]
         energies[f"{net}_dip"] = 0.5 * vdd * capacitance * quantity(op, "circuit", "dip")
 
+    # a falling gate pulls the drains that a conducting switch holds high, and the switch restores
+    # them from VDD: CLK through the reset switches every cycle, REFG and VREF through the input
+    # devices, whose gates fall while P and Q are held in reset
+    for name in ("reset", "pair"):
+        energies[f"{name}_feedthrough"] = vdd * vdd * op["feedthrough"][name]
+
+    energies["leakage"] = vdd * op["leakage"] * PERIOD
+
     clock = 0
     for net in CLOCK_NETS:
         entry = op["net"][net]
@@ -407,8 +470,68 @@ def net_energies(op):
     return energies
 
 
+# inverter stages: group, the net each drives on the REF or first side, its input ramp's source
+INVERTER_STAGES = ("buffer1", "buffer2", "inverter1", "inverter2")
+# the specification's input edges, 0-100%
+REF_RAMP = 83.333e-12
+CLK_RAMP = 50e-12
+# a 10-90% time is 80% of a linear ramp's 0-100% time
+RAMP_SHARE = 0.8
+
+
+def stage_loads(op):
+    """Load (wiring and the inverter's own part of the next stage) of each inverter stage's output,
+    taken from the net charges, so that the stage terms see what the nets see."""
+    loads = {}
+    for group, net in (("buffer1", "refb"), ("buffer2", "refg"), ("inverter1", "set"), ("inverter2", "setb")):
+        entry = op["net"][net]
+        total = (entry["charge"] + entry["wiring"] * entry["swing"]) / entry["swing"]
+        own = op["stage"][group]
+        drains = own["cdd_n"] + own["cdd_p"] + (own["junction_n"] + own["junction_p"]) / quantity(op, "circuit", "vdd")
+        loads[group] = np.maximum(total - drains, 0.0)
+    return loads
+
+
+def short_circuit_energies(op):
+    """Supply energy per decision beyond the net charge (J) of each inverter stage: the Miller
+    charge, the exchange with the capacitances to VDD and the crossing charge, from the
+    single-stage equation with each stage's input ramp. The REF and CLK buffers both switch
+    every cycle, the output inverters of one side only."""
+    from enatune.equations import switching
+
+    vdd = quantity(op, "circuit", "vdd")
+    loads = stage_loads(op)
+    on = op["on"]
+    energies = {}
+
+    # buffers: REF through 1 kohm and CLK through the trim resistor keep their source ramps
+    for side, ramp in (("ref", REF_RAMP), ("clk", CLK_RAMP)):
+        first = switching.switching_energy(op["stage"]["buffer1"], ramp, loads["buffer1"], vdd)
+        energies[f"buffer1_{side}"] = first["short_circuit_rise"] + first["short_circuit_fall"]
+        rise = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_fall"] / RAMP_SHARE, loads["buffer2"], vdd)
+        fall = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_rise"] / RAMP_SHARE, loads["buffer2"], vdd)
+        energies[f"buffer2_{side}"] = rise["short_circuit_rise"] + fall["short_circuit_fall"]
+
+    # the latch output rises through a reset switch and falls through the latch NMOS, the input
+    # device and the tail in series
+    capacitance = loads["inverter1"] * 0 + (op["net"]["op"]["charge"] + op["net"]["op"]["wiring"] * op["net"]["op"]["swing"]) / op["net"]["op"]["swing"]
+    rising = capacitance * vdd / on["reset"]
+    falling = capacitance * vdd * (1 / on["latchn"] + 1 / (2 * on["pair"]) + 1 / on["tail"])
+    rise = switching.switching_energy(op["stage"]["inverter1"], rising, loads["inverter1"], vdd)
+    fall = switching.switching_energy(op["stage"]["inverter1"], falling, loads["inverter1"], vdd)
+    energies["inverter1"] = rise["short_circuit_rise"] + fall["short_circuit_fall"]
+    # the losing half turns on its PMOS and turns off its NMOS as the winning output falls
+    latch = switching.switching_energy(op["stage"]["latch"], falling, capacitance, vdd)
+    energies["latch"] = latch["short_circuit_fall"]
+
+    second_rise = switching.switching_energy(op["stage"]["inverter2"], fall["output_transition_fall"] / RAMP_SHARE, loads["inverter2"], vdd)
+    second_fall = switching.switching_energy(op["stage"]["inverter2"], rise["output_transition_rise"] / RAMP_SHARE, loads["inverter2"], vdd)
+    energies["inverter2"] = second_rise["short_circuit_rise"] + second_fall["short_circuit_fall"]
+    return energies
+
+
 def energy_fj(op):
-    return sum(net_energies(op).values()) * 1e15
+    return (sum(net_energies(op).values()) + sum(short_circuit_energies(op).values())) * 1e15
 
 
 def area_um2(op):

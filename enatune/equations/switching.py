@@ -61,14 +61,20 @@ BODY_BIAS = 0.2
 def stage_quantities(sizes, corner, vdd=kit.VDD, cache=None, junctions=None):
     """Table quantities of one inverter stage, vectorised over candidates.
 
-    sizes holds fwn and fwp (finger widths, um), fingers and length (um). Returns for each device
+    sizes holds fwn and fwp (finger widths, um), fingers and length (um), and may give the two
+    devices their own finger counts and lengths (fingers_n, fingers_p, length_n, length_p). Returns for each device
     (suffix _n, _p) the channel current and its cdd and cgd on the GATE x DRAIN grid (A, F), the
     swing averages cdd and cgd_off (gate off, over the drain swing) and cgd and cgg (drain at the
     source, over the gate swing) in F, and the drain junction charge of a full swing (C).
     """
-    values = {name: parameter(sizes, name) for name in ("fwn", "fwp", "fingers", "length")}
-    if np.any(values["fingers"] != np.round(values["fingers"])):
-        raise EquationError(f"finger counts must be whole numbers: {values['fingers']}")
+    names = ["fwn", "fwp", "fingers", "length"]
+    names += [f"{name}_{side}" for name in ("fingers", "length") for side in "np" if f"{name}_{side}" in sizes]
+    values = {name: parameter(sizes, name) for name in names}
+    for side in "np":
+        for name in ("fingers", "length"):
+            values.setdefault(f"{name}_{side}", values[name])
+    if any(np.any(values[name] != np.round(values[name])) for name in ("fingers", "fingers_n", "fingers_p")):
+        raise EquationError(f"finger counts must be whole numbers: {values['fingers']}, {values['fingers_n']}, {values['fingers_p']}")
     supply = float(vdd)
     if not 0 < supply <= GATE[-1] + 1e-9:
         raise EquationError(f"VDD = {supply:g} V is outside the grid of the tables (up to {GATE[-1]:g} V)")
@@ -82,8 +88,10 @@ def stage_quantities(sizes, corner, vdd=kit.VDD, cache=None, junctions=None):
     for side, device in (("n", kit.NMOS), ("p", kit.PMOS)):
         table = cache.table(device, process, temp)
         finger_width = values[f"fw{side}"]
-        width = finger_width * values["fingers"]
-        for name, grid in device_grids(table, values["length"], finger_width, width).items():
+        fingers = values[f"fingers_{side}"]
+        length_of = values[f"length_{side}"]
+        width = finger_width * fingers
+        for name, grid in device_grids(table, length_of, finger_width, width).items():
             result[f"{name}_{side}"] = grid
 
         # swing averages
@@ -91,7 +99,7 @@ def stage_quantities(sizes, corner, vdd=kit.VDD, cache=None, junctions=None):
         sweep = sweep[sweep <= supply + 1e-9]
         count = len(finger_width)
         swing = lambda value: np.broadcast_to(value, (count, len(sweep)))
-        length = swing(values["length"][:, None])
+        length = swing(length_of[:, None])
         fw = swing(finger_width[:, None])
         off = table.at_vgs(length, fw, 0.0, swing(np.maximum(sweep, table.vds[0])), 0.0)
         on = table.at_vgs(length, fw, swing(sweep), table.vds[0], 0.0)
@@ -104,10 +112,10 @@ def stage_quantities(sizes, corner, vdd=kit.VDD, cache=None, junctions=None):
         # threshold shift per volt of source-bulk bias, for the reverse conduction past a rail
         middle = np.full(count, 0.5 * supply)
         quarter = np.full(count, 0.25 * supply)
-        shifted = table.at_vgs(values["length"], finger_width, middle, quarter, BODY_BIAS)["vth"]
-        result[f"body_{side}"] = (shifted - table.at_vgs(values["length"], finger_width, middle, quarter, 0.0)["vth"]) / BODY_BIAS
+        shifted = table.at_vgs(length_of, finger_width, middle, quarter, BODY_BIAS)["vth"]
+        result[f"body_{side}"] = (shifted - table.at_vgs(length_of, finger_width, middle, quarter, 0.0)["vth"]) / BODY_BIAS
         result[f"junction_{side}"] = junction.junction_charge(
-            device, finger_width, values["fingers"], 0.0, supply, (process, temp), cache=junctions
+            device, finger_width, fingers, 0.0, supply, (process, temp), cache=junctions
         )
     return {name: value.reshape(shape + value.shape[1:]) for name, value in result.items()}
 

@@ -453,7 +453,22 @@ def measure(netlist, folder, workers):
     return extraction, device_capacitance(capacitance_figures, NETS), waveforms, loads, cycles, bench_figures, probes
 
 
-def rows_of(extraction, devices, waveforms, loads, cycles, clock_fj):
+def equation_terms(wiring_ff, corner=CORNER):
+    """Energy per decision (fJ) of the energy equation's terms beyond the net charge, for the
+    signed-off sizes with the extracted wiring: the stages' short-circuit terms, the losing latch
+    node's dip, the clock's feed-through and the leakage."""
+    from enatune.equations import bbpd
+
+    wiring = {net.lower(): value * 1e-15 for net, value in wiring_ff.items()}
+    op = bbpd.operating_point(bbpd.netlist_sizes(bbpd.NETLIST), (corner["process"], float(corner["temp"])), vdd=corner["vdd"], wiring=wiring)
+    terms = {f"short circuit {name}": float(value) * 1e15 for name, value in bbpd.short_circuit_energies(op).items()}
+    for name, value in bbpd.net_energies(op).items():
+        if name.endswith(("_dip", "_feedthrough")) or name == "leakage":
+            terms[name.replace("_", " ")] = float(value) * 1e15
+    return terms
+
+
+def rows_of(extraction, devices, waveforms, loads, cycles, clock_fj, terms=None):
     rows = []
     for net in NETS:
         gate = 0.5 * (devices[net][0] + devices[net][1])
@@ -479,7 +494,11 @@ def rows_of(extraction, devices, waveforms, loads, cycles, clock_fj):
             "span_fj": net_energy(farads, waveform.span, VDD, per_decision), "charged_by": "vdd",
         })
     rows.append({"net": "clock", "energy_fj": clock_fj, "charged_by": "clock"})
-    counted = [row for row in rows if row["net"] == "clock" or row["charged_by"] == "vdd"]
+    net_total = sum(row["energy_fj"] for row in rows if row["net"] == "clock" or row["charged_by"] == "vdd")
+    rows.append({"net": "net charge", "energy_fj": net_total, "charged_by": "sum"})
+    for name, value in (terms or {}).items():
+        rows.append({"net": name, "energy_fj": value, "charged_by": "equation"})
+    counted = [row for row in rows if row["net"] == "clock" or row["charged_by"] in ("vdd", "equation")]
     total = sum(row["energy_fj"] for row in counted)
     for row in counted:
         row["share_pct"] = 100 * row["energy_fj"] / total
@@ -556,9 +575,10 @@ def main(argv=None):
         return 2
     bench_fj = bench["energy_fj"][0]
     clock_fj = bench["clock_energy_fj"][0]
-    rows = rows_of(extraction, devices, waveforms, loads, cycles, clock_fj)
-    total = rows[-1]["energy_fj"]
     wiring_ff = {net: (extraction.wiring(net) + extraction.coupled(net)) * 1e15 for net in NETS}
+    rows = rows_of(extraction, devices, waveforms, loads, cycles, clock_fj, equation_terms(wiring_ff))
+    total = rows[-1]["energy_fj"]
+    net_total = next(row["energy_fj"] for row in rows if row["net"] == "net charge")
     fit = fit_wiring(wiring_ff, extraction.terminals)
 
     write_report(rows, bench_fj, arguments.report, command, tree)
@@ -572,8 +592,10 @@ def main(argv=None):
         energy = f"{row['energy_fj']:7.2f}"
         share = f"{row['share_pct']:5.1f}%" if "share_pct" in row else ""
         print(f"{row['net']:8s} {' '.join(shown)} {energy} {share:>6s}  {row.get('charged_by', '')}")
-    print(f"sum {total:.1f} fJ against energy_fj {bench_fj:.1f} fJ of the testbench, {bench_fj - total:+.1f} fJ "
-          f"({100 * (bench_fj - total) / bench_fj:.1f}%) not accounted for by C * swing * VDD")
+    print(f"net charge {net_total:.1f} fJ against energy_fj {bench_fj:.1f} fJ of the testbench, {bench_fj - net_total:+.1f} fJ "
+          f"({100 * (bench_fj - net_total) / bench_fj:.1f}%) not accounted for by C * swing * VDD")
+    print(f"with the energy equation's terms beyond the net charge {total:.1f} fJ, {100 * (total - bench_fj) / bench_fj:+.1f}% "
+          f"against the testbench")
     span_fj = clock_fj + sum(row["span_fj"] for row in rows if row.get("charged_by") == "vdd")
     print(f"with the 2nd to 98th percentile span as the swing the sum would be {span_fj:.1f} fJ")
     clock_nets = sum(row["energy_fj"] for row in rows if row["net"] in ("CLK", "CLKR"))
