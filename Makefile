@@ -5,7 +5,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 export PDK := ihp-sg13g2
 
-.PHONY: bbpd check setup layout test devices equations study-ota characterise gatenet signoff-bbpd clean
+.PHONY: bbpd check setup layout test devices equations study-ota study-bbpd characterise gatenet signoff-bbpd clean
 
 bbpd: setup layout signoff-bbpd
 
@@ -37,14 +37,20 @@ devices: setup
 	/usr/bin/time -o build/times/lut.txt -f 'wall %e s, user %U s, system %S s' $(PY) -m enatune lut --check
 	/usr/bin/time -o build/times/pelgrom_check.txt -f 'wall %e s, user %U s, system %S s' $(PY) -m enatune pelgrom --check-only
 
-# the OTA's equations against their testbenches at three gm/ID profiles and on 20 Latin-hypercube sizes
+# the OTA's and the BBPD's equations against their testbenches at three gm/ID profiles and on 20
+# Latin-hypercube sizes
 equations: setup
 	mkdir -p build/times
 	/usr/bin/time -o build/times/verify_ota.txt -f 'wall %e s, user %U s, system %S s' $(PY) -m enatune verify ota
+	/usr/bin/time -o build/times/verify_bbpd.txt -f 'wall %e s, user %U s, system %S s' $(PY) -m enatune verify bbpd
 
 # the same on 1,000 sizes, with the box plot of the normalised residuals
 study-ota: setup
 	$(PY) -m enatune verify ota --sizes 1000 --generalisation runs/generalisation_ota.csv --plot doc/generalisation_ota.png
+
+# the BBPD's on 1,000 sizes, outside CI
+study-bbpd: setup
+	$(PY) -m enatune verify bbpd --sizes 1000 --generalisation runs/generalisation_bbpd.csv
 
 # the Pelgrom fit, which rewrites data/pelgrom.toml, and both checks
 characterise: setup

@@ -51,7 +51,9 @@ class Metric:
 # floors of Eq. 5, far below every figure of the block
 METRICS = (
     Metric("energy_fj", lambda op: bbpd.energy_fj(op), "energy_fj", "fJ", 1.0),
-    Metric("kickback_mv", lambda op: bbpd.kickback_mv(op), "kickback_signed_mv", "mV", 0.5),
+    Metric("kickback_mv", lambda op: bbpd.kickback_mv(op), "kickback_mv", "mV", 0.5),
+    Metric("kickback_down_mv", lambda op: bbpd.kickback_down_mv(op), "kickback_down_mv", "mV", 0.5),
+    Metric("kickback_up_mv", lambda op: bbpd.kickback_up_mv(op), "kickback_up_mv", "mV", 0.5),
     Metric("area_um2", lambda op: bbpd.area_um2(op), "area_um2", "um2", 0.01),
 )
 
@@ -129,6 +131,8 @@ def simulate_one(tag, sizes, corner, root):
         "clock_energy_fj": energy["clock_energy_fj"][0],
         "kickback_mv": kick["kickback_mv"],
         "kickback_signed_mv": kick["kickback_signed_mv"],
+        "kickback_down_mv": kick["kickback_down_mv"],
+        "kickback_up_mv": kick["kickback_up_mv"],
         "kickback_level_v": kick["kickback_level_v"],
         "area_um2": area["area_um2"][0],
     }
@@ -145,11 +149,13 @@ def simulate(jobs, root, workers):
 
 # equations
 
-def predict(sizes, corner, cache, level, wiring=None):
-    """Equation values of one candidate at one corner; level is the testbench's balance level."""
+def predict(candidates, corner, cache, levels, wiring=None, names=None):
+    """Equation values of candidates at one corner, {metric: array}, from one vectorised operating
+    point; levels are the testbench's balance levels, which the kickback equation takes."""
+    sizes = {name: np.asarray([candidate[name] for candidate in candidates], dtype=float) for name in bbpd.SIZES}
     op = bbpd.operating_point(sizes, (corner["process"], float(corner["temp"])), vdd=float(corner["vdd"]), cache=cache,
-                              wiring=wiring, level=level)
-    return {item.name: float(np.asarray(item.equation(op)).ravel()[0]) for item in METRICS}
+                              wiring=wiring, level=np.asarray(levels, dtype=float))
+    return {item.name: np.asarray(item.equation(op), dtype=float) for item in METRICS if names is None or item.name in names}
 
 
 # the three profiles
@@ -168,13 +174,21 @@ def verify_profiles(workers, cache=None, names=None, profile_path=PROFILES, root
             jobs.append((f"{profile['name']}_{corner_name}", sizes, corner, profile["name"]))
     simulated = simulate([(tag, sizes, corner) for tag, sizes, corner, _ in jobs], root, workers)
 
+    # equations, one operating point per corner
+    predicted = {}
+    for corner_name in sorted({corner["name"] for _, _, corner, _ in jobs}):
+        members = [index for index, (_, _, corner, _) in enumerate(jobs) if corner["name"] == corner_name]
+        values = predict([jobs[index][1] for index in members], known[corner_name], cache,
+                         [simulated[index]["kickback_level_v"] for index in members], names=names)
+        for position, index in enumerate(members):
+            predicted[index] = {name: float(value[position]) for name, value in values.items()}
+
     rows = []
     verdicts = {}
     for item in METRICS:
         if names is not None and item.name not in names:
             continue
-        model = np.asarray([predict(sizes, corner, cache, figures["kickback_level_v"])[item.name]
-                            for (_, sizes, corner, _), figures in zip(jobs, simulated)])
+        model = np.asarray([predicted[index][item.name] for index in range(len(jobs))])
         reference = np.asarray([figures[item.figure] for figures in simulated])
         errors = error_percent(model, reference, item.floor)
         labels = [f"{profile} at {corner['name']}" for _, _, corner, profile in jobs]
@@ -202,8 +216,9 @@ FINGER_RANGES = {
 }
 TRIM_LENGTH = (1.0, 3.0)
 TRIM_WIDTH = 0.5
-# sizes drawn per size asked; a drawn size whose flip search or testbench fails is replaced by the next
-SPARE = 2
+# sizes drawn per size asked; a drawn size whose flip search or testbench fails is replaced by the
+# next. About half of the drawn sizes decide at 1 GHz (40 drawn at seed 7, 19 kept)
+SPARE = 3
 
 
 def latin_sizes(count, seed):
@@ -268,13 +283,10 @@ def generalisation(count, seed, workers, cache=None, root=RUNS / "latin", wiring
     if len(kept) < count:
         reasons = "; ".join(reason for _, reason in left_out[:3])
         raise VerifyError(f"only {len(kept)} of {len(candidates)} drawn sizes gave every figure; {count} were asked for ({reasons})")
-    sizes = {name: np.asarray([candidates[index][name] for index in kept], dtype=float) for name in bbpd.SIZES}
-    levels = np.asarray([figures["kickback_level_v"] for figures in simulated])
-    op = bbpd.operating_point(sizes, (corner["process"], float(corner["temp"])), vdd=float(corner["vdd"]), cache=cache,
-                              wiring=wiring, level=levels)
+    predicted = predict([candidates[index] for index in kept], corner, cache, [figures["kickback_level_v"] for figures in simulated], wiring)
     rows = []
     for item in METRICS:
-        model = np.asarray(item.equation(op), dtype=float)
+        model = predicted[item.name]
         reference = np.asarray([figures[item.figure] for figures in simulated])
         errors = error_percent(model, reference, item.floor)
         for position, index in enumerate(kept):

@@ -153,15 +153,15 @@ def fake_check(monkeypatch, simulated, predicted):
     def simulate(jobs, root, workers):
         return [dict(simulated[index], flip_ps=-5.0, kickback_level_v=0.62) for index in range(len(jobs))]
 
-    calls = iter(range(100))
+    jobs = [(profile, corner) for profile, corners in verify_bbpd.PROFILE_CORNERS.items() for corner in corners]
 
-    def predict(sizes, corner, cache, level, wiring=None):
-        index = next(calls) % len(predicted)
-        return predicted[index]
+    def predict(candidates, corner, cache, levels, wiring=None, names=None):
+        picked = [predicted[jobs.index((candidate["profile"], corner["name"]))] for candidate in candidates]
+        return {name: np.asarray([entry[name] for entry in picked]) for name in picked[0]}
 
     monkeypatch.setattr(verify_bbpd, "simulate", simulate)
     monkeypatch.setattr(verify_bbpd, "predict", predict)
-    monkeypatch.setattr(verify_bbpd.bbpd, "size_profile", lambda profile, corner, cache=None: dict(SIGNED_OFF))
+    monkeypatch.setattr(verify_bbpd.bbpd, "size_profile", lambda profile, corner, cache=None: {"profile": profile["name"]})
     return verify_bbpd.verify_profiles(1, cache=object(), names=["energy_fj"])
 
 
@@ -184,16 +184,38 @@ def test_errors_just_either_side_of_five_percent(monkeypatch, model, passed):
     assert verdicts["energy_fj"][0] is passed
 
 
-def test_kickback_with_its_sense_swapped_misses(monkeypatch):
+@pytest.mark.parametrize("swapped", [False, True])
+def test_kickback_with_its_edges_swapped_misses(monkeypatch, swapped):
+    # the testbench pulls REF down by 2.3 mV at the rising edge and up by 1.9 mV at the falling one
     def simulate(jobs, root, workers):
-        return [{"energy_fj": 1.0, "kickback_signed_mv": -2.3, "area_um2": 1.0, "flip_ps": 0.0, "kickback_level_v": 0.6}] * len(jobs)
+        figures = {"energy_fj": 1.0, "kickback_mv": 2.3, "kickback_down_mv": -2.3, "kickback_up_mv": 1.9, "area_um2": 1.0}
+        return [dict(figures, flip_ps=0.0, kickback_level_v=0.6)] * len(jobs)
 
+    down, up = (1.9, -2.3) if swapped else (-2.3, 1.9)
+    equation = {"kickback_mv": 2.3, "kickback_down_mv": down, "kickback_up_mv": up}
+    names = ["kickback_mv", "kickback_down_mv", "kickback_up_mv"]
     monkeypatch.setattr(verify_bbpd, "simulate", simulate)
-    monkeypatch.setattr(verify_bbpd, "predict", lambda sizes, corner, cache, level, wiring=None: {"kickback_mv": 2.3})
+    monkeypatch.setattr(verify_bbpd, "predict", lambda candidates, corner, cache, levels, wiring=None, names=None: {
+        name: np.full(len(candidates), value) for name, value in equation.items()})
     monkeypatch.setattr(verify_bbpd.bbpd, "size_profile", lambda profile, corner, cache=None: dict(SIGNED_OFF))
-    _, verdicts = verify_bbpd.verify_profiles(1, cache=object(), names=["kickback_mv"])
-    assert verdicts["kickback_mv"][0] is False
-    assert verdicts["kickback_mv"][1] == pytest.approx(200.0)
+    _, verdicts = verify_bbpd.verify_profiles(1, cache=object(), names=names)
+    assert verdicts["kickback_mv"][0] is True
+    assert verdicts["kickback_down_mv"][0] is not swapped
+    assert verdicts["kickback_up_mv"][0] is not swapped
+
+
+def test_kickback_is_the_larger_side_in_both_orders(monkeypatch):
+    from enatune.equations import kickback
+
+    for down, up, larger in ((-2.0, 1.5, 2.0), (-1.5, 2.0, 2.0)):
+        monkeypatch.setattr(kickback, "rising_v", lambda op, value=down: np.asarray(value * 1e-3))
+        monkeypatch.setattr(kickback, "falling_v", lambda op, value=up: np.asarray(value * 1e-3))
+        assert float(bbpd.kickback_mv({"kickback": {}})) == pytest.approx(larger)
+
+
+def test_kickback_without_its_level_fails():
+    with pytest.raises(EquationError, match="balance level"):
+        bbpd.kickback_mv({})
 
 
 def test_failed_testbench_fails_the_check(monkeypatch, tmp_path):

@@ -67,6 +67,20 @@ DEVICES = {
 }
 
 
+# the direct form's static reference: two PMOS in series with their gates on VSS, whose length
+# ratio sets the level, and an NMOS gate capacitor on it; (type, w, l, fingers) by size name
+REFERENCE = {
+    "xmvt": (kit.PMOS, "w_reference", "l_reference_top", None),
+    "xmvb": (kit.PMOS, "w_reference", "l_reference_bottom", None),
+    "xmvc": (kit.NMOS, "fw_decouple", "l_decouple", "ng_decouple"),
+}
+REFERENCE_SIZES = ("w_reference", "l_reference_top", "l_reference_bottom", "ng_decouple", "fw_decouple", "l_decouple")
+
+
+def kind_of(device):
+    return REFERENCE[device][0] if device in REFERENCE else DEVICES[device][0]
+
+
 def size_names():
     names = []
     for group, kind in GROUPS.items():
@@ -85,14 +99,33 @@ def finger_width_name(device):
     return f"fwn_{group}" if kind == kit.NMOS else f"fwp_{group}"
 
 
-def circuit(sizes):
-    """Sizes as float arrays (um and whole fingers), with each device's w, l and fingers added."""
-    values = {name: parameter(sizes, name) for name in SIZES}
-    for group in GROUPS:
-        fingers = values[f"ng_{group}"]
-        if np.any(fingers != np.round(fingers)):
-            raise EquationError(f"finger count ng_{group} is not a whole number: {fingers}")
-    for device, (_, group) in DEVICES.items():
+def circuit(sizes, devices=None):
+    """Sizes as float arrays (um and whole fingers), with each device's w, l, fingers and finger
+    width added; `devices` names those of a form (all of the full netlist's when left out)."""
+    devices = list(DEVICES) if devices is None else list(devices)
+    groups = sorted({DEVICES[device][1] for device in devices if device in DEVICES}, key=list(GROUPS).index)
+    names = [name for name in SIZES if name.split("_", 1)[1] in groups]
+    if "w_trim" in sizes or "xbr1n" in devices:
+        names += ["w_trim", "l_trim"]
+    if any(device in REFERENCE for device in devices):
+        names += list(REFERENCE_SIZES)
+    values = {name: parameter(sizes, name) for name in names}
+    for name in names:
+        if name.startswith("ng_") and np.any(values[name] != np.round(values[name])):
+            raise EquationError(f"finger count {name} is not a whole number: {values[name]}")
+    for device in devices:
+        if device in REFERENCE:
+            _, width, length, fingers = REFERENCE[device]
+            count = values[fingers] if fingers else 1.0
+            values[f"fw_{device}"] = values[width] + 0 * count
+            values[f"w_{device}"] = values[width] * count
+            values[f"l_{device}"] = values[length]
+            values[f"ng_{device}"] = count + 0 * values[width]
+            continue
+        if device not in DEVICES:
+            raise EquationError(f"device {device} belongs to no group")
+        group = DEVICES[device][1]
+        values[f"fw_{device}"] = values[finger_width_name(device)]
         values[f"w_{device}"] = values[f"ng_{group}"] * values[finger_width_name(device)]
         values[f"l_{device}"] = values[f"l_{group}"]
         values[f"ng_{device}"] = values[f"ng_{group}"]
@@ -233,6 +266,8 @@ def node_voltage(snapshot, net, vdd, levels):
         return vdd
     if net == "vss":
         return np.zeros_like(vdd)
+    if net in levels.get("static", {}):
+        return levels["static"][net]
     level = SNAPSHOTS[snapshot][net]
     if isinstance(level, str):
         return levels[level]
@@ -274,13 +309,16 @@ def terminal_charges(c, nets, tables, junctions, corner, vdd, levels, devices):
         low, high = voltages[low_name], voltages[high_name]
         swing = high - low
         total = np.zeros_like(np.asarray(vdd, dtype=float))
+        if np.all(swing == 0):
+            charges[net] = {"charge": total, "swing": swing, "low": low, "high": high}
+            continue
         for device, terminals in devices.items():
-            kind = DEVICES[device][0]
+            kind = kind_of(device)
             touched = [terminal for terminal in ("g", "d", "s") if terminals[terminal] == net]
             if not touched:
                 continue
             table = tables[kind]
-            length, finger = c[f"l_{device}"], c[finger_width_name(device)] + 0 * vdd
+            length, finger = c[f"l_{device}"], c[f"fw_{device}"] + 0 * vdd
             width, fingers = c[f"w_{device}"], c[f"ng_{device}"]
             mean = {}
             for snapshot in (low_name, high_name):
@@ -311,6 +349,37 @@ def terminal_charges(c, nets, tables, junctions, corner, vdd, levels, devices):
     return charges
 
 
+def current_at_length(table, length, finger_width, vgs, vds, vsb):
+    """Drain current per um of width at any L inside the tables, linear in 1/L between the two
+    tabulated lengths around it, because the reference's lengths are its trim."""
+    lengths = np.asarray(table.sweep.lengths)
+    length = np.asarray(length, dtype=float)
+    if np.any(length < lengths[0] - 1e-9) or np.any(length > lengths[-1] + 1e-9):
+        raise EquationError(f"L {length} um is outside the tables ({lengths[0]:g} to {lengths[-1]:g} um)")
+    upper = np.clip(np.searchsorted(lengths, length - 1e-9), 1, len(lengths) - 1)
+    short, long = lengths[upper - 1], lengths[upper]
+    share = (1 / length - 1 / short) / (1 / long - 1 / short)
+    first = table.at_vgs(short, finger_width, vgs, vds, vsb)["id"]
+    second = table.at_vgs(long, finger_width, vgs, vds, vsb)["id"]
+    return first + share * (second - first)
+
+
+def reference_level(c, tables, vdd, rounds=40):
+    """Level of the direct form's reference and the current of its two series PMOS (A), by
+    bisection on their currents: the upper one at VSG = VDD, the lower one a diode to VSS."""
+    table = tables[kit.PMOS]
+    low, high = np.zeros_like(vdd), vdd.copy()
+    for _ in range(rounds):
+        level = 0.5 * (low + high)
+        top = current_at_length(table, c["l_xmvt"], c["fw_xmvt"], vdd, np.clip(vdd - level, table.vds[0], table.vds[-1]), 0.0) * c["w_xmvt"]
+        bottom = current_at_length(table, c["l_xmvb"], c["fw_xmvb"], level, np.clip(level, table.vds[0], table.vds[-1]),
+                                   np.clip(vdd - level, 0, table.vsb[-1])) * c["w_xmvb"]
+        higher = top > bottom
+        low = np.where(higher, level, low)
+        high = np.where(higher, high, level)
+    return 0.5 * (low + high), 0.5 * (top + bottom)
+
+
 # nets charged from VDD once per decision (the REF and CLK buffers switch every cycle, P and Q
 # are both discharged in evaluation, one of each output pair rises); OP and ON, SET and RESET,
 # SETB and RESETB, EARLY and LATE each count half, because REF alternates. The clock source
@@ -320,6 +389,8 @@ ACTIVITY = {
     "op": 0.5, "on": 0.5, "set": 0.5, "reset": 0.5, "setb": 0.5, "resetb": 0.5, "early": 0.5, "late": 0.5, "sa": 1.0,
 }
 CLOCK_NETS = ("clk", "clkr")
+# nets that a front-end form may leave out or hold static
+FRONT_END_NETS = ("refb", "refg", "clkb", "vref", "clkr")
 # stage that charges each net, for the breakdown
 STAGE_OF = {
     "refb": "buffer1", "clkb": "buffer1", "refg": "buffer2", "vref": "buffer2",
@@ -342,6 +413,47 @@ def read_wiring(path):
         raise EquationError(f"wiring file {path} cannot be read: {error}") from error
 
 
+def read_wiring_fit(path):
+    """The wiring line a + b * terminals (F and F per terminal) of a generated wiring file's [fit]."""
+    import tomllib
+
+    try:
+        with open(path, "rb") as handle:
+            fit = tomllib.load(handle)["fit"]
+        a, b = float(fit["a"]) * 1e-15, float(fit["b"]) * 1e-15
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise EquationError(f"wiring file {path} has no readable [fit]: {error}") from error
+    if not (np.isfinite(a) and np.isfinite(b)) or a < 0 or b < 0:
+        raise EquationError(f"wiring fit of {path} is not two non-negative numbers: a {a}, b {b}")
+    return a, b
+
+
+def fitted_wiring(sizes, fit, path=NETLIST):
+    """Wiring capacitance per net (F) from the line of `fit` (a, b) over the net's device terminals,
+    each device counting its fingers as the extraction splits them, and each resistor end one."""
+    a, b = fit
+    devices = topology(path)
+    c = circuit(sizes, devices)
+    counts = {}
+    for device, terminals in devices.items():
+        for terminal in ("d", "g", "s"):
+            net = terminals[terminal]
+            if net not in SUPPLIES:
+                counts[net] = counts.get(net, 0) + c[f"ng_{device}"]
+    for ends in resistor_ends(path):
+        for net in ends:
+            counts[net] = counts.get(net, 0) + 1
+    return {net: a + b * count for net, count in counts.items()}
+
+
+def resistor_ends(path=NETLIST):
+    """The two nets of every poly resistor of the cell, lower case."""
+    cell = netlist.read(path).subcircuits.get(CELL)
+    if cell is None:
+        raise EquationError(f"{path} holds no subcircuit {CELL}")
+    return [tuple(instance.nets[:2]) for instance in cell.instances if instance.cell == kit.RESISTOR]
+
+
 def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctions=None, path=NETLIST, level=None):
     """The quantities that the energy, kickback and area equations read, vectorised over
     candidates. wiring maps a net (lower case) to its wiring capacitance in F; none is schematic.
@@ -351,16 +463,20 @@ def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctio
     cache = cache or lut.Cache(progress=False)
     junction_cache = junctions or junction.Cache()
     process, temp = lut.corner_parts(corner)
-    c = circuit(sizes)
+    devices = topology(path)
+    unknown = sorted(set(devices) - set(DEVICES) - set(REFERENCE))
+    if unknown:
+        raise EquationError(f"{path}: devices {', '.join(unknown)} belong to no group")
+    c = circuit(sizes, devices)
     shape = np.broadcast_shapes(*[np.shape(value) for value in c.values()])
     c = {key: np.broadcast_to(value, shape).astype(float) for key, value in c.items()}
     supply = np.full(shape, float(vdd))
     tables = {kind: cache.table(kind, process, temp) for kind in kit.DEVICES}
-    devices = topology(path)
-    unknown = sorted(set(devices) - set(DEVICES))
-    if unknown:
-        raise EquationError(f"{path}: devices {', '.join(unknown)} belong to no group")
     levels = {"tail": follower_level(c, "pair", tables[kit.NMOS], supply), "stack": follower_level(c, "sr", tables[kit.NMOS], supply)}
+    reference_current = np.zeros(shape)
+    if "xmvt" in devices:
+        reference, reference_current = reference_level(c, tables, supply)
+        levels["static"] = {"vref": reference}
 
     def junction_charge(kind, finger, fingers, start, stop, where, side):
         return junction.junction_charge(kind, finger, fingers, start, stop, where, side=side, cache=junction_cache)
@@ -369,13 +485,15 @@ def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctio
     charges = terminal_charges(c, nets, tables, junction_charge, (process, temp), supply, levels, devices)
     wiring = {} if wiring is None else wiring
     for net, entry in charges.items():
-        entry["wiring"] = np.full(shape, float(wiring.get(net, 0.0)))
+        entry["wiring"] = np.broadcast_to(np.asarray(wiring.get(net, 0.0), dtype=float), shape).copy()
 
     # inverter stages, for their short-circuit terms
     from enatune.equations import switching
 
     stages = {}
     for group in INVERTER_STAGES:
+        if f"ng_{group}" not in c:
+            continue
         sizes_of = {"fwn": c[f"fwn_{group}"], "fwp": c[f"fwp_{group}"], "fingers": c[f"ng_{group}"], "length": c[f"l_{group}"]}
         stages[group] = switching.stage_quantities(sizes_of, (process, temp), vdd=float(vdd), cache=cache, junctions=junction_cache)
 
@@ -387,8 +505,10 @@ def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctio
     # held high (reset switches at VSD near 0, input devices above the charged tail)
     sweep = np.linspace(0.0, 1.0, 11).reshape((-1,) + (1,) * supply.ndim) * supply
     feedthrough = {}
+    static = levels.get("static", {})
+    swinging = sum(1 for device in ("xm1a", "xm1b", "xm2a", "xm2b") if devices[device]["g"] not in static)
     for name, kind, group, device, count, vds, vsb in (("reset", kit.PMOS, "reset", "xm7", 4, tables[kit.PMOS].vds[0], 0.0),
-                                                       ("pair", kit.NMOS, "pair", "xm1a", 4, supply - levels["tail"], levels["tail"])):
+                                                       ("pair", kit.NMOS, "pair", "xm1a", swinging, supply - levels["tail"], levels["tail"])):
         values = tables[kind].at_vgs(c[f"l_{group}"], c[f"fw_{group}"], np.clip(sweep - (vsb if kind == kit.NMOS else 0), 0, None),
                                      np.clip(vds, tables[kind].vds[0], tables[kind].vds[-1]), np.clip(vsb, 0, tables[kind].vsb[-1]))
         per_device = values["cgd"] * c[f"w_{device}"] + values["cgd_fixed"]
@@ -399,13 +519,15 @@ def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctio
     leakage = np.zeros(shape)
     for snapshot, weight in (("reset", 0.5), ("early", 0.25), ("late", 0.25)):
         for device, terminals in devices.items():
-            kind = DEVICES[device][0]
+            if device in REFERENCE:
+                continue
+            kind = kind_of(device)
             vgs, vds, vsb, _ = device_state(kind, terminals, snapshot, supply, levels)
             off = (vgs < 0.5 * supply * 1e-3 + 1e-9) & (vds > 0.9 * supply)
             if not np.any(off):
                 continue
             table = tables[kind]
-            values = table.at_vgs(c[f"l_{device}"], c[finger_width_name(device)], 0.0, np.clip(vds, table.vds[0], table.vds[-1]), np.clip(vsb, 0, table.vsb[-1]))
+            values = table.at_vgs(c[f"l_{device}"], c[f"fw_{device}"], 0.0, np.clip(vds, table.vds[0], table.vds[-1]), np.clip(vsb, 0, table.vsb[-1]))
             leakage = leakage + weight * np.where(off, values["id"] * c[f"w_{device}"], 0.0)
 
     on = {
@@ -424,6 +546,7 @@ def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctio
         "on": on,
         "feedthrough": feedthrough,
         "leakage": leakage,
+        "reference_current": reference_current,
     }
     if level is not None:
         from enatune.equations import kickback
@@ -441,8 +564,12 @@ def net_energies(op):
     energies = {}
     for net, activity in ACTIVITY.items():
         entry = op["net"].get(net)
+        if entry is None and net in FRONT_END_NETS:
+            continue
         if entry is None:
             raise EquationError(f"net {net} is not in the operating point")
+        if np.all(entry["swing"] == 0):
+            continue
         charge = entry["charge"] + entry["wiring"] * entry["swing"]
         if net in ("early", "late"):
             charge = charge + quantity(op, "circuit", "load") * entry["swing"]
@@ -461,9 +588,12 @@ def net_energies(op):
         energies[f"{name}_feedthrough"] = vdd * vdd * op["feedthrough"][name]
 
     energies["leakage"] = vdd * op["leakage"] * PERIOD
+    energies["reference"] = vdd * op["reference_current"] * PERIOD
 
     clock = 0
     for net in CLOCK_NETS:
+        if net not in op["net"]:
+            continue
         entry = op["net"][net]
         clock = clock + vdd * (entry["charge"] + entry["wiring"] * entry["swing"])
     energies["clock"] = clock
@@ -484,6 +614,8 @@ def stage_loads(op):
     taken from the net charges, so that the stage terms see what the nets see."""
     loads = {}
     for group, net in (("buffer1", "refb"), ("buffer2", "refg"), ("inverter1", "set"), ("inverter2", "setb")):
+        if group not in op["stage"]:
+            continue
         entry = op["net"][net]
         total = (entry["charge"] + entry["wiring"] * entry["swing"]) / entry["swing"]
         own = op["stage"][group]
@@ -505,7 +637,7 @@ def short_circuit_energies(op):
     energies = {}
 
     # buffers: REF through 1 kohm and CLK through the trim resistor keep their source ramps
-    for side, ramp in (("ref", REF_RAMP), ("clk", CLK_RAMP)):
+    for side, ramp in (("ref", REF_RAMP), ("clk", CLK_RAMP)) if "buffer1" in op["stage"] else ():
         first = switching.switching_energy(op["stage"]["buffer1"], ramp, loads["buffer1"], vdd)
         energies[f"buffer1_{side}"] = first["short_circuit_rise"] + first["short_circuit_fall"]
         rise = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_fall"] / RAMP_SHARE, loads["buffer2"], vdd)
@@ -539,10 +671,25 @@ def area_um2(op):
     return sum(c[f"w_{device}"] * c[f"l_{device}"] for device in DEVICES)
 
 
-def kickback_mv(op):
-    """Largest excursion of the REF pin in mV, signed, from the kickback operating point."""
+def kickback_parts(op):
+    """Excursions of the REF pin in mV at the rising clock edge (down, negative) and at the falling
+    one (up, positive), from the kickback operating point."""
     from enatune.equations import kickback
 
     if "kickback" not in op:
         raise EquationError("the operating point was built without the balance level, so it has no kickback quantities")
-    return kickback.kickback_v(op["kickback"]) * 1e3
+    return {"down": kickback.rising_v(op["kickback"]) * 1e3, "up": kickback.falling_v(op["kickback"]) * 1e3}
+
+
+def kickback_mv(op):
+    """The specification's kickback: the larger excursion of the REF pin in magnitude, in mV."""
+    parts = kickback_parts(op)
+    return np.maximum(np.abs(parts["down"]), np.abs(parts["up"]))
+
+
+def kickback_down_mv(op):
+    return kickback_parts(op)["down"]
+
+
+def kickback_up_mv(op):
+    return kickback_parts(op)["up"]
