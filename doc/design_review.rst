@@ -111,10 +111,10 @@ These findings came from the review of the architecture's front end that cancels
      - Each candidate records its sigma and is chosen on sigma, offset and energy together.
      - The sigma columns of runs/frontend.csv, from 40 samples at tt and ss_cold. The chosen front end keeps the buffer candidate's sizes, which had the lowest sigma.
 
-Finding R19
------------
+Findings R17 to R22
+-------------------
 
-This finding came from the review of the architecture's plan for the BBPD's equations. Its other findings (R17, R18 and R20 to R22) belong to the equation work that follows and are not in this table yet.
+These findings came from the review of the architecture's plan for the BBPD's equations. R20 and R21 belong to the time-offset sigma and noise equations, which are not built yet, and are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -125,11 +125,26 @@ This finding came from the review of the architecture's plan for the BBPD's equa
      - failing case
      - fix
      - covered by
+   * - R17
+     - high
+     - The energy, clock-to-output and sequence testbenches place REF 5 ps either side of zero skew at the pins, but the signed-off front end was trimmed on the extracted netlist and flips at -5.72 ps at tt on the schematic, so the early cycle decides LATE and verification would give no figure.
+     - Verification and the floors find each candidate's flip at that corner first and place the skews about it. The energy and clock-to-output testbenches take the centre as a parameter, which sign-off leaves at 0.
+     - ``enatune verify bbpd`` in CI (``make equations``): at the three profiles at tt and the balanced one at ss_cold and ff_hot the flips lay at -3.32 to -8.11 ps and every energy run decided without error (runs/verify_bbpd.csv, commit 2472d10). tests/test_verify_bbpd.py checks that a failed flip search fails the check, that windows further out are tried only when a window holds no flip, and that a missing energy figure fails. The floor search (studies/energy/floor.py, runs/energy_floor.csv) runs the clock-to-output testbench about each form's own flip at ss_cold and ff_hot. The signoff run keeps skew_centre at its default of 0.
+   * - R18
+     - high
+     - The energy testbench reads 221.0 fJ at tt after extraction against about 177 fJ of net charge, mostly crossing current in the first inverters and the latch, so an equation of net charge alone misses or fits the gap as wiring.
+     - The energy equation carries a short-circuit term per stage from its input ramp and the tables' currents, checked on a single-stage testbench, and its wiring term is fitted to the extracted capacitance only.
+     - The single-stage check (runs/stage_energy.csv, tests/test_switching.py): the charging edge's total within 4.2% at every point of a grid of 432. The per-net report of the extracted block (runs/bbpd_energy_nets.csv): 183.9 fJ of net charge and 204.8 fJ with the equation's terms beyond it, against 220.9 fJ from the testbench (7.3%, limit 10%). data/bbpd_wiring.toml holds the extracted wiring per net and the line fitted to it, from capacitance alone. At the profiles the energy equation reads 2.0 to 6.8% low (enatune:equations:bbpd_energy_fj).
    * - R19
      - high
      - CI had about 9 s left of its 60 minutes on two cores, with the BBPD's signoff run at 6,128 CPU seconds on one machine, before three equation items add verification to CI.
      - The signoff run of the BBPD gets about two thirds of its former CPU seconds on the same machine, and CI stays within 60 minutes pinned to two cores.
      - The signoff run took 3,267 CPU seconds on commit a31c08f and 1,911 on commit 188247d on one idle 8-core machine, 58%, and in a second pair 2,925 and 1,922 (commit 5cf3040), 66% (doc/bbpd.rst, Sign-off, Run time, with each testbench's share and the cost of each change). CI pinned to two cores by taskset on a fresh clone of commit 86a64c3 took 1,528 s wall and 2,795 CPU seconds, of which the signoff run took 1,018 s and 1,978 CPU seconds (runs/ci_timing.csv).
+   * - R22
+     - medium
+     - A subcircuit whose sizes are parameter expressions may not be read by the LVS netlister, so the parameterised BBPD could fail LVS although nothing drawn changed.
+     - LVS runs on the parameterised netlist. A sized copy for sign-off is generated only if it cannot.
+     - After the BBPD netlist took its sizes as subcircuit parameters, ``signoff run signoff/bbpd.toml --only lvs`` was run on the layout generated from it, and LVS passed with 38 devices and 6 ports matched. Netgen never reads the parameter expressions. The sign-off's own netlist reader evaluates them with the subcircuit defaults and hands netgen a netlist whose device classes stand for model and size, and that netlist was identical to the one from the unparameterised netlist. Scratch copies with a wrong finger width (fw_latchp=2u), a wrong length (l_pair=0.15u) or a wrong finger count (ng_tail=4) each failed LVS with the device and its schematic and layout sizes named, and an undefined parameter stopped the check with an error. A KLayout XOR of its 22 layers against the layout from the old netlist found no difference. No sized copy was needed. The signoff run in CI judges LVS on the parameterised netlist.
 
 Cases from a second review
 --------------------------

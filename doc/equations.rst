@@ -1,7 +1,7 @@
 Equations and their verification
 ================================
 
-enatune predicts each metric of a block with one analytical equation in the devices' operating-point quantities (gm, gds, cgg, cdd, id, vdsat), which the gm/ID tables of doc/devices.rst give for a device's L, finger width, bias and corner. An equation is used for sizing only after it has been compared with its own ngspice testbench at three gm/ID profiles, as in NEMESIS2.0, Section II-D. The reference case is the two-stage Miller OTA of NEMESIS2.0, Figure 3 (OTA-3 of its Table I), whose answers are known, so that the method's accuracy can be set beside the paper's Table II. The BBPD's equations follow in their own issue and stand in signoff/pending as enatune:equations.
+enatune predicts each metric of a block with one analytical equation in the devices' operating-point quantities (gm, gds, cgg, cdd, id, vdsat), which the gm/ID tables of doc/devices.rst give for a device's L, finger width, bias and corner. An equation is used for sizing only after it has been compared with its own ngspice testbench at three gm/ID profiles, as in NEMESIS2.0, Section II-D. The reference case is the two-stage Miller OTA of NEMESIS2.0, Figure 3 (OTA-3 of its Table I), whose answers are known, so that the method's accuracy can be set beside the paper's Table II. The BBPD's energy, kickback and area equations follow the OTA (The BBPD, below). Its timing, sigma and noise equations are not built yet and stand in signoff/pending as enatune:equations.
 
 ``enatune verify ota`` runs the check. It sizes the three profiles from the tables, solves each operating point from the tables, evaluates the equations (enatune/equations/ota.py), runs the two testbenches, and prints and writes the comparison (runs/verify_ota.csv). It then repeats the comparison on 20 Latin-hypercube sizes. ``make study-ota`` runs 1,000 sizes and writes runs/generalisation_ota.csv and the box plot.
 
@@ -235,13 +235,73 @@ The total of the charging edge is within 4.2% at every point. On the 278 points 
 
 tests/test_switching.py runs four of these points at tt (slow ramps and light loads, unequal strengths in both orders, one at L = 0.25 um with four fingers) against the 5% limit on both edges and the cycle, in 6 CPU s, and the junction check at tt.
 
-Not covered
------------
+The BBPD
+--------
 
-The equations are compared with their testbenches at tt, 27 C only. CMRR, PSRR+ and PSRR-, and the input and output common-mode ranges have no equations or testbenches yet, and stand in signoff/pending as enatune:ota_cmrr, enatune:ota_psrr, enatune:ota_icmr and enatune:ota_ocmr. The tables have no junction capacitance, so the equations leave it out.
+designs/bbpd/bbpd.spice takes its sizes as parameters of the subcircuit ``bbpd``, with the signed-off sizes as defaults, so that one netlist serves the testbenches, the layout generator and every candidate. Each functional group has a finger count (ng\_), a finger width (fw\_, or fwn\_ and fwp\_ for the two devices of an inverter or gate) and an L (l\_). The trim resistor has a width and a length.
 
-BBPD kickback
--------------
+=========  ==========================================  =============================================
+group      instances                                    signed-off size (fingers x finger width, L)
+=========  ==========================================  =============================================
+buffer1    XBR1N XBR1P, XBC1N XBC1P                     1 x 0.5 / 1 um, 0.13 um
+buffer2    XBR2N XBR2P, XBC2N XBC2P                     1 x 1 / 2 um, 0.13 um
+trim       XRC                                          0.5 x 1.935 um
+tail       XMT                                          2 x 1 um, 0.13 um
+pair       XM1A XM1B XM2A XM2B                          2 x 0.5 um, 0.13 um
+latchn     XM3 XM4                                      1 x 1 um, 0.13 um
+latchp     XM5 XM6                                      1 x 1 um, 0.13 um
+reset      XM7 to XM10                                  1 x 0.5 um, 0.13 um
+inverter1  XMIA to XMID                                 1 x 0.5 / 1 um, 0.13 um
+inverter2  XMIE to XMIH                                 1 x 0.5 / 0.5 um, 0.13 um
+sr         XNA1 to XNA4, XNB1 to XNB4                   1 x 1 / 1 um, 0.13 um
+=========  ==========================================  =============================================
+
+The REF and CLK buffers share their groups, because the front end needs them matched. The layout generator evaluates each instance's expressions with the subcircuit's defaults through enatune.netlist and stops on a value it cannot read or draw. Its GDS from the parameterised netlist is identical, by a KLayout XOR of every layer, to the one from the netlist before, and LVS passes (design review R22). ``bbpd.sized_netlist`` writes a copy with other defaults, because the testbenches instantiate the cell without parameters.
+
+Testbenches and the candidate's own flip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``enatune verify bbpd`` runs each candidate on the schematic in four steps, each in its own folder (enatune/verify_bbpd.py):
+
+#. Its flip at that corner, with the offset testbench's search to 0.5 ps. A window that holds no flip is followed by windows 45 ps to either side.
+#. The energy testbench with its 5 ps skews placed about that flip. benches/energy.sp and benches/tcq.sp take a parameter skew_centre, which sign-off leaves at 0, so the signed-off figures keep the skews at the pins (design review R17). The signed-off front end flips at -5.73 ps at tt on the schematic, because its trim was set after extraction, so skews at the pins would make it decide wrongly.
+#. The kickback testbench, whose REF level comes from the level search.
+#. benches/area.sp, which sums W L over the devices as ngspice reads them.
+
+A candidate whose search or testbench fails gives no figure, and the whole check fails at the profiles.
+
+Profiles
+~~~~~~~~
+
+designs/bbpd/profiles.toml holds the high-speed, balanced and low-energy profiles, with one gm/ID, L, current and finger width (two for an inverter group) per group and the trim's size. ``bbpd.size_profile`` reads each group's current density from the tables at tt at its gm/ID (|VDS| 0.6 V, the pair at 0.5 V with 0.2 V of VSB) and rounds to whole fingers, at least one. The same sizes run at every corner. The balanced profile gives exactly the signed-off sizes.
+
+==========  ==================  ==========================================================================================================
+profile     gm/ID (/V)          fingers x finger width (um), L = 0.13 um
+==========  ==================  ==========================================================================================================
+high_speed  7, tail 6           buffer1 2 x 0.5/1, buffer2 2 x 1/2, tail 4 x 1, pair 2 x 1, latch 2 x 1 and 2 x 1, reset 2 x 0.5, inverters 2 x 0.5/1 and 2 x 0.5/1, sr 1 x 1/1
+balanced    10, tail 9          the signed-off sizes
+low_energy  14, tail 12         buffers 1 x 0.3/0.5, tail 1 x 0.5, pair 1 x 0.3, latch 1 x 0.5 and 1 x 0.5, reset 1 x 0.3, inverters 1 x 0.3/0.5 and 1 x 0.3/0.3, sr 1 x 0.3/0.5, trim 0.5 x 1 um
+==========  ==================  ==========================================================================================================
+
+Energy
+~~~~~~
+
+The energy per decision is a sum over nets of the charge that VDD gives each net times VDD and its transitions per decision, plus the clock's charge, plus the terms beyond net charge below (enatune/equations/bbpd.py, ``energy_fj``). REF alternates between early and late, so every cycle charges REFB, REFG, CLKB and VREF once (REF rises and falls every cycle), P, Q and the tail once, and one each of OP and ON, SET and RESET, SETB and RESETB, and EARLY and LATE with its 5 fF load. The clock source charges CLK and CLKR, which the testbench counts as VDD times its charge.
+
+A net's charge comes from the snapshot in which it is low to the one in which it is high, out of three: the reset phase, and after an EARLY and after a LATE decision. Each device terminal on the net counts the tables' cgg (a gate), cdd (the terminal further from its bulk's rail) or cgs (the other one), the mean of the two snapshots' values times the swing, and its drain or source junction charge over the swing from enatune/junction.py (Switching energy of a stage, Junction capacitance). The tail is charged to one threshold of the input device below VDD in reset, and the NAND2 stack node SA to one threshold of the SR NMOS below VDD. Both thresholds are read at the tables' highest VSB, 0.6 V. Wiring adds a capacitance per net times its swing.
+
+The terms beyond net charge are:
+
+* Each inverter stage's short-circuit part from the single-stage equation (Switching energy of a stage): the buffers with the specification's ramps (83.3 ps for REF, 50 ps for CLK) and the second stages with the first stages' output ramps, the first output inverter with its input rising through a reset switch and falling through the latch NMOS, the input device and the tail in series (each ramp C VDD / I from the tables), and the second output inverter with the first one's output ramps.
+* The half of the latch that loses, an inverter of XM5 over XM3, while the winning output falls: its short-circuit part on that ramp.
+* The losing latch output's dip, one PMOS threshold of the latch, recharged from VDD.
+* Feed-through of falling gates into drains that a conducting switch holds high: CLK through the four reset switches every cycle, and REFG and VREF through the input devices while P and Q are held in reset. Each gives cgd times VDD squared, cgd read over the gate's swing.
+* Leakage of every device held off with the whole supply across it, over one period.
+
+On the schematic at tt the signed-off sizes give 111.1 fJ against 115.4 fJ from the testbench. Splitting the supplies of the stages' PMOS devices (studies/energy/supply_split.py, a copy of the netlist with each stage on its own supply) showed where the terms belong. The reset switches of P and Q draw 19.8 fJ, of which the equation's net charge of P, Q and the tail gives 14.1 fJ and the feed-through 4.7 fJ. The losing latch PMOS draws 7.0 fJ while the winner falls, against a dip of 3.5 fJ and 2.2 fJ from its inverter term. The testbench's dip stays at 0.42 to 0.44 V at tt, ss_cold and ff_hot, while the equation takes one PMOS threshold, 0.42 V at tt and 0.29 V at ff_hot, so the equation reads low at ff_hot (scratch runs of the energy testbench with the latch minima measured, not recorded).
+
+Kickback
+~~~~~~~~
 
 The kickback testbench holds REF's source at the balance level behind 1 kohm, and REF drives only the gates of the first REF inverter (XBR1N, XBR1P), which sits near its switching point. On the schematic at tt (a scratch run of benches/kickback.sp with the waveforms written, not recorded) the largest excursion, -2.30 mV, comes 16 ps after the rising CLK edge's 50% point. The tail switch discharges the tail at up to 39 mV/ps, the pair's gate-source capacitance pulls REFG down at 11.8 mV/ps, the second inverter's gate-drain capacitance carries 27% of that slew to REFB, and the first inverter's gate-drain capacitance turns the slew of REFB into a current through the 1 kohm source. The falling edge kicks the other way (+1.90 mV), because the reset switches charge OP, P, Q and the tail together and the pair, in triode, pushes REFG up. REF's own RC (about 2 ps) is short against the 5 ps pulse, so it lowers the peak by about 7% and delays it. Every sized copy below moved the figure the way this account predicts.
 
@@ -273,3 +333,48 @@ signed off          ff_hot   -1.627 mV   -1.664 mV   +1.716 mV   +1.361 mV   3.0
 ==================  =======  ==========  ==========  ==========  ==========  =====  =======
 
 The pin moves down at the rising clock edge and up at the falling one. Seven of the twelve meet 5% in magnitude, and two of those seven have the wrong sign. The rising edge's excursion is within 10% everywhere but for the longer pair (15%), and the falling edge's ranges from -26% to +34%. Where the two edges lie within 4% of each other (buffer2 ng x3 and ff_hot), the equation picks the other edge and so gives the wrong sign. The falling edge's model takes OP as the low latch output and one Gaussian pulse for a slew that starts as a step when the clock reaches zero and then decays, and its coupling through the pair in triode is read at the lowest VDS of the tables. The equation has been compared at tt on the schematic and at ss_cold and ff_hot for the signed-off sizes only, not after extraction. tests/test_kickback_equation.py checks the signs, the choice of the larger edge in both orders, the tail switch's limit and missing or garbled quantities on a made-up operating point.
+
+The verification compares the larger excursion in magnitude (kickback_mv, the specification's figure) and each edge on its own (kickback_down_mv at the rising edge, kickback_up_mv at the falling one), so an equation that swaps the edges misses where the two differ (tests/test_verify_bbpd.py).
+
+Area
+~~~~
+
+The active area is the sum of W L over the transistors, which benches/area.sp reads from ngspice, so it agrees exactly. The layout area is 286.0 um2 for 4.42 um2 of active area, a factor of 64.7, from the one layout that exists. The block's area is mostly the guard ring, the wells and the routing channels, so the factor says little about other sizes, and the area row is judged on the layout.
+
+Verification at the profiles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The error and acceptance are those of the OTA (NEMESIS2.0 Eq. 5 and Eq. 6, 5% at every profile). The floors of Eq. 5 are 1 fJ, 0.5 mV and 0.01 um2, below every figure here. The figures come from ``enatune verify bbpd --sizes 20`` on commit 2472d10 (runs/verify_bbpd.csv), which CI runs.
+
+==============  =======  ========  ==========  =================  ===================  ===========
+profile         corner   flip      energy      kickback           kickback up          area
+==============  =======  ========  ==========  =================  ===================  ===========
+high_speed      tt       -3.32 ps  2.14%       5.88%              1.16%                0.00%
+balanced        tt       -5.73 ps  3.69%       1.42%              1.53%                0.00%
+balanced        ss_cold  -6.85 ps  1.95%       9.59%              5.03%                0.00%
+balanced        ff_hot   -4.48 ps  6.78%       3.02%              20.67%               0.00%
+low_energy      tt       -8.11 ps  2.40%       4.87%              4.87%                0.00%
+==============  =======  ========  ==========  =================  ===================  ===========
+
+The kickback column is the larger excursion in magnitude, and at every profile the larger one is the downward one at the rising edge, whose errors equal it. The energy equation reads low at all five, by 6.78% at ff_hot, where the dip is too small and the buffers' crossing current reads low. The kickback equation misses at ss_cold and at the high-speed profile, and its falling edge at ff_hot. Energy and both kickback edges stand in signoff/pending (enatune:equations:bbpd_energy_fj, enatune:equations:bbpd_kickback_mv, _down_mv and _up_mv). Area is accepted.
+
+Generalisation
+~~~~~~~~~~~~~~
+
+``enatune verify bbpd --sizes N`` draws 3 N sizes by Latin hypercube (seed 7) over each group's finger count (buffers, latch, reset and output inverters 1 to 3, tail 1 to 6, pair 1 to 4, SR latch 1 to 2), finger widths of 0.3, 0.5, 1 and 2 um (an inverter's PMOS at least as wide as its NMOS), L of 0.13, 0.18 and 0.25 um (the pair and latch 0.13 and 0.18 um) and a trim length of 1 to 3 um. It runs them in order until N have given every figure at tt, and lists the others with the reason. About half do not decide at 1 GHz: the flip lies outside every window, the latch is still undecided at the search's read, a forced decision does not take, or the energy testbench decides wrongly about the flip. CI runs 20 sizes and ``make study-bbpd`` 1,000. The residual is the equation less the testbench value.
+
+With 20 sizes (``enatune verify bbpd --sizes 20`` on commit 2472d10, 49 sizes run, build/reports/generalisation_bbpd_summary.csv) the energy's mean residual was -0.91 fJ with a sigma of 10.8 fJ and an MAE of 8.6 fJ (3.2%), 4 of 20 past 5%. The kickback's MAE was 1.14 mV (21.8%), with 19 of 20 past 5%. The area was exact.
+
+Wiring from the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+studies/energy/energy_nets.py reads the BBPD as ``signoff extract`` writes it and gives for every net its wiring capacitance (to the rails and coupled to other nets, over all the net's pieces), its device capacitance from PSP's .op values in reset and in evaluation, its swing and its rising transitions per decision from a transient of the energy testbench at tt, and its energy. ``python studies/energy/energy_nets.py`` on commit 4b685e0 (runs/bbpd_energy_nets.csv, 39 CPU s) gave 183.9 fJ of net charge against 220.9 fJ from the testbench, 16.8% short. With the energy equation's terms beyond net charge for the signed-off sizes and the extracted wiring (20.9 fJ in all: 9.1 fJ of stage short-circuit terms, 7.1 fJ of dips, 4.7 fJ of feed-through) the sum is 204.8 fJ, 7.3% below the testbench. The energy equation itself, with the same wiring, gives 226.9 fJ (2.7% above).
+
+The stages that carry most of the energy are the latch (52.9 fJ, Q and P 13.8 and 13.2 fJ), the CLK buffer (39.9 fJ, VREF 18.2 fJ) and the REF buffer (37.9 fJ, REFG 16.9 fJ), then the SR latch with its loads (25.7 fJ), the output inverters (19.1 fJ) and CLK (16.6 fJ). Every busy net carries more coupling capacitance to other nets than wiring to the rails, and the wiring of a net is larger than its devices' capacitance on most nets.
+
+The equation's wiring term is read from data/bbpd_wiring.toml, which the study writes from the extracted capacitance alone. For other sizes it uses the study's line over the device terminals on each net (each finger counted, as the extraction splits fingers), 1.13 fF plus 0.86 fF a terminal (r2 0.66, rms 1.2 fF, leave-one-out rms 1.6 fF against 2.2 fF for a constant). With one layout the per-net values are exact for these sizes only, and the line is fitted across nets, not across sizes, so how the wiring changes with size is not known until a second layout exists.
+
+Not covered
+-----------
+
+The OTA's equations are compared with their testbenches at tt, 27 C only. CMRR, PSRR+ and PSRR-, and the input and output common-mode ranges have no equations or testbenches yet, and stand in signoff/pending as enatune:ota_cmrr, enatune:ota_psrr, enatune:ota_icmr and enatune:ota_ocmr. The OTA's equations leave junction capacitance out. The BBPD's equations are compared on the schematic, not after extraction, and the kickback equation takes the REF level from the level search. The BBPD's clock-to-output, regeneration, aperture, time-offset sigma and noise equations are not built yet.

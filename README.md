@@ -7,7 +7,7 @@ enatune sizes timing blocks on IHP SG13G2 with one analytical equation per metri
     make bbpd     # set-up, layout and sign-off of the BBPD
     make check    # set-up, tests and the sign-off run (what CI runs, through .ci/run)
 
-`make check` also builds the gm/ID tables (cached in build/lut) and runs the two device checks, the table's .op check and the check of the Pelgrom coefficients in data/pelgrom.toml. `make equations` checks the OTA's equations against their testbenches (`enatune verify ota`), and `make gatenet` compares the mirrored nets of the extracted BBPD. `make study-ota` repeats the equation check on 1,000 Latin-hypercube sizes, outside CI. `make characterise` refits those coefficients from single-device Monte Carlo, which takes about 3,000 CPU seconds, and runs both checks.
+`make check` also builds the gm/ID tables (cached in build/lut) and runs the two device checks, the table's .op check and the check of the Pelgrom coefficients in data/pelgrom.toml. `make equations` checks the OTA's and the BBPD's equations against their testbenches (`enatune verify ota`, `enatune verify bbpd`), and `make gatenet` compares the mirrored nets of the extracted BBPD. `make study-ota` and `make study-bbpd` repeat the equation checks on 1,000 Latin-hypercube sizes, outside CI. `make characterise` refits those coefficients from single-device Monte Carlo, which takes about 3,000 CPU seconds, and runs both checks.
 
 Set-up makes a virtual environment in .venv and installs the Python packages of pyproject.toml (numpy, scipy, pandas, pymoo, optuna, spicelib, klayout, networkx, matplotlib and pytest). Every named package is served by PyPI, so none is replaced. `PYTHON=...` chooses the interpreter (3.11 or later).
 
@@ -28,13 +28,13 @@ Set-up makes a virtual environment in .venv and installs the Python packages of 
 | path | content |
 |---|---|
 | enatune/ | the package (kit facts, ngspice runner, gm/ID tables, equations and their verification) |
-| designs/bbpd | the BBPD netlist, the one source of device sizes |
+| designs/bbpd | the BBPD netlist, the one source of device sizes, its gm/ID profiles and its front-end forms |
 | designs/ota | the two-stage OTA of the equation check and its three gm/ID profiles |
 | benches/ | ngspice testbenches in signoff's deck form |
 | layout/ | KLayout generators |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design documents and the design review table |
 | studies/ | short study scripts and the netlists they compare |
-| data/ | small generated results with their generator named (Pelgrom coefficients) |
+| data/ | small generated results with their generator named (Pelgrom coefficients, the extracted BBPD's wiring per net) |
 | runs/ | records of study and CI runs, each with its command and commit |
 | tests/ | pytest tests, own inputs in tests/cases, fault patches in tests/faults |
