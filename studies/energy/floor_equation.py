@@ -20,6 +20,8 @@ REPORT = ROOT / "runs" / "energy_floor_equation.csv"
 LIMITS = ROOT / "signoff" / "bbpd.limits.toml"
 NETLISTS = {"buffered": bbpd.NETLIST, "direct": ROOT / "designs" / "bbpd" / "forms" / "direct.spice"}
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# the wiring line scaled down, for what a tighter layout would give at tt
+SCALES = (0.5, 0.25)
 
 # part of the block that each term of the equation belongs to
 PARTS = {
@@ -72,7 +74,10 @@ def run(floor=FLOOR, wiring_path=WIRING):
         path = NETLISTS[form]
         for corner_name in CORNERS:
             corner = corners[corner_name]
-            for label, wiring in (("none", None), ("fitted", bbpd.fitted_wiring(sizes, fit, path))):
+            cases = [("none", None), ("fitted", bbpd.fitted_wiring(sizes, fit, path))]
+            if corner_name == "tt":
+                cases += [(f"fitted x{scale:g}", bbpd.fitted_wiring(sizes, (scale * fit[0], scale * fit[1]), path)) for scale in SCALES]
+            for label, wiring in cases:
                 op = bbpd.operating_point(sizes, (corner["process"], float(corner["temp"])), vdd=float(corner["vdd"]), wiring=wiring, path=path)
                 split = parts(op)
                 total = sum(split.values())
@@ -101,10 +106,10 @@ def main(argv=None):
         return 1
     report.write_csv(rows, arguments.report, COLUMNS)
     header(arguments.report, "python studies/energy/floor_equation.py", tree)
-    print(f"{'form':9s} {'corner':8s} {'wiring':7s} {'energy':>7s} {'front':>7s} {'strongarm':>9s} {'output':>7s} {'clock':>6s}")
+    print(f"{'form':9s} {'corner':8s} {'wiring':13s} {'energy':>7s} {'front':>7s} {'strongarm':>9s} {'output':>7s} {'clock':>6s}")
     for row in rows:
         check = f"  testbench {row['simulated_fj']:.2f} fJ ({row['error_pct']:+.1f}%)" if "simulated_fj" in row else ""
-        print(f"{row['form']:9s} {row['corner']:8s} {row['wiring']:7s} {row['energy_fj']:7.2f} {row['front_end_fj']:7.2f} "
+        print(f"{row['form']:9s} {row['corner']:8s} {row['wiring']:13s} {row['energy_fj']:7.2f} {row['front_end_fj']:7.2f} "
               f"{row['strongarm_fj']:9.2f} {row['output_stage_fj']:7.2f} {row['clock_fj']:6.2f}{check}")
     print(f"written {arguments.report}")
     return 0
