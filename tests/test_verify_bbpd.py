@@ -100,6 +100,7 @@ def hand_op(charges, wiring, swing=1.2, vdd=1.2, dip=0.4):
         "circuit": {"vdd": np.asarray(vdd), "dip": np.asarray(dip), "load": np.asarray(bbpd.LOAD)},
         "feedthrough": {"reset": np.asarray(0.5e-15), "pair": np.asarray(0.0)},
         "leakage": np.asarray(1e-6),
+        "reference_current": np.asarray(0.0),
     }
     return op
 
