@@ -1,7 +1,7 @@
 Bang-bang phase detector
 ========================
 
-The BBPD samples the reference edge with the oscillator clock. REF and CLK each pass through a two-inverter buffer to one gate of the input pair of a StrongARM latch clocked by CLK, so the latch compares two edges that have come through matched paths. A poly resistor in front of the CLK buffer gives its first inverter a ramp like the one that REF's 1 kohm source gives the REF buffer. Each latch output drives two inverters in series, and these set and reset an SR latch of two NAND2 gates, which holds the decision through the reset phase. Every transistor is an sg13_lv_nmos or sg13_lv_pmos of the kit, and the resistor is the kit's rppd. The sized netlist designs/bbpd/bbpd.spice is the one source of device sizes, for simulation and for the layout generator.
+The BBPD samples the reference edge with the oscillator clock. REF and CLK each pass through a two-inverter buffer to one gate of the input pair of a StrongARM latch clocked by CLK, so the latch compares two edges that have come through matched paths. A poly resistor in front of the CLK buffer gives its first inverter a ramp like the one that REF's 1 kohm source gives the REF buffer. Each latch output drives two inverters in series, and these set and reset an SR latch of two NAND2 gates, which holds the decision through the reset phase. Every transistor is an sg13_lv_nmos or sg13_lv_pmos of the kit, and the resistor is the kit's rppd. The netlist designs/bbpd/bbpd.spice is the one source of device sizes, for simulation and for the layout generator. Its sizes are parameters of the subcircuit, one finger count, finger width and L per functional group, with the signed-off sizes as defaults (doc/equations.rst, The BBPD).
 
 Ports
 -----
@@ -157,10 +157,60 @@ The resistor candidate was chosen. It has the buffer's sizes, it had the lowest 
 
 The hand check of the sampled level runs the static threshold at tt, where the level that the 50 and 30 ps runs give must agree with the balance level of the level testbench within a quarter of its distance from mid-supply (tests/test_frontend.py).
 
+Energy floor of the front-end forms
+-----------------------------------
+
+The block draws 218 to 227 fJ after extraction against 60 fJ. Before the tool sizes it, the energy equation (doc/equations.rst, The BBPD) gives the floor of each front-end form: its energy at the smallest legal sizes that still decide correctly with REF 5 ps either side of that form's own flip. Three forms were tried on the schematic:
+
+* buffered, today's two-inverter buffers on REF and CLK with the trim resistor;
+* one stage, a single inverter on each input (designs/bbpd/forms/one_stage.spice), with the pair's sides swapped so that EARLY keeps its meaning;
+* direct, REF on one side of the pair and a static reference on the other, two PMOS in series with their gates on VSS as in the first layout, with an NMOS gate capacitor (designs/bbpd/forms/direct.spice).
+
+designs/bbpd/forms.py types out the two form netlists from designs/bbpd/bbpd.spice. studies/energy/floor.py shrinks each form group by group, at each step finding the form's flip at tt and running the energy testbench about it, then finding the flip at ss_cold and ff_hot and running the clock-to-output testbench about it there. A step is kept only where every run gives its figures. Each group tries its minimum and one middle step, so a smaller size that this search did not try may also decide.
+
+The one-stage form does not decide at any size tried. Both pair gates fall below 20 mV within 50 ps of the clock edge, so the NMOS pair turns off while P and Q are still at 0.5 to 0.85 V, and OP and ON stay between 0.81 and 1.2 V through 450 ps for every skew from REF 198 ps early to 24 ps late (runs/one_stage_wave.csv). A single inverter needs a PMOS-input latch, which was not drawn.
+
+=====================  ==============================================  ==============================================
+                       buffered                                        direct
+=====================  ==============================================  ==============================================
+sizes (L 0.13 um)      one finger of 0.15 um everywhere, the tail      one finger of 0.15 um, the reset switches
+                       1 x 0.5 um, the trim kept at 0.5 x 1.935 um     0.3 um, the reference 0.15 um with L 0.2 and
+                                                                       1.0 um, its capacitor 0.15 x 0.13 um
+flip at tt, ss_cold,   -5.87, -8.53, -3.09 ps                          +0.12, +6.73, -5.68 ps
+ff_hot
+energy at tt,          27.40 fJ (3.70 fJ of it the clock's)            26.56 fJ (2.70 fJ)
+testbench
+energy at tt,          26.13 fJ (-4.6%)                                26.99 fJ (+1.6%)
+equation
+clock-to-output,       291 / 297 ps at ss_cold, 194 / 198 ps at        303 / 300 ps at ss_cold, 213 / 211 ps at
+early / late           ff_hot                                          ff_hot
+=====================  ==============================================  ==============================================
+
+The tail of the buffered form stays at 0.5 um, because at 0.15 um the latch was still undecided at ss_cold. The reset switches of the direct form stay at 0.3 um, because at 0.15 um no flip was found at ss_cold. The direct form's reference was trimmed to a flip of +0.12 ps at tt by its upper PMOS's length. Its flip then spreads over 12.4 ps across the three corners, against 5.4 ps for the buffered form, because a static threshold only moves the aperture.
+
+On the schematic both forms sit near 27 fJ, and the SR latch with its 5 fF loads takes a third of it (9.0 fJ by a split of the stages' supplies, runs/energy_floor_split.csv). With wiring they do not. The equation's wiring term for other sizes is the line fitted to the extracted BBPD, 1.13 fF a net plus 0.86 fF a device terminal (doc/equations.rst, Wiring from the extraction). With it the floors at tt are:
+
+==========================  ==========  ==========  =========  ============  ======
+form, wiring                energy      front end   StrongARM  output stage  clock
+==========================  ==========  ==========  =========  ============  ======
+buffered, none              26.1 fJ     5.1 fJ      6.9 fJ     11.3 fJ       2.9 fJ
+buffered, fitted line       122.1 fJ    31.7 fJ     38.5 fJ    34.6 fJ       17.2 fJ
+buffered, half the line     74.2 fJ     18.5 fJ     22.7 fJ    23.0 fJ       10.1 fJ
+buffered, a quarter         50.2 fJ     11.8 fJ     14.8 fJ    17.1 fJ       6.5 fJ
+direct, none                27.0 fJ     5.6 fJ      7.5 fJ     11.3 fJ       2.6 fJ
+direct, fitted line         89.8 fJ     5.6 fJ      39.2 fJ    34.6 fJ       10.4 fJ
+direct, half the line       58.4 fJ     5.6 fJ      23.4 fJ    23.0 fJ       6.5 fJ
+direct, a quarter           42.7 fJ     5.6 fJ      15.5 fJ    17.1 fJ       4.6 fJ
+==========================  ==========  ==========  =========  ============  ======
+
+The StrongARM column holds P, Q, the tail, OP and ON with their dips, the latch's inverter term and the feed-through into the drains held by the reset switches. The front end holds the buffers' nets and short-circuit terms or the direct form's reference current (5.6 fJ). The output stage holds the two inverters, the SR latch, its stack node and the 5 fF loads. The figures come from ``python studies/energy/floor_equation.py`` on commit 9640e54 (runs/energy_floor_equation.csv, also at ss_cold and ff_hot, where they lie within 1.5 fJ of tt), and the sizes and testbench figures from ``python studies/energy/floor.py --workers 2`` on commit b8a90f3 with changes to documents only uncommitted (runs/energy_floor.csv, 598 CPU s).
+
+No form's floor is below 60 fJ with the wiring of the present layout: 122.1 fJ for the buffered form and 89.8 fJ for the direct one, and the one-stage form does not decide. Every number above is the smallest the search found, and every one exceeds the limit by 1.5 to 2 times once wired like today's layout. The direct form reaches 58.4 fJ only with half the wiring line, and the buffered form needs about a quarter, so the layout's wiring per net, not the devices, decides whether the limit is reachable. The direct form also pays for its lower energy with a flip that moves by 12.4 ps over the corners, which the offset rows do not allow, and both forms at their floors take 190 to 300 ps from clock to output against 150 ps. The specification's limits stay. The timing equations of the next part map each form's energy against its clock-to-output and flip over the corners.
+
 Layout
 ------
 
-layout/bbpd.py draws the block in one top cell from the kit's SG13_dev PCells and reads every W, L and ng, and the resistor's W and L, from the netlist. It stops with an error on a finger width outside the drawable set 0.15, 0.2, 0.3, 0.5, 1.0 and 2.0 um, and on a resistor below the PCell's 0.5 um. Rows are mirrored about the vertical axis, so the two buffers, their nets (REF and CLKR, REFB and CLKB, REFG and VREF), P and Q, OP and ON and the output nets are drawn as mirror images, and the CLK trunk runs on the axis, equidistant from both halves. The input pair is a cross-quad of two-finger units in two rows, XM1A and XM2A above XM2B and XM1B, with the tail switch on the axis between the lower two and a dummy at each end of both rows. Every matched row has a dummy at each end, with gate, drain and source on its rail, so LVS drops it. A closed ptap guard ring surrounds the input pair, the tail and the latch NMOS, and every PMOS sits in one n-well with a 1 um ntap. The NMOS of the buffers sit below the ring, the PMOS between the ring and the latch PMOS, and the resistor lies in a row of its own at the bottom, with its CLK end under the clock trunk. Every port is labelled on metal in the top cell. `make layout` writes build/gds/bbpd.gds, 11.07 x 25.84 um (286.0 um2).
+layout/bbpd.py draws the block in one top cell from the kit's SG13_dev PCells and reads every W, L and ng, and the resistor's W and L, from the netlist, evaluating each instance's expressions with the subcircuit's defaults. It stops with an error on a finger width outside the drawable set 0.15, 0.2, 0.3, 0.5, 1.0 and 2.0 um, and on a resistor below the PCell's 0.5 um. Rows are mirrored about the vertical axis, so the two buffers, their nets (REF and CLKR, REFB and CLKB, REFG and VREF), P and Q, OP and ON and the output nets are drawn as mirror images, and the CLK trunk runs on the axis, equidistant from both halves. The input pair is a cross-quad of two-finger units in two rows, XM1A and XM2A above XM2B and XM1B, with the tail switch on the axis between the lower two and a dummy at each end of both rows. Every matched row has a dummy at each end, with gate, drain and source on its rail, so LVS drops it. A closed ptap guard ring surrounds the input pair, the tail and the latch NMOS, and every PMOS sits in one n-well with a 1 um ntap. The NMOS of the buffers sit below the ring, the PMOS between the ring and the latch PMOS, and the resistor lies in a row of its own at the bottom, with its CLK end under the clock trunk. Every port is labelled on metal in the top cell. `make layout` writes build/gds/bbpd.gds, 11.07 x 25.84 um (286.0 um2).
 
 Where a pair of mirrored nets must cross, as REFG and VREF do in the lower pair row, the two wires take two Metal2 levels, so their extracted capacitance is not exactly equal. `make gatenet` extracts the block with `signoff extract` and compares, for REFG and VREF and for REFB and CLKB, the total wiring capacitance of each net and its coupling to CLK (enatune/gatenet.py). A schematic run of the two buffers gave a sensitivity of 2.84 ps per fF on a gate net and 7.0 ps per fF on REFB or CLKB at ss_hot, the worst corner (runs not recorded). With 0.1 ps allowed to each pair, the bounds are 35.2 aF and 14.3 aF. On the current layout the totals differ by 49.8 aF on the gate nets (7.59 against 7.64 fF) and by 19.9 aF on REFB and CLKB, worth about 0.14 ps each, so both rows miss and stand in signoff/pending (enatune:gatenet). The coupling to CLK is equal within 1.1 aF. On the gate nets most of the difference is the crossing in the lower pair row, where REFG couples 51 aF less to P than VREF does to Q. On REFB and CLKB it is the coupling to the first inverter's input, because the CLKR trunk runs down to the resistor and REF's does not. A mirror-image dummy resistor on REF would remove the second part, and is not drawn.
 
