@@ -6,6 +6,7 @@ Each candidate's flip is found first with the offset search, and the energy test
 wrongly in one of the two cycles (design review R17).
 """
 
+import json
 import math
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -104,14 +105,65 @@ def candidate_flip(target):
     raise FlipError("; ".join(failures))
 
 
+# what a candidate's figures depend on besides its netlist and corner
+RECORD_INPUTS = (
+    ROOT / "benches" / "offset.sp", ENERGY_BENCH, ROOT / "benches" / "kickback.sp", ROOT / "benches" / "level.sp", AREA_BENCH,
+    Path(__file__), Path(offset.__file__), Path(offset.__file__).with_name("search.py"), Path(kickback.__file__),
+    Path(kickback.__file__).with_name("level.py"), Path(spice.__file__), Path(kit.__file__),
+)
+
+
 def simulate_one(tag, sizes, corner, root):
     """Flip, energy, kickback and area of one candidate at one corner, each run in its own folder
-    under root/tag. A failed search or testbench raises VerifyError with the candidate named."""
+    under root/tag. A failed search or testbench raises VerifyError with the candidate named.
+
+    The outcome is recorded in the folder under a digest of the netlist, corner, testbenches and
+    code, so that a study stopped part way goes on from where it was."""
     folder = Path(root) / tag
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "bbpd.spice"
-    netlist.write_text(bbpd.sized_netlist(NETLIST, sizes))
+    text = bbpd.sized_netlist(NETLIST, sizes)
     where = settings(corner)
+    key = command.digest(text, corner["name"], sorted(where.items()), *RECORD_INPUTS)
+    record = folder / "outcome.json"
+    known = read_outcome(record, key)
+    if known is not None:
+        if "error" in known:
+            raise VerifyError(known["error"])
+        return known["figures"]
+    netlist.write_text(text)
+    try:
+        figures = measure_one(tag, netlist, corner, where, folder)
+    except VerifyError as error:
+        write_outcome(record, {"key": key, "error": str(error)})
+        raise
+    write_outcome(record, {"key": key, "figures": figures})
+    return figures
+
+
+def read_outcome(path, key):
+    """A recorded outcome with this key, or None; a record that cannot be read is run again."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(record, dict) or record.get("key") != key:
+        return None
+    if isinstance(record.get("error"), str):
+        return record
+    figures = record.get("figures")
+    if isinstance(figures, dict) and all(isinstance(value, (int, float)) and math.isfinite(value) for value in figures.values()):
+        return record
+    return None
+
+
+def write_outcome(path, record):
+    temporary = Path(path).with_suffix(".part")
+    temporary.write_text(json.dumps(record, indent=1) + "\n")
+    temporary.replace(path)
+
+
+def measure_one(tag, netlist, corner, where, folder):
     try:
         target = command.Target(netlist=netlist, folder=folder / "offset", corner=where, label=corner["name"], conditions=where)
         flip = candidate_flip(target)

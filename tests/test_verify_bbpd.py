@@ -263,3 +263,47 @@ def test_missing_energy_figure_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(verify_bbpd.spice, "run_deck", run_deck)
     with pytest.raises(VerifyError, match="energy_fj"):
         verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
+
+
+# recorded outcomes
+
+def test_recorded_outcome_is_reused_and_a_changed_netlist_runs_again(monkeypatch, tmp_path):
+    calls = []
+
+    def measure(tag, netlist, corner, where, folder):
+        calls.append(tag)
+        return {"flip_ps": -5.0, "energy_fj": 100.0}
+
+    monkeypatch.setattr(verify_bbpd, "measure_one", measure)
+    first = verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
+    again = verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
+    assert first == again and len(calls) == 1
+    verify_bbpd.simulate_one("stub", dict(SIGNED_OFF, ng_pair=3), TT, tmp_path)
+    assert len(calls) == 2
+
+
+def test_recorded_failure_fails_again(monkeypatch, tmp_path):
+    def measure(tag, netlist, corner, where, folder):
+        raise VerifyError("candidate stub at tt: no flip")
+
+    monkeypatch.setattr(verify_bbpd, "measure_one", measure)
+    for _ in range(2):
+        with pytest.raises(VerifyError, match="no flip"):
+            verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"key": "%s", "figures": {"energy_fj": "garbled"}}'])
+def test_garbled_record_runs_again(monkeypatch, tmp_path, text):
+    calls = []
+
+    def measure(tag, netlist, corner, where, folder):
+        calls.append(tag)
+        return {"energy_fj": 100.0}
+
+    monkeypatch.setattr(verify_bbpd, "measure_one", measure)
+    verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
+    record = tmp_path / "stub" / "outcome.json"
+    key = __import__("json").loads(record.read_text())["key"]
+    record.write_text(text.replace("%s", key))
+    verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
+    assert len(calls) == 2
