@@ -106,6 +106,19 @@ BBPD_LATIN_COLUMNS = ("size", "flip_ps") + tuple(f"{item.name}_{side}" for item 
 BBPD_SUMMARY_COLUMNS = ("metric", "unit", "sizes", "mean", "sigma", "mae", "mean_pct", "sigma_pct", "mae_pct", "past_5pct", "max_error_pct")
 
 
+def verdict_status(verdicts, block):
+    """Print each metric's verdict and return the exit status, which a miss listed in
+    signoff/pending as enatune:equations:BLOCK_METRIC leaves at 0."""
+    status = 0
+    for name, (passed, largest, where) in verdicts.items():
+        if passed:
+            print(f"{name}: within 5% at every profile (largest {largest:.2f}% at {where})")
+        else:
+            print(f"{name}: 5% missed, {largest:.2f}% at {where}")
+        status |= pending.verdict(f"enatune:equations:{block}_{name}", 0 if passed else 1)
+    return status
+
+
 def command_verify(arguments):
     arguments.report = arguments.report or ROOT / "runs" / f"verify_{arguments.block}.csv"
     arguments.generalisation = arguments.generalisation or REPORTS / f"generalisation_{arguments.block}.csv"
@@ -137,13 +150,7 @@ def command_verify(arguments):
         )
     print(f"  report {arguments.report} ({time.time() - start:.0f} s)")
 
-    status = 0
-    for name, (passed, largest, profile) in verdicts.items():
-        if passed:
-            print(f"{name}: within 5% at every profile (largest {largest:.2f}% at {profile})")
-        else:
-            print(f"{name}: 5% missed, {largest:.2f}% at {profile}")
-        status |= pending.verdict(f"enatune:equations:ota_{name}", 0 if passed else 1)
+    status = verdict_status(verdicts, "ota")
 
     # generalisation
     if arguments.sizes:
@@ -193,13 +200,7 @@ def command_verify_bbpd(arguments):
         )
     print(f"  report {report_path} ({time.time() - start:.0f} s)")
 
-    status = 0
-    for name, (passed, largest, where) in verdicts.items():
-        if passed:
-            print(f"{name}: within 5% at every profile (largest {largest:.2f}% at {where})")
-        else:
-            print(f"{name}: 5% missed, {largest:.2f}% at {where}")
-        status |= pending.verdict(f"enatune:equations:bbpd_{name}", 0 if passed else 1)
+    status = verdict_status(verdicts, "bbpd")
 
     # generalisation
     if arguments.sizes:

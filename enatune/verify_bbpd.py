@@ -88,13 +88,15 @@ def settings(corner):
     return {"process": corner["process"], "temp": float(corner["temp"]), "vdd": float(corner["vdd"])}
 
 
-def candidate_flip(target):
+def candidate_flip(target, vref_start=offset.VREF_START):
     """The candidate's own flip at the pins (ps), the mean of the two histories, to FLIP_RESOLUTION.
-    Where the window about the pins' lead holds no flip, windows further out are tried in turn."""
+    Where the window about the pins' lead holds no flip, windows further out are tried in turn.
+    vref_start is the internal reference's level where the testbench starts (a static one's
+    settled level)."""
     failures = []
     for shift in FLIP_SHIFTS:
         try:
-            flips = offset.search(target, offset.BENCH, offset.VREF_START, offset.RUNS, offset.window(offset.SOURCE_LEAD_PS + shift),
+            flips = offset.search(target, offset.BENCH, vref_start, offset.RUNS, offset.window(offset.SOURCE_LEAD_PS + shift),
                                   resolution=FLIP_RESOLUTION)
         except FlipError as error:
             if "no flip between" not in str(error):

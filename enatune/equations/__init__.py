@@ -3,6 +3,8 @@ vectorised over candidates."""
 
 import numpy as np
 
+from enatune import netlist
+
 
 class EquationError(ValueError):
     """An equation given quantities that are missing, garbled or of the wrong sign."""
@@ -33,3 +35,18 @@ def quantity(op, device, name, positive=True):
 def parameter(values, name, positive=True):
     """A bench or size parameter as a float array, refused like a quantity."""
     return quantity({"bench": values}, "bench", name, positive=positive)
+
+
+def netlist_defaults(path, cell_name, names):
+    """The default sizes `names` on the .subckt line of `cell_name`, in um and whole fingers (ng_)."""
+    cell = netlist.read(path).subcircuits.get(cell_name)
+    if cell is None:
+        raise EquationError(f"{path} holds no subcircuit {cell_name}")
+    missing = [name for name in names if name not in cell.params]
+    if missing:
+        raise EquationError(f"{path}: {cell_name} gives no default for {', '.join(missing)}")
+    sizes = {}
+    for name in names:
+        value = netlist.value(cell.params[name], {}, f"{path}:{cell.line}")
+        sizes[name] = int(round(value)) if name.startswith("ng_") else round(value * 1e6, 6)
+    return sizes

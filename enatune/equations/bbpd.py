@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from enatune import kit, netlist
-from enatune.equations import EquationError, parameter, quantity
+from enatune.equations import EquationError, netlist_defaults, parameter, quantity
 
 CELL = "bbpd"
 
@@ -134,17 +134,7 @@ def circuit(sizes, devices=None):
 
 def netlist_sizes(path):
     """The default sizes on the .subckt line of the BBPD's netlist, in um and whole fingers."""
-    cell = netlist.read(path).subcircuits.get(CELL)
-    if cell is None:
-        raise EquationError(f"{path} holds no subcircuit {CELL}")
-    missing = [name for name in SIZES if name not in cell.params]
-    if missing:
-        raise EquationError(f"{path}: {CELL} gives no default for {', '.join(missing)}")
-    sizes = {}
-    for name in SIZES:
-        value = netlist.value(cell.params[name], {}, f"{path}:{cell.line}")
-        sizes[name] = int(round(value)) if name.startswith("ng_") else round(value * 1e6, 6)
-    return sizes
+    return netlist_defaults(path, CELL, SIZES)
 
 
 def sized_netlist(path, sizes):

@@ -10,8 +10,8 @@ import math
 
 import numpy as np
 
-from enatune import kit, lut, netlist
-from enatune.equations import EquationError, parameter, quantity
+from enatune import kit, lut
+from enatune.equations import EquationError, netlist_defaults, parameter, quantity
 
 DEVICES = {
     "m0": (kit.NMOS, "pair", "ng_pair"),
@@ -282,17 +282,7 @@ def area_um2(op):
 
 def netlist_sizes(path):
     """The default sizes on the .subckt line of the OTA's netlist, in um and whole fingers."""
-    cell = netlist.read(path).subcircuits.get("ota2s")
-    if cell is None:
-        raise EquationError(f"{path} holds no subcircuit ota2s")
-    missing = [name for name in SIZES if name not in cell.params]
-    if missing:
-        raise EquationError(f"{path}: ota2s gives no default for {', '.join(missing)}")
-    sizes = {}
-    for name in SIZES:
-        value = netlist.value(cell.params[name], {}, f"{path}:{cell.line}")
-        sizes[name] = int(round(value)) if name.startswith("ng_") else round(value * 1e6, 6)
-    return sizes
+    return netlist_defaults(path, "ota2s", SIZES)
 
 
 # bias guesses for sizing, |VDS| and VSB in V; the operating point is solved afterwards

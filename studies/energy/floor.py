@@ -164,19 +164,7 @@ def own_flip(target, static):
     the settle run instead of 0 V."""
     if not static:
         return verify_bbpd.candidate_flip(target)
-    start = offset.settled_reference(target, offset.SETTLE)
-    failures = []
-    for shift in verify_bbpd.FLIP_SHIFTS:
-        try:
-            flips = offset.search(target, offset.BENCH, start, offset.RUNS, offset.window(offset.SOURCE_LEAD_PS + shift),
-                                  resolution=verify_bbpd.FLIP_RESOLUTION)
-        except FlipError as error:
-            if "no flip between" not in str(error):
-                raise
-            failures.append(str(error))
-            continue
-        return sum(flip.at_flip("pin_skew_ps") for flip in flips.values()) / len(flips)
-    raise FlipError("; ".join(failures))
+    return verify_bbpd.candidate_flip(target, offset.settled_reference(target, offset.SETTLE))
 
 
 def flip_at(netlist, folder, corner, static, outcome):
