@@ -335,34 +335,19 @@ def test_unknown_instance_fails(tmp_path):
     fails(generate(netlist, output), output, "no place in the layout: XM11")
 
 
-def test_garbled_width_fails(tmp_path):
+@pytest.mark.parametrize("name, edit, words", [
+    ("garbled", lambda text: with_params(text, "XM4", w="1.2.3u"), ("XM4", "cannot read value '1.2.3u'")),
+    ("garbled_expression", lambda text: with_params(text, "XM4", w="{ng_latchn*}"), ("XM4", "cannot read value 'ng_latchn*'")),
+    ("undefined", lambda text: with_params(text, "XM4", w="{ng_latchn*fw_latch}"),
+     ("XM4", "parameter fw_latch in 'ng_latchn*fw_latch' is not defined")),
+    ("undefined_default", lambda text: with_defaults(text, fw_pair="{fw_unit/2}"),
+     (".subckt bbpd", "parameter fw_unit in 'fw_unit/2' is not defined")),
+    ("zero", lambda text: with_params(text, "XM4", w="{fw_latchn/(ng_latchn-1)}"), ("XM4", "cannot be evaluated")),
+])
+def test_size_that_cannot_be_read_fails(tmp_path, name, edit, words):
     output = tmp_path / "bbpd.gds"
-    netlist = variant(tmp_path, "garbled", lambda text: with_params(text, "XM4", w="1.2.3u"))
-    fails(generate(netlist, output), output, "XM4", "cannot read value '1.2.3u'")
-
-
-def test_garbled_expression_fails(tmp_path):
-    output = tmp_path / "bbpd.gds"
-    netlist = variant(tmp_path, "garbled_expression", lambda text: with_params(text, "XM4", w="{ng_latchn*}"))
-    fails(generate(netlist, output), output, "XM4", "cannot read value 'ng_latchn*'")
-
-
-def test_expression_with_an_undefined_parameter_fails(tmp_path):
-    output = tmp_path / "bbpd.gds"
-    netlist = variant(tmp_path, "undefined", lambda text: with_params(text, "XM4", w="{ng_latchn*fw_latch}"))
-    fails(generate(netlist, output), output, "XM4", "parameter fw_latch in 'ng_latchn*fw_latch' is not defined")
-
-
-def test_default_with_an_undefined_parameter_fails(tmp_path):
-    output = tmp_path / "bbpd.gds"
-    netlist = variant(tmp_path, "undefined_default", lambda text: with_defaults(text, fw_pair="{fw_unit/2}"))
-    fails(generate(netlist, output), output, ".subckt bbpd", "parameter fw_unit in 'fw_unit/2' is not defined")
-
-
-def test_expression_that_divides_by_zero_fails(tmp_path):
-    output = tmp_path / "bbpd.gds"
-    netlist = variant(tmp_path, "zero", lambda text: with_params(text, "XM4", w="{fw_latchn/(ng_latchn-1)}"))
-    fails(generate(netlist, output), output, "XM4", "cannot be evaluated")
+    netlist = variant(tmp_path, name, edit)
+    fails(generate(netlist, output), output, *words)
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
