@@ -228,3 +228,20 @@ def test_fit_needs_three_nets_and_two_counts():
         energy_nets.fit_wiring({"A": 1.0, "B": 2.0, "C": 3.0}, {"A": 2, "B": 2, "C": 2})
     with pytest.raises(EnergyNetsError, match="no terminal count for C"):
         energy_nets.fit_wiring({"A": 1.0, "B": 2.0, "C": 3.0}, {"A": 1, "B": 2})
+
+
+def test_energy_sum_over_two_inverters_against_a_hand_count(monkeypatch):
+    # IN is charged by its source and left out; MID carries 5 fF to the rails, 0.375 fF coupled and
+    # 2.5 fF of devices, OUT 4, 0.25 and 1 fF; both swing 1.2 V once a decision
+    monkeypatch.setattr(energy_nets, "NETS", NETS)
+    monkeypatch.setattr(energy_nets, "CHARGED_BY", {"IN": "reference"})
+    extraction = energy_nets.read_extracted(INVERTERS, NETS)
+    devices = {"IN": (1.0, 1.0, 0.0, 0.0), "MID": (2.0, 2.0, 0.5, 0.5), "OUT": (0.0, 0.0, 1.0, 1.0)}
+    wave = energy_nets.Waveform(low=0.0, high=1.2, rising=16, bottom=0.0, top=1.2)
+    waveforms = {net: wave for net in NETS}
+    rows = energy_nets.rows_of(extraction, devices, waveforms, {}, 16, 3.0, {"short circuit MID": 1.0})
+    energy = {row["net"]: row["energy_fj"] for row in rows}
+    assert energy["MID"] == pytest.approx(7.875 * 1.44)
+    assert energy["OUT"] == pytest.approx(5.25 * 1.44)
+    assert energy["net charge"] == pytest.approx(7.875 * 1.44 + 5.25 * 1.44 + 3.0)
+    assert energy["total"] == pytest.approx(7.875 * 1.44 + 5.25 * 1.44 + 3.0 + 1.0)
