@@ -310,21 +310,18 @@ def terminal_charges(c, nets, tables, junctions, corner, vdd, levels, devices):
             table = tables[kind]
             length, finger = c[f"l_{device}"], c[f"fw_{device}"] + 0 * vdd
             width, fingers = c[f"w_{device}"], c[f"ng_{device}"]
-            mean = {}
+            mean = {terminal: 0.0 for terminal in touched}
             for snapshot in (low_name, high_name):
                 vgs, vds, vsb, drain_is_d = device_state(kind, terminals, snapshot, vdd, levels)
                 values = table.at_vgs(length, finger, np.clip(vgs, 0, table.vgs[-1]), np.clip(vds, table.vds[0], table.vds[-1]), np.clip(vsb, 0, table.vsb[-1]))
+                total_of = {name: values[name] * width + values[f"{name}_fixed"] for name in ("cgg", "cdd", "cgs")}
                 for terminal in touched:
                     if terminal == "g":
-                        name = "cgg"
+                        value = total_of["cgg"]
                     else:
                         acts_as_drain = drain_is_d if terminal == "d" else ~drain_is_d
-                        name = np.where(acts_as_drain, 1, 0)
-                    if terminal == "g":
-                        value = values["cgg"] * width + values["cgg_fixed"]
-                    else:
-                        value = np.where(name == 1, values["cdd"] * width + values["cdd_fixed"], values["cgs"] * width + values["cgs_fixed"])
-                    mean[terminal] = mean.get(terminal, 0) + value / 2
+                        value = np.where(acts_as_drain, total_of["cdd"], total_of["cgs"])
+                    mean[terminal] = mean[terminal] + value / 2
             for terminal in touched:
                 total = total + mean[terminal] * swing
                 if terminal != "g":
@@ -389,6 +386,8 @@ STAGE_OF = {
 }
 LOAD = 5e-15
 PERIOD = 1e-9
+# a device whose |VGS| in a snapshot is below this is held off, in V
+OFF_VGS = 1e-3
 
 
 def read_wiring(path):
@@ -513,7 +512,7 @@ def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctio
                 continue
             kind = kind_of(device)
             vgs, vds, vsb, _ = device_state(kind, terminals, snapshot, supply, levels)
-            off = (vgs < 0.5 * supply * 1e-3 + 1e-9) & (vds > 0.9 * supply)
+            off = (vgs < OFF_VGS) & (vds > 0.9 * supply)
             if not np.any(off):
                 continue
             table = tables[kind]
@@ -590,7 +589,7 @@ def net_energies(op):
     return energies
 
 
-# inverter stages: group, the net each drives on the REF or first side, its input ramp's source
+# groups that are inverter stages, with a short-circuit term each
 INVERTER_STAGES = ("buffer1", "buffer2", "inverter1", "inverter2")
 # the specification's input edges, 0-100%
 REF_RAMP = 83.333e-12
@@ -636,7 +635,8 @@ def short_circuit_energies(op):
 
     # the latch output rises through a reset switch and falls through the latch NMOS, the input
     # device and the tail in series
-    capacitance = loads["inverter1"] * 0 + (op["net"]["op"]["charge"] + op["net"]["op"]["wiring"] * op["net"]["op"]["swing"]) / op["net"]["op"]["swing"]
+    latch_node = op["net"]["op"]
+    capacitance = (latch_node["charge"] + latch_node["wiring"] * latch_node["swing"]) / latch_node["swing"]
     rising = capacitance * vdd / on["reset"]
     falling = capacitance * vdd * (1 / on["latchn"] + 1 / (2 * on["pair"]) + 1 / on["tail"])
     rise = switching.switching_energy(op["stage"]["inverter1"], rising, loads["inverter1"], vdd)
@@ -658,7 +658,10 @@ def energy_fj(op):
 
 def area_um2(op):
     c = op["sizes"]
-    return sum(c[f"w_{device}"] * c[f"l_{device}"] for device in DEVICES)
+    devices = [name[2:] for name in c if name.startswith("w_x")]
+    if not devices:
+        raise EquationError("the operating point holds no device sizes")
+    return sum(c[f"w_{device}"] * c[f"l_{device}"] for device in devices)
 
 
 def kickback_parts(op):
