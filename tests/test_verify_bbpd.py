@@ -307,3 +307,17 @@ def test_garbled_record_runs_again(monkeypatch, tmp_path, text):
     record.write_text(text.replace("%s", key))
     verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
     assert len(calls) == 2
+
+
+def test_size_outside_the_tables_fails():
+    from enatune.lut import LutError
+
+    with pytest.raises(LutError, match="finger width 0.7 um is not in table"):
+        bbpd.operating_point(dict(SIGNED_OFF, fw_pair=0.7), ("tt", 27.0))
+
+
+def test_unknown_corner_fails():
+    from enatune.lut import LutError
+
+    with pytest.raises(LutError, match="process corner nokit"):
+        bbpd.operating_point(SIGNED_OFF, ("nokit", 27.0))
