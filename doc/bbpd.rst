@@ -217,7 +217,7 @@ Where a pair of mirrored nets must cross, as REFG and VREF do in the lower pair 
 Sign-off
 --------
 
-`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist, with wire resistance (`parasitics = "rc"`), at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on commit 188247d with the machine otherwise idle (8 cores, 273 s wall and 1,911 CPU seconds, Run time below). The offset rows give the figures of the run on commit a31c08f to within 0.06 ps, and the other rows within 0.41 ps, 0.04% and 3.2% (Run time). Every row that fails stands in signoff/pending with its figure.
+`signoff run signoff/bbpd.toml` judges the layout (drc, lvs, pex) and every row of the specification on the extracted netlist, with wire resistance (`parasitics = "rc"`), at the seven corners and over 40 mismatch samples where a row asks for them. Only a last line of SIGNOFF PASS means the block is signed off. The figures below come from that run on commit 188247d with the machine otherwise idle (8 cores, 273 s wall and 1,911 CPU seconds, Run time below). The offset rows give the figures of the run on commit a31c08f to within 0.06 ps, and the other rows within 0.41 ps, 0.04% and 3.2% (Run time). Every row that fails stands in signoff/pending with its figure. After the netlist took its sizes as parameters, the signoff run inside CI on commit 8266a94 gave the same figures (energy 218.28 to 227.07 fJ, clock-to-output 369.15 to 646.36 ps, area 286.05 um2) with LVS and the faults passing.
 
 ================================  ==========  =============================================================  ==========
 row                               limit       after extraction                                               status
@@ -244,7 +244,7 @@ At the five corners where the search closes, the trimmed front end holds the nom
 Run time
 ~~~~~~~~
 
-The table gives each testbench's runs and their CPU seconds in the signoff run of commit a31c08f and in that of commit 188247d, as before / after, on one 8-core machine that was otherwise idle. A run's seconds are the modification time of its log less that of its deck, read from the run folders by studies/timing/bench_times.py. With one ngspice process to a core they stand for the run's CPU seconds. By /usr/bin/time the whole run took 3,267 CPU seconds (441 s wall) before and 1,911 (273 s) after, 58% of the first. A second pair, run later on the same machine with commit 5cf3040 (the same testbenches as 188247d), took 2,925 and 1,922 CPU seconds, 66%, so the same run's CPU seconds differ by up to 10% between runs here. The signoff run inside CI on 8 cores took 2,221 CPU seconds on commit 5cf3040. The architecture's budget is two thirds of the first figure on the same machine, because the same run took 6,128 CPU seconds on another machine. CI pinned to two cores took 1,528 s in all on a fresh clone of commit 86a64c3, of which the signoff run took 1,018 s (runs/ci_timing.csv).
+The table gives each testbench's runs and their CPU seconds in the signoff run of commit a31c08f and in that of commit 188247d, as before / after, on one 8-core machine that was otherwise idle. A run's seconds are the modification time of its log less that of its deck, read from the run folders by studies/timing/bench_times.py. With one ngspice process to a core they stand for the run's CPU seconds. By /usr/bin/time the whole run took 3,267 CPU seconds (441 s wall) before and 1,911 (273 s) after, 58% of the first. A second pair, run later on the same machine with commit 5cf3040 (the same testbenches as 188247d), took 2,925 and 1,922 CPU seconds, 66%, so the same run's CPU seconds differ by up to 10% between runs here. The signoff run inside CI on 8 cores took 2,221 CPU seconds on commit 5cf3040. The architecture's budget is two thirds of the first figure on the same machine, because the same run took 6,128 CPU seconds on another machine. CI pinned to two cores took 1,528 s in all on a fresh clone of commit 86a64c3, of which the signoff run took 1,018 s (runs/ci_timing.csv). On commit 8266a94, with the BBPD's equation check added, it took 2,238 s and 3,922 CPU seconds, of which the equation check took 390 s and 584 CPU seconds and the signoff run 1,135 s and 2,218 CPU seconds, while the other six cores ran the 1,000-size study.
 
 ==================  ======  =============  =============  ===============
 testbench           points  runs a point   CPU s a run    CPU s in all

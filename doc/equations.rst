@@ -361,7 +361,7 @@ The kickback column is the larger excursion in magnitude, and at every profile t
 Generalisation
 ~~~~~~~~~~~~~~
 
-``enatune verify bbpd --sizes N`` draws 3 N sizes by Latin hypercube (seed 7) over each group's finger count (buffers, latch, reset and output inverters 1 to 3, tail 1 to 6, pair 1 to 4, SR latch 1 to 2), finger widths of 0.3, 0.5, 1 and 2 um (an inverter's PMOS at least as wide as its NMOS), L of 0.13, 0.18 and 0.25 um (the pair and latch 0.13 and 0.18 um) and a trim length of 1 to 3 um. It runs them in order until N have given every figure at tt, and lists the others with the reason. About half do not decide at 1 GHz: the flip lies outside every window, the latch is still undecided at the search's read, a forced decision does not take, or the energy testbench decides wrongly about the flip. CI runs 20 sizes and ``make study-bbpd`` 1,000. The residual is the equation less the testbench value.
+``enatune verify bbpd --sizes N`` draws 3 N sizes by Latin hypercube (seed 7) over each group's finger count (buffers, latch, reset and output inverters 1 to 3, tail 1 to 6, pair 1 to 4, SR latch 1 to 2), finger widths of 0.3, 0.5, 1 and 2 um (an inverter's PMOS at least as wide as its NMOS), L of 0.13, 0.18 and 0.25 um (the pair and latch 0.13 and 0.18 um) and a trim length of 1 to 3 um. It runs them in order until N have given every figure at tt, and lists the others with the reason. About half do not decide at 1 GHz: the flip lies outside every window, the latch is still undecided at the search's read, a forced decision does not take, or the energy testbench decides wrongly about the flip. CI runs 20 sizes and ``make study-bbpd`` 1,000. The residual is the equation less the testbench value. In CI pinned to two cores on commit 8266a94 the whole check took 390 s and 584 CPU seconds (runs/ci_timing.csv), about twice the architecture's budget of about 300 CPU seconds a block, because 29 of the 49 sizes run gave no figure after a flip search and each kept size runs four testbenches. It stands in signoff/pending as enatune:equations_budget.
 
 With 20 sizes (``enatune verify bbpd --sizes 20`` on commit 2472d10, 49 sizes run, build/reports/generalisation_bbpd_summary.csv) the energy's mean residual was -0.91 fJ with a sigma of 10.8 fJ and an MAE of 8.6 fJ (3.2%), 4 of 20 past 5%. The kickback's MAE was 1.14 mV (21.8%), with 19 of 20 past 5%. The area was exact.
 
