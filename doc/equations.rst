@@ -268,7 +268,7 @@ Testbenches and the candidate's own flip
 #. The kickback testbench, whose REF level comes from the level search.
 #. benches/area.sp, which sums W L over the devices as ngspice reads them.
 
-A candidate whose search or testbench fails gives no figure, and the whole check fails at the profiles.
+A candidate whose search or testbench fails gives no figure. At the profiles that fails the whole check, and among the Latin-hypercube sizes it is listed with its reason and the next size is run (Generalisation). Each candidate's outcome is recorded in its folder under a digest of its netlist, corner, testbenches and code, so that a study that was stopped goes on from where it was.
 
 Profiles
 ~~~~~~~~
@@ -298,7 +298,7 @@ The terms beyond net charge are:
 * Feed-through of falling gates into drains that a conducting switch holds high: CLK through the four reset switches every cycle, and REFG and VREF through the input devices while P and Q are held in reset. Each gives cgd times VDD squared, cgd read over the gate's swing.
 * Leakage of every device held off with the whole supply across it, over one period.
 
-On the schematic at tt the signed-off sizes give 111.1 fJ against 115.4 fJ from the testbench. Splitting the supplies of the stages' PMOS devices (studies/energy/supply_split.py, a copy of the netlist with each stage on its own supply) showed where the terms belong. The reset switches of P and Q draw 19.8 fJ, of which the equation's net charge of P, Q and the tail gives 14.1 fJ and the feed-through 4.7 fJ. The losing latch PMOS draws 7.0 fJ while the winner falls, against a dip of 3.5 fJ and 2.2 fJ from its inverter term. The testbench's dip stays at 0.42 to 0.44 V at tt, ss_cold and ff_hot, while the equation takes one PMOS threshold, 0.42 V at tt and 0.29 V at ff_hot, so the equation reads low at ff_hot (scratch runs of the energy testbench with the latch minima measured, not recorded).
+On the schematic at tt the signed-off sizes give 111.1 fJ against 115.4 fJ from the testbench. Splitting the supplies of the stages' PMOS devices showed where the terms belong (studies/energy/supply_split.py, which puts each stage on its own supply in a copy of the netlist, with each reset switch and latch PMOS split further in scratch runs, not recorded). The reset switches of P and Q draw 19.8 fJ, of which the equation's net charge of P, Q and the tail gives 14.1 fJ and the feed-through 4.7 fJ. The losing latch PMOS draws 7.0 fJ while the winner falls, against a dip of 3.5 fJ and 2.2 fJ from its inverter term. The testbench's dip stays at 0.42 to 0.44 V at tt, ss_cold and ff_hot, while the equation takes one PMOS threshold, 0.42 V at tt and 0.29 V at ff_hot, so the equation reads low at ff_hot (scratch runs of the energy testbench with the latch minima measured, not recorded).
 
 Kickback
 ~~~~~~~~
