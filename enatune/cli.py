@@ -19,11 +19,12 @@ ROOT = Path(__file__).resolve().parent.parent
 REPORTS = ROOT / "build" / "reports"
 
 
-def commit():
-    """The checked-out commit, marked when the tree has changes."""
+def commit(excluded=()):
+    """The checked-out commit, marked when the tree has changes outside the `excluded` folders."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        paths = ["--", "."] + [f":!{folder}" for folder in excluded] if excluded else []
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", *paths], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown commit"
     return head + (" with changes" if changed else "")

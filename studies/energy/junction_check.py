@@ -6,13 +6,12 @@ usage: PYTHONPATH=. python studies/energy/junction_check.py > runs/junction_chec
 
 import csv
 import resource
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
-from enatune import junction, kit, spice
+from enatune import cli, junction, kit, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "bbpd.limits.toml"
@@ -20,12 +19,8 @@ CHECK_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     # the report itself is opened for writing before this runs, so runs/ is not counted
-    dirty = subprocess.run(
-        ["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!runs"], cwd=ROOT, capture_output=True, text=True, check=True
-    ).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
+    return cli.commit(excluded=("runs",))
 
 
 def main():

@@ -7,13 +7,12 @@ import argparse
 import csv
 import itertools
 import resource
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
-from enatune import spice, stagecheck
+from enatune import cli, spice, stagecheck
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "bbpd.limits.toml"
@@ -41,12 +40,8 @@ def grid():
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     # the report itself is opened for writing before this runs, so runs/ is not counted
-    dirty = subprocess.run(
-        ["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!runs"], cwd=ROOT, capture_output=True, text=True, check=True
-    ).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
+    return cli.commit(excluded=("runs",))
 
 
 def main():
