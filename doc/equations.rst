@@ -363,7 +363,22 @@ Generalisation
 
 ``enatune verify bbpd --sizes N`` draws 3 N sizes by Latin hypercube (seed 7) over each group's finger count (buffers, latch, reset and output inverters 1 to 3, tail 1 to 6, pair 1 to 4, SR latch 1 to 2), finger widths of 0.3, 0.5, 1 and 2 um (an inverter's PMOS at least as wide as its NMOS), L of 0.13, 0.18 and 0.25 um (the pair and latch 0.13 and 0.18 um) and a trim length of 1 to 3 um. It runs them in order until N have given every figure at tt, and lists the others with the reason. About half do not decide at 1 GHz: the flip lies outside every window, the latch is still undecided at the search's read, a forced decision does not take, or the energy testbench decides wrongly about the flip. CI runs 20 sizes and ``make study-bbpd`` 1,000. The residual is the equation less the testbench value. In CI pinned to two cores on commit 8266a94 the whole check took 390 s and 584 CPU seconds (runs/ci_timing.csv), about twice the architecture's budget of about 300 CPU seconds a block, because 29 of the 49 sizes run gave no figure after a flip search and each kept size runs four testbenches. It stands in signoff/pending as enatune:equations_budget.
 
-With 20 sizes (``enatune verify bbpd --sizes 20`` on commit 2472d10, 49 sizes run, build/reports/generalisation_bbpd_summary.csv) the energy's mean residual was -0.91 fJ with a sigma of 10.8 fJ and an MAE of 8.6 fJ (3.2%), 4 of 20 past 5%. The kickback's MAE was 1.14 mV (21.8%), with 19 of 20 past 5%. The area was exact.
+The table sets the 1,000-size run (``enatune verify bbpd --sizes 1000 --workers 8 --generalisation runs/generalisation_bbpd.csv`` on commit 0c4a9d8, the command of ``make study-bbpd`` with more workers, runs/generalisation_bbpd.csv and its summary) beside the E_dec row of the COMP-1 column of NEMESIS2.0, Table III. It kept 1,000 of the 1,879 sizes that it ran and took 3,149 s on 8 workers and 19,292 CPU seconds, on six cores while CI ran on the other two and on eight after. The testbench's energy of the kept sizes ranges from 105 to 576 fJ, and their kickback from 0.6 to 21.5 mV.
+
+================  ====  ====================================  ==============================  ===========================
+metric            unit  mean / sigma / MAE                    relative mean / sigma / MAE     past 5% (past 10%)
+================  ====  ====================================  ==============================  ===========================
+energy            fJ    4.46 / 15.0 / 11.7                    1.67 / 5.57 / 4.45%             346 (91) of 1,000
+kickback          mV    -0.79 / 2.09 / 1.28                   -10.2 / 27.4 / 22.2%            818 (679) of 1,000
+kickback down     mV    0.03 / 0.84 / 0.59                    0.80 / 21.4 / 16.5%             780 (604) of 1,000
+kickback up       mV    -1.12 / 2.81 / 1.67                   -14.8 / 40.0 / 32.7%            888 (792) of 1,000
+area              um2   0 / 0 / 0                             0 / 0 / 0                       0 of 1,000
+E_dec, COMP-1     fJ    14.22 / 6.47 / 15.57                  tolerance 10% relative
+================  ====  ====================================  ==============================  ===========================
+
+The energy equation generalises about as the paper's does in kind: its MAE of 11.7 fJ is 4.45% of the testbench's figure, with 91 sizes past the 10% tolerance of Table III, and its mean residual is positive where the profiles read low. The paper's comparator is another circuit in another process, so only the relative figures compare. The kickback equation does not generalise. Its larger excursion is 22% off on average and its falling-edge model 33%, because that model takes one pulse for a slew that starts as a step, and the sizes vary the pair and the reset switches whose triode coupling it reads at the tables' lowest VDS. Both stay in signoff/pending.
+
+With 20 sizes, as CI runs it (``enatune verify bbpd --sizes 20`` on commit 2472d10, 49 sizes run), the energy's MAE was 8.6 fJ (3.2%) with 4 of 20 past 5%, and the kickback's 1.14 mV (21.8%) with 19 of 20 past 5%.
 
 Wiring from the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
