@@ -346,17 +346,17 @@ Verification at the profiles
 
 The error and acceptance are those of the OTA (NEMESIS2.0 Eq. 5 and Eq. 6, 5% at every profile). The floors of Eq. 5 are 1 fJ, 0.5 mV and 0.01 um2, below every figure here. The figures come from ``enatune verify bbpd --sizes 20`` on commit 2472d10 (runs/verify_bbpd.csv), which CI runs.
 
-==============  =======  ========  ==========  =================  ===================  ===========
-profile         corner   flip      energy      kickback           kickback up          area
-==============  =======  ========  ==========  =================  ===================  ===========
-high_speed      tt       -3.32 ps  2.14%       5.88%              1.16%                0.00%
-balanced        tt       -5.73 ps  3.69%       1.42%              1.53%                0.00%
-balanced        ss_cold  -6.85 ps  1.95%       9.59%              5.03%                0.00%
-balanced        ff_hot   -4.48 ps  6.78%       3.02%              20.67%               0.00%
-low_energy      tt       -8.11 ps  2.40%       4.87%              4.87%                0.00%
-==============  =======  ========  ==========  =================  ===================  ===========
+==============  =======  ========  ==========  ==========  =============  ===========  ===========
+profile         corner   flip      energy      kickback    kickback down  kickback up  area
+==============  =======  ========  ==========  ==========  =============  ===========  ===========
+high_speed      tt       -3.32 ps  2.14%       5.88%       5.88%          1.16%        0.00%
+balanced        tt       -5.73 ps  3.69%       1.42%       1.42%          1.53%        0.00%
+balanced        ss_cold  -6.85 ps  1.95%       9.59%       9.59%          5.03%        0.00%
+balanced        ff_hot   -4.48 ps  6.78%       3.02%       2.30%          20.67%       0.00%
+low_energy      tt       -8.11 ps  2.40%       4.87%       1.00%          4.87%        0.00%
+==============  =======  ========  ==========  ==========  =============  ===========  ===========
 
-The kickback column is the larger excursion in magnitude, and at every profile the larger one is the downward one at the rising edge, whose errors equal it. The energy equation reads low at all five, by 6.78% at ff_hot, where the dip is too small and the buffers' crossing current reads low. The kickback equation misses at ss_cold and at the high-speed profile, and its falling edge at ff_hot. Energy and both kickback edges stand in signoff/pending (enatune:equations:bbpd_energy_fj, enatune:equations:bbpd_kickback_mv, _down_mv and _up_mv). Area is accepted.
+The kickback column is the larger excursion in magnitude, the specification's figure. It is the downward one at the rising edge at three profiles and the upward one at ff_hot and at the low-energy profile. The energy equation reads low at all five, by 6.78% at ff_hot, where the dip is too small and the buffers' crossing current reads low. The kickback equation misses at ss_cold and at the high-speed profile, and its falling edge at ff_hot. Energy and both kickback edges stand in signoff/pending (enatune:equations:bbpd_energy_fj, enatune:equations:bbpd_kickback_mv, _down_mv and _up_mv). Area is accepted.
 
 Generalisation
 ~~~~~~~~~~~~~~
