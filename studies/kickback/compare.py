@@ -11,7 +11,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from enatune import lut
+from enatune import cli, lut
 from enatune.equations import bbpd, kickback
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -55,6 +55,7 @@ def main():
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--tables", type=Path, default=lut.CACHE, help="folder of the built gm/ID tables")
     arguments = parser.parse_args()
+    tree = cli.commit(excluded=("runs",))
 
     FOLDER.mkdir(parents=True, exist_ok=True)
     defaults = bbpd.netlist_sizes(SCHEMATIC)
@@ -86,6 +87,7 @@ def main():
             "sign": "same" if signed * measured > 0 else "swapped",
         })
     with open(OUTPUT, "w", newline="") as handle:
+        handle.write(f"# command: python studies/kickback/compare.py --workers {arguments.workers} on commit {tree}\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
