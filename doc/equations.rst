@@ -190,7 +190,7 @@ Junction capacitance
 
 The kit's device subcircuits draw the drain and source diffusions from w, ng, z1 and z2, with one formula for odd and one for even finger counts, and PSP reports the junction capacitance as cjd and cjs. enatune/junction.py fits at each reverse bias C = k_A A + k_P P + k_W ng fw + k_N ng, with A and P the kit's area and perimeter of the diffusion. The last term carries the gate edge's width offset. The fit reads six geometries (0.15 um x 1, 2 um x 1, 0.5 um x 2, 1 um x 3, 0.3 um x 4, 2 um x 4) at 17 reverse biases from -0.2 to 1.4 V, one deck per device type and corner of signoff/bbpd.limits.toml, and is cached in build/junction under a digest of the kit's model files. The capacitance does not depend on L. ``junction.junction_charge(kind, finger_width, fingers, v_from, v_to, corner, side)`` integrates the fit between two reverse biases.
 
-``PYTHONPATH=. python studies/energy/junction_check.py`` on commit a783727 (runs/junction_check.csv) built the fit in a scratch folder with 14 decks in 2.0 CPU s. The worst fit residual was 8e-7 of the read capacitance. Against the trapezoid integral of direct .op reads on a 25 mV grid, at 0.7 um x 3, 1.3 um x 2, 0.45 um x 6 and 0.25 um x 5, both sides, swings from 0 V to 0.3, 0.6, 0.9 and 1.2 V, both device types and tt, ss_cold and ff_hot, the charge agreed within 0.006% (192 rows, 6 decks, 0.8 CPU s).
+``PYTHONPATH=. python studies/energy/junction_check.py`` on commit a0bcbe7 (runs/junction_check.csv) built the fit in a scratch folder with 14 decks in 2.4 CPU s. The worst fit residual was 8e-7 of the read capacitance. Against the trapezoid integral of direct .op reads on a 25 mV grid, at 0.7 um x 3, 1.3 um x 2, 0.45 um x 6 and 0.25 um x 5, both sides, swings from 0 V to 0.3, 0.6, 0.9 and 1.2 V, both device types and tt, ss_cold and ff_hot, the charge agreed within 0.006% (192 rows, 6 decks, 1.3 CPU s).
 
 Single-stage testbench
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -215,7 +215,7 @@ enatune/stagecheck.py refuses a run whose output is more than 1 mV from its rail
 Check against the testbench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``PYTHONPATH=. python studies/energy/stage_check.py --workers 3`` on commit b1cc933 (runs/stage_energy.csv) ran the testbench at tt on finger widths 0.3/0.5, 0.5/1, 1/2, 2/2, 0.3/2 and 2/0.3 um (NMOS/PMOS), 1 and 4 fingers, L of 0.13 and 0.25 um, ramps of 20, 50, 100 and 200 ps and loads of 0.5, 2, 5 and 12 fF (384 points), and 24 points each at ss_cold and ff_hot (L = 0.13 um). It took 88 s on 3 workers, 233 CPU s in ngspice and the pool's workers and 12 CPU s for the equations. The error is 100 abs(equation - testbench) / abs(testbench). The cycle is the sum of both edges. Light loads are 0.5 and 2 fF and heavy ones 5 and 12 fF, and slow ramps are 100 and 200 ps and fast ones 20 and 50 ps.
+``PYTHONPATH=. python studies/energy/stage_check.py --workers 4`` on commit a0bcbe7 (runs/stage_energy.csv) ran the testbench at tt on finger widths 0.3/0.5, 0.5/1, 1/2, 2/2, 0.3/2 and 2/0.3 um (NMOS/PMOS), 1 and 4 fingers, L of 0.13 and 0.25 um, ramps of 20, 50, 100 and 200 ps and loads of 0.5, 2, 5 and 12 fF (384 points), and 24 points each at ss_cold and ff_hot (L = 0.13 um). It took 75 s on 4 workers, 255 CPU s in ngspice and the pool's workers and 12 CPU s for the equations. The error is 100 abs(equation - testbench) / abs(testbench). The cycle is the sum of both edges. Light loads are 0.5 and 2 fF and heavy ones 5 and 12 fF, and slow ramps are 100 and 200 ps and fast ones 20 and 50 ps.
 
 =============  ==========  ======  =======================  =================  ==========  =======================
 corner, L      ramps       loads   charging edge, total     short-circuit      cycle       rising input, total
@@ -231,7 +231,7 @@ ss_cold        all         all     0.5                      2.0                0
 ff_hot         all         all     0.8                      1.6                2.1         44.5
 =============  ==========  ======  =======================  =================  ==========  =======================
 
-The total of the charging edge is within 4.2% at every point. On the 278 points where the short-circuit part is at least 30% of that edge, the cycle total misses 5% at 29, all at L = 0.25 um (four fingers at every ramp, one finger at 20 ps), by up to 10.2%. There the equation reads high on both edges, less so on slow ramps, and the equation's overshoot past a rail reaches 0.39 V. Before the body effect of the reverse conduction was added the worst was 13.9% (the same study on commit 345c459 with 1 ns windows, recorded in commit 609e500), so part of the gap is the overshoot, and the part that stays on 200 ps ramps (5.8% with four fingers) was not traced. The rising input's total is a small difference of the Miller, coupling and crossing charges, so its relative error is large where it nears zero (44.5% at ff_hot on 0.04 fJ). Its absolute error is at most 0.59 fJ, or 1.7% of the charging edge. The output's 10-90% times agree within 13%.
+The total of the charging edge is within 4.2% at every point. On the 278 points where the short-circuit part is at least 30% of that edge, the cycle total misses 5% at 29, all at L = 0.25 um (four fingers at every ramp, one finger at 20 ps), by up to 10.2%. There the equation reads high on both edges, less so on slow ramps, and the equation's overshoot past a rail reaches 0.39 V. Before the body effect of the reverse conduction was added the worst was 13.9% (the same study on commit 960e4ba with 1 ns windows, recorded in commit c7afa8b), so part of the gap is the overshoot, and the part that stays on 200 ps ramps (5.8% with four fingers) was not traced. The rising input's total is a small difference of the Miller, coupling and crossing charges, so its relative error is large where it nears zero (44.5% at ff_hot on 0.04 fJ). Its absolute error is at most 0.59 fJ, or 1.7% of the charging edge. The output's 10-90% times agree within 13%.
 
 tests/test_switching.py runs four of these points at tt (slow ramps and light loads, unequal strengths in both orders, one at L = 0.25 um with four fingers) against the 5% limit on both edges and the cycle, in 6 CPU s, and the junction check at tt.
 
@@ -313,7 +313,7 @@ where S_G is REFG's slew, I_pair the current that the pair couples into REFG (C_
 
 ``kickback.operating_point(sizes, corner, level)`` solves the states from the tables. REFB and REFG come from the inverters' transfer at the level that enatune.level finds, by bisection on their NMOS and PMOS currents. The tail's reset level is where the pair's gm times the half period equals the tail's capacitance, which is where a node charged in weak inversion stops. The fastest points of both edges are found by stepping the tail's charge, and that of the nodes that the reset switches charge, through the clock edge with the tables' currents. Junction capacitance is estimated from the kit's juncap parameters and the diffusions that its schematic subcircuit draws, with the corner's scale on the area and edge terms and without their temperature dependence.
 
-The table compares it with ``python -m enatune.kickback`` on sized copies of the netlist, one size changed at a time (``python studies/kickback/compare.py --tables /work/main/build/lut`` on commit c75a1ef, runs/kickback_equation.csv). The error is that of the larger excursion's magnitude.
+The table compares it with ``python -m enatune.kickback`` on sized copies of the netlist, one size changed at a time (``python studies/kickback/compare.py --workers 4`` on commit a0bcbe7, runs/kickback_equation.csv). The error is that of the larger excursion's magnitude.
 
 ==================  =======  ==========  ==========  ==========  ==========  =====  =======
 case                corner   bench down  equation    bench up    equation    error  sign
@@ -383,7 +383,7 @@ With 20 sizes, as CI runs it (``enatune verify bbpd --sizes 20`` on commit 2472d
 Wiring from the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-studies/energy/energy_nets.py reads the BBPD as ``signoff extract`` writes it and gives for every net its wiring capacitance (to the rails and coupled to other nets, over all the net's pieces), its device capacitance from PSP's .op values in reset and in evaluation, its swing and its rising transitions per decision from a transient of the energy testbench at tt, and its energy. ``python studies/energy/energy_nets.py`` on commit 4b685e0 (runs/bbpd_energy_nets.csv, 39 CPU s) gave 183.9 fJ of net charge against 220.9 fJ from the testbench, 16.8% short. With the energy equation's terms beyond net charge for the signed-off sizes and the extracted wiring (20.9 fJ in all: 9.1 fJ of stage short-circuit terms, 7.1 fJ of dips, 4.7 fJ of feed-through) the sum is 204.8 fJ, 7.3% below the testbench. The energy equation itself, with the same wiring, gives 226.9 fJ (2.7% above).
+studies/energy/energy_nets.py reads the BBPD as ``signoff extract`` writes it and gives for every net its wiring capacitance (to the rails and coupled to other nets, over all the net's pieces), its device capacitance from PSP's .op values in reset and in evaluation, its swing and its rising transitions per decision from a transient of the energy testbench at tt, and its energy. ``python studies/energy/energy_nets.py --workers 3`` on commit dd03a20 (runs/bbpd_energy_nets.csv, 48 CPU s) gave 183.9 fJ of net charge against 220.9 fJ from the testbench, 16.8% short. With the energy equation's terms beyond net charge for the signed-off sizes and the extracted wiring (20.9 fJ in all: 9.1 fJ of stage short-circuit terms, 7.1 fJ of dips, 4.7 fJ of feed-through) the sum is 204.8 fJ, 7.3% below the testbench. The energy equation itself, with the same wiring, gives 226.9 fJ (2.7% above).
 
 The stages that carry most of the energy are the latch (52.9 fJ, Q and P 13.8 and 13.2 fJ), the CLK buffer (39.9 fJ, VREF 18.2 fJ) and the REF buffer (37.9 fJ, REFG 16.9 fJ), then the SR latch with its loads (25.7 fJ), the output inverters (19.1 fJ) and CLK (16.6 fJ). Every busy net carries more coupling capacitance to other nets than wiring to the rails, and the wiring of a net is larger than its devices' capacitance on most nets.
 
