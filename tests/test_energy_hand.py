@@ -242,3 +242,13 @@ def test_load_change_after_the_search_past_the_skew_limit_gives_no_figure(tmp_pa
     figures = spice.parse_figures((tmp_path / "energy.log").read_text(), "energy.log")
     assert "decision_errors" not in figures
     assert "energy_fj" not in figures
+
+
+def test_skews_placed_about_a_centre(tmp_path):
+    # the stand-in's decisions at 3 ps are not full swing, so only the skews at the pins are read
+    deck = spice.bench_deck(BENCH, [CASES / "ideal_bbpd.spice"], process="tt", temp=27, vdd=VDD, defaults={"skew_centre": 2e-12})
+    figures = spice.run_deck(deck, tmp_path, "energy", expect=("decision_errors",))
+    skews = [ref - clk for ref, clk in zip(figures["ref_pin"], figures["clk_pin"])]
+    assert len(skews) == 16
+    assert skews[0::2] == pytest.approx([7e-12] * 8, abs=0.1e-12)
+    assert skews[1::2] == pytest.approx([-3e-12] * 8, abs=0.1e-12)

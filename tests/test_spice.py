@@ -254,3 +254,21 @@ def test_corners_other_kit(tmp_path):
     path.write_text('kit = "nokit"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
     with pytest.raises(KitError, match="nokit"):
         spice.corners(path)
+
+
+# defaults of a bench's own .param lines
+
+def test_bench_default_is_replaced_on_its_own_line():
+    lines = ["title", ".param period=1n clk_ramp=50p", ".param skew_centre=0", "VDD vdd 0 {vdd}"]
+    changed = spice.bench_defaults(lines, {"skew_centre": 2e-12}, "bench.sp")
+    assert changed[2] == ".param skew_centre=2e-12"
+    assert changed[1] == lines[1]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["title", ".param period=1n"], "on 0 .param lines"),
+    (["title", ".param skew_centre=0", ".param skew_centre=1p"], "on 2 .param lines"),
+])
+def test_bench_default_that_is_missing_or_set_twice_fails(lines, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.bench_defaults(lines, {"skew_centre": 2e-12}, "bench.sp")
