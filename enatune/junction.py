@@ -201,16 +201,7 @@ class Cache:
         return self.folder / "manifest.json"
 
     def manifest(self):
-        path = self.manifest_path()
-        if not path.is_file():
-            return {"sweep": asdict(self.sweep), "files": {}, "cpu_seconds": {}}
-        try:
-            manifest = json.loads(path.read_text())
-            if not isinstance(manifest.get("files"), dict):
-                raise ValueError("no files table")
-        except (OSError, ValueError) as error:
-            raise JunctionError(f"junction manifest {path} cannot be read ({error}); remove {self.folder} to rebuild") from error
-        return manifest
+        return lut.read_manifest(self.manifest_path(), {"sweep": asdict(self.sweep), "files": {}, "cpu_seconds": {}}, "junction", JunctionError)
 
     def read(self, name):
         path = self.folder / f"{name}.npz"

@@ -152,16 +152,7 @@ class Cache:
         return self.folder / "manifest.json"
 
     def manifest(self):
-        path = self.manifest_path()
-        if not path.is_file():
-            return {"sweep": asdict(self.sweep), "files": {}}
-        try:
-            manifest = json.loads(path.read_text())
-            if not isinstance(manifest.get("files"), dict):
-                raise ValueError("no files table")
-        except (OSError, ValueError) as error:
-            raise LutError(f"table manifest {path} cannot be read ({error}); remove {self.folder} to rebuild") from error
-        return manifest
+        return read_manifest(self.manifest_path(), {"sweep": asdict(self.sweep), "files": {}}, "table", LutError)
 
     def table(self, device, process, temp):
         """The table of one corner, read from the cache or built when missing or damaged."""
@@ -277,6 +268,21 @@ class Cache:
         manifest["sweep"] = asdict(self.sweep)
         manifest["files"][name] = file_digest(path)
         self.manifest_path().write_text(json.dumps(manifest, indent=1, sort_keys=True) + "\n")
+
+
+def read_manifest(path, empty, what, error):
+    """A cache's manifest of file digests, `empty` where there is none yet; one that cannot be read
+    raises `error`, because its files could not be trusted."""
+    path = Path(path)
+    if not path.is_file():
+        return empty
+    try:
+        manifest = json.loads(path.read_text())
+        if not isinstance(manifest, dict) or not isinstance(manifest.get("files"), dict):
+            raise ValueError("no files table")
+    except (OSError, ValueError) as exception:
+        raise error(f"{what} manifest {path} cannot be read ({exception}); remove {path.parent} to rebuild") from exception
+    return manifest
 
 
 def default_workers():

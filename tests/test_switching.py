@@ -260,3 +260,13 @@ def test_overshoot_at_and_past_the_bracket():
 def test_fractional_finger_count_fails(tables, junctions):
     with pytest.raises(EquationError, match="whole numbers"):
         switching.stage_quantities({"fwn": 0.5, "fwp": 1.0, "fingers": 1.5, "length": 0.13}, CORNER, cache=tables, junctions=junctions)
+
+
+def test_garbled_junction_manifest_fails(tmp_path):
+    from enatune import junction
+
+    cache = junction.Cache(root=tmp_path)
+    cache.folder.mkdir(parents=True)
+    cache.manifest_path().write_text("[1, 2]")
+    with pytest.raises(junction.JunctionError, match="junction manifest .* cannot be read"):
+        cache.manifest()
