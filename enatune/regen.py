@@ -87,8 +87,9 @@ def read_probe(figures, at_ps):
     return Probe(at_ps, end > 0, values, {"pin_skew_ps": figure(figures, "skew") * 1e12})
 
 
-def find_flip(target, max_step=MAX_STEP):
-    """The flip of the decision (search.Flip), over the source position in ps."""
+def find_flip(target, max_step=MAX_STEP, window=WINDOW_PS):
+    """The flip of the decision (search.Flip), over the source position in ps, searched from
+    `window` (low, high), which an equation check moves about a candidate's own flip."""
 
     def probe(points):
         (at_ps,) = points.values()
@@ -98,7 +99,7 @@ def find_flip(target, max_step=MAX_STEP):
     return find_flips(
         probe,
         ["flip"],
-        *WINDOW_PS,
+        *window,
         bisections=BISECTIONS,
         runs=SEARCH_RUNS,
         resolution=RESOLUTION_PS,
@@ -176,9 +177,9 @@ def side_runs(target, flip_ps, max_step=MAX_STEP, step_ps=STEP_PS):
     return runs
 
 
-def time_constants(target, max_step=MAX_STEP, step_ps=STEP_PS):
+def time_constants(target, max_step=MAX_STEP, step_ps=STEP_PS, window=WINDOW_PS):
     """{side: seconds} and the flip, from a search and one run on each side, all at `max_step`."""
-    flip = find_flip(target, max_step)
+    flip = find_flip(target, max_step, window)
     runs = side_runs(target, flip.x, max_step, step_ps)
     return {side: read_run(figures, side, step_ps) for side, figures in runs.items()}, flip
 

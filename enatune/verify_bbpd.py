@@ -6,8 +6,6 @@ Each candidate's flip is found first with the offset search, and the energy test
 wrongly in one of the two cycles (design review R17).
 """
 
-import json
-import math
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -15,26 +13,18 @@ from pathlib import Path
 
 import numpy as np
 
-from enatune import command, kickback, kit, lut, offset, spice
+from enatune import kit, lut, spice
+from enatune.bbpd_benches import candidate_flip, settings, simulate_one
 from enatune.equations import EquationError
 from enatune.equations import bbpd
-from enatune.search import FlipError
-from enatune.spice import SpiceError
 from enatune.verify import ACCEPT, VerifyError, accepted, error_percent, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "bbpd"
 NETLIST = DESIGN / "bbpd.spice"
 PROFILES = DESIGN / "profiles.toml"
-ENERGY_BENCH = ROOT / "benches" / "energy.sp"
-AREA_BENCH = ROOT / "benches" / "area.sp"
 LIMITS = ROOT / "signoff" / "bbpd.limits.toml"
 RUNS = ROOT / "build" / "verify_bbpd"
-
-# the skews only need to straddle the flip, so it is found to half a ps; a flip outside the
-# offset search's window about the pins is looked for 45 ps to either side
-FLIP_RESOLUTION = 0.5
-FLIP_SHIFTS = (0.0, 45.0, -45.0)
 
 # corners of the profile check: every profile at tt, the balanced one also at the two extremes
 PROFILE_CORNERS = {"high_speed": ("tt",), "balanced": ("tt", "ss_cold", "ff_hot"), "low_energy": ("tt",)}
@@ -80,116 +70,6 @@ def load_profiles(path=PROFILES):
     if not isinstance(profiles, list) or [profile.get("name") for profile in profiles] != list(PROFILE_CORNERS):
         raise VerifyError(f"{path} must hold the profiles {', '.join(PROFILE_CORNERS)} in that order")
     return profiles
-
-
-# testbenches of one candidate at one corner
-
-def settings(corner):
-    return {"process": corner["process"], "temp": float(corner["temp"]), "vdd": float(corner["vdd"])}
-
-
-def candidate_flip(target, vref_start=offset.VREF_START):
-    """The candidate's own flip at the pins (ps), the mean of the two histories, to FLIP_RESOLUTION.
-    Where the window about the pins' lead holds no flip, windows further out are tried in turn.
-    vref_start is the internal reference's level where the testbench starts (a static one's
-    settled level)."""
-    failures = []
-    for shift in FLIP_SHIFTS:
-        try:
-            flips = offset.search(target, offset.BENCH, vref_start, offset.RUNS, offset.window(offset.SOURCE_LEAD_PS + shift),
-                                  resolution=FLIP_RESOLUTION)
-        except FlipError as error:
-            if "no flip between" not in str(error):
-                raise
-            failures.append(str(error))
-            continue
-        return sum(flip.at_flip("pin_skew_ps") for flip in flips.values()) / len(flips)
-    raise FlipError("; ".join(failures))
-
-
-# what a candidate's figures depend on besides its netlist and corner
-RECORD_INPUTS = (
-    ROOT / "benches" / "offset.sp", ENERGY_BENCH, ROOT / "benches" / "kickback.sp", ROOT / "benches" / "level.sp", AREA_BENCH,
-    Path(__file__), Path(offset.__file__), Path(offset.__file__).with_name("search.py"), Path(kickback.__file__),
-    Path(kickback.__file__).with_name("level.py"), Path(spice.__file__), Path(kit.__file__),
-)
-
-
-def simulate_one(tag, sizes, corner, root):
-    """Flip, energy, kickback and area of one candidate at one corner, each run in its own folder
-    under root/tag. A failed search or testbench raises VerifyError with the candidate named.
-
-    The outcome is recorded in the folder under a digest of the netlist, corner, testbenches and
-    code, so that a study stopped part way goes on from where it was."""
-    folder = Path(root) / tag
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "bbpd.spice"
-    text = bbpd.sized_netlist(NETLIST, sizes)
-    where = settings(corner)
-    key = command.digest(text, corner["name"], sorted(where.items()), *RECORD_INPUTS)
-    record = folder / "outcome.json"
-    known = read_outcome(record, key)
-    if known is not None:
-        if "error" in known:
-            raise VerifyError(known["error"])
-        return known["figures"]
-    netlist.write_text(text)
-    try:
-        figures = measure_one(tag, netlist, corner, where, folder)
-    except VerifyError as error:
-        write_outcome(record, {"key": key, "error": str(error)})
-        raise
-    write_outcome(record, {"key": key, "figures": figures})
-    return figures
-
-
-def read_outcome(path, key):
-    """A recorded outcome with this key, or None; a record that cannot be read is run again."""
-    try:
-        record = json.loads(Path(path).read_text())
-    except (OSError, ValueError):
-        return None
-    if not isinstance(record, dict) or record.get("key") != key:
-        return None
-    if isinstance(record.get("error"), str):
-        return record
-    figures = record.get("figures")
-    if isinstance(figures, dict) and all(isinstance(value, (int, float)) and math.isfinite(value) for value in figures.values()):
-        return record
-    return None
-
-
-def write_outcome(path, record):
-    temporary = Path(path).with_suffix(".part")
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    temporary.replace(path)
-
-
-def measure_one(tag, netlist, corner, where, folder):
-    try:
-        target = command.Target(netlist=netlist, folder=folder / "offset", corner=where, label=corner["name"], conditions=where)
-        flip = candidate_flip(target)
-
-        deck = spice.bench_deck(ENERGY_BENCH, [netlist], defaults={"skew_centre": flip * 1e-12}, **where)
-        energy = spice.run_deck(deck, folder / "energy", "energy", expect=("energy_fj", "clock_energy_fj", "decision_errors"))
-
-        target = command.Target(netlist=netlist, folder=folder / "kickback", corner=where, label=corner["name"], conditions=where)
-        kick = dict(kickback.measure(target))
-
-        area = spice.run_deck(spice.bench_deck(AREA_BENCH, [netlist], **where), folder / "area", "area", expect=("area_um2",))
-    except (SpiceError, FlipError) as error:
-        raise VerifyError(f"candidate {tag} at {corner['name']}: {error}") from error
-    return {
-        "flip_ps": flip,
-        "energy_fj": energy["energy_fj"][0],
-        "clock_energy_fj": energy["clock_energy_fj"][0],
-        "kickback_mv": kick["kickback_mv"],
-        "kickback_signed_mv": kick["kickback_signed_mv"],
-        "kickback_down_mv": kick["kickback_down_mv"],
-        "kickback_up_mv": kick["kickback_up_mv"],
-        "kickback_level_v": kick["kickback_level_v"],
-        "area_um2": area["area_um2"][0],
-    }
 
 
 def simulate(jobs, root, workers):

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from enatune import netlist, verify_bbpd
+from enatune import bbpd_benches, netlist, verify_bbpd
 from enatune.equations import EquationError, bbpd
 from enatune.search import FlipError
 from enatune.spice import SpiceError
@@ -223,7 +223,7 @@ def test_failed_testbench_fails_the_check(monkeypatch, tmp_path):
     def broken(target, *args, **kwargs):
         raise FlipError("after_early: EARLY at 0.5 V and LATE at 0.6 V are not a decision")
 
-    monkeypatch.setattr(verify_bbpd, "candidate_flip", broken)
+    monkeypatch.setattr(bbpd_benches, "candidate_flip", broken)
     with pytest.raises(VerifyError, match="candidate stub at tt: after_early"):
         verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
 
@@ -235,10 +235,10 @@ def test_flip_outside_every_window_fails(monkeypatch):
         tried.append(brackets["low"])
         raise FlipError(f"after_early: no flip between {brackets['low']:g} and {brackets['high']:g}")
 
-    monkeypatch.setattr(verify_bbpd.offset, "search", search)
+    monkeypatch.setattr(bbpd_benches.offset, "search", search)
     with pytest.raises(FlipError, match="no flip between"):
-        verify_bbpd.candidate_flip(object())
-    assert len(tried) == len(verify_bbpd.FLIP_SHIFTS)
+        bbpd_benches.candidate_flip(object())
+    assert len(tried) == len(bbpd_benches.FLIP_SHIFTS)
 
 
 def test_undecided_probe_is_not_retried(monkeypatch):
@@ -248,19 +248,19 @@ def test_undecided_probe_is_not_retried(monkeypatch):
         tried.append(brackets["low"])
         raise FlipError("after_late: EARLY at 0.4 V and LATE at 0.6 V are not a decision")
 
-    monkeypatch.setattr(verify_bbpd.offset, "search", search)
+    monkeypatch.setattr(bbpd_benches.offset, "search", search)
     with pytest.raises(FlipError, match="not a decision"):
-        verify_bbpd.candidate_flip(object())
+        bbpd_benches.candidate_flip(object())
     assert len(tried) == 1
 
 
 def test_missing_energy_figure_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(verify_bbpd, "candidate_flip", lambda target: -5.0)
+    monkeypatch.setattr(bbpd_benches, "candidate_flip", lambda target: -5.0)
 
     def run_deck(deck, folder, name, expect=()):
         raise SpiceError(f"figures {', '.join(expect)} were not printed")
 
-    monkeypatch.setattr(verify_bbpd.spice, "run_deck", run_deck)
+    monkeypatch.setattr(bbpd_benches.spice, "run_deck", run_deck)
     with pytest.raises(VerifyError, match="energy_fj"):
         verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
 
@@ -274,7 +274,7 @@ def test_recorded_outcome_is_reused_and_a_changed_netlist_runs_again(monkeypatch
         calls.append(tag)
         return {"flip_ps": -5.0, "energy_fj": 100.0}
 
-    monkeypatch.setattr(verify_bbpd, "measure_one", measure)
+    monkeypatch.setattr(bbpd_benches, "measure_one", measure)
     first = verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
     again = verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
     assert first == again and len(calls) == 1
@@ -286,7 +286,7 @@ def test_recorded_failure_fails_again(monkeypatch, tmp_path):
     def measure(tag, netlist, corner, where, folder):
         raise VerifyError("candidate stub at tt: no flip")
 
-    monkeypatch.setattr(verify_bbpd, "measure_one", measure)
+    monkeypatch.setattr(bbpd_benches, "measure_one", measure)
     for _ in range(2):
         with pytest.raises(VerifyError, match="no flip"):
             verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
@@ -300,7 +300,7 @@ def test_garbled_record_runs_again(monkeypatch, tmp_path, text):
         calls.append(tag)
         return {"energy_fj": 100.0}
 
-    monkeypatch.setattr(verify_bbpd, "measure_one", measure)
+    monkeypatch.setattr(bbpd_benches, "measure_one", measure)
     verify_bbpd.simulate_one("stub", SIGNED_OFF, TT, tmp_path)
     record = tmp_path / "stub" / "outcome.json"
     key = __import__("json").loads(record.read_text())["key"]
