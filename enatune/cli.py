@@ -104,7 +104,7 @@ SUMMARY_COLUMNS = ("subset", "metric", "unit", "sizes", "mean", "sigma", "mae", 
 
 BBPD_COLUMNS = ("metric", "unit", "profile", "corner", "flip_ps", "equation", "simulation", "error_pct", "within")
 BBPD_LATIN_COLUMNS = ("size", "flip_ps") + tuple(f"{item.name}_{side}" for item in verify_bbpd.METRICS for side in ("equation", "simulation"))
-BBPD_SUMMARY_COLUMNS = ("metric", "unit", "sizes", "mean", "sigma", "mae", "mean_pct", "sigma_pct", "mae_pct", "past_5pct", "max_error_pct")
+BBPD_SUMMARY_COLUMNS = ("metric", "unit", "sizes", "wrong_side", "mean", "sigma", "mae", "mean_pct", "sigma_pct", "mae_pct", "past_5pct", "max_error_pct")
 
 
 def verdict_status(verdicts, block):
@@ -193,10 +193,10 @@ def command_verify_bbpd(arguments):
     rows, verdicts = verify_bbpd.verify_profiles(arguments.workers, cache=cache, names=names)
     report.write_csv(rows, report_path, BBPD_COLUMNS)
     header(report_path, command, tree)
-    print(f"{'metric':12s} {'profile':11s} {'corner':8s} {'flip ps':>8s} {'equation':>10s} {'simulation':>10s} {'error %':>8s}")
+    print(f"{'metric':18s} {'profile':11s} {'corner':8s} {'flip ps':>8s} {'equation':>10s} {'simulation':>10s} {'error %':>8s}")
     for row in rows:
         print(
-            f"{row['metric']:12s} {row['profile']:11s} {row['corner']:8s} {row['flip_ps']:8.2f} {row['equation']:10.4g} "
+            f"{row['metric']:18s} {row['profile']:11s} {row['corner']:8s} {row['flip_ps']:8.2f} {row['equation']:10.4g} "
             f"{row['simulation']:10.4g} {row['error_pct']:8.2f}{'' if row['within'] == 'yes' else '  past 5%'}"
         )
     print(f"  report {report_path} ({time.time() - start:.0f} s)")
@@ -217,11 +217,11 @@ def command_verify_bbpd(arguments):
               f"{len(left_out)} sizes run before them gave no figure and were left out:")
         for index, reason in left_out:
             print(f"  size{index:04d}: {reason.splitlines()[0][:160]}")
-        print(f"{'metric':12s} {'unit':5s} {'mean':>10s} {'sigma':>10s} {'MAE':>10s} {'MAE %':>7s} {'past 5%':>8s}")
+        print(f"{'metric':18s} {'unit':5s} {'mean':>10s} {'sigma':>10s} {'MAE':>10s} {'MAE %':>7s} {'past 5%':>10s}")
         for row in table:
             print(
-                f"{row['metric']:12s} {row['unit']:5s} {row['mean']:10.4g} {row['sigma']:10.4g} {row['mae']:10.4g} "
-                f"{row['mae_pct']:7.2f} {row['past_5pct']:4d}/{row['sizes']}"
+                f"{row['metric']:18s} {row['unit']:5s} {row['mean']:10.4g} {row['sigma']:10.4g} {row['mae']:10.4g} "
+                f"{row['mae_pct']:7.2f} {row['past_5pct']:4d}/{row['sizes'] + row['wrong_side']}"
             )
         print(f"  report {generalisation} and {summary_path} ({time.time() - start:.0f} s)")
     return status

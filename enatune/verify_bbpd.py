@@ -17,7 +17,7 @@ from enatune import kit, lut, spice
 from enatune.bbpd_benches import candidate_flip, settings, simulate_one
 from enatune.equations import EquationError
 from enatune.equations import bbpd
-from enatune.verify import ACCEPT, VerifyError, accepted, error_percent, worst
+from enatune.verify import ACCEPT, VerifyError, error_percent
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "bbpd"
@@ -39,14 +39,47 @@ class Metric:
     floor: float
 
 
-# floors of Eq. 5, far below every figure of the block
+# floors of Eq. 5, far below every figure of the block except the flip's: the flip crosses zero,
+# so its error is taken against 5 ps, and 5% of that is a quarter of the nominal row's +-1 ps.
+# An equation reads the energy operating point ("op"), the timing point ("timing") and the flip
+# about which the testbench placed its skews ("centre", ps)
+FLIP_FLOOR_PS = 5.0
 METRICS = (
-    Metric("energy_fj", lambda op: bbpd.energy_fj(op), "energy_fj", "fJ", 1.0),
-    Metric("kickback_mv", lambda op: bbpd.kickback_mv(op), "kickback_mv", "mV", 0.5),
-    Metric("kickback_down_mv", lambda op: bbpd.kickback_down_mv(op), "kickback_down_mv", "mV", 0.5),
-    Metric("kickback_up_mv", lambda op: bbpd.kickback_up_mv(op), "kickback_up_mv", "mV", 0.5),
-    Metric("area_um2", lambda op: bbpd.area_um2(op), "area_um2", "um2", 0.01),
+    Metric("energy_fj", lambda point: bbpd.energy_fj(point["op"]), "energy_fj", "fJ", 1.0),
+    Metric("kickback_mv", lambda point: bbpd.kickback_mv(point["op"]), "kickback_mv", "mV", 0.5),
+    Metric("kickback_down_mv", lambda point: bbpd.kickback_down_mv(point["op"]), "kickback_down_mv", "mV", 0.5),
+    Metric("kickback_up_mv", lambda point: bbpd.kickback_up_mv(point["op"]), "kickback_up_mv", "mV", 0.5),
+    Metric("area_um2", lambda point: bbpd.area_um2(point["op"]), "area_um2", "um2", 0.01),
+    Metric("regen_tau_ps", lambda point: bbpd.regen_tau_ps(point["timing"]), "tau_ps", "ps", 1.0),
+    Metric("clk_to_q_ps", lambda point: worst_clk_to_q(bbpd.clk_to_q_ps(point["timing"], point["centre"])), "clk_to_q_ps", "ps", 1.0),
+    Metric("clk_to_q_early_ps", lambda point: bbpd.clk_to_q_ps(point["timing"], point["centre"])["early"], "clk_to_q_early_ps", "ps", 1.0),
+    Metric("clk_to_q_late_ps", lambda point: bbpd.clk_to_q_ps(point["timing"], point["centre"])["late"], "clk_to_q_late_ps", "ps", 1.0),
+    Metric("flip_ps", lambda point: bbpd.flip_ps(point["timing"]), "flip_ps", "ps", FLIP_FLOOR_PS),
 )
+TIMING = ("regen_tau_ps", "clk_to_q_ps", "clk_to_q_early_ps", "clk_to_q_late_ps", "flip_ps")
+
+
+def worst_clk_to_q(edges):
+    """The specification's clock-to-output: the larger of the early and late figures."""
+    return np.maximum(edges["early"], edges["late"])
+
+
+def errors_of(model, reference, floor):
+    """Eq. 5 errors; an equation that puts REF on the wrong side of its own flip (an infinite
+    clock-to-output) where the testbench decided has an infinite error, which is a miss."""
+    model = np.asarray(model, dtype=float)
+    wrong = np.isinf(model) & (model > 0)
+    errors = error_percent(np.where(wrong, 0.0, model), reference, floor)
+    return np.where(wrong, np.inf, errors)
+
+
+def judged(errors, labels):
+    """(accepted, largest error, its label) over errors that may hold an infinite miss."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or errors.size != len(labels) or np.any(np.isnan(errors)):
+        raise VerifyError(f"errors {errors} of {labels} cannot be judged")
+    index = int(np.argmax(errors))
+    return bool(np.all(errors <= ACCEPT)), float(errors[index]), labels[index]
 
 
 def metric(name):
@@ -83,13 +116,20 @@ def simulate(jobs, root, workers):
 
 # equations
 
-def predict(candidates, corner, cache, levels, wiring=None, names=None):
+def predict(candidates, corner, cache, levels, centres, wiring=None, names=None):
     """Equation values of candidates at one corner, {metric: array}, from one vectorised operating
-    point; levels are the testbench's balance levels, which the kickback equation takes."""
+    point and timing point; levels are the testbench's balance levels, which the kickback
+    equation takes, and centres the flips (ps) about which the testbenches placed REF."""
+    chosen = [item for item in METRICS if names is None or item.name in names]
     sizes = {name: np.asarray([candidate[name] for candidate in candidates], dtype=float) for name in bbpd.SIZES}
-    op = bbpd.operating_point(sizes, (corner["process"], float(corner["temp"])), vdd=float(corner["vdd"]), cache=cache,
-                              wiring=wiring, level=np.asarray(levels, dtype=float))
-    return {item.name: np.asarray(item.equation(op), dtype=float) for item in METRICS if names is None or item.name in names}
+    where = (corner["process"], float(corner["temp"]))
+    point = {"centre": np.asarray(centres, dtype=float)}
+    if any(item.name not in TIMING for item in chosen):
+        point["op"] = bbpd.operating_point(sizes, where, vdd=float(corner["vdd"]), cache=cache, wiring=wiring,
+                                           level=np.asarray(levels, dtype=float))
+    if any(item.name in TIMING for item in chosen):
+        point["timing"] = bbpd.timing_point(sizes, where, vdd=float(corner["vdd"]), cache=cache, wiring=wiring)
+    return {item.name: np.asarray(item.equation(point), dtype=float) for item in chosen}
 
 
 # the three profiles
@@ -113,7 +153,8 @@ def verify_profiles(workers, cache=None, names=None, profile_path=PROFILES, root
     for corner_name in sorted({corner["name"] for _, _, corner, _ in jobs}):
         members = [index for index, (_, _, corner, _) in enumerate(jobs) if corner["name"] == corner_name]
         values = predict([jobs[index][1] for index in members], known[corner_name], cache,
-                         [simulated[index]["kickback_level_v"] for index in members], names=names)
+                         [simulated[index]["kickback_level_v"] for index in members],
+                         [simulated[index]["flip_ps"] for index in members], names=names)
         for position, index in enumerate(members):
             predicted[index] = {name: float(value[position]) for name, value in values.items()}
 
@@ -124,7 +165,7 @@ def verify_profiles(workers, cache=None, names=None, profile_path=PROFILES, root
             continue
         model = np.asarray([predicted[index][item.name] for index in range(len(jobs))])
         reference = np.asarray([figures[item.figure] for figures in simulated])
-        errors = error_percent(model, reference, item.floor)
+        errors = errors_of(model, reference, item.floor)
         labels = [f"{profile} at {corner['name']}" for _, _, corner, profile in jobs]
         for index, (tag, sizes, corner, profile) in enumerate(jobs):
             rows.append({
@@ -133,7 +174,7 @@ def verify_profiles(workers, cache=None, names=None, profile_path=PROFILES, root
                 "equation": float(model[index]), "simulation": float(reference[index]),
                 "error_pct": float(errors[index]), "within": "yes" if errors[index] <= ACCEPT else "no",
             })
-        verdicts[item.name] = (accepted(errors), *worst(errors, labels))
+        verdicts[item.name] = judged(errors, labels)
     return rows, verdicts
 
 
@@ -217,12 +258,13 @@ def generalisation(count, seed, workers, cache=None, root=RUNS / "latin", wiring
     if len(kept) < count:
         reasons = "; ".join(reason for _, reason in left_out[:3])
         raise VerifyError(f"only {len(kept)} of {len(candidates)} drawn sizes gave every figure; {count} were asked for ({reasons})")
-    predicted = predict([candidates[index] for index in kept], corner, cache, [figures["kickback_level_v"] for figures in simulated], wiring)
+    predicted = predict([candidates[index] for index in kept], corner, cache, [figures["kickback_level_v"] for figures in simulated],
+                        [figures["flip_ps"] for figures in simulated], wiring)
     rows = []
     for item in METRICS:
         model = predicted[item.name]
         reference = np.asarray([figures[item.figure] for figures in simulated])
-        errors = error_percent(model, reference, item.floor)
+        errors = errors_of(model, reference, item.floor)
         for position, index in enumerate(kept):
             rows.append({
                 "size": int(index), "metric": item.name, "unit": item.unit, "flip_ps": simulated[position]["flip_ps"],
@@ -234,21 +276,23 @@ def generalisation(count, seed, workers, cache=None, root=RUNS / "latin", wiring
 
 def summary(rows):
     """Mean, sigma and MAE of the signed residual per metric (NEMESIS2.0, Table III), the relative
-    ones, and the sizes past 5%."""
+    ones, and the sizes past 5%, over the sizes with a finite equation value; the sizes whose
+    clock-to-output equation puts REF on the wrong side of its own flip are counted apart."""
     result = []
     for item in METRICS:
         chosen = [row for row in rows if row["metric"] == item.name]
         if not chosen:
             continue
-        residual = np.asarray([row["residual"] for row in chosen])
-        relative = np.asarray([row["residual"] / max(abs(row["simulation"]), item.floor) for row in chosen]) * 100
+        finite = [row for row in chosen if np.isfinite(row["equation"])]
+        residual = np.asarray([row["residual"] for row in finite])
+        relative = np.asarray([row["residual"] / max(abs(row["simulation"]), item.floor) for row in finite]) * 100
+        spread = lambda values: float(np.std(values, ddof=1)) if len(values) > 1 else 0.0
+        average = lambda values: float(np.mean(values)) if len(values) else float("nan")
         result.append({
-            "metric": item.name, "unit": item.unit, "sizes": len(chosen),
-            "mean": float(np.mean(residual)), "sigma": float(np.std(residual, ddof=1)) if len(chosen) > 1 else 0.0,
-            "mae": float(np.mean(np.abs(residual))),
-            "mean_pct": float(np.mean(relative)), "sigma_pct": float(np.std(relative, ddof=1)) if len(chosen) > 1 else 0.0,
-            "mae_pct": float(np.mean(np.abs(relative))),
-            "past_5pct": int(np.sum(np.abs(relative) > ACCEPT)),
+            "metric": item.name, "unit": item.unit, "sizes": len(finite), "wrong_side": len(chosen) - len(finite),
+            "mean": average(residual), "sigma": spread(residual), "mae": average(np.abs(residual)),
+            "mean_pct": average(relative), "sigma_pct": spread(relative), "mae_pct": average(np.abs(relative)),
+            "past_5pct": int(np.sum(np.abs(relative) > ACCEPT)) + len(chosen) - len(finite),
             "max_error_pct": float(max(row["error_pct"] for row in chosen)),
         })
     return result

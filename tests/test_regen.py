@@ -198,7 +198,7 @@ def test_no_flip_exits_without_figures(signoff_environment, capsys):
 @pytest.mark.parametrize("deck, message", [("garbled.sp", "garbled"), ("missing.sp", "t_200")])
 def test_bad_output_exits_without_figures(deck, message, monkeypatch, signoff_environment, capsys):
     flip = Flip(Probe(-0.1, False, (), {"pin_skew_ps": -0.1}), Probe(0.1, True, (), {"pin_skew_ps": 0.1}), 2)
-    monkeypatch.setattr(regen, "find_flip", lambda target, max_step=regen.MAX_STEP: flip)
+    monkeypatch.setattr(regen, "find_flip", lambda target, max_step=regen.MAX_STEP, window=regen.WINDOW_PS: flip)
     monkeypatch.setattr(regen, "BENCH", CASES / deck)
     status, output = run_command(signoff_environment, capsys)
     assert status == 1

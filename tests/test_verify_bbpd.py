@@ -156,7 +156,7 @@ def fake_check(monkeypatch, simulated, predicted):
 
     jobs = [(profile, corner) for profile, corners in verify_bbpd.PROFILE_CORNERS.items() for corner in corners]
 
-    def predict(candidates, corner, cache, levels, wiring=None, names=None):
+    def predict(candidates, corner, cache, levels, centres, wiring=None, names=None):
         picked = [predicted[jobs.index((candidate["profile"], corner["name"]))] for candidate in candidates]
         return {name: np.asarray([entry[name] for entry in picked]) for name in picked[0]}
 
@@ -196,7 +196,7 @@ def test_kickback_with_its_edges_swapped_misses(monkeypatch, swapped):
     equation = {"kickback_mv": 2.3, "kickback_down_mv": down, "kickback_up_mv": up}
     names = ["kickback_mv", "kickback_down_mv", "kickback_up_mv"]
     monkeypatch.setattr(verify_bbpd, "simulate", simulate)
-    monkeypatch.setattr(verify_bbpd, "predict", lambda candidates, corner, cache, levels, wiring=None, names=None: {
+    monkeypatch.setattr(verify_bbpd, "predict", lambda candidates, corner, cache, levels, centres, wiring=None, names=None: {
         name: np.full(len(candidates), value) for name, value in equation.items()})
     monkeypatch.setattr(verify_bbpd.bbpd, "size_profile", lambda profile, corner, cache=None: dict(SIGNED_OFF))
     _, verdicts = verify_bbpd.verify_profiles(1, cache=object(), names=names)

@@ -686,3 +686,418 @@ def kickback_down_mv(op):
 
 def kickback_up_mv(op):
     return kickback_parts(op)["up"]
+
+
+# timing
+
+# REF is placed this far either side of the flip in the clock-to-output testbench (ps)
+SKEW_PS = 5.0
+# the rppd trim resistor from the kit's res_typ card: sheet resistance (ohm/sq), width added by
+# the subcircuit and the model (um), end resistance (ohm um per end), and the temperature
+# coefficients of the body and the ends about 27 C
+RPPD = {"sheet": 260.0, "width_bias": 0.012, "end": 35.0, "tc1": 170e-6, "tc2": 0.4e-6, "tc_end": -950e-6, "tnom": 27.0}
+# the output chain's delay is taken at these latch output ramps (s, 0-100%); the evaluation is
+# integrated in steps of its time scale C VDD / I over STEPS_PER_SCALE
+OUTPUT_RAMPS = (40e-12, 160e-12)
+STEPS_PER_SCALE = 40
+EVALUATION_STEPS = 320
+LOW_MARK = 0.1
+# points of the gate sweep over which a pair device's current is averaged, and Newton and
+# bisection rounds of the bias solves
+SWEEP_POINTS = 25
+NEWTON_ROUNDS = 5
+BALANCE_ROUNDS = 24
+BALANCE_PASSES = 3
+BODY_STEP = 0.05
+
+
+def trim_resistance(width, length, temp):
+    """Resistance (ohm) of an rppd resistor of `width` by `length` um at `temp` C."""
+    dt = np.asarray(temp, dtype=float) - RPPD["tnom"]
+    body = RPPD["sheet"] * length / (width + RPPD["width_bias"]) * (1 + RPPD["tc1"] * dt + RPPD["tc2"] * dt**2)
+    return body + 2 * RPPD["end"] / width * (1 + RPPD["tc_end"] * dt)
+
+
+def form_of(devices):
+    """'buffered', 'one_stage' or 'direct', from the devices of a netlist."""
+    if "xmvt" in devices:
+        return "direct"
+    if "xbr2n" in devices:
+        return "buffered"
+    if "xbr1n" in devices:
+        return "one_stage"
+    raise EquationError("the netlist has neither input buffers nor a static reference, so its front end is not one of the three forms")
+
+
+def device_values(c, tables, device, vgs, vds, vsb):
+    """Current, gm and gds (A, S) and capacitances (F) of one device at bias magnitudes; below the
+    tables' least VDS the channel is taken as a resistor."""
+    table = tables[kind_of(device)]
+    least = table.vds[0]
+    vds = np.asarray(vds, dtype=float)
+    values = table.at_vgs(c[f"l_{device}"], c[f"fw_{device}"], np.clip(vgs, 0, table.vgs[-1]), np.clip(vds, least, table.vds[-1]),
+                          np.clip(vsb, 0, table.vsb[-1]))
+    width = c[f"w_{device}"]
+    share = np.where(vds < least, np.maximum(vds, 0.0) / least, 1.0)
+    result = {"id": values["id"] * width * share, "gm": values["gm"] * width * share,
+              "gds": np.where(vds < least, values["id"] * width / least, values["gds"] * width),
+              "vth": values["vth"], "vdsat": values["vdsat"]}
+    for name in ("cgg", "cgs", "cgd", "cdd"):
+        result[name] = values[name] * width + values[f"{name}_fixed"]
+    return result
+
+
+def drain_voltage(c, tables, device, current, vgs_of, vsb_of, vdd, start):
+    """|VDS| at which `device` carries `current`, by Newton steps from `start`; its |VGS| and VSB
+    are functions of that VDS's source level, given by vgs_of and vsb_of."""
+    vds = np.asarray(start, dtype=float) + 0 * current
+    for _ in range(NEWTON_ROUNDS):
+        values = device_values(c, tables, device, vgs_of(vds), vds, vsb_of(vds))
+        step = (values["id"] - current) / np.maximum(values["gds"], 1e-12)
+        vds = np.clip(vds - step, 1e-5, vdd)
+    return vds
+
+
+def current_share(c, tables, device, vdd, source, drain):
+    """Mean of a device's current over a gate ramp from 0 to VDD, over its current at VDD: the
+    share that sets where a ramp's charge falls against a step's."""
+    sweep = np.linspace(0.0, 1.0, SWEEP_POINTS).reshape((-1,) + (1,) * np.ndim(vdd)) * vdd
+    values = device_values(c, tables, device, np.clip(sweep - source, 0, None), drain - source, source)["id"]
+    return np.trapezoid(values, axis=0) / (SWEEP_POINTS - 1) / values[-1]
+
+
+def net_capacitance(charges, net):
+    entry = charges[net]
+    return (entry["charge"] + entry["wiring"] * entry["swing"]) / entry["swing"]
+
+
+def evaluation_current(c, tables, gate, vdd):
+    """Current (A) of each half of the latch with both pair gates at `gate` and P and Q still high,
+    and the tail level: the tail switch and the two pair devices of a side in series."""
+    low, high = np.zeros_like(vdd), 0.5 * vdd
+    for _ in range(BALANCE_ROUNDS):
+        tail = 0.5 * (low + high)
+        through_tail = device_values(c, tables, "xmt", vdd, tail, 0.0)["id"]
+        through_pair = 2 * device_values(c, tables, "xm1a", gate - tail, vdd - tail, tail)["id"]
+        more = through_pair > through_tail
+        low = np.where(more, tail, low)
+        high = np.where(more, high, tail)
+    return 0.5 * device_values(c, tables, "xmt", vdd, 0.5 * (low + high), 0.0)["id"], 0.5 * (low + high)
+
+
+def balance_point(c, tables, gate, vdd):
+    """The latch at its balanced metastable point with both pair gates at `gate`: the level of OP
+    and ON, of P and Q and of the tail (V) and the current of each half (A). OP is found by
+    bisection on the PMOS against the NMOS current, and the tail and P by Newton steps on the
+    tail switch and the pair for that current, repeated BALANCE_PASSES times."""
+    tail = np.zeros_like(vdd)
+    source = np.zeros_like(vdd)
+    for _ in range(BALANCE_PASSES):
+        low, high = source.copy(), vdd.copy()
+        for _ in range(BALANCE_ROUNDS):
+            level = 0.5 * (low + high)
+            pmos = device_values(c, tables, "xm5", vdd - level, vdd - level, 0.0)["id"]
+            nmos = device_values(c, tables, "xm3", level - source, level - source, source)["id"]
+            higher = pmos > nmos
+            low = np.where(higher, level, low)
+            high = np.where(higher, high, level)
+        level = 0.5 * (low + high)
+        current = device_values(c, tables, "xm5", vdd - level, vdd - level, 0.0)["id"]
+        tail = drain_voltage(c, tables, "xmt", 2 * current, lambda _: vdd, lambda _: 0.0, vdd, np.maximum(tail, 0.01))
+        drop = drain_voltage(c, tables, "xm1a", 0.5 * current, lambda _: gate - tail, lambda _: tail, vdd,
+                             np.maximum(source - tail, 0.01))
+        source = np.minimum(tail + drop, level)
+    return {"level": level, "p": source, "tail": tail, "current": current}
+
+
+def inverter_level(c, tables, nmos, pmos, vin, vdd):
+    """Output level (V) of an inverter whose input is held at `vin`, by bisection on its currents."""
+    low, high = np.zeros_like(vdd), vdd.copy()
+    for _ in range(BALANCE_ROUNDS):
+        level = 0.5 * (low + high)
+        pull_down = device_values(c, tables, nmos, vin, level, 0.0)["id"]
+        pull_up = device_values(c, tables, pmos, vdd - vin, vdd - level, 0.0)["id"]
+        higher = pull_up > pull_down
+        low = np.where(higher, level, low)
+        high = np.where(higher, high, level)
+    return 0.5 * (low + high)
+
+
+def regeneration(c, tables, junction_charge, corner, vdd, gate, wiring):
+    """Time constant (s) of the latch's differential growth at its balance point. One half is three
+    nodes, OP, P and the first output inverter's output SET, with ON, Q and RESET mirrored; the
+    growth rate is the largest eigenvalue of the capacitance matrix's inverse times the
+    conductances. The inverter sits near its switching point there, so its gate-drain
+    capacitance is multiplied by a gain that its own output node limits."""
+    point = balance_point(c, tables, gate, vdd)
+    level, source, tail = point["level"], point["p"], point["tail"]
+    nmos = device_values(c, tables, "xm3", level - source, level - source, source)
+    pmos = device_values(c, tables, "xm5", vdd - level, vdd - level, 0.0)
+    across = device_values(c, tables, "xm4", level - source, level - source, source)
+    across_p = device_values(c, tables, "xm6", vdd - level, vdd - level, 0.0)
+    pair = device_values(c, tables, "xm1a", gate - tail, source - tail, tail)
+    reset = device_values(c, tables, "xm7", 0.0, vdd - level, 0.0)
+    reset_p = device_values(c, tables, "xm9", 0.0, vdd - source, 0.0)
+    out = inverter_level(c, tables, "xmia", "xmib", level, vdd)
+    inverter_n = device_values(c, tables, "xmia", level, out, 0.0)
+    inverter_p = device_values(c, tables, "xmib", vdd - level, vdd - out, 0.0)
+    next_n = device_values(c, tables, "xmie", out, 0.5 * vdd, 0.0)
+    next_p = device_values(c, tables, "xmif", vdd - out, 0.5 * vdd, 0.0)
+
+    def junction(kind, device, bias, side="drain"):
+        return junction_charge(kind, c[f"fw_{device}"], c[f"ng_{device}"], np.maximum(bias - 0.05, 0.0), bias + 0.05, corner, side) / 0.1
+
+    # OP: the drains on it, the gates of the other half and of the inverter; the four gate-drain
+    # capacitances between OP and ON count twice in the differential mode
+    between = nmos["cgd"] + across["cgd"] + pmos["cgd"] + across_p["cgd"]
+    output = (nmos["cdd"] + pmos["cdd"] + reset["cdd"] + across["cgg"] + across_p["cgg"] + between
+              + inverter_n["cgg"] + inverter_p["cgg"]
+              + junction(kit.NMOS, "xm3", level) + junction(kit.PMOS, "xm5", vdd - level) + junction(kit.PMOS, "xm7", vdd - level)
+              + wiring.get("op", 0.0))
+    # P: the two pair drains, the latch NMOS's source, the reset switch's drain
+    node_p = (2 * pair["cdd"] + nmos["cgs"] + reset_p["cdd"] + 2 * junction(kit.NMOS, "xm1a", source)
+              + junction(kit.NMOS, "xm3", source, "source") + junction(kit.PMOS, "xm9", vdd - source) + wiring.get("p", 0.0))
+    # SET: the inverter's drains and the next inverter's gates
+    node_set = (inverter_n["cdd"] + inverter_p["cdd"] + next_n["cgg"] + next_p["cgg"] + junction(kit.NMOS, "xmia", out)
+                + junction(kit.PMOS, "xmib", vdd - out) + wiring.get("set", 0.0))
+    miller = inverter_n["cgd"] + inverter_p["cgd"]
+
+    # body transconductance of the latch NMOS from a step of VSB in the tables
+    raised = device_values(c, tables, "xm3", level - source, level - source, source + BODY_STEP)
+    gm_b = np.maximum(nmos["id"] - raised["id"], 0.0) / BODY_STEP
+
+    # small-signal half circuit: v1 at OP, v2 at P, v3 at SET, with ON at -v1
+    zero = np.zeros_like(output)
+    conductance = np.stack([
+        np.stack([pmos["gm"] - pmos["gds"] + nmos["gm"] - nmos["gds"] - reset["gds"], nmos["gm"] + nmos["gds"] + gm_b, zero], -1),
+        np.stack([nmos["gds"] - nmos["gm"], -(nmos["gm"] + nmos["gds"] + gm_b + 2 * pair["gds"] + reset_p["gds"]), zero], -1),
+        np.stack([-(inverter_n["gm"] + inverter_p["gm"]), zero, -(inverter_n["gds"] + inverter_p["gds"])], -1),
+    ], -2)
+    capacitance = np.stack([
+        np.stack([output, zero, -miller], -1),
+        np.stack([zero, node_p, zero], -1),
+        np.stack([-miller, zero, node_set], -1),
+    ], -2)
+    rates = np.linalg.eigvals(np.linalg.solve(capacitance, conductance))
+    rate = np.max(np.real(rates), axis=-1)
+    tau = np.where(rate > 0, 1 / np.where(rate > 0, rate, 1.0), np.inf)
+    return {"tau": tau, "output": output, "node_p": node_p, "node_set": node_set, **point}
+
+
+def stage_path(stages, ramp, loads, vdd, rising):
+    """Delay (s) through inverter stages in series from an input ramp (s, 0-100%), and the ramp of
+    the last output, from the single-stage equation; stages are stage_quantities, and loads the
+    nets' capacitances (F), of which each stage's own drains are taken out."""
+    from enatune.equations import switching
+
+    delay = 0.0
+    for stage, load in zip(stages, loads):
+        own = stage["cdd_n"] + stage["cdd_p"] + (stage["junction_n"] + stage["junction_p"]) / vdd
+        edge = switching.switching_energy(stage, ramp, np.maximum(load - own, 0.0), vdd)
+        name = "rise" if rising else "fall"
+        delay = delay + edge[f"delay_{name}"]
+        ramp = edge[f"output_transition_{name}"] / RAMP_SHARE
+        rising = not rising
+    return delay, ramp
+
+
+def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=None, junctions=None):
+    """The quantities that the regeneration, clock-to-output and aperture equations read, for one
+    corner, vectorised over candidates. wiring maps a net (lower case) to its wiring capacitance
+    in F; none is schematic."""
+    from enatune import junction, lut
+
+    cache = cache or lut.Cache(progress=False)
+    junction_cache = junctions or junction.Cache()
+    process, temp = lut.corner_parts(corner)
+    devices = topology(path)
+    unknown = sorted(set(devices) - set(DEVICES) - set(REFERENCE))
+    if unknown:
+        raise EquationError(f"{path}: devices {', '.join(unknown)} belong to no group")
+    form = form_of(devices)
+    c = circuit(sizes, devices)
+    shape = np.broadcast_shapes(*[np.shape(value) for value in c.values()])
+    c = {key: np.broadcast_to(value, shape).astype(float) for key, value in c.items()}
+    supply = np.full(shape, float(vdd))
+    tables = {kind: cache.table(kind, process, temp) for kind in kit.DEVICES}
+    levels = {"tail": follower_level(c, "pair", tables[kit.NMOS], supply), "stack": follower_level(c, "sr", tables[kit.NMOS], supply)}
+    reference = None
+    if form == "direct":
+        reference, _ = reference_level(c, tables, supply)
+        levels["static"] = {"vref": reference}
+
+    def junction_charge(kind, finger, fingers, start, stop, where, side):
+        return junction.junction_charge(kind, finger, fingers, start, stop, where, side=side, cache=junction_cache)
+
+    wiring = {} if wiring is None else wiring
+    nets = sorted({net for terminals in devices.values() for net in terminals.values()} - set(SUPPLIES) - {"ref"})
+    charges = terminal_charges(c, nets, tables, junction_charge, (process, temp), supply, levels, devices)
+    for net, entry in charges.items():
+        entry["wiring"] = np.broadcast_to(np.asarray(wiring.get(net, 0.0), dtype=float), shape).copy()
+    load = {net: net_capacitance(charges, net) for net, entry in charges.items() if np.all(entry["swing"] > 0)}
+    load["early"] = load["early"] + LOAD
+    load["late"] = load["late"] + LOAD
+
+    from enatune.equations import switching
+
+    def stage(group):
+        sizes_of = {"fwn": c[f"fwn_{group}"], "fwp": c[f"fwp_{group}"], "fingers": c[f"ng_{group}"], "length": c[f"l_{group}"]}
+        return switching.stage_quantities(sizes_of, (process, temp), vdd=float(vdd), cache=cache, junctions=junction_cache)
+
+    # front end: each pair gate's 50% time after its pin's 50% point, and its ramp
+    if form == "direct":
+        gates = {"ref": (np.zeros(shape), np.full(shape, REF_RAMP)), "clk": (np.zeros(shape), np.full(shape, REF_RAMP))}
+        level = reference
+        rising = True
+    else:
+        chain = [stage("buffer1"), stage("buffer2")] if form == "buffered" else [stage("buffer1")]
+        ref_loads = [load["refb"], load["refg"]] if form == "buffered" else [load["refg"]]
+        clock_loads = [load["clkb"], load["vref"]] if form == "buffered" else [load["vref"]]
+        ref_delay, ref_ramp = stage_path(chain, REF_RAMP, ref_loads, supply, True)
+        # the trim resistor and CLKR's capacitance delay the clock edge by their product and
+        # slow its ramp by their 10-90% time
+        rc = trim_resistance(c["w_trim"], c["l_trim"], temp) * load["clkr"]
+        clock_delay, clock_ramp = stage_path(chain, np.hypot(CLK_RAMP, 2.2 * rc / RAMP_SHARE), clock_loads, supply, True)
+        gates = {"ref": (ref_delay, ref_ramp), "clk": (rc + clock_delay, clock_ramp)}
+        level = supply
+        rising = form == "buffered"
+
+    # the tail switch's clock edge and the pair's current share over a gate ramp
+    tail_share = current_share(c, tables, "xmt", supply, 0.0, 0.5 * supply)
+    current, tail_level = evaluation_current(c, tables, supply if form != "direct" else reference, supply)
+    pair_share = current_share(c, tables, "xm1a", supply, tail_level, supply)
+
+    # regeneration at the balance with both pair gates at their level after the edges
+    regen = regeneration(c, tables, junction_charge, (process, temp), supply, level if form != "one_stage" else np.zeros(shape), wiring)
+
+    # integration in closed form: P and Q fall until the latch NMOS conducts, then OP and ON with
+    # them until the latch PMOS conducts; the direct form's imbalance builds over it
+    latch_n = device_values(c, tables, "xm3", supply, 0.5 * supply, 0.0)
+    latch_p = device_values(c, tables, "xm5", supply, 0.5 * supply, 0.0)
+    integration = (load["p"] * latch_n["vth"] + (load["p"] + load["op"]) * latch_p["vth"]) / current
+    gm_pair = 2 * device_values(c, tables, "xm1a", level - tail_level, supply - tail_level, tail_level)["gm"]
+    # once P and Q are low the pair and the tail switch conduct in triode, as resistors in series,
+    # the tail's shared by the two halves
+    least = tables[kit.NMOS].vds[0]
+    stack_resistance = (least / (2 * device_values(c, tables, "xm1a", level, least, 0.0)["id"])
+                        + 2 * least / device_values(c, tables, "xmt", supply, least, 0.0)["id"])
+    balance = regen["level"]
+    growth = (device_values(c, tables, "xm3", balance - regen["p"], balance - regen["p"], regen["p"])["gm"]
+              + device_values(c, tables, "xm5", supply - balance, supply - balance, 0.0)["gm"])
+
+    # output chain: the falling latch output through the two inverters, then the NAND2's PMOS;
+    # its delay is affine in the latch output's ramp, so it is taken at two ramps
+    chain = [stage("inverter1"), stage("inverter2"), stage("sr")]
+    loads = [load["set"], load["setb"], load["early"]]
+    output_delay = [stage_path(chain, np.full(shape, ramp), loads, supply, False)[0] for ramp in OUTPUT_RAMPS]
+    return {
+        "form": form, "vdd": supply, "gates": gates, "gate_rising": rising, "reference": reference, "gate_level": level,
+        "tail_share": tail_share, "pair_share": pair_share, "current": current, "tail_level": tail_level,
+        "integration": integration, "gm_pair": gm_pair, "capacitance": load["p"] + load["op"], "tau": regen["tau"],
+        "growth": growth, "stack_resistance": stack_resistance, "output_delay": output_delay, "latch_vth": latch_p["vth"], "regen": regen, "load": load,
+        "circuit": c, "tables": tables,
+    }
+
+
+def evaluation(tp, start):
+    """The latch's evaluation from REF's imbalance `start` (V on the latch nodes), integrated in
+    EVALUATION_STEPS steps: the common level of P and Q, which the pair and tail discharge (their
+    saturated current, or in triode a resistor) and the latch NMOS recharges, the common level of OP and ON, which the latch NMOS discharges against the
+    latch PMOS, and the difference of OP and ON, which grows at the balance point's rate scaled
+    by the latch's gm at the present levels. Returns the time (s) at which the falling output
+    crosses half the supply, the time at which the latch PMOS turns on, and the falling output's
+    0-100% equivalent ramp (s) from its fall from 50% to 10%, over which the first output
+    inverter switches."""
+    c, tables, vdd = tp["circuit"], tp["tables"], tp["vdd"]
+    node_p, node_o = tp["load"]["p"], tp["load"]["op"]
+    half = 0.5 * vdd
+    step = (node_p + node_o) * vdd / tp["current"] / STEPS_PER_SCALE
+    p, o = vdd.copy(), vdd.copy()
+    difference = np.asarray(start, dtype=float) + 0 * vdd
+    time = np.zeros_like(vdd)
+    crossing = np.full(vdd.shape, np.nan)
+    low = np.full(vdd.shape, np.nan)
+    turned_on = np.full(vdd.shape, np.nan)
+    for _ in range(EVALUATION_STEPS):
+        nmos = device_values(c, tables, "xm3", o - p, o - p, p)
+        pmos = device_values(c, tables, "xm5", vdd - o, vdd - o, 0.0)
+        stack = np.minimum(tp["current"], p / tp["stack_resistance"])
+        rate = (nmos["gm"] + pmos["gm"]) / tp["growth"] / tp["tau"]
+        p_next = np.clip(p + step * (nmos["id"] - stack) / node_p, 0.0, vdd)
+        o_next = np.clip(o + step * (pmos["id"] - nmos["id"]) / node_o, 0.0, vdd)
+        difference_next = difference * np.exp(np.minimum(rate * step, 50.0))
+        falling, falling_next = o - 0.5 * difference, o_next - 0.5 * difference_next
+        for mark, store in ((half, crossing), (LOW_MARK * vdd, low)):
+            passed = np.isnan(store) & (falling > mark) & (falling_next <= mark)
+            share = np.where(passed, (falling - mark) / np.where(passed, falling - falling_next, 1.0), 0.0)
+            store[passed] = (time + share * step)[passed]
+        level = vdd - tp["latch_vth"]
+        on = np.isnan(turned_on) & (o > level) & (o_next <= level)
+        turned_on = np.where(on, time + step * (o - level) / np.where(on, o - o_next, 1.0), turned_on)
+        p, o, difference, time = p_next, o_next, difference_next, time + step
+    if np.any(np.isnan(low)):
+        raise EquationError(f"the latch output did not fall to {LOW_MARK:.0%} of the supply within {EVALUATION_STEPS} steps of the evaluation")
+    return crossing, turned_on, (low - crossing) / (0.5 - LOW_MARK)
+
+
+def regen_tau_ps(tp):
+    return np.asarray(tp["tau"]) * 1e12
+
+
+def flip_ps(tp):
+    """The nominal flip skew at the pins (ps). With both pair gates driven by edges it is the CLK
+    path's delay less the REF path's, moved by the two gates' unequal ramps, since a ramp's
+    current falls later than a step's by its length times (1/2 - share). With a static
+    reference, REF is compared with that level at the middle of the integration."""
+    vdd = tp["vdd"]
+    if tp["form"] == "direct":
+        start = (0.5 - tp["tail_share"]) * CLK_RAMP
+        return (start + 0.5 * tp["integration"] - (tp["reference"] - 0.5 * vdd) / vdd * REF_RAMP) * 1e12
+    ref_delay, ref_ramp = tp["gates"]["ref"]
+    clock_delay, clock_ramp = tp["gates"]["clk"]
+    sign = 1.0 if tp["gate_rising"] else -1.0
+    return (clock_delay - ref_delay + sign * (tp["pair_share"] - 0.5) * (ref_ramp - clock_ramp)) * 1e12
+
+
+def evaluation_start(tp):
+    """Time (s) after the CLK pin's 50% point at which the pair's current starts as a step would."""
+    if tp["form"] == "direct" or not tp["gate_rising"]:
+        return (0.5 - tp["tail_share"]) * CLK_RAMP
+    clock_delay, clock_ramp = tp["gates"]["clk"]
+    return clock_delay + (0.5 - tp["pair_share"]) * clock_ramp
+
+
+def initial_imbalance(tp, imbalance_ps):
+    """Differential voltage (V) on the latch nodes when it starts to regenerate, from REF's lead
+    or lag over the flip (ps): a step's current lead for gates driven by edges, the pair's gm
+    times REF's slope over the integration for a static reference."""
+    seconds = np.asarray(imbalance_ps, dtype=float) * 1e-12
+    if tp["form"] == "direct":
+        charge = tp["gm_pair"] * tp["vdd"] / REF_RAMP * seconds * tp["integration"]
+    else:
+        charge = tp["current"] * seconds
+    return charge / tp["capacitance"]
+
+
+def output_delay(tp, ramp):
+    """Delay (s) of the output inverters and the SR latch for a latch output ramp (s, 0-100%),
+    between the two ramps at which the chain was evaluated."""
+    low, high = OUTPUT_RAMPS
+    first, second = tp["output_delay"]
+    return first + (second - first) * (ramp - low) / (high - low)
+
+
+def clk_to_q_ps(tp, centre_ps=0.0, skew_ps=SKEW_PS):
+    """Clock-to-output (ps) with REF at centre - skew ("early") and centre + skew ("late") at the
+    pins: the start of evaluation, the evaluation from the imbalance that the skew leaves over
+    the candidate's own flip until the falling latch output crosses half the supply, and the
+    output inverters and SR latch. Where REF falls on the wrong side of the flip the output is
+    wrong, and the figure is infinite."""
+    flip = flip_ps(tp)
+    result = {}
+    for name, imbalance in (("early", flip - (centre_ps - skew_ps)), ("late", (centre_ps + skew_ps) - flip)):
+        start = initial_imbalance(tp, np.maximum(imbalance, 1e-6))
+        crossing, _, ramp = evaluation(tp, start)
+        total = evaluation_start(tp) + crossing + output_delay(tp, ramp)
+        result[name] = np.where(imbalance > 0, total * 1e12, np.inf)
+    return result
