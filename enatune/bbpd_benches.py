@@ -30,11 +30,12 @@ AREA_BENCH = ROOT / "benches" / "area.sp"
 FLIP_RESOLUTION = 0.5
 FLIP_SHIFTS = (0.0, 45.0, -45.0)
 
-# the regeneration search moves the reference source, which leads the pin by about 2.3 ps on the
-# signed-off sizes (regen_flip_ps -8.04 against regen_flip_skew_ps -5.72 at tt); its window is
-# taken this far either side of the candidate's flip at the pins, moved to the source
-REGEN_SOURCE_LEAD_PS = -2.3
-REGEN_HALF_WINDOW_PS = 12.0
+# the regeneration search moves the reference source, which the pin lags by the 1 kohm source
+# times the pin's capacitance: 2.3 ps on the signed-off sizes (regen_flip_ps -8.04 against
+# regen_flip_skew_ps -5.72 at tt) and up to about 25 ps on the largest REF buffers drawn; the
+# window about the candidate's flip at the pins covers that lag
+REGEN_WINDOW_PS = (-40.0, 8.0)
+
 
 # the figures of one candidate at one corner
 FIGURES = (
@@ -69,8 +70,7 @@ def candidate_flip(target, vref_start=offset.VREF_START):
 
 def regen_window(flip_ps):
     """The regeneration search's window (ps at the source) about a flip at the pins."""
-    centre = flip_ps + REGEN_SOURCE_LEAD_PS
-    return (centre - REGEN_HALF_WINDOW_PS, centre + REGEN_HALF_WINDOW_PS)
+    return (flip_ps + REGEN_WINDOW_PS[0], flip_ps + REGEN_WINDOW_PS[1])
 
 
 def clk_to_q(figures):
