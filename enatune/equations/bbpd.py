@@ -702,6 +702,8 @@ OUTPUT_RAMPS = (40e-12, 160e-12)
 STEPS_PER_SCALE = 40
 EVALUATION_STEPS = 320
 LOW_MARK = 0.1
+# the least imbalance (ps) that the evaluation starts from
+IMBALANCE_LEAST_PS = 1e-3
 # points of the gate sweep over which a pair device's current is averaged, and Newton and
 # bisection rounds of the bias solves
 SWEEP_POINTS = 25
@@ -1035,9 +1037,11 @@ def evaluation(tp, start):
         on = np.isnan(turned_on) & (o > level) & (o_next <= level)
         turned_on = np.where(on, time + step * (o - level) / np.where(on, o - o_next, 1.0), turned_on)
         p, o, difference, time = p_next, o_next, difference_next, time + step
-    if np.any(np.isnan(low)):
-        raise EquationError(f"the latch output did not fall to {LOW_MARK:.0%} of the supply within {EVALUATION_STEPS} steps of the evaluation")
-    return crossing, turned_on, (low - crossing) / (0.5 - LOW_MARK)
+    # an output that has not fallen to LOW_MARK within the steps has not decided, and its times
+    # are infinite
+    undecided = np.isnan(low) | np.isnan(crossing)
+    crossing = np.where(undecided, np.inf, crossing)
+    return crossing, turned_on, np.where(undecided, np.inf, (low - crossing) / (0.5 - LOW_MARK))
 
 
 def regen_tau_ps(tp):
@@ -1092,12 +1096,39 @@ def clk_to_q_ps(tp, centre_ps=0.0, skew_ps=SKEW_PS):
     pins: the start of evaluation, the evaluation from the imbalance that the skew leaves over
     the candidate's own flip until the falling latch output crosses half the supply, and the
     output inverters and SR latch. Where REF falls on the wrong side of the flip the output is
-    wrong, and the figure is infinite."""
+    wrong, and where the latch has not decided within the evaluation's steps it is late; both
+    figures are infinite."""
     flip = flip_ps(tp)
     result = {}
     for name, imbalance in (("early", flip - (centre_ps - skew_ps)), ("late", (centre_ps + skew_ps) - flip)):
-        start = initial_imbalance(tp, np.maximum(imbalance, 1e-6))
+        start = initial_imbalance(tp, np.maximum(np.abs(imbalance), IMBALANCE_LEAST_PS))
         crossing, _, ramp = evaluation(tp, start)
-        total = evaluation_start(tp) + crossing + output_delay(tp, ramp)
-        result[name] = np.where(imbalance > 0, total * 1e12, np.inf)
+        decided = np.isfinite(crossing) & (imbalance > 0)
+        total = evaluation_start(tp) + np.where(decided, crossing + output_delay(tp, np.where(decided, ramp, OUTPUT_RAMPS[0])), 0.0)
+        result[name] = np.where(decided, total * 1e12, np.inf)
     return result
+
+
+def worst_over_corners(values, magnitude=False):
+    """The worst of {corner: array} per candidate, the largest value or, with magnitude, the
+    largest in magnitude with its sign kept, and the corner that gave it."""
+    if not values:
+        raise EquationError("no corner to take the worst of")
+    names = list(values)
+    stacked = np.stack([np.asarray(values[name], dtype=float) for name in names])
+    if np.any(np.isnan(stacked)):
+        raise EquationError(f"a corner's value is not a number: {', '.join(name for name, row in zip(names, stacked) if np.any(np.isnan(row)))}")
+    index = np.argmax(np.abs(stacked) if magnitude else stacked, axis=0)
+    worst = np.take_along_axis(stacked, index[None], axis=0)[0]
+    return worst, np.asarray(names)[index]
+
+
+def aperture_over_corners(sizes, corners, cache=None, path=NETLIST, wiring=None, junctions=None):
+    """The nominal flip (ps) at each corner, {name: array}, and the one furthest from zero with
+    its corner; corners maps a name to (process, temp) or a corner of the limits file."""
+    flips = {}
+    for name, corner in corners.items():
+        vdd = corner["vdd"] if isinstance(corner, dict) else kit.VDD
+        flips[name] = flip_ps(timing_point(sizes, corner, vdd=vdd, cache=cache, path=path, wiring=wiring, junctions=junctions))
+    worst, where = worst_over_corners(flips, magnitude=True)
+    return flips, worst, where
