@@ -889,7 +889,9 @@ def regeneration(c, tables, junction_charge, corner, vdd, gate, wiring):
 def stage_path(stages, ramp, loads, vdd, rising):
     """Delay (s) through inverter stages in series from an input ramp (s, 0-100%), and the ramp of
     the last output, from the single-stage equation; stages are stage_quantities, and loads the
-    nets' capacitances (F), of which each stage's own drains are taken out."""
+    nets' capacitances (F), of which each stage's own drains are taken out. A stage passes on the
+    slope of its output about 50%, where the next stage switches, since the 10-90% time holds
+    the slow tails that the next stage's gate-drain capacitance gives its input."""
     from enatune.equations import switching
 
     delay = 0.0
@@ -898,7 +900,7 @@ def stage_path(stages, ramp, loads, vdd, rising):
         edge = switching.switching_energy(stage, ramp, np.maximum(load - own, 0.0), vdd)
         name = "rise" if rising else "fall"
         delay = delay + edge[f"delay_{name}"]
-        ramp = edge[f"output_transition_{name}"] / RAMP_SHARE
+        ramp = edge[f"slope_ramp_{name}"]
         rising = not rising
     return delay, ramp
 

@@ -140,8 +140,8 @@ def device_grids(table, length, finger_width, width):
 
 def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0):
     """Supply energy (J) per input edge of one stage, split into the net-charge and short-circuit
-    parts, the output's 10-90% transition time (s) and its delay from the input's 50% point to
-    its own (s), vectorised over candidates.
+    parts, the output's 10-90% transition time (s), its delay from the input's 50% point to its
+    own (s) and the 0-100% ramp of its slope between 40% and 60% (s), vectorised over candidates.
 
     stage is the dict of stage_quantities; transition is the input's 0-100% ramp time (s), load
     and next_input are capacitances (F) on the output. Keys end in _rise for the rising input
@@ -185,7 +185,7 @@ def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0):
 
     result = {}
     for edge, rising in (("rise", True), ("fall", False)):
-        crossing, moved, overshoot, delay = crossing_charge(grids, {"n": c["body_n"], "p": c["body_p"]}, fixed, ramp, supply, rising)
+        crossing, moved, overshoot, delay, slope_ramp = crossing_charge(grids, {"n": c["body_n"], "p": c["body_p"]}, fixed, ramp, supply, rising)
         if rising:
             charge = crossing + to_supply - gate_to_supply
             net = np.zeros_like(charge)
@@ -200,6 +200,7 @@ def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0):
         result[f"output_transition_{edge}"] = moved.reshape(shape)
         result[f"overshoot_{edge}"] = overshoot.reshape(shape)
         result[f"delay_{edge}"] = delay.reshape(shape)
+        result[f"slope_ramp_{edge}"] = slope_ramp.reshape(shape)
     result["output_capacitance"] = output.reshape(shape)
     return result
 
@@ -207,7 +208,8 @@ def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0):
 def crossing_charge(grids, body, fixed, ramp, supply, rising):
     """Channel charge (C) of the device that turns off over one input edge, which crosses from
     the supply to ground, the output's 10-90% time (s), how far (V) the output passes a rail on
-    its way, and the time from the input's 50% point to the output's (s). The output node is integrated with implicit Euler steps in the currents, each
+    its way, the time from the input's 50% point to the output's (s), and the 0-100% ramp of
+    the output's slope between 40% and 60% (s). The output node is integrated with implicit Euler steps in the currents, each
     solved by bisection, with its capacitances taken at the start of the step."""
     count = len(fixed)
     rows = np.arange(count)
@@ -271,6 +273,8 @@ def crossing_charge(grids, body, fixed, ramp, supply, rising):
     marks = (0.9 * supply, 0.1 * supply) if rising else (0.1 * supply, 0.9 * supply)
     crossed = [np.full(count, np.nan), np.full(count, np.nan)]
     halfway = np.full(count, np.nan)
+    slope_marks = (0.6 * supply, 0.4 * supply) if rising else (0.4 * supply, 0.6 * supply)
+    slope_crossed = [np.full(count, np.nan), np.full(count, np.nan)]
     for step, on_ramp in steps:
         gate_next = np.clip(gate + (slope * step if on_ramp else 0.0), 0.0, supply)
         node, feed = capacitances(gate, output)
@@ -298,13 +302,13 @@ def crossing_charge(grids, body, fixed, ramp, supply, rising):
             passed = np.isnan(store) & ((output - mark) * (output_next - mark) <= 0) & (output != output_next)
             share = np.where(passed, (mark - output) / np.where(output_next != output, output_next - output, 1.0), 0.0)
             store[passed] = (time + share * step)[passed]
-        for mark, store in ((0.5 * supply, halfway),):
+        for mark, store in ((0.5 * supply, halfway), *zip(slope_marks, slope_crossed)):
             passed = np.isnan(store) & ((output - mark) * (output_next - mark) <= 0) & (output != output_next)
             share = np.where(passed, (mark - output) / np.where(output_next != output, output_next - output, 1.0), 0.0)
             store[passed] = (time + share * step)[passed]
         overshoot = np.maximum(overshoot, np.maximum(output_next - supply, -output_next))
         output, gate, time = output_next, gate_next, time + step
 
-    if np.any(np.isnan(crossed[0])) or np.any(np.isnan(crossed[1])) or np.any(np.isnan(halfway)):
-        raise EquationError("the output did not cross 10%, 50% and 90% of the supply within the integration")
-    return crossing, crossed[1] - crossed[0], overshoot, halfway - 0.5 * ramp
+    if any(np.any(np.isnan(store)) for store in (*crossed, halfway, *slope_crossed)):
+        raise EquationError("the output did not cross 10%, 40%, 50%, 60% and 90% of the supply within the integration")
+    return crossing, crossed[1] - crossed[0], overshoot, halfway - 0.5 * ramp, (slope_crossed[1] - slope_crossed[0]) / 0.2
