@@ -978,7 +978,8 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
     # them until the latch PMOS conducts; the direct form's imbalance builds over it
     latch_n = device_values(c, tables, "xm3", supply, 0.5 * supply, 0.0)
     latch_p = device_values(c, tables, "xm5", supply, 0.5 * supply, 0.0)
-    integration = (load["p"] * latch_n["vth"] + (load["p"] + load["op"]) * latch_p["vth"]) / current
+    sampling = load["p"] * latch_n["vth"] / current
+    integration = sampling + (load["p"] + load["op"]) * latch_p["vth"] / current
     gm_pair = 2 * device_values(c, tables, "xm1a", level - tail_level, supply - tail_level, tail_level)["gm"]
     # once P and Q are low the pair and the tail switch conduct in triode, as resistors in series,
     # the tail's shared by the two halves
@@ -997,7 +998,7 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
     return {
         "form": form, "vdd": supply, "gates": gates, "gate_rising": rising, "reference": reference, "gate_level": level,
         "tail_share": tail_share, "pair_share": pair_share, "current": current, "tail_level": tail_level,
-        "integration": integration, "gm_pair": gm_pair, "capacitance": load["p"] + load["op"], "tau": regen["tau"],
+        "integration": integration, "sampling": sampling, "gm_pair": gm_pair, "capacitance": load["p"] + load["op"], "tau": regen["tau"],
         "growth": growth, "stack_resistance": stack_resistance, "output_delay": output_delay, "latch_vth": latch_p["vth"], "regen": regen, "load": load,
         "circuit": c, "tables": tables,
     }
@@ -1054,11 +1055,13 @@ def flip_ps(tp):
     """The nominal flip skew at the pins (ps). With both pair gates driven by edges it is the CLK
     path's delay less the REF path's, moved by the two gates' unequal ramps, since a ramp's
     current falls later than a step's by its length times (1/2 - share). With a static
-    reference, REF is compared with that level at the middle of the integration."""
+    reference, REF is compared with that level in the middle of the time in which P and Q fall
+    alone, before the latch NMOS conducts, because the difference that the pair leaves there is
+    what the latch then amplifies."""
     vdd = tp["vdd"]
     if tp["form"] == "direct":
         start = (0.5 - tp["tail_share"]) * CLK_RAMP
-        return (start + 0.5 * tp["integration"] - (tp["reference"] - 0.5 * vdd) / vdd * REF_RAMP) * 1e12
+        return (start + 0.5 * tp["sampling"] - (tp["reference"] - 0.5 * vdd) / vdd * REF_RAMP) * 1e12
     ref_delay, ref_ramp = tp["gates"]["ref"]
     clock_delay, clock_ramp = tp["gates"]["clk"]
     sign = 1.0 if tp["gate_rising"] else -1.0
@@ -1076,10 +1079,10 @@ def evaluation_start(tp):
 def initial_imbalance(tp, imbalance_ps):
     """Differential voltage (V) on the latch nodes when it starts to regenerate, from REF's lead
     or lag over the flip (ps): a step's current lead for gates driven by edges, the pair's gm
-    times REF's slope over the integration for a static reference."""
+    times REF's slope over the time in which P and Q fall alone for a static reference."""
     seconds = np.asarray(imbalance_ps, dtype=float) * 1e-12
     if tp["form"] == "direct":
-        charge = tp["gm_pair"] * tp["vdd"] / REF_RAMP * seconds * tp["integration"]
+        charge = tp["gm_pair"] * tp["vdd"] / REF_RAMP * seconds * tp["sampling"]
     else:
         charge = tp["current"] * seconds
     return charge / tp["capacitance"]
