@@ -248,10 +248,12 @@ def simulate_kept(candidates, corner, count, root, workers):
     return [kept[i] for i in order], [figures[i] for i in order], sorted(left_out)
 
 
-def generalisation(count, seed, workers, cache=None, root=RUNS / "latin", wiring=None):
+def generalisation(count, seed, workers, cache=None, root=None, wiring=None):
     """Equation against testbench at tt on `count` Latin-hypercube sizes that decide. Returns one
     row per size and metric, the per-metric summary, the sizes drawn and those left out."""
     cache = cache or lut.Cache(progress=False)
+    # each draw has its own folders, because a size's tag names its place in the draw
+    root = root or RUNS / f"latin_{count}_{seed}"
     corner = corners()["tt"]
     candidates = latin_sizes(count * SPARE, seed)
     kept, simulated, left_out = simulate_kept(candidates, corner, count, root, workers)

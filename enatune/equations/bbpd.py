@@ -986,9 +986,6 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
     least = tables[kit.NMOS].vds[0]
     stack_resistance = (least / (2 * device_values(c, tables, "xm1a", level, least, 0.0)["id"])
                         + 2 * least / device_values(c, tables, "xmt", supply, least, 0.0)["id"])
-    balance = regen["level"]
-    growth = (device_values(c, tables, "xm3", balance - regen["p"], balance - regen["p"], regen["p"])["gm"]
-              + device_values(c, tables, "xm5", supply - balance, supply - balance, 0.0)["gm"])
 
     # output chain: the falling latch output through the two inverters, then the NAND2's PMOS;
     # its delay is affine in the latch output's ramp, so it is taken at two ramps
@@ -999,20 +996,20 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
         "form": form, "vdd": supply, "gates": gates, "gate_rising": rising, "reference": reference, "gate_level": level,
         "tail_share": tail_share, "pair_share": pair_share, "current": current, "tail_level": tail_level,
         "integration": integration, "sampling": sampling, "gm_pair": gm_pair, "capacitance": load["p"] + load["op"], "tau": regen["tau"],
-        "growth": growth, "stack_resistance": stack_resistance, "output_delay": output_delay, "latch_vth": latch_p["vth"], "regen": regen, "load": load,
+        "stack_resistance": stack_resistance, "output_delay": output_delay, "latch_vth": latch_p["vth"], "regen": regen, "load": load,
         "circuit": c, "tables": tables,
     }
 
 
 def evaluation(tp, start):
     """The latch's evaluation from REF's imbalance `start` (V on the latch nodes), integrated in
-    EVALUATION_STEPS steps: the common level of P and Q, which the pair and tail discharge (their
-    saturated current, or in triode a resistor) and the latch NMOS recharges, the common level of OP and ON, which the latch NMOS discharges against the
-    latch PMOS, and the difference of OP and ON, which grows at the balance point's rate scaled
-    by the latch's gm at the present levels. Returns the time (s) at which the falling output
-    crosses half the supply, the time at which the latch PMOS turns on, and the falling output's
-    0-100% equivalent ramp (s) from its fall from 50% to 10%, over which the first output
-    inverter switches."""
+    EVALUATION_STEPS steps. P and Q share one level, which the pair and tail discharge (their
+    saturated current, or in triode a resistor) and the latch NMOS recharges. OP and ON share
+    another, which the latch NMOS discharges against the latch PMOS. Their difference grows with
+    the balance point's time constant. Returns the time (s) at which the falling output crosses
+    half the supply, the time at which the latch PMOS turns on, and the falling output's 0-100%
+    equivalent ramp (s) from its fall from 50% to 10%, over which the first output inverter
+    switches."""
     c, tables, vdd = tp["circuit"], tp["tables"], tp["vdd"]
     node_p, node_o = tp["load"]["p"], tp["load"]["op"]
     half = 0.5 * vdd
@@ -1027,10 +1024,9 @@ def evaluation(tp, start):
         nmos = device_values(c, tables, "xm3", o - p, o - p, p)
         pmos = device_values(c, tables, "xm5", vdd - o, vdd - o, 0.0)
         stack = np.minimum(tp["current"], p / tp["stack_resistance"])
-        rate = (nmos["gm"] + pmos["gm"]) / tp["growth"] / tp["tau"]
         p_next = np.clip(p + step * (nmos["id"] - stack) / node_p, 0.0, vdd)
         o_next = np.clip(o + step * (pmos["id"] - nmos["id"]) / node_o, 0.0, vdd)
-        difference_next = difference * np.exp(np.minimum(rate * step, 50.0))
+        difference_next = difference * np.exp(np.minimum(step / tp["tau"], 50.0))
         falling, falling_next = o - 0.5 * difference, o_next - 0.5 * difference_next
         for mark, store in ((half, crossing), (LOW_MARK * vdd, low)):
             passed = np.isnan(store) & (falling > mark) & (falling_next <= mark)
