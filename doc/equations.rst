@@ -181,7 +181,7 @@ The net-charge part is C_out VDD^2 on the edge that charges the output (the fall
 
 * The Miller charge VDD (cgd_n + cgd_p) on the charging edge. cdd holds the gate-drain capacitance once, and the input's opposite swing adds a second VDD across it. cgd is read at VDS = 0 and averaged over the gate swing.
 * The exchange with the capacitances to VDD. The PMOS gate's capacitance to its source and bulk returns VDD (cgg_p - cgd_p) to the supply on the rising input and takes it on the falling one, and the PMOS drain's capacitance to VDD (cdd_p - cgd_p with the gate off, and its junction) does the opposite. The exchange cancels over a cycle, so the supply energy of a rising input is often negative.
-* The crossing charge, the channel charge of the device that turns off while both conduct. The output node is integrated over the ramp and after it with implicit Euler steps, with the table currents and the node's cdd and cgd at the present gate and output voltages. A fast ramp pushes the output past a rail through cgd. The device whose drain is pushed past its source then conducts in reverse, with its threshold lowered by the body coefficient times the forward bias of its swapped source, which makes the crossing charge negative.
+* The crossing charge, the channel charge of the device that turns off while both conduct. The output node is integrated over the ramp and after it with implicit Euler steps, with the table currents and the node's cdd and cgd at the present gate and output voltages. Each step is solved by three Newton iterations kept inside a bracket of the root, and the step ends on the last point evaluated once its Newton correction is below 1e-12 V. A candidate that has not converged by then is bisected within its bracket to the resolution of a double. A fast ramp pushes the output past a rail through cgd. The device whose drain is pushed past its source then conducts in reverse, with its threshold lowered by the body coefficient times the forward bias of its swapped source, which makes the crossing charge negative.
 
 The first two terms are differences of terminal charges between the two static states, so they do not depend on the ramp. They are found on a path along which the gate moves at VDS = 0, where cdg equals cgd and the tables suffice.
 

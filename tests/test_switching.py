@@ -187,6 +187,39 @@ def test_unequal_strengths_in_both_orders(stage):
     assert np.all(result["net_rise"] == 0)
 
 
+def test_every_step_solves_the_implicit_euler_residual(stage):
+    from scipy.interpolate import RegularGridInterpolator
+
+    # a 20 ps ramp pushes the output 0.1 V past its rail, where the swapped device conducts
+    gate_axis, drain_axis = switching.GATE, switching.DRAIN
+    grids = {f"{name}_{side}": np.asarray(stage[f"{name}_{side}"]) for name in switching.GRIDS for side in "np"}
+    body = {side: stage[f"body_{side}"] for side in "np"}
+    fixed = (stage["junction_n"] + stage["junction_p"]) / VDD
+    supply = np.full(2, VDD)
+
+    def read(key, candidate, gate, drain):
+        table = RegularGridInterpolator((gate_axis, drain_axis), grids[key][candidate])
+        return table(np.stack([np.clip(gate, gate_axis[0], gate_axis[-1]), np.clip(drain, drain_axis[0], drain_axis[-1])], axis=-1))
+
+    def current(side, candidate, gate, drain):
+        forward = read(f"current_{side}", candidate, gate, drain) * np.clip(drain / drain_axis[0], 0.0, 1.0)
+        shifted = gate - drain * (1 + body[side][candidate])
+        return forward - read(f"current_{side}", candidate, shifted, -drain) * np.clip(-drain / drain_axis[0], 0.0, 1.0)
+
+    for rising in (True, False):
+        record = []
+        switching.crossing_charge(grids, body, fixed, np.full(2, 20e-12), supply, rising, record=record)
+        steps = {key: np.array([entry[key] for entry in record]) for key in record[0]}
+        assert np.max(np.abs(steps["output_next"] - VDD / 2)) > VDD / 2 + 0.1
+        for candidate in range(2):
+            gate, gate_next, output, output_next, step = (steps[key][:, candidate] for key in ("gate", "gate_next", "output", "output_next", "step"))
+            node = fixed[candidate] + read("cdd_grid_n", candidate, gate, output) + read("cdd_grid_p", candidate, VDD - gate, VDD - output)
+            feed = read("cgd_grid_n", candidate, gate, output) + read("cgd_grid_p", candidate, VDD - gate, VDD - output)
+            flow = current("p", candidate, VDD - gate_next, VDD - output_next) - current("n", candidate, gate_next, output_next)
+            residual = node * (output_next - output) - feed * (gate_next - gate) - step * flow
+            assert np.max(np.abs(residual / node)) < 1e-10
+
+
 def mirror_stage(strength_n, strength_p, miller=0.2e-15):
     gate, drain = np.meshgrid(switching.GATE, switching.DRAIN, indexing="ij")
     square = np.maximum(gate - 0.4, 0.0) ** 2 * np.tanh(drain / 0.15) + 1e-12

@@ -42,10 +42,14 @@ DRAIN = np.round(np.linspace(0.025, 1.2, 48), 6)
 # capacitances are averaged over a swing on these points of the tables' capacitance grid
 CAPACITANCE_SWEEP = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 
-# steps of the output integration on the ramp and after it, and bisection rounds per step
+# steps of the output integration on the ramp and after it
 RAMP_STEPS = 240
 SETTLE_STEPS = 160
-ROUNDS = 30
+# newton iterations per step, the correction (V) below which a step has converged, and the
+# bisection rounds of a step that has not, which close its bracket to a double's resolution
+ITERATIONS = 3
+TOLERANCE = 1e-12
+ROUNDS = 52
 # time after the ramp, in time constants C VDD / I_on of the output node
 SETTLE_SPAN = 8.0
 # bracket of the output's overshoot past a rail, in V
@@ -202,100 +206,172 @@ def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0):
     return result
 
 
-def crossing_charge(grids, body, fixed, ramp, supply, rising):
+def crossing_charge(grids, body, fixed, ramp, supply, rising, record=None):
     """Channel charge (C) of the device that turns off over one input edge, which crosses from
     the supply to ground, the output's 10-90% time (s) and how far (V) the output passes a rail
-    on its way. The output node is integrated with implicit Euler steps in the currents, each
-    solved by bisection, with its capacitances taken at the start of the step."""
+    on its way. The output node is integrated with implicit Euler steps in the currents, with its
+    capacitances taken at the start of the step. Each step is solved by Newton iterations held
+    inside a bracket of the root, and a candidate that has not converged after them is bisected
+    within its bracket. A list given as record receives the gate and output voltages (V) at both
+    ends of every step and the step's length (s)."""
     count = len(fixed)
-    rows = np.arange(count)
+    whole = slice(None)
+    columns = len(DRAIN)
+    gate_pitch = GATE[1] - GATE[0]
+    drain_pitch = DRAIN[1] - DRAIN[0]
+    base = np.arange(count) * (len(GATE) * columns)
+    flat = {key: np.ascontiguousarray(grid).reshape(-1) for key, grid in grids.items()}
     slope = (1.0 if rising else -1.0) * supply / ramp
 
-    def bilinear(grid, gate, drain):
-        gate_position = np.clip(gate, GATE[0], GATE[-1]) / (GATE[1] - GATE[0])
-        gate_index = np.minimum(np.floor(gate_position).astype(int), len(GATE) - 2)
-        gate_share = gate_position - gate_index
-        drain_position = (np.clip(drain, DRAIN[0], DRAIN[-1]) - DRAIN[0]) / (DRAIN[1] - DRAIN[0])
-        drain_index = np.minimum(np.floor(drain_position).astype(int), len(DRAIN) - 2)
-        drain_share = drain_position - drain_index
-        value = 0.0
-        for gate_step, gate_weight in ((0, 1 - gate_share), (1, gate_share)):
-            for drain_step, drain_weight in ((0, 1 - drain_share), (1, drain_share)):
-                value = value + gate_weight * drain_weight * grid[rows, gate_index + gate_step, drain_index + drain_step]
-        return value
-
-    def forward(grid, gate, drain):
-        # below the grid's least drain voltage the channel is taken as a resistor
-        value = bilinear(grid, gate, drain)
-        return np.where(drain < DRAIN[0], value * np.maximum(drain, 0.0) / DRAIN[0], value)
-
-    def along(row, drain):
-        position = (np.clip(drain, DRAIN[0], DRAIN[-1]) - DRAIN[0]) / (DRAIN[1] - DRAIN[0])
-        index = np.minimum(np.floor(position).astype(int), len(DRAIN) - 2)
-        share = position - index
-        value = row[rows, index] * (1 - share) + row[rows, index + 1] * share
-        return np.where(drain < DRAIN[0], value * np.maximum(drain, 0.0) / DRAIN[0], value)
-
-    def gate_row(grid, gate):
-        position = np.clip(gate, GATE[0], GATE[-1]) / (GATE[1] - GATE[0])
+    def gate_cell(gate):
+        position = np.clip(gate, GATE[0], GATE[-1]) / gate_pitch
         index = np.minimum(np.floor(position).astype(int), len(GATE) - 2)
-        share = (position - index)[:, None]
-        return grid[rows, index] * (1 - share) + grid[rows, index + 1] * share
+        return index * columns, position - index
 
-    def channel(side, gate, drain, row=None):
+    def drain_cell(drain):
+        position = (np.clip(drain, DRAIN[0], DRAIN[-1]) - DRAIN[0]) / drain_pitch
+        index = np.minimum(np.floor(position).astype(int), len(DRAIN) - 2)
+        return index, position - index
+
+    def corners(grid, offset):
+        return grid[offset], grid[offset + 1], grid[offset + columns], grid[offset + columns + 1]
+
+    def weights(gate_share, drain_share):
+        gate_rest, drain_rest = 1 - gate_share, 1 - drain_share
+        return gate_rest * drain_rest, gate_rest * drain_share, gate_share * drain_rest, gate_share * drain_share
+
+    def blend(grid, offset, weight):
+        low_low, low_high, high_low, high_high = corners(grid, offset)
+        return weight[0] * low_low + weight[1] * low_high + weight[2] * high_low + weight[3] * high_high
+
+    def biased(gate):
+        # each device's gate voltage, the offset of its grid row and its share of the next row
+        cells = {}
+        for side, voltage in (("n", gate), ("p", supply - gate)):
+            row, share = gate_cell(voltage)
+            cells[side] = (voltage, base + row, share, 1 - share)
+        return cells
+
+    def capacitances(gates, drains):
+        node, feed = fixed, 0.0
+        for side in "np":
+            _, row, gate_share, _ = gates[side]
+            index, drain_share = drains[side]
+            weight = weights(gate_share, drain_share)
+            node = node + blend(flat[f"cdd_grid_{side}"], row + index, weight)
+            feed = feed + blend(flat[f"cgd_grid_{side}"], row + index, weight)
+        return node, feed
+
+    def channel(side, drain, subset):
+        # current and its slope in the drain voltage, along the row of the step's gate voltage
+        grid = flat[f"current_{side}"]
+        gate, row, gate_share, gate_rest = (value[subset] for value in bias[side])
+        index, share = drain_cell(drain)
+        low_low, low_high, high_low, high_high = corners(grid, row + index)
+        near = low_low * gate_rest + high_low * gate_share
+        far = low_high * gate_rest + high_high * gate_share
+        value = near * (1 - share) + far * share
+        resistive = drain < DRAIN[0]
+        negative = drain < 0
+        value = np.where(resistive, value * np.maximum(drain, 0.0) / DRAIN[0], value)
+        gradient = np.where(drain > DRAIN[-1], 0.0, (far - near) / drain_pitch)
+        gradient = np.where(resistive, np.where(negative, 0.0, near / DRAIN[0]), gradient)
+
         # an output pushed past a rail swaps the device's source and drain, and the swapped
         # source forward-biases the body, which lowers the threshold by the body coefficient
-        grid = grids[f"current_{side}"]
-        value = along(gate_row(grid, gate) if row is None else row, drain)
-        if np.any(drain < 0):
-            value = value - forward(grid, gate - drain * (1 + body[side]), -drain)
-        return value
+        if negative.any():
+            reverse = np.flatnonzero(negative)
+            lift = 1 + body[side][subset][reverse]
+            excess = -drain[reverse]
+            shifted = gate[reverse] - drain[reverse] * lift
+            shifted_row, shifted_share = gate_cell(shifted)
+            excess_index, excess_share = drain_cell(excess)
+            offset = base[subset][reverse] + shifted_row + excess_index
+            low_low, low_high, high_low, high_high = corners(grid, offset)
+            forward = blend(grid, offset, weights(shifted_share, excess_share))
+            along_gate = ((high_low - low_low) * (1 - excess_share) + (high_high - low_high) * excess_share) / gate_pitch
+            along_gate = np.where((shifted < GATE[0]) | (shifted > GATE[-1]), 0.0, along_gate * lift)
+            along_drain = ((low_high - low_low) * (1 - shifted_share) + (high_high - high_low) * shifted_share) / drain_pitch
+            along_drain = np.where(excess > DRAIN[-1], 0.0, along_drain)
+            short = excess < DRAIN[0]
+            value[reverse] -= np.where(short, forward * excess / DRAIN[0], forward)
+            gradient[reverse] += np.where(short, forward / DRAIN[0] + excess / DRAIN[0] * along_gate, along_gate + along_drain)
+        return value, gradient, (index, share)
 
-    def capacitances(gate, output):
-        node = fixed + bilinear(grids["cdd_grid_n"], gate, output) + bilinear(grids["cdd_grid_p"], supply - gate, supply - output)
-        feed = bilinear(grids["cgd_grid_n"], gate, output) + bilinear(grids["cgd_grid_p"], supply - gate, supply - output)
-        return node, feed
+    def residual(level, subset):
+        pull_up, up_gradient, up_cell = channel("p", supply[subset] - level, subset)
+        pull_down, down_gradient, down_cell = channel("n", level, subset)
+        value = node[subset] * (level - output[subset]) - kick[subset] - step[subset] * (pull_up - pull_down)
+        gradient = node[subset] + step[subset] * (up_gradient + down_gradient)
+        return value, gradient, {"n": (pull_down, *down_cell), "p": (pull_up, *up_cell)}
 
     # time after the ramp, from the pulling device fully on
     pulling = grids["current_n"][:, -1, -1] if rising else grids["current_p"][:, -1, -1]
-    settle = SETTLE_SPAN * capacitances(supply, 0.5 * supply)[0] * supply / pulling
+    half = {"n": drain_cell(0.5 * supply), "p": drain_cell(supply - 0.5 * supply)}
+    settle = SETTLE_SPAN * capacitances(biased(supply), half)[0] * supply / pulling
     steps = [(ramp / RAMP_STEPS, True)] * RAMP_STEPS + [(settle / SETTLE_STEPS, False)] * SETTLE_STEPS
 
     output = supply.copy() if rising else np.zeros(count)
     gate = np.zeros(count) if rising else supply.copy()
+    bias = biased(gate)
+    drains = {"n": drain_cell(output), "p": drain_cell(supply - output)}
     crossing = np.zeros(count)
     overshoot = np.zeros(count)
     time = np.zeros(count)
     marks = (0.9 * supply, 0.1 * supply) if rising else (0.1 * supply, 0.9 * supply)
     crossed = [np.full(count, np.nan), np.full(count, np.nan)]
+    previous = output
     for step, on_ramp in steps:
         gate_next = np.clip(gate + (slope * step if on_ramp else 0.0), 0.0, supply)
-        node, feed = capacitances(gate, output)
+        node, feed = capacitances(bias, drains)
         kick = feed * (gate_next - gate)
+        bias = biased(gate_next)
+
+        # newton from the output extrapolated over the last step
+        level = np.clip(2 * output - previous, -OVERSHOOT, supply + OVERSHOOT)
         low = np.full(count, -OVERSHOOT)
         high = supply + OVERSHOOT
-        row_n = gate_row(grids["current_n"], gate_next)
-        row_p = gate_row(grids["current_p"], supply - gate_next)
-        for _ in range(ROUNDS):
-            middle = 0.5 * (low + high)
-            current = channel("p", supply - gate_next, supply - middle, row_p) - channel("n", gate_next, middle, row_n)
-            above = node * (middle - output) - kick - step * current > 0
-            high = np.where(above, middle, high)
-            low = np.where(above, low, middle)
-        output_next = 0.5 * (low + high)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            for iteration in range(ITERATIONS):
+                value, gradient, ends = residual(level, whole)
+                above = value > 0
+                high = np.where(above, level, high)
+                low = np.where(above, low, level)
+                trial = level - value / gradient
+                if iteration < ITERATIONS - 1:
+                    inside = (gradient > 0) & (trial >= low) & (trial <= high)
+                    level = np.where(inside, trial, 0.5 * (low + high))
+            stuck = np.flatnonzero(~((gradient > 0) & (np.abs(trial - level) <= TOLERANCE)))
+
+        # the last point evaluated stands where its correction is below TOLERANCE, and the rest
+        # are bisected within their brackets
+        if len(stuck):
+            low, high = low[stuck], high[stuck]
+            for _ in range(ROUNDS):
+                middle = 0.5 * (low + high)
+                above = residual(middle, stuck)[0] > 0
+                high = np.where(above, middle, high)
+                low = np.where(above, low, middle)
+            level[stuck] = 0.5 * (low + high)
+            settled = residual(level[stuck], stuck)[2]
+            for side in "np":
+                for entry, fresh in zip(ends[side], settled[side]):
+                    entry[stuck] = fresh
+        output_next = level
         if np.any(np.abs(output_next - 0.5 * supply) > 0.5 * supply + OVERSHOOT - 1e-6):
             raise EquationError(f"the output left the bracket of {OVERSHOOT:g} V past the rails; the ramp is too fast for the stage")
-        if rising:
-            crossing += step * channel("p", supply - gate_next, supply - output_next, row_p)
-        else:
-            crossing += step * channel("n", gate_next, output_next, row_n)
+        crossing += step * ends["p" if rising else "n"][0]
+        drains = {side: ends[side][1:] for side in "np"}
 
         # 10% and 90% crossings, interpolated inside the step
         for mark, store in zip(marks, crossed):
-            passed = np.isnan(store) & ((output - mark) * (output_next - mark) <= 0) & (output != output_next)
-            share = np.where(passed, (mark - output) / np.where(output_next != output, output_next - output, 1.0), 0.0)
-            store[passed] = (time + share * step)[passed]
+            passed = np.flatnonzero(np.isnan(store) & ((output - mark) * (output_next - mark) <= 0) & (output != output_next))
+            share = (mark[passed] - output[passed]) / (output_next[passed] - output[passed])
+            store[passed] = time[passed] + share * step[passed]
         overshoot = np.maximum(overshoot, np.maximum(output_next - supply, -output_next))
+        previous = output
+        if record is not None:
+            record.append({"gate": gate, "gate_next": gate_next, "output": output, "output_next": output_next, "step": step})
         output, gate, time = output_next, gate_next, time + step
 
     if np.any(np.isnan(crossed[0])) or np.any(np.isnan(crossed[1])):
