@@ -175,7 +175,7 @@ Switching energy of a stage
 
 The BBPD's energy equation sums C_net VDD^2 over its nets and adds a short-circuit term per stage. Both parts are built for one CMOS stage in enatune/equations/switching.py and checked on a single inverter before they enter the block's equation.
 
-``switching.stage_quantities(sizes, corner)`` reads from the tables the channel current, cdd and cgd of both devices on a grid of gate and drain voltages (25 mV steps), the swing averages of cdd and cgd with the gate off, of cgd and cgg with the drain at the source, each device's body coefficient, and the drain junction charge of a full swing. ``switching.switching_energy(stage, transition, load, vdd, next_input)`` gives for each input edge the supply energy, its net-charge and short-circuit parts, the crossing charge, the output's 10-90% time and its overshoot past a rail. Both are vectorised over candidates.
+``switching.stage_quantities(sizes, corner)`` reads from the tables the channel current, cdd and cgd of both devices on a grid of gate and drain voltages (25 mV steps), the swing averages of cdd and cgd with the gate off, of cgd and cgg with the drain at the source, each device's body coefficient, and the drain junction charge of a full swing. ``switching.switching_energy(stage, transition, load, vdd, next_input, edges)`` gives for each input edge named in edges (both by default) the supply energy, its net-charge and short-circuit parts, the crossing charge, the output's 10-90% time and its overshoot past a rail. Both are vectorised over candidates. The BBPD's equation integrates only the edges whose terms it reads.
 
 The net-charge part is C_out VDD^2 on the edge that charges the output (the falling input) and zero on the other. C_out is the load, the next stage's input capacitance, cdd of both devices with the gate off and their drain junction charge over the swing divided by VDD. The short-circuit part is everything else that the supply gives on the edge:
 

@@ -187,6 +187,16 @@ def test_unequal_strengths_in_both_orders(stage):
     assert np.all(result["net_rise"] == 0)
 
 
+def test_one_edge_alone_gives_what_both_give(stage):
+    both = switching.switching_energy(stage, 100e-12, 2e-15)
+    fall = switching.switching_energy(stage, 100e-12, 2e-15, edges=("fall",))
+    assert set(fall) == {key for key in both if not key.endswith("_rise")}
+    for key, value in fall.items():
+        assert np.array_equal(value, both[key]), key
+    with pytest.raises(EquationError, match="edges"):
+        switching.switching_energy(stage, 100e-12, 2e-15, edges=("up",))
+
+
 def test_every_step_solves_the_implicit_euler_residual(stage):
     from scipy.interpolate import RegularGridInterpolator
 

@@ -629,8 +629,8 @@ def short_circuit_energies(op):
     for side, ramp in (("ref", REF_RAMP), ("clk", CLK_RAMP)) if "buffer1" in op["stage"] else ():
         first = switching.switching_energy(op["stage"]["buffer1"], ramp, loads["buffer1"], vdd)
         energies[f"buffer1_{side}"] = first["short_circuit_rise"] + first["short_circuit_fall"]
-        rise = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_fall"] / RAMP_SHARE, loads["buffer2"], vdd)
-        fall = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_rise"] / RAMP_SHARE, loads["buffer2"], vdd)
+        rise = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_fall"] / RAMP_SHARE, loads["buffer2"], vdd, edges=("rise",))
+        fall = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_rise"] / RAMP_SHARE, loads["buffer2"], vdd, edges=("fall",))
         energies[f"buffer2_{side}"] = rise["short_circuit_rise"] + fall["short_circuit_fall"]
 
     # the latch output rises through a reset switch and falls through the latch NMOS, the input
@@ -639,15 +639,15 @@ def short_circuit_energies(op):
     capacitance = (latch_node["charge"] + latch_node["wiring"] * latch_node["swing"]) / latch_node["swing"]
     rising = capacitance * vdd / on["reset"]
     falling = capacitance * vdd * (1 / on["latchn"] + 1 / (2 * on["pair"]) + 1 / on["tail"])
-    rise = switching.switching_energy(op["stage"]["inverter1"], rising, loads["inverter1"], vdd)
-    fall = switching.switching_energy(op["stage"]["inverter1"], falling, loads["inverter1"], vdd)
+    rise = switching.switching_energy(op["stage"]["inverter1"], rising, loads["inverter1"], vdd, edges=("rise",))
+    fall = switching.switching_energy(op["stage"]["inverter1"], falling, loads["inverter1"], vdd, edges=("fall",))
     energies["inverter1"] = rise["short_circuit_rise"] + fall["short_circuit_fall"]
     # the losing half turns on its PMOS and turns off its NMOS as the winning output falls
-    latch = switching.switching_energy(op["stage"]["latch"], falling, capacitance, vdd)
+    latch = switching.switching_energy(op["stage"]["latch"], falling, capacitance, vdd, edges=("fall",))
     energies["latch"] = latch["short_circuit_fall"]
 
-    second_rise = switching.switching_energy(op["stage"]["inverter2"], fall["output_transition_fall"] / RAMP_SHARE, loads["inverter2"], vdd)
-    second_fall = switching.switching_energy(op["stage"]["inverter2"], rise["output_transition_rise"] / RAMP_SHARE, loads["inverter2"], vdd)
+    second_rise = switching.switching_energy(op["stage"]["inverter2"], fall["output_transition_fall"] / RAMP_SHARE, loads["inverter2"], vdd, edges=("rise",))
+    second_fall = switching.switching_energy(op["stage"]["inverter2"], rise["output_transition_rise"] / RAMP_SHARE, loads["inverter2"], vdd, edges=("fall",))
     energies["inverter2"] = second_rise["short_circuit_rise"] + second_fall["short_circuit_fall"]
     return energies
 

@@ -142,14 +142,18 @@ def device_grids(table, length, finger_width, width):
 
 # energy per edge
 
-def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0):
+def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0, edges=("rise", "fall")):
     """Supply energy (J) per input edge of one stage, split into the net-charge and short-circuit
     parts, and the output's 10-90% transition time (s), vectorised over candidates.
 
     stage is the dict of stage_quantities; transition is the input's 0-100% ramp time (s), load
     and next_input are capacitances (F) on the output. Keys end in _rise for the rising input
-    (falling output) and _fall for the falling input (rising output).
+    (falling output) and _fall for the falling input (rising output), and only the edges named
+    in edges are integrated and returned.
     """
+    unknown = sorted(set(edges) - {"rise", "fall"})
+    if unknown or not edges:
+        raise EquationError(f"edges must name rise, fall or both, not {list(edges)}")
     grids = {}
     for name in GRIDS:
         for side in "np":
@@ -188,6 +192,8 @@ def switching_energy(stage, transition, load, vdd=kit.VDD, next_input=0.0):
 
     result = {}
     for edge, rising in (("rise", True), ("fall", False)):
+        if edge not in edges:
+            continue
         crossing, moved, overshoot = crossing_charge(grids, {"n": c["body_n"], "p": c["body_p"]}, fixed, ramp, supply, rising)
         if rising:
             charge = crossing + to_supply - gate_to_supply
