@@ -175,13 +175,13 @@ Switching energy of a stage
 
 The BBPD's energy equation sums C_net VDD^2 over its nets and adds a short-circuit term per stage. Both parts are built for one CMOS stage in enatune/equations/switching.py and checked on a single inverter before they enter the block's equation.
 
-``switching.stage_quantities(sizes, corner)`` reads from the tables the channel current, cdd and cgd of both devices on a grid of gate and drain voltages (25 mV steps), the swing averages of cdd and cgd with the gate off, of cgd and cgg with the drain at the source, each device's body coefficient, and the drain junction charge of a full swing. ``switching.switching_energy(stage, transition, load, vdd, next_input)`` gives for each input edge the supply energy, its net-charge and short-circuit parts, the crossing charge, the output's 10-90% time and its overshoot past a rail. Both are vectorised over candidates.
+``switching.stage_quantities(sizes, corner)`` reads from the tables the channel current, cdd and cgd of both devices on a grid of gate and drain voltages (25 mV steps), the swing averages of cdd and cgd with the gate off, of cgd and cgg with the drain at the source, each device's body coefficient, and the drain junction charge of a full swing. ``switching.switching_energy(stage, transition, load, vdd, next_input, edges)`` gives for each input edge named in edges (both by default) the supply energy, its net-charge and short-circuit parts, the crossing charge, the output's 10-90% time and its overshoot past a rail. Both are vectorised over candidates. The BBPD's equation integrates only the edges whose terms it reads.
 
 The net-charge part is C_out VDD^2 on the edge that charges the output (the falling input) and zero on the other. C_out is the load, the next stage's input capacitance, cdd of both devices with the gate off and their drain junction charge over the swing divided by VDD. The short-circuit part is everything else that the supply gives on the edge:
 
 * The Miller charge VDD (cgd_n + cgd_p) on the charging edge. cdd holds the gate-drain capacitance once, and the input's opposite swing adds a second VDD across it. cgd is read at VDS = 0 and averaged over the gate swing.
 * The exchange with the capacitances to VDD. The PMOS gate's capacitance to its source and bulk returns VDD (cgg_p - cgd_p) to the supply on the rising input and takes it on the falling one, and the PMOS drain's capacitance to VDD (cdd_p - cgd_p with the gate off, and its junction) does the opposite. The exchange cancels over a cycle, so the supply energy of a rising input is often negative.
-* The crossing charge, the channel charge of the device that turns off while both conduct. The output node is integrated over the ramp and after it with implicit Euler steps, with the table currents and the node's cdd and cgd at the present gate and output voltages. A fast ramp pushes the output past a rail through cgd. The device whose drain is pushed past its source then conducts in reverse, with its threshold lowered by the body coefficient times the forward bias of its swapped source, which makes the crossing charge negative.
+* The crossing charge, the channel charge of the device that turns off while both conduct. The output node is integrated over the ramp and after it with implicit Euler steps, with the table currents and the node's cdd and cgd at the present gate and output voltages. Each step is solved by three Newton iterations kept inside a bracket of the root, and the step ends on the last point evaluated once its Newton correction is below 1e-12 V. A candidate that has not converged by then is bisected within its bracket to the resolution of a double. A fast ramp pushes the output past a rail through cgd. The device whose drain is pushed past its source then conducts in reverse, with its threshold lowered by the body coefficient times the forward bias of its swapped source, which makes the crossing charge negative.
 
 The first two terms are differences of terminal charges between the two static states, so they do not depend on the ramp. They are found on a path along which the gate moves at VDS = 0, where cdg equals cgd and the tables suffice.
 
