@@ -130,3 +130,11 @@ def test_trim_resistance_against_the_kit_model():
     # 1129.73 ohm at 125 C in an .op of the kit's model (tests/cases/timing/rppd.sp)
     assert bbpd.trim_resistance(0.5, 1.935, 27.0) == pytest.approx(1122.62, rel=0.005)
     assert bbpd.trim_resistance(0.5, 1.935, 125.0) == pytest.approx(1129.73, rel=0.005)
+
+
+def test_retrimmed_flip_matches_a_full_evaluation(point):
+    sizes = {name: np.array([value], dtype=float) for name, value in SIGNED_OFF.items()}
+    full = bbpd.timing_point(dict(sizes, l_trim=np.array([3.0])), TT, cache=lut.Cache(progress=False))
+    assert bbpd.flip_ps(bbpd.retrimmed(point, 3.0))[0] == pytest.approx(bbpd.flip_ps(full)[0], abs=0.02)
+    # a longer trim delays the CLK path, so the flip moves later
+    assert bbpd.flip_ps(bbpd.retrimmed(point, 3.0))[0] > bbpd.flip_ps(point)[0] + 1.0

@@ -699,6 +699,8 @@ RPPD = {"sheet": 260.0, "width_bias": 0.012, "end": 35.0, "tc1": 170e-6, "tc2": 
 # the output chain's delay is taken at these latch output ramps (s, 0-100%); the evaluation is
 # integrated in steps of its time scale C VDD / I over STEPS_PER_SCALE
 OUTPUT_RAMPS = (40e-12, 160e-12)
+# the CLK path is also integrated with its input ramp this much longer (s), for its slope
+TRIM_RAMP_STEP = 10e-12
 STEPS_PER_SCALE = 40
 EVALUATION_STEPS = 320
 LOW_MARK = 0.1
@@ -949,6 +951,7 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
         return switching.stage_quantities(sizes_of, (process, temp), vdd=float(vdd), cache=cache, junctions=junction_cache)
 
     # front end: each pair gate's 50% time after its pin's 50% point, and its ramp
+    clock_chain = None
     if form == "direct":
         gates = {"ref": (np.zeros(shape), np.full(shape, REF_RAMP)), "clk": (np.zeros(shape), np.full(shape, REF_RAMP))}
         level = reference
@@ -961,7 +964,14 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
         # the trim resistor and CLKR's capacitance delay the clock edge by their product and
         # slow its ramp by their 10-90% time
         rc = trim_resistance(c["w_trim"], c["l_trim"], temp) * load["clkr"]
-        clock_delay, clock_ramp = stage_path(chain, np.hypot(CLK_RAMP, 2.2 * rc / RAMP_SHARE), clock_loads, supply, True)
+        ramp = np.hypot(CLK_RAMP, 2.2 * rc / RAMP_SHARE)
+        clock_delay, clock_ramp = stage_path(chain, ramp, clock_loads, supply, True)
+        # a second ramp gives the path's slope in its input ramp, so that the trim can be moved
+        # without integrating the stages again
+        wider = ramp + TRIM_RAMP_STEP
+        wider_delay, wider_ramp = stage_path(chain, wider, clock_loads, supply, True)
+        clock_chain = {"ramp": ramp, "delay": clock_delay, "out": clock_ramp,
+                       "delay_slope": (wider_delay - clock_delay) / TRIM_RAMP_STEP, "out_slope": (wider_ramp - clock_ramp) / TRIM_RAMP_STEP}
         gates = {"ref": (ref_delay, ref_ramp), "clk": (rc + clock_delay, clock_ramp)}
         level = supply
         rising = form == "buffered"
@@ -997,7 +1007,8 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
         "tail_share": tail_share, "pair_share": pair_share, "current": current, "tail_level": tail_level,
         "integration": integration, "sampling": sampling, "gm_pair": gm_pair, "capacitance": load["p"] + load["op"], "tau": regen["tau"],
         "stack_resistance": stack_resistance, "output_delay": output_delay, "latch_vth": latch_p["vth"], "regen": regen, "load": load,
-        "circuit": c, "tables": tables,
+        "circuit": c, "tables": tables, "clock_chain": clock_chain, "temp": temp, "latch_n_vth": latch_n["vth"],
+        "junction_charge": junction_charge, "corner": (process, temp), "wiring": wiring,
     }
 
 
@@ -1036,11 +1047,52 @@ def evaluation(tp, start):
         on = np.isnan(turned_on) & (o > level) & (o_next <= level)
         turned_on = np.where(on, time + step * (o - level) / np.where(on, o - o_next, 1.0), turned_on)
         p, o, difference, time = p_next, o_next, difference_next, time + step
+        if not np.any(np.isnan(low)):
+            break
     # an output that has not fallen to LOW_MARK within the steps has not decided, and its times
     # are infinite
     undecided = np.isnan(low) | np.isnan(crossing)
     crossing = np.where(undecided, np.inf, crossing)
     return crossing, turned_on, np.where(undecided, np.inf, (low - crossing) / (0.5 - LOW_MARK))
+
+
+# the trim of each form: the CLK path's resistor, or the upper PMOS of the direct form's reference
+TRIMS = {"buffered": "l_trim", "one_stage": "l_trim", "direct": "l_reference_top"}
+
+
+def retrimmed(tp, length, regenerate=True):
+    """The timing point with the form's trim set to `length` (um) without integrating the stages
+    again: the CLK path's delay and output ramp are affine in its input ramp, and the direct
+    form's reference level, evaluation current and balance point are solved again from the
+    tables (the balance point only with regenerate)."""
+    c = dict(tp["circuit"])
+    vdd = tp["vdd"]
+    length = np.broadcast_to(np.asarray(length, dtype=float), vdd.shape)
+    result = dict(tp)
+    if tp["form"] != "direct":
+        chain = tp["clock_chain"]
+        rc = trim_resistance(c["w_trim"], length, tp["temp"]) * tp["load"]["clkr"]
+        shift = np.hypot(CLK_RAMP, 2.2 * rc / RAMP_SHARE) - chain["ramp"]
+        delay = chain["delay"] + chain["delay_slope"] * shift
+        result["gates"] = dict(tp["gates"], clk=(rc + delay, chain["out"] + chain["out_slope"] * shift))
+        result["circuit"] = c | {"l_trim": length}
+        return result
+
+    tables = tp["tables"]
+    c["l_reference_top"] = length
+    c["l_xmvt"] = length
+    reference, _ = reference_level(c, tables, vdd)
+    current, tail_level = evaluation_current(c, tables, reference, vdd)
+    sampling = tp["load"]["p"] * tp["latch_n_vth"] / current
+    result.update({
+        "circuit": c, "reference": reference, "gate_level": reference, "current": current, "tail_level": tail_level,
+        "sampling": sampling, "integration": sampling + tp["integration"] - tp["sampling"],
+        "gm_pair": 2 * device_values(c, tables, "xm1a", reference - tail_level, vdd - tail_level, tail_level)["gm"],
+    })
+    if regenerate:
+        regen = regeneration(c, tables, tp["junction_charge"], tp["corner"], vdd, reference, tp["wiring"])
+        result.update({"regen": regen, "tau": regen["tau"]})
+    return result
 
 
 def regen_tau_ps(tp):
