@@ -1,7 +1,7 @@
 Equations and their verification
 ================================
 
-enatune predicts each metric of a block with one analytical equation in the devices' operating-point quantities (gm, gds, cgg, cdd, id, vdsat), which the gm/ID tables of doc/devices.rst give for a device's L, finger width, bias and corner. An equation is used for sizing only after it has been compared with its own ngspice testbench at three gm/ID profiles, as in NEMESIS2.0, Section II-D. The reference case is the two-stage Miller OTA of NEMESIS2.0, Figure 3 (OTA-3 of its Table I), whose answers are known, so that the method's accuracy can be set beside the paper's Table II. The BBPD's energy, kickback and area equations follow the OTA (The BBPD, below). Its timing, sigma and noise equations are not built yet and stand in signoff/pending as enatune:equations.
+enatune predicts each metric of a block with one analytical equation in the devices' operating-point quantities (gm, gds, cgg, cdd, id, vdsat), which the gm/ID tables of doc/devices.rst give for a device's L, finger width, bias and corner. An equation is used for sizing only after it has been compared with its own ngspice testbench at three gm/ID profiles, as in NEMESIS2.0, Section II-D. The reference case is the two-stage Miller OTA of NEMESIS2.0, Figure 3 (OTA-3 of its Table I), whose answers are known, so that the method's accuracy can be set beside the paper's Table II. The BBPD's energy, kickback, area and timing equations follow the OTA (The BBPD, below). Its sigma and noise equations are not built yet and stand in signoff/pending as enatune:equations.
 
 ``enatune verify ota`` runs the check. It sizes the three profiles from the tables, solves each operating point from the tables, evaluates the equations (enatune/equations/ota.py), runs the two testbenches, and prints and writes the comparison (runs/verify_ota.csv). It then repeats the comparison on 20 Latin-hypercube sizes. ``make study-ota`` runs 1,000 sizes and writes runs/generalisation_ota.csv and the box plot.
 
@@ -261,10 +261,12 @@ The REF and CLK buffers share their groups, because the front end needs them mat
 Testbenches and the candidate's own flip
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``enatune verify bbpd`` runs each candidate on the schematic in four steps, each in its own folder (enatune/verify_bbpd.py):
+``enatune verify bbpd`` runs each candidate on the schematic in six steps, each in its own folder (enatune/bbpd_benches.py):
 
 #. Its flip at that corner, with the offset testbench's search to 0.5 ps. A window that holds no flip is followed by windows 45 ps to either side.
 #. The energy testbench with its 5 ps skews placed about that flip. benches/energy.sp and benches/tcq.sp take a parameter skew_centre, which sign-off leaves at 0, so the signed-off figures keep the skews at the pins (design review R17). The signed-off front end flips at -5.73 ps at tt on the schematic, because its trim was set after extraction, so skews at the pins would make it decide wrongly.
+#. The clock-to-output testbench with its skews placed about the same flip. It prints the early figure first and the late one second.
+#. The regeneration testbench, whose flip search starts from a window 40 ps before to 8 ps after the flip, moved to REF's source. The pin lags the source by 2.3 ps for the signed-off sizes and by up to about 25 ps for the largest REF buffers drawn, and the first window of 12 ps either side of the flip less 2.3 ps held no flip for 114 of the first 964 Latin-hypercube sizes of a first run of the 1,000-size study, which was stopped and is not recorded.
 #. The kickback testbench, whose REF level comes from the level search.
 #. benches/area.sp, which sums W L over the devices as ngspice reads them.
 
@@ -341,10 +343,40 @@ Area
 
 The active area is the sum of W L over the transistors, which benches/area.sp reads from ngspice, so it agrees exactly. The layout area is 286.0 um2 for 4.42 um2 of active area, a factor of 64.7, from the one layout that exists. The block's area is mostly the guard ring, the wells and the routing channels, so the factor says little about other sizes, and the area row is judged on the layout.
 
+Regeneration
+~~~~~~~~~~~~
+
+The regeneration time constant is read at the latch's balanced metastable point with both pair gates at their level after the edges (VDD for the buffered forms, the reference for the direct form). ``balance_point`` solves it from the tables: OP and ON at the level where the latch PMOS and NMOS carry the same current, by bisection, and the tail and P for that current by Newton steps on the tail switch and the pair, three passes in all. For the signed-off sizes at tt it gives OP at 0.592 V, P at 15.2 mV and the tail at 9.9 mV, against 0.592 V, 14.9 mV and 9.7 mV from an .op of the schematic with CLK and REF held high (tests/cases/timing/balance.sp, tests/test_timing_equations.py).
+
+One half of the latch is three nodes in the differential mode, with ON, Q and RESET mirrored: OP, P and SET, the first output inverter's output. OP carries the drains of XM3, XM5 and XM7, the gates of XM4, XM6 and the first inverter, their junctions and its wiring, and the four gate-drain capacitances between OP and ON count twice. P carries the two pair drains, XM3's source and XM9's drain. The conductances are the devices' gm, gds and body transconductance, and the time constant is the inverse of the largest eigenvalue of C^-1 G. The inverter sits near its switching point at the balance, so its gate-drain capacitance is multiplied by its gain, which its own output node limits. That node is needed. With OP and P alone the time constant read 15 to 22% short of the testbench at every profile and corner, and a scratch transient from the balance point with a small differential kick gave 43.8 ps at tt, and 29.5 ps with the first inverter's gates held at a fixed level (scratch runs of a copy of the netlist, not recorded).
+
+Clock-to-output
+~~~~~~~~~~~~~~~
+
+The clock-to-output with REF 5 ps early and 5 ps late (``clk_to_q_ps``) is the sum of four parts, each from the timing point of one corner (``timing_point``):
+
+#. The start of evaluation after the CLK pin's 50% point. With both pair gates driven by edges it is the CLK path's delay to its pair gate, plus that gate's ramp times (1/2 - share), where the share is the mean of the pair's current over a gate ramp from 0 to VDD over its current at VDD. That is where a step of the same charge would start. The direct form starts with the tail switch's gate in the same way.
+#. The evaluation until the falling latch output crosses half the supply (``evaluation``). The levels of P and Q, and of OP and ON, are stepped in time with the tables' currents: the pair and tail discharge P (their saturated current, and in triode two resistors in series), the latch NMOS carries OP's charge into P, and the latch PMOS recharges OP once it conducts. The difference of OP and ON starts from the charge that REF's imbalance leaves, the imbalance times a half's current over the capacitance of P and OP (the pair's gm times REF's slope over the time in which P falls alone, for the direct form), and grows with the regeneration time constant.
+#. The two output inverters and the NAND2 into 5 fF, from the single-stage equation (Switching energy of a stage), whose integration also gives each stage's delay from its input's 50% point to its output's and its output's slope between 40% and 60%. The first inverter takes a ramp of the latch output's fall from 50% to 10%, and each later stage the slope of the stage before.
+#. The imbalance is the skew less the candidate's own flip at that corner (design review R17), so a candidate whose flip lies away from zero sees less than 5 ps on one side, and a skew on the wrong side of the flip is a wrong decision, which the equation returns as an infinite figure. The evaluation takes 400 steps at most, each a 200th of the discharge's time scale C VDD / I plus eight time constants, and a latch that has not fallen to 10% within them is also infinite.
+
+For the signed-off sizes at tt the testbench's VREF reaches 50% 64.9 ps after CLK, its latch output crosses 50% at 122.1 ps and EARLY rises at 254.4 ps, and the equation gives 63.3 ps, 119.1 ps and 229.2 ps (scratch runs of the clock-to-output testbench with these nodes measured, not recorded). The output chain is where it falls short. Its latch output falls from 50% to 10% in 50 ps against 78 ps, so the first inverter sees a faster input than the testbench's, whose latch output lingers near half the supply. tests/test_timing_equations.py holds a hand calculation of the same figure from the tail current, the node capacitances, the thresholds, the time constant and the imbalance, which the equation must match within a factor of 1.5.
+
+Flip
+~~~~
+
+The nominal flip (``flip_ps``) is the pin skew at which the decision changes, with no mismatch. With both pair gates driven by edges (the buffered and one-stage forms) it is the CLK path's delay to its pair gate less the REF path's, moved by the two gate ramps' difference times (share - 1/2), since a slower ramp's current arrives later by its length times (1/2 - share). The paths are the single-stage equation's delays with the specification's ramps (83.3 ps for REF at its pin, 50 ps for CLK), each stage passing on the slope of its output about 50% (the 10-90% time holds the slow tails that the next stage's gate-drain capacitance gives its input). The trim resistor delays CLK by its resistance times CLKR's capacitance and slows its ramp by their 10-90% time. Its resistance comes from the kit's rppd card (260 ohm per square, 0.012 um of width bias, 35 ohm um at each end, the card's temperature coefficients), which gives 1122.6 ohm at 27 C for 0.5 x 1.935 um against 1122.62 ohm from an .op of the kit's model (tests/cases/timing/rppd.sp).
+
+With a static reference (the direct form) REF is compared with the reference level at the middle of the time in which P and Q fall alone, before the latch NMOS conducts, because the difference that the pair leaves there is what the latch then amplifies. The mid-point of the whole integration placed the flip 10 to 21 ps late at the balanced profile. The reference level is the bisection of the two series PMOS currents. The testbench's settled reference (from its settle run) lies 16 to 17 mV above it at tt, ss_cold and ff_hot, about 1.1 ps of REF's ramp, which the equation leaves out.
+
+``retrimmed`` moves a form's trim (l_trim, or the direct form's l_reference_top) without integrating the stages again, because the CLK path's delay and output ramp are affine in its input ramp, which is integrated at two ramps, and the direct form's reference is solved again from the tables. At l_trim = 3 um it agrees with a full evaluation within 0.02 ps. ``aperture_over_corners`` and ``worst_over_corners`` give the flip at each corner and the one furthest from zero.
+
+The reference for the flip over the corners is ``python studies/timing/corners.py --workers 2`` on commit d288b77 (runs/timing_corners.csv): each form at the three profiles and the seven corners, with the clock-to-output and, on the buffered form, the regeneration testbench. The one-stage form decides at no corner of any profile (its forced decision does not take), so its flip equation has no reference. The direct form decides at the balanced and low-energy profiles. The equation's flip at the balanced profile lies within 0.2 to 3.7 ps of the testbench's over the corners, and at the low-energy profile 10 to 16 ps early, where the latch takes about twice as long to integrate.
+
 Verification at the profiles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The error and acceptance are those of the OTA (NEMESIS2.0 Eq. 5 and Eq. 6, 5% at every profile). The floors of Eq. 5 are 1 fJ, 0.5 mV and 0.01 um2, below every figure here. The figures come from ``enatune verify bbpd --sizes 20`` on commit 2472d10 (runs/verify_bbpd.csv), which CI runs.
+The error and acceptance are those of the OTA (NEMESIS2.0 Eq. 5 and Eq. 6, 5% at every profile). The floors of Eq. 5 are 1 fJ, 0.5 mV, 0.01 um2 and 1 ps, below every figure here, except the flip's. The flip crosses zero, so its error is taken against an absolute floor of 5 ps: 5% of it is 0.25 ps, a quarter of the nominal row's +-1 ps. The testbenches place REF about each candidate's flip, so the clock-to-output equation takes the testbench's flip as its centre and its own flip for the imbalance. The figures come from ``enatune verify bbpd --sizes 20`` on commit 1c41ace (runs/verify_bbpd.csv), which CI runs.
 
 ==============  =======  ========  ==========  ==========  =============  ===========  ===========
 profile         corner   flip      energy      kickback    kickback down  kickback up  area
@@ -355,6 +387,20 @@ balanced        ss_cold  -6.85 ps  1.95%       9.59%       9.59%          5.03% 
 balanced        ff_hot   -4.48 ps  6.78%       3.02%       2.30%          20.67%       0.00%
 low_energy      tt       -8.11 ps  2.40%       4.87%       1.00%          4.87%        0.00%
 ==============  =======  ========  ==========  ==========  =============  ===========  ===========
+
+The timing equations, each as equation / testbench (error):
+
+==============  =======  ====================  =======================  =======================  =========================
+profile         corner   regeneration (ps)     clock-to-output, early   clock-to-output, late    flip (ps)
+==============  =======  ====================  =======================  =======================  =========================
+high_speed      tt       36.5 / 37.7 (3.00%)   209.8 / 228.7 (8.24%)    199.4 / 233.8 (14.70%)   -4.36 / -3.32 (20.97%)
+balanced        tt       43.3 / 45.1 (4.15%)   232.4 / 254.4 (8.64%)    226.3 / 259.3 (12.71%)   -6.25 / -5.73 (9.08%)
+balanced        ss_cold  79.6 / 82.6 (3.60%)   342.1 / 327.9 (4.35%)    334.6 / 333.7 (0.26%)    -7.16 / -6.85 (4.44%)
+balanced        ff_hot   30.5 / 31.7 (3.60%)   187.2 / 209.3 (10.55%)   176.9 / 214.2 (17.41%)   -5.92 / -4.48 (28.81%)
+low_energy      tt       54.0 / 54.2 (0.34%)   286.4 / 296.4 (3.35%)    271.4 / 300.9 (9.79%)    -9.05 / -8.11 (11.59%)
+==============  =======  ====================  =======================  =======================  =========================
+
+The regeneration equation is accepted, within 4.15% everywhere. The clock-to-output (the larger of early and late, the specification's figure) misses at three profile checks, by up to 12.58% at ff_hot, and reads low except at ss_cold. The flip equation puts every flip 0.3 to 1.4 ps early and misses at four. Because the clock-to-output takes its imbalance from its own flip, a flip that reads early lengthens the late cycle's imbalance and shortens the early one's, so the two split where the testbench's lie 5 ps apart. Clock-to-output, its two edges and the flip stand in signoff/pending (enatune:equations:bbpd_clk_to_q_ps, _early_ps, _late_ps and enatune:equations:bbpd_flip_ps).
 
 The kickback column is the larger excursion in magnitude, the specification's figure. It is the downward one at the rising edge at three profiles and the upward one at ff_hot and at the low-energy profile. The energy equation reads low at all five, by 6.78% at ff_hot, where the dip is too small and the buffers' crossing current reads low. The kickback equation misses at ss_cold and at the high-speed profile, and its falling edge at ff_hot. Energy and both kickback edges stand in signoff/pending (enatune:equations:bbpd_energy_fj, enatune:equations:bbpd_kickback_mv, _down_mv and _up_mv). Area is accepted.
 
@@ -392,4 +438,4 @@ The equation's wiring term is read from data/bbpd_wiring.toml, which the study w
 Not covered
 -----------
 
-The OTA's equations are compared with their testbenches at tt, 27 C only. CMRR, PSRR+ and PSRR-, and the input and output common-mode ranges have no equations or testbenches yet, and stand in signoff/pending as enatune:ota_cmrr, enatune:ota_psrr, enatune:ota_icmr and enatune:ota_ocmr. The OTA's equations leave junction capacitance out. The BBPD's equations are compared on the schematic, not after extraction, and the kickback equation takes the REF level from the level search. The BBPD's clock-to-output, regeneration, aperture, time-offset sigma and noise equations are not built yet.
+The OTA's equations are compared with their testbenches at tt, 27 C only. CMRR, PSRR+ and PSRR-, and the input and output common-mode ranges have no equations or testbenches yet, and stand in signoff/pending as enatune:ota_cmrr, enatune:ota_psrr, enatune:ota_icmr and enatune:ota_ocmr. The OTA's equations leave junction capacitance out. The BBPD's equations are compared on the schematic, not after extraction, and the kickback equation takes the REF level from the level search. The BBPD's time-offset sigma and noise equations are not built yet. Its flip equation has no reference for the one-stage form, which decides at no corner of any profile.

@@ -321,3 +321,54 @@ def test_unknown_corner_fails():
 
     with pytest.raises(LutError, match="process corner nokit"):
         bbpd.operating_point(SIGNED_OFF, ("nokit", 27.0))
+
+
+# timing figures
+
+@pytest.mark.parametrize("values, worst", [([240.0, 250.0], 250.0), ([250.0, 240.0], 250.0)])
+def test_clock_to_output_takes_the_larger_edge(values, worst):
+    figures = bbpd_benches.clk_to_q({"clk_to_q_ps": values})
+    assert figures["clk_to_q_ps"] == worst
+    assert (figures["clk_to_q_early_ps"], figures["clk_to_q_late_ps"]) == tuple(values)
+
+
+@pytest.mark.parametrize("values", [None, [250.0], [250.0, math.nan], [1.0, 2.0, 3.0]])
+def test_clock_to_output_without_two_figures_fails(values):
+    with pytest.raises(SpiceError, match="two finite figures"):
+        bbpd_benches.clk_to_q({} if values is None else {"clk_to_q_ps": values})
+
+
+def test_regeneration_window_covers_the_pin_lag():
+    low, high = bbpd_benches.regen_window(-5.7)
+    # the signed-off sizes' source lies 2.3 ps before the pin, a large REF buffer's about 25 ps
+    assert low < -5.7 - 25 and -5.7 - 2.3 < high
+
+
+def test_wrong_decision_of_the_equation_is_a_miss():
+    errors = verify_bbpd.errors_of(np.array([np.inf, 250.0]), np.array([260.0, 260.0]), 1.0)
+    assert np.isinf(errors[0]) and errors[1] == pytest.approx(100 * 10 / 260)
+    accepted, largest, label = verify_bbpd.judged(errors, ["a", "b"])
+    assert not accepted and np.isinf(largest) and label == "a"
+
+
+@pytest.mark.parametrize("errors, label", [([5.01, 1.0], "a"), ([1.0, 5.01], "b")])
+def test_judged_names_the_largest_error_just_past_the_limit(errors, label):
+    accepted, largest, where = verify_bbpd.judged(np.array(errors), ["a", "b"])
+    assert not accepted and largest == 5.01 and where == label
+
+
+def test_judged_refuses_an_unreadable_error():
+    with pytest.raises(VerifyError, match="cannot be judged"):
+        verify_bbpd.judged(np.array([np.nan]), ["a"])
+
+
+def test_summary_counts_wrong_decisions_apart():
+    rows = [
+        {"metric": "clk_to_q_ps", "residual": -10.0, "simulation": 250.0, "equation": 240.0, "error_pct": 4.0},
+        {"metric": "clk_to_q_ps", "residual": 20.0, "simulation": 200.0, "equation": 220.0, "error_pct": 10.0},
+        {"metric": "clk_to_q_ps", "residual": np.inf, "simulation": 200.0, "equation": np.inf, "error_pct": np.inf},
+    ]
+    (row,) = verify_bbpd.summary(rows)
+    assert row["sizes"] == 2 and row["wrong_side"] == 1
+    assert row["mean"] == pytest.approx(5.0) and row["mae"] == pytest.approx(15.0)
+    assert row["past_5pct"] == 2

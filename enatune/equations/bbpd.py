@@ -696,13 +696,14 @@ SKEW_PS = 5.0
 # the subcircuit and the model (um), end resistance (ohm um per end), and the temperature
 # coefficients of the body and the ends about 27 C
 RPPD = {"sheet": 260.0, "width_bias": 0.012, "end": 35.0, "tc1": 170e-6, "tc2": 0.4e-6, "tc_end": -950e-6, "tnom": 27.0}
-# the output chain's delay is taken at these latch output ramps (s, 0-100%); the evaluation is
-# integrated in steps of its time scale C VDD / I over STEPS_PER_SCALE
+# the output chain's delay is taken at these latch output ramps (s, 0-100%); the evaluation's
+# steps are its span over STEPS_PER_SPAN, and it ends after EVALUATION_STEPS
 OUTPUT_RAMPS = (40e-12, 160e-12)
 # the CLK path is also integrated with its input ramp this much longer (s), for its slope
 TRIM_RAMP_STEP = 10e-12
-STEPS_PER_SCALE = 40
-EVALUATION_STEPS = 320
+REGENERATION_SPAN = 8.0
+STEPS_PER_SPAN = 200
+EVALUATION_STEPS = 400
 LOW_MARK = 0.1
 # the least imbalance (ps) that the evaluation starts from
 IMBALANCE_LEAST_PS = 1e-3
@@ -1024,7 +1025,9 @@ def evaluation(tp, start):
     c, tables, vdd = tp["circuit"], tp["tables"], tp["vdd"]
     node_p, node_o = tp["load"]["p"], tp["load"]["op"]
     half = 0.5 * vdd
-    step = (node_p + node_o) * vdd / tp["current"] / STEPS_PER_SCALE
+    # the steps span the discharge's time scale C VDD / I and a regeneration of several time
+    # constants, so that a slow latch still falls within them
+    step = ((node_p + node_o) * vdd / tp["current"] + REGENERATION_SPAN * tp["tau"]) / STEPS_PER_SPAN
     p, o = vdd.copy(), vdd.copy()
     difference = np.asarray(start, dtype=float) + 0 * vdd
     time = np.zeros_like(vdd)
