@@ -376,7 +376,7 @@ The reference for the flip over the corners is ``python studies/timing/corners.p
 Verification at the profiles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The error and acceptance are those of the OTA (NEMESIS2.0 Eq. 5 and Eq. 6, 5% at every profile). The floors of Eq. 5 are 1 fJ, 0.5 mV, 0.01 um2 and 1 ps, below every figure here, except the flip's. The flip crosses zero, so its error is taken against an absolute floor of 5 ps: 5% of it is 0.25 ps, a quarter of the nominal row's +-1 ps. The testbenches place REF about each candidate's flip, so the clock-to-output equation takes the testbench's flip as its centre and its own flip for the imbalance. The figures come from ``enatune verify bbpd --sizes 20`` on commit 1c41ace (runs/verify_bbpd.csv), which CI runs.
+The error and acceptance are those of the OTA (NEMESIS2.0 Eq. 5 and Eq. 6, 5% at every profile). The floors of Eq. 5 are 1 fJ, 0.5 mV, 0.01 um2 and 1 ps, below every figure here, except the flip's. The flip crosses zero, so its error is taken against an absolute floor of 5 ps: 5% of it is 0.25 ps, a quarter of the nominal row's +-1 ps. The testbenches place REF about each candidate's flip, so the clock-to-output equation takes the testbench's flip as its centre and its own flip for the imbalance. The figures come from ``enatune verify bbpd --sizes 20`` on commit 5932fd1 (runs/verify_bbpd.csv), which CI runs. Its testbench outcomes were recorded by the same command on commit 1c41ace, whose testbenches and testbench code are the same.
 
 ==============  =======  ========  ==========  ==========  =============  ===========  ===========
 profile         corner   flip      energy      kickback    kickback down  kickback up  area
@@ -393,14 +393,14 @@ The timing equations, each as equation / testbench (error):
 ==============  =======  ====================  =======================  =======================  =========================
 profile         corner   regeneration (ps)     clock-to-output, early   clock-to-output, late    flip (ps)
 ==============  =======  ====================  =======================  =======================  =========================
-high_speed      tt       36.5 / 37.7 (3.00%)   209.8 / 228.7 (8.24%)    199.4 / 233.8 (14.70%)   -4.36 / -3.32 (20.97%)
-balanced        tt       43.3 / 45.1 (4.15%)   232.4 / 254.4 (8.64%)    226.3 / 259.3 (12.71%)   -6.25 / -5.73 (9.08%)
-balanced        ss_cold  79.6 / 82.6 (3.60%)   342.1 / 327.9 (4.35%)    334.6 / 333.7 (0.26%)    -7.16 / -6.85 (4.44%)
-balanced        ff_hot   30.5 / 31.7 (3.60%)   187.2 / 209.3 (10.55%)   176.9 / 214.2 (17.41%)   -5.92 / -4.48 (28.81%)
-low_energy      tt       54.0 / 54.2 (0.34%)   286.4 / 296.4 (3.35%)    271.4 / 300.9 (9.79%)    -9.05 / -8.11 (11.59%)
+high_speed      tt       36.5 / 37.7 (3.00%)   209.7 / 228.7 (8.28%)    199.3 / 233.8 (14.74%)   -4.36 / -3.32 (20.97%)
+balanced        tt       43.3 / 45.1 (4.15%)   232.3 / 254.4 (8.69%)    226.2 / 259.3 (12.76%)   -6.25 / -5.73 (9.08%)
+balanced        ss_cold  79.6 / 82.6 (3.60%)   341.7 / 327.9 (4.21%)    334.1 / 333.7 (0.12%)    -7.16 / -6.85 (4.44%)
+balanced        ff_hot   30.5 / 31.7 (3.60%)   187.2 / 209.3 (10.57%)   176.9 / 214.2 (17.41%)   -5.92 / -4.48 (28.81%)
+low_energy      tt       54.0 / 54.2 (0.34%)   286.5 / 296.4 (3.34%)    271.5 / 300.9 (9.77%)    -9.05 / -8.11 (11.59%)
 ==============  =======  ====================  =======================  =======================  =========================
 
-The regeneration equation is accepted, within 4.15% everywhere. The clock-to-output (the larger of early and late, the specification's figure) misses at three profile checks, by up to 12.58% at ff_hot, and reads low except at ss_cold. The flip equation puts every flip 0.3 to 1.4 ps early and misses at four. Because the clock-to-output takes its imbalance from its own flip, a flip that reads early lengthens the late cycle's imbalance and shortens the early one's, so the two split where the testbench's lie 5 ps apart. Clock-to-output, its two edges and the flip stand in signoff/pending (enatune:equations:bbpd_clk_to_q_ps, _early_ps, _late_ps and enatune:equations:bbpd_flip_ps).
+The regeneration equation is accepted, within 4.15% everywhere. The clock-to-output (the larger of early and late, the specification's figure) misses at three profile checks, by up to 12.59% at ff_hot, and reads low except at ss_cold. The flip equation puts every flip 0.3 to 1.4 ps early and misses at four. Because the clock-to-output takes its imbalance from its own flip, a flip that reads early lengthens the late cycle's imbalance and shortens the early one's, so the two split where the testbench's lie 5 ps apart. Clock-to-output, its two edges and the flip stand in signoff/pending (enatune:equations:bbpd_clk_to_q_ps, _early_ps, _late_ps and enatune:equations:bbpd_flip_ps).
 
 The kickback column is the larger excursion in magnitude, the specification's figure. It is the downward one at the rising edge at three profiles and the upward one at ff_hot and at the low-energy profile. The energy equation reads low at all five, by 6.78% at ff_hot, where the dip is too small and the buffers' crossing current reads low. The kickback equation misses at ss_cold and at the high-speed profile, and its falling edge at ff_hot. Energy and both kickback edges stand in signoff/pending (enatune:equations:bbpd_energy_fj, enatune:equations:bbpd_kickback_mv, _down_mv and _up_mv). Area is accepted.
 
