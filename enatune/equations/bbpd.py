@@ -443,10 +443,10 @@ def resistor_ends(path=NETLIST):
     return [tuple(instance.nets[:2]) for instance in cell.instances if instance.cell == kit.RESISTOR]
 
 
-def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctions=None, path=NETLIST, level=None):
-    """The quantities that the energy, kickback and area equations read, vectorised over
-    candidates. wiring maps a net (lower case) to its wiring capacitance in F; none is schematic.
-    level is the REF level at which the latch balances (V), which the kickback equation needs."""
+def prepare(sizes, corner, vdd, cache, junctions, path, wiring):
+    """What the operating and timing points share at one corner: the netlist's devices and the
+    candidates' sizes broadcast together, the tables, the tail and stack levels (and the direct
+    form's reference), and each net's charge with its wiring."""
     from enatune import junction, lut
 
     cache = cache or lut.Cache(progress=False)
@@ -462,7 +462,7 @@ def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctio
     supply = np.full(shape, float(vdd))
     tables = {kind: cache.table(kind, process, temp) for kind in kit.DEVICES}
     levels = {"tail": follower_level(c, "pair", tables[kit.NMOS], supply), "stack": follower_level(c, "sr", tables[kit.NMOS], supply)}
-    reference_current = np.zeros(shape)
+    reference, reference_current = None, np.zeros(shape)
     if "xmvt" in devices:
         reference, reference_current = reference_level(c, tables, supply)
         levels["static"] = {"vref": reference}
@@ -475,6 +475,21 @@ def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctio
     wiring = {} if wiring is None else wiring
     for net, entry in charges.items():
         entry["wiring"] = np.broadcast_to(np.asarray(wiring.get(net, 0.0), dtype=float), shape).copy()
+    return {
+        "cache": cache, "junctions": junction_cache, "process": process, "temp": temp, "devices": devices, "c": c,
+        "shape": shape, "supply": supply, "tables": tables, "levels": levels, "reference": reference,
+        "reference_current": reference_current, "junction_charge": junction_charge, "charges": charges, "wiring": wiring,
+    }
+
+
+def operating_point(sizes, corner, vdd=kit.VDD, cache=None, wiring=None, junctions=None, path=NETLIST, level=None):
+    """The quantities that the energy, kickback and area equations read, vectorised over
+    candidates. wiring maps a net (lower case) to its wiring capacitance in F; none is schematic.
+    level is the REF level at which the latch balances (V), which the kickback equation needs."""
+    setup = prepare(sizes, corner, vdd, cache, junctions, path, wiring)
+    cache, junction_cache, process, temp = setup["cache"], setup["junctions"], setup["process"], setup["temp"]
+    devices, c, shape, supply, tables, levels = (setup[name] for name in ("devices", "c", "shape", "supply", "tables", "levels"))
+    charges, reference_current = setup["charges"], setup["reference_current"]
 
     # inverter stages, for their short-circuit terms
     from enatune.equations import switching
@@ -912,35 +927,11 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
     """The quantities that the regeneration, clock-to-output and aperture equations read, for one
     corner, vectorised over candidates. wiring maps a net (lower case) to its wiring capacitance
     in F; none is schematic."""
-    from enatune import junction, lut
-
-    cache = cache or lut.Cache(progress=False)
-    junction_cache = junctions or junction.Cache()
-    process, temp = lut.corner_parts(corner)
-    devices = topology(path)
-    unknown = sorted(set(devices) - set(DEVICES) - set(REFERENCE))
-    if unknown:
-        raise EquationError(f"{path}: devices {', '.join(unknown)} belong to no group")
+    setup = prepare(sizes, corner, vdd, cache, junctions, path, wiring)
+    cache, junction_cache, process, temp = setup["cache"], setup["junctions"], setup["process"], setup["temp"]
+    devices, c, shape, supply, tables, charges = (setup[name] for name in ("devices", "c", "shape", "supply", "tables", "charges"))
+    junction_charge, reference, wiring = setup["junction_charge"], setup["reference"], setup["wiring"]
     form = form_of(devices)
-    c = circuit(sizes, devices)
-    shape = np.broadcast_shapes(*[np.shape(value) for value in c.values()])
-    c = {key: np.broadcast_to(value, shape).astype(float) for key, value in c.items()}
-    supply = np.full(shape, float(vdd))
-    tables = {kind: cache.table(kind, process, temp) for kind in kit.DEVICES}
-    levels = {"tail": follower_level(c, "pair", tables[kit.NMOS], supply), "stack": follower_level(c, "sr", tables[kit.NMOS], supply)}
-    reference = None
-    if form == "direct":
-        reference, _ = reference_level(c, tables, supply)
-        levels["static"] = {"vref": reference}
-
-    def junction_charge(kind, finger, fingers, start, stop, where, side):
-        return junction.junction_charge(kind, finger, fingers, start, stop, where, side=side, cache=junction_cache)
-
-    wiring = {} if wiring is None else wiring
-    nets = sorted({net for terminals in devices.values() for net in terminals.values()} - set(SUPPLIES) - {"ref"})
-    charges = terminal_charges(c, nets, tables, junction_charge, (process, temp), supply, levels, devices)
-    for net, entry in charges.items():
-        entry["wiring"] = np.broadcast_to(np.asarray(wiring.get(net, 0.0), dtype=float), shape).copy()
     load = {net: net_capacitance(charges, net) for net, entry in charges.items() if np.all(entry["swing"] > 0)}
     load["early"] = load["early"] + LOAD
     load["late"] = load["late"] + LOAD
