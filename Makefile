@@ -5,7 +5,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 export PDK := ihp-sg13g2
 
-.PHONY: bbpd check setup layout test devices equations study-ota study-bbpd characterise gatenet signoff-bbpd clean
+.PHONY: bbpd check setup layout test devices equations study-ota study-bbpd study-timing characterise gatenet signoff-bbpd clean
 
 bbpd: setup layout signoff-bbpd
 
@@ -51,6 +51,10 @@ study-ota: setup
 # the BBPD's on 1,000 sizes, outside CI
 study-bbpd: setup
 	$(PY) -m enatune verify bbpd --sizes 1000 --generalisation runs/generalisation_bbpd.csv
+
+# flip, clock-to-output and regeneration of each front-end form at the profiles and seven corners
+study-timing: setup
+	$(PY) studies/timing/corners.py --workers 2 > runs/timing_corners.csv
 
 # the Pelgrom fit, which rewrites data/pelgrom.toml, and both checks
 characterise: setup
