@@ -5,7 +5,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 export PDK := ihp-sg13g2
 
-.PHONY: bbpd check setup layout test devices equations study-ota study-bbpd characterise gatenet signoff-bbpd clean
+.PHONY: bbpd check setup layout test devices equations study-ota study-bbpd study-front characterise gatenet signoff-bbpd clean
 
 bbpd: setup layout signoff-bbpd
 
@@ -51,6 +51,11 @@ study-ota: setup
 # the BBPD's on 1,000 sizes, outside CI
 study-bbpd: setup
 	$(PY) -m enatune verify bbpd --sizes 1000 --generalisation runs/generalisation_bbpd.csv
+
+# energy against worst-corner clock-to-output of each front-end form on drawn candidates, with
+# three points of each front on the testbenches, outside CI
+study-front: setup
+	$(PY) studies/front/front.py --energy needed
 
 # the Pelgrom fit, which rewrites data/pelgrom.toml, and both checks
 characterise: setup
