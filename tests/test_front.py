@@ -115,6 +115,22 @@ def test_the_trim_centres_a_linear_flip(stubbed):
     assert result["trim"][4] == front.TRIM_RANGE[1]
 
 
+def test_a_candidate_whose_equation_fails_stands_alone(stubbed, monkeypatch):
+    def refuse(point, centre_ps=0.0, skew_ps=5.0):
+        if np.any(point["tau"] > 13.0):
+            raise front.EquationError("the latch output did not fall")
+        return stub_clk_to_q(point, centre_ps, skew_ps)
+
+    monkeypatch.setattr(front.bbpd, "clk_to_q_ps", refuse, raising=False)
+    sizes = front.draw(front.form_defaults(front.FORMS["buffered"]), 6, 3)
+    sizes["ng_tail"] = np.array([1.0, 2.0, 4.0, 1.0, 2.0, 3.0])
+    failures = {}
+    values = front.corner_figures(sizes, front.FORMS["buffered"], corners()[0], None, failures)
+    assert list(np.isnan(values["early"])) == [False, False, True, False, False, False]
+    assert failures == {2: "the latch output did not fall"}
+    assert np.all(np.isfinite(values["flip"]))
+
+
 def test_a_missing_corner_fails(tmp_path):
     text = front.LIMITS.read_text()
     cut = text.index('[[corner]]\nname = "ff_hot"')
@@ -135,7 +151,7 @@ def test_the_study_writes_its_records(stubbed, monkeypatch, tmp_path):
     def stub_energy(form, sizes, corner_list, fit):
         count = len(sizes["ng_pair"])
         return {"energy": np.array([50.0 + sizes["ng_pair"] * 10.0 + index for index in range(len(corner_list))]).reshape(len(corner_list), count),
-                "cpu": 0.0}
+                "failures": {}, "cpu": 0.0}
 
     monkeypatch.setattr(front, "energy_job", stub_energy)
     arguments = ["--candidates", "40", "--chunk", "16", "--workers", "1", "--forms", "buffered", "--wiring", "none",

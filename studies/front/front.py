@@ -59,7 +59,7 @@ DECOUPLE_FINGER_WIDTH = 1.0
 DECOUPLE_LENGTH = 1.0
 
 # centring
-CENTRE_STEPS = 10
+CENTRE_STEPS = 3
 # a candidate whose middle flip stays further from zero than this after the solve is not centred
 CENTRE_TOLERANCE_PS = 0.1
 TRIMS = {"buffered": ("l_trim", TRIM_RANGE), "one_stage": ("l_trim", TRIM_RANGE), "direct": ("l_reference_top", REFERENCE_RANGE)}
@@ -183,30 +183,82 @@ def timing_at(sizes, path, corner, wiring):
     return bbpd.timing_point(sizes, place, vdd=vdd, cache=cache, path=path, wiring=wiring, junctions=junctions)
 
 
-def middle_flip(sizes, path, corners, wiring):
-    flips = np.array([bbpd.flip_ps(timing_at(sizes, path, corner, wiring)) for corner in corners], dtype=float)
+def isolated(function, rows, names, failures):
+    """function(rows) as {name: array over rows}; where it raises EquationError for a set of
+    candidates, the set is halved until each failing candidate stands alone, and that one gets
+    NaN and its reason in failures."""
+    try:
+        values = function(rows)
+        return {name: np.broadcast_to(np.asarray(values[name], dtype=float), (len(rows),)) for name in names}
+    except EquationError as error:
+        if len(rows) == 1:
+            failures[int(rows[0])] = str(error).splitlines()[0]
+            return {name: np.full(1, np.nan) for name in names}
+        half = len(rows) // 2
+        first = isolated(function, rows[:half], names, failures)
+        second = isolated(function, rows[half:], names, failures)
+        return {name: np.concatenate([first[name], second[name]]) for name in names}
+
+
+def subset_point(value, rows, count):
+    """The part of a timing point for some of its candidates. Its arrays run over the candidates
+    along their first axis, so they are cut there, and everything else is kept."""
+    if isinstance(value, np.ndarray) and value.ndim and value.shape[0] == count:
+        return value[rows]
+    if isinstance(value, dict):
+        return {key: subset_point(item, rows, count) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return type(value)(subset_point(item, rows, count) for item in value)
+    return value
+
+
+def corner_figures(sizes, path, corner, wiring, failures, flip_only=False):
+    """Flip, regeneration and clock-to-output with the skews at the pins, of every candidate at one
+    corner; a candidate whose equations fail gets NaN."""
+    names = ("flip",) if flip_only else ("flip", "tau", "early", "late")
+
+    def evaluate(rows):
+        point = timing_at(take(sizes, rows), path, corner, take(wiring, rows) if wiring else None)
+        values = {"flip": bbpd.flip_ps(point)}
+        if flip_only:
+            return values
+        values["tau"] = bbpd.regen_tau_ps(point)
+
+        def delay(part):
+            tcq = bbpd.clk_to_q_ps(subset_point(point, part, len(rows)), centre_ps=0.0, skew_ps=5.0)
+            return {"early": tcq["early"], "late": tcq["late"]}
+
+        inner = {}
+        values |= isolated(delay, np.arange(len(rows)), ("early", "late"), inner)
+        failures.update({int(rows[index]): reason for index, reason in inner.items()})
+        return values
+
+    count = len(next(iter(sizes.values())))
+    return isolated(evaluate, np.arange(count), names, failures)
+
+
+def middle_flip(sizes, path, corners, wiring, failures):
+    flips = np.array([corner_figures(sizes, path, corner, wiring, failures, flip_only=True)["flip"] for corner in corners])
     return 0.5 * (flips.max(axis=0) + flips.min(axis=0))
 
 
-def centre(middle_of, count, low, high, steps=CENTRE_STEPS):
+def centre(middle_of, low, high, ends, steps=CENTRE_STEPS):
     """Trim values in [low, high] at which middle_of(trims, rows) crosses zero, by a fixed count of
-    Illinois false-position steps; a candidate without a sign change keeps the end nearer zero.
-    Returns the trims and whether each was bracketed."""
+    Illinois false-position steps from the middle flips at the two ends, `ends`. A candidate
+    without a sign change keeps the end nearer zero. Returns the trims and whether each was
+    bracketed."""
+    fa, fb = (np.asarray(end, dtype=float) for end in ends)
+    count = len(fa)
     rows = np.arange(count)
     a, b = np.full(count, float(low)), np.full(count, float(high))
-    fa, fb = middle_of(a, rows), middle_of(b, rows)
     bracketed = np.isfinite(fa) & np.isfinite(fb) & (np.sign(fa) * np.sign(fb) <= 0)
     nearer_low = np.isfinite(fa) & ~(np.abs(fb) < np.abs(fa))
     trims = np.where(nearer_low, a, b)
     open_rows = rows[bracketed & (fa != 0) & (fb != 0)]
-    trims[bracketed & (fa == 0)] = a[bracketed & (fa == 0)]
-    trims[bracketed & (fa != 0) & (fb == 0)] = b[bracketed & (fa != 0) & (fb == 0)]
     a, b, fa, fb = a[open_rows], b[open_rows], fa[open_rows], fb[open_rows]
     # the Illinois step halves fa, so the true value at a is kept apart for the final choice
     true_a = fa.copy()
-    for _ in range(steps):
-        if not len(open_rows):
-            break
+    for _ in range(steps if len(open_rows) else 0):
         step = fb - fa
         guess = np.where(step != 0, b - fb * (b - a) / np.where(step != 0, step, 1.0), 0.5 * (a + b))
         guess = np.clip(guess, np.minimum(a, b), np.maximum(a, b))
@@ -226,45 +278,76 @@ def snap(values, low, high):
 
 
 def timing_job(form, sizes, corners, fit, steps=CENTRE_STEPS):
-    """Centre one chunk with its trim, then the timing figures at every corner (rows are corners)."""
+    """Centre one chunk with its trim, then the timing figures at every corner (rows are corners).
+    The figures at the two ends of the trim's range are kept, so a candidate that settles on an
+    end is not evaluated again."""
     start = time.process_time()
     path = FORMS[form]
     sizes = dict(sizes)
     count = len(next(iter(sizes.values())))
     wiring = wiring_of(sizes, path, fit)
     name, (low, high) = TRIMS[form]
+    keys = ("flip", "tau", "early", "late")
 
+    def figures_at(trims, rows):
+        subset = take(sizes, rows) | {name: trims}
+        part = take(wiring, rows) if wiring else None
+        figures = {key: np.empty((len(corners), len(rows))) for key in keys}
+        failures = {}
+        for index, corner in enumerate(corners):
+            lost = {}
+            values = corner_figures(subset, path, corner, part, lost)
+            failures.update({int(rows[row]): f"{corner['name']}: {reason}" for row, reason in lost.items() if int(rows[row]) not in failures})
+            for key in keys:
+                figures[key][index] = values[key]
+        return figures, failures
+
+    def middle(figures):
+        return 0.5 * (figures["flip"].max(axis=0) + figures["flip"].min(axis=0))
+
+    # a failure at a trial trim only leaves the candidate uncentred, so its reason is not kept
     def middle_of(trims, rows):
         subset = take(sizes, rows) | {name: trims}
-        return middle_flip(subset, path, corners, take(wiring, rows) if wiring else None)
+        return middle_flip(subset, path, corners, take(wiring, rows) if wiring else None, {})
 
-    trims, bracketed = centre(middle_of, count, low, high, steps)
-    sizes[name] = snap(trims, low, high)
-    result = {"trim": sizes[name], "bracketed": bracketed}
-    figures = {key: np.empty((len(corners), count)) for key in ("flip", "tau", "early", "late")}
-    for index, corner in enumerate(corners):
-        point = timing_at(sizes, path, corner, wiring)
-        figures["flip"][index] = bbpd.flip_ps(point)
-        figures["tau"][index] = bbpd.regen_tau_ps(point)
-        tcq = bbpd.clk_to_q_ps(point, centre_ps=0.0, skew_ps=5.0)
-        figures["early"][index], figures["late"][index] = tcq["early"], tcq["late"]
-    result.update(figures)
-    result["cpu"] = time.process_time() - start
-    return result
+    every = np.arange(count)
+    ends = [figures_at(np.full(count, value), every) for value in (low, high)]
+    trims, bracketed = centre(middle_of, low, high, [middle(figures) for figures, _ in ends], steps)
+    trims = snap(trims, low, high)
+
+    figures = {key: np.where(trims == low, ends[0][0][key], ends[1][0][key]) for key in keys}
+    failures = {row: reason for row, reason in ends[1][1].items() if trims[row] == high}
+    failures |= {row: reason for row, reason in ends[0][1].items() if trims[row] == low}
+    inside = np.flatnonzero((trims != low) & (trims != high))
+    if len(inside):
+        values, lost = figures_at(trims[inside], inside)
+        for key in keys:
+            figures[key][:, inside] = values[key]
+        failures |= lost
+    return {"trim": trims, "bracketed": bracketed, **figures, "failures": failures, "cpu": time.process_time() - start}
 
 
 def energy_job(form, sizes, corners, fit):
-    """Energy per decision (fJ) of each candidate at each corner (rows are corners)."""
+    """Energy per decision (fJ) of each candidate at each corner (rows are corners); a candidate
+    whose equation fails gets NaN."""
     start = time.process_time()
     cache, junctions = tools()
     path = FORMS[form]
     wiring = wiring_of(sizes, path, fit)
+    failures = {}
     energies = []
     for corner in corners:
         place, vdd = where(corner)
-        op = bbpd.operating_point(sizes, place, vdd=vdd, cache=cache, wiring=wiring, junctions=junctions, path=path)
-        energies.append(np.broadcast_to(bbpd.energy_fj(op), (len(next(iter(sizes.values()))),)))
-    return {"energy": np.array(energies, dtype=float), "cpu": time.process_time() - start}
+
+        def evaluate(rows):
+            op = bbpd.operating_point(take(sizes, rows), place, vdd=vdd, cache=cache, wiring=take(wiring, rows) if wiring else None,
+                                      junctions=junctions, path=path)
+            return {"energy": bbpd.energy_fj(op)}
+
+        lost = {}
+        energies.append(isolated(evaluate, np.arange(len(next(iter(sizes.values())))), ("energy",), lost)["energy"])
+        failures.update({row: f"{corner['name']}: {reason}" for row, reason in lost.items() if row not in failures})
+    return {"energy": np.array(energies, dtype=float), "failures": failures, "cpu": time.process_time() - start}
 
 
 def speed_job(kind, form, sizes, corners, fit):
@@ -359,7 +442,7 @@ def bench_reason(error, log, name):
 def check_job(form, role, candidate, sizes, corner, root):
     """Own flip, energy and clock-to-output about it, and regeneration on the buffered form, each
     set against the equation at the same corner on the schematic."""
-    start, children = time.process_time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    start, children = time.process_time(), children_cpu()
     folder = Path(root) / form / role / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
     path = FORMS[form]
@@ -429,25 +512,34 @@ def check_job(form, role, candidate, sizes, corner, root):
             except VerifyError as error:
                 row["reason"] = f"no error: {error}"
         rows.append(row)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = time.process_time() - start + (after.ru_utime + after.ru_stime) - (children.ru_utime + children.ru_stime)
-    return rows, cpu
+    return rows, time.process_time() - start + children_cpu() - children
 
 
 # study
 
 class Clock:
-    """Wall and CPU seconds of each stage; the workers report their own CPU seconds."""
+    """Wall and CPU seconds of each stage. Workers report their own CPU seconds, which are only
+    added when they ran in other processes, because jobs run in this one are counted already."""
 
-    def __init__(self):
+    def __init__(self, inline):
         self.stages = []
+        self.inline = inline
 
     def start(self):
-        self.wall, self.cpu, self.workers = time.time(), time.process_time(), 0.0
+        self.wall, self.cpu, self.workers, self.children = time.time(), time.process_time(), 0.0, children_cpu()
+
+    def add(self, cpu):
+        if not self.inline:
+            self.workers += cpu
 
     def stop(self, name):
-        self.stages.append({"item": f"stage: {name}", "wall_s": time.time() - self.wall,
-                            "cpu_s": time.process_time() - self.cpu + self.workers})
+        cpu = time.process_time() - self.cpu + children_cpu() - self.children + self.workers
+        self.stages.append({"item": f"stage: {name}", "wall_s": time.time() - self.wall, "cpu_s": cpu})
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_jobs(pool, function, jobs):
@@ -480,10 +572,13 @@ def study(arguments, pool, clock):
     results = iter(run_jobs(pool, timing_job, jobs))
     for form, entry in forms.items():
         parts = [next(results) for _ in chunks(arguments.candidates, arguments.chunk)]
-        clock.workers += sum(part["cpu"] for part in parts)
+        clock.add(sum(part["cpu"] for part in parts))
         trim_name = TRIMS[form][0]
         entry["sizes"][trim_name] = np.concatenate([part["trim"] for part in parts])
         entry["bracketed"] = np.concatenate([part["bracketed"] for part in parts])
+        entry["failures"] = {int(rows[row]): reason for rows, part in zip(chunks(arguments.candidates, arguments.chunk), parts)
+                             for row, reason in part["failures"].items()}
+        entry["energy_failures"] = {}
         entry["figures"] = {key: np.concatenate([part[key] for part in parts], axis=1) for key in ("flip", "tau", "early", "late")}
         entry["worst"] = worst_figures(entry["figures"], names)
         flips = entry["figures"]["flip"]
@@ -539,7 +634,8 @@ def fill_energy(pool, forms, wanted, corners, fit, size, clock, rows_of_corners=
                 places.append((form, row, part))
     for (form, row, part), result in zip(places, run_jobs(pool, energy_job, jobs)):
         forms[form]["energy"][row, part] = result["energy"][0]
-        clock.workers += result["cpu"]
+        forms[form]["energy_failures"].update({int(part[index]): reason for index, reason in result["failures"].items()})
+        clock.add(result["cpu"])
 
 
 # records
@@ -564,7 +660,19 @@ ROLE_FIELDS = ("candidate", "clk_to_q_ps", "clk_to_q_corner", "tau_ps", "tau_cor
                "energy_tt_fj", "energy_fj", "energy_corner", "sizes")
 ROLES = ("lowest", "nearest_clk_to_q", "nearest_tau", "nearest_flip")
 SUMMARY_FIELDS = ("form", "drawn", "centred", "meet_clk_to_q", "meet_tau", "meet_flip", "kept", "front",
-                  *[f"{role}_{name}" for role in ROLES for name in ROLE_FIELDS])
+                  "timing_failures", "energy_failures", "common_failure", *[f"{role}_{name}" for role in ROLES for name in ROLE_FIELDS])
+
+
+def common_reason(entry):
+    """The most frequent reason of a failed equation, with its count, the corner left out."""
+    reasons = {}
+    for reason in [*entry["failures"].values(), *entry["energy_failures"].values()]:
+        text = reason.split(": ", 1)[-1]
+        reasons[text] = reasons.get(text, 0) + 1
+    if not reasons:
+        return ""
+    text, count = max(reasons.items(), key=lambda item: item[1])
+    return f"{count} x {text}"
 
 
 def summary_rows(forms, names):
@@ -573,7 +681,9 @@ def summary_rows(forms, names):
     for form, entry in forms.items():
         row = {"form": form, "drawn": len(entry["kept"]), "centred": int(entry["centred"].sum()),
                "meet_clk_to_q": int(entry["passing"]["clk_to_q"].sum()), "meet_tau": int(entry["passing"]["tau"].sum()),
-               "meet_flip": int(entry["passing"]["flip"].sum()), "kept": int(entry["kept"].sum()), "front": len(entry["front"])}
+               "meet_flip": int(entry["passing"]["flip"].sum()), "kept": int(entry["kept"].sum()), "front": len(entry["front"]),
+               "timing_failures": len(entry["failures"]), "energy_failures": len(entry["energy_failures"]),
+               "common_failure": common_reason(entry)}
         picks = {}
         kept_rows = np.flatnonzero(entry["kept"])
         if len(kept_rows):
@@ -634,6 +744,8 @@ def save_candidates(folder, forms, names):
     for form, entry in forms.items():
         arrays = {f"size_{name}": value for name, value in entry["sizes"].items()}
         arrays |= {f"figure_{name}": value for name, value in entry["figures"].items()}
+        failed = sorted(entry["failures"])
+        arrays |= {"failed": np.array(failed, dtype=int), "failed_reason": np.array([entry["failures"][index] for index in failed], dtype=str)}
         arrays |= {"energy": entry["energy"], "bracketed": entry["bracketed"], "centred": entry["centred"],
                    "kept": entry["kept"], "front": entry["front"], "sample": entry["sample"], "corners": np.array(names)}
         np.savez_compressed(folder / f"{form}.npz", **arrays)
@@ -701,8 +813,8 @@ def main(argv=None):
     arguments = parse(argv)
     command_line = " ".join(["python studies/front/front.py", *argv])
     tree = commit(excluded=("runs", "doc"))
-    clock = Clock()
     pool = ProcessPoolExecutor(max_workers=arguments.workers) if arguments.workers > 1 else None
+    clock = Clock(inline=pool is None)
     try:
         forms, corners, limits = study(arguments, pool, clock)
         names = [corner["name"] for corner in corners]
@@ -726,7 +838,7 @@ def main(argv=None):
                              for name in CHECK_CORNERS]
             for rows, cpu in run_jobs(pool, check_job, jobs):
                 checks += rows
-                clock.workers += cpu
+                clock.add(cpu)
             clock.stop("testbench checks")
 
         speed = []
@@ -738,7 +850,7 @@ def main(argv=None):
             energy_corners = [corner for corner in corners if corner["name"] in SPEED_ENERGY_CORNERS]
             jobs = [("timing", form, sizes, corners, fit_of(arguments)), ("energy", form, sizes, energy_corners, fit_of(arguments))]
             spent = run_jobs(pool, speed_job, jobs)
-            clock.workers += sum(cpu for cpu, _ in spent)
+            clock.add(sum(cpu for cpu, _ in spent))
             for (kind, _, _, used, _), (cpu, wall) in zip(jobs, spent):
                 speed.append({"item": f"{kind} equations" if kind == "timing" else "energy equation", "form": form,
                               "candidates": count, "corners": len(used), "cpu_s": cpu, "wall_s": wall, "per_s": count * len(used) / cpu})
@@ -768,7 +880,8 @@ def fit_of(arguments):
 
 def report(summary, checks, speed, clock):
     for row in summary:
-        print(f"{row['form']}: {row['drawn']} drawn, {row['centred']} centred, {row['kept']} kept, {row['front']} on the front")
+        print(f"{row['form']}: {row['drawn']} drawn, {row['centred']} centred, {row['kept']} kept, {row['front']} on the front, "
+              f"{row['timing_failures']} timing and {row['energy_failures']} energy failures {row['common_failure']}")
         for role in ROLES:
             if f"{role}_candidate" in row:
                 print(f"  {role}: candidate {row[f'{role}_candidate']}, clock to output {row[f'{role}_clk_to_q_ps']:.1f} ps "
