@@ -629,8 +629,8 @@ def short_circuit_energies(op):
     for side, ramp in (("ref", REF_RAMP), ("clk", CLK_RAMP)) if "buffer1" in op["stage"] else ():
         first = switching.switching_energy(op["stage"]["buffer1"], ramp, loads["buffer1"], vdd)
         energies[f"buffer1_{side}"] = first["short_circuit_rise"] + first["short_circuit_fall"]
-        rise = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_fall"] / RAMP_SHARE, loads["buffer2"], vdd)
-        fall = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_rise"] / RAMP_SHARE, loads["buffer2"], vdd)
+        rise = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_fall"] / RAMP_SHARE, loads["buffer2"], vdd, edges=("rise",))
+        fall = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_rise"] / RAMP_SHARE, loads["buffer2"], vdd, edges=("fall",))
         energies[f"buffer2_{side}"] = rise["short_circuit_rise"] + fall["short_circuit_fall"]
 
     # the latch output rises through a reset switch and falls through the latch NMOS, the input
@@ -639,15 +639,15 @@ def short_circuit_energies(op):
     capacitance = (latch_node["charge"] + latch_node["wiring"] * latch_node["swing"]) / latch_node["swing"]
     rising = capacitance * vdd / on["reset"]
     falling = capacitance * vdd * (1 / on["latchn"] + 1 / (2 * on["pair"]) + 1 / on["tail"])
-    rise = switching.switching_energy(op["stage"]["inverter1"], rising, loads["inverter1"], vdd)
-    fall = switching.switching_energy(op["stage"]["inverter1"], falling, loads["inverter1"], vdd)
+    rise = switching.switching_energy(op["stage"]["inverter1"], rising, loads["inverter1"], vdd, edges=("rise",))
+    fall = switching.switching_energy(op["stage"]["inverter1"], falling, loads["inverter1"], vdd, edges=("fall",))
     energies["inverter1"] = rise["short_circuit_rise"] + fall["short_circuit_fall"]
     # the losing half turns on its PMOS and turns off its NMOS as the winning output falls
-    latch = switching.switching_energy(op["stage"]["latch"], falling, capacitance, vdd)
+    latch = switching.switching_energy(op["stage"]["latch"], falling, capacitance, vdd, edges=("fall",))
     energies["latch"] = latch["short_circuit_fall"]
 
-    second_rise = switching.switching_energy(op["stage"]["inverter2"], fall["output_transition_fall"] / RAMP_SHARE, loads["inverter2"], vdd)
-    second_fall = switching.switching_energy(op["stage"]["inverter2"], rise["output_transition_rise"] / RAMP_SHARE, loads["inverter2"], vdd)
+    second_rise = switching.switching_energy(op["stage"]["inverter2"], fall["output_transition_fall"] / RAMP_SHARE, loads["inverter2"], vdd, edges=("rise",))
+    second_fall = switching.switching_energy(op["stage"]["inverter2"], rise["output_transition_rise"] / RAMP_SHARE, loads["inverter2"], vdd, edges=("fall",))
     energies["inverter2"] = second_rise["short_circuit_rise"] + second_fall["short_circuit_fall"]
     return energies
 
@@ -699,6 +699,8 @@ RPPD = {"sheet": 260.0, "width_bias": 0.012, "end": 35.0, "tc1": 170e-6, "tc2": 
 # the output chain's delay is taken at these latch output ramps (s, 0-100%); the evaluation is
 # integrated in steps of its time scale C VDD / I over STEPS_PER_SCALE
 OUTPUT_RAMPS = (40e-12, 160e-12)
+# the CLK path is also integrated with its input ramp this much longer (s), for its slope
+TRIM_RAMP_STEP = 10e-12
 STEPS_PER_SCALE = 40
 EVALUATION_STEPS = 320
 LOW_MARK = 0.1
@@ -889,16 +891,18 @@ def regeneration(c, tables, junction_charge, corner, vdd, gate, wiring):
 def stage_path(stages, ramp, loads, vdd, rising):
     """Delay (s) through inverter stages in series from an input ramp (s, 0-100%), and the ramp of
     the last output, from the single-stage equation; stages are stage_quantities, and loads the
-    nets' capacitances (F), of which each stage's own drains are taken out."""
+    nets' capacitances (F), of which each stage's own drains are taken out. A stage passes on the
+    slope of its output about 50%, where the next stage switches, since the 10-90% time holds
+    the slow tails that the next stage's gate-drain capacitance gives its input."""
     from enatune.equations import switching
 
     delay = 0.0
     for stage, load in zip(stages, loads):
         own = stage["cdd_n"] + stage["cdd_p"] + (stage["junction_n"] + stage["junction_p"]) / vdd
-        edge = switching.switching_energy(stage, ramp, np.maximum(load - own, 0.0), vdd)
         name = "rise" if rising else "fall"
+        edge = switching.switching_energy(stage, ramp, np.maximum(load - own, 0.0), vdd, edges=(name,))
         delay = delay + edge[f"delay_{name}"]
-        ramp = edge[f"output_transition_{name}"] / RAMP_SHARE
+        ramp = edge[f"slope_ramp_{name}"]
         rising = not rising
     return delay, ramp
 
@@ -947,6 +951,7 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
         return switching.stage_quantities(sizes_of, (process, temp), vdd=float(vdd), cache=cache, junctions=junction_cache)
 
     # front end: each pair gate's 50% time after its pin's 50% point, and its ramp
+    clock_chain = None
     if form == "direct":
         gates = {"ref": (np.zeros(shape), np.full(shape, REF_RAMP)), "clk": (np.zeros(shape), np.full(shape, REF_RAMP))}
         level = reference
@@ -959,7 +964,14 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
         # the trim resistor and CLKR's capacitance delay the clock edge by their product and
         # slow its ramp by their 10-90% time
         rc = trim_resistance(c["w_trim"], c["l_trim"], temp) * load["clkr"]
-        clock_delay, clock_ramp = stage_path(chain, np.hypot(CLK_RAMP, 2.2 * rc / RAMP_SHARE), clock_loads, supply, True)
+        ramp = np.hypot(CLK_RAMP, 2.2 * rc / RAMP_SHARE)
+        clock_delay, clock_ramp = stage_path(chain, ramp, clock_loads, supply, True)
+        # a second ramp gives the path's slope in its input ramp, so that the trim can be moved
+        # without integrating the stages again
+        wider = ramp + TRIM_RAMP_STEP
+        wider_delay, wider_ramp = stage_path(chain, wider, clock_loads, supply, True)
+        clock_chain = {"ramp": ramp, "delay": clock_delay, "out": clock_ramp,
+                       "delay_slope": (wider_delay - clock_delay) / TRIM_RAMP_STEP, "out_slope": (wider_ramp - clock_ramp) / TRIM_RAMP_STEP}
         gates = {"ref": (ref_delay, ref_ramp), "clk": (rc + clock_delay, clock_ramp)}
         level = supply
         rising = form == "buffered"
@@ -976,16 +988,14 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
     # them until the latch PMOS conducts; the direct form's imbalance builds over it
     latch_n = device_values(c, tables, "xm3", supply, 0.5 * supply, 0.0)
     latch_p = device_values(c, tables, "xm5", supply, 0.5 * supply, 0.0)
-    integration = (load["p"] * latch_n["vth"] + (load["p"] + load["op"]) * latch_p["vth"]) / current
+    sampling = load["p"] * latch_n["vth"] / current
+    integration = sampling + (load["p"] + load["op"]) * latch_p["vth"] / current
     gm_pair = 2 * device_values(c, tables, "xm1a", level - tail_level, supply - tail_level, tail_level)["gm"]
     # once P and Q are low the pair and the tail switch conduct in triode, as resistors in series,
     # the tail's shared by the two halves
     least = tables[kit.NMOS].vds[0]
     stack_resistance = (least / (2 * device_values(c, tables, "xm1a", level, least, 0.0)["id"])
                         + 2 * least / device_values(c, tables, "xmt", supply, least, 0.0)["id"])
-    balance = regen["level"]
-    growth = (device_values(c, tables, "xm3", balance - regen["p"], balance - regen["p"], regen["p"])["gm"]
-              + device_values(c, tables, "xm5", supply - balance, supply - balance, 0.0)["gm"])
 
     # output chain: the falling latch output through the two inverters, then the NAND2's PMOS;
     # its delay is affine in the latch output's ramp, so it is taken at two ramps
@@ -995,21 +1005,22 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
     return {
         "form": form, "vdd": supply, "gates": gates, "gate_rising": rising, "reference": reference, "gate_level": level,
         "tail_share": tail_share, "pair_share": pair_share, "current": current, "tail_level": tail_level,
-        "integration": integration, "gm_pair": gm_pair, "capacitance": load["p"] + load["op"], "tau": regen["tau"],
-        "growth": growth, "stack_resistance": stack_resistance, "output_delay": output_delay, "latch_vth": latch_p["vth"], "regen": regen, "load": load,
-        "circuit": c, "tables": tables,
+        "integration": integration, "sampling": sampling, "gm_pair": gm_pair, "capacitance": load["p"] + load["op"], "tau": regen["tau"],
+        "stack_resistance": stack_resistance, "output_delay": output_delay, "latch_vth": latch_p["vth"], "regen": regen, "load": load,
+        "circuit": c, "tables": tables, "clock_chain": clock_chain, "temp": temp, "latch_n_vth": latch_n["vth"],
+        "junction_charge": junction_charge, "corner": (process, temp), "wiring": wiring,
     }
 
 
 def evaluation(tp, start):
     """The latch's evaluation from REF's imbalance `start` (V on the latch nodes), integrated in
-    EVALUATION_STEPS steps: the common level of P and Q, which the pair and tail discharge (their
-    saturated current, or in triode a resistor) and the latch NMOS recharges, the common level of OP and ON, which the latch NMOS discharges against the
-    latch PMOS, and the difference of OP and ON, which grows at the balance point's rate scaled
-    by the latch's gm at the present levels. Returns the time (s) at which the falling output
-    crosses half the supply, the time at which the latch PMOS turns on, and the falling output's
-    0-100% equivalent ramp (s) from its fall from 50% to 10%, over which the first output
-    inverter switches."""
+    EVALUATION_STEPS steps. P and Q share one level, which the pair and tail discharge (their
+    saturated current, or in triode a resistor) and the latch NMOS recharges. OP and ON share
+    another, which the latch NMOS discharges against the latch PMOS. Their difference grows with
+    the balance point's time constant. Returns the time (s) at which the falling output crosses
+    half the supply, the time at which the latch PMOS turns on, and the falling output's 0-100%
+    equivalent ramp (s) from its fall from 50% to 10%, over which the first output inverter
+    switches."""
     c, tables, vdd = tp["circuit"], tp["tables"], tp["vdd"]
     node_p, node_o = tp["load"]["p"], tp["load"]["op"]
     half = 0.5 * vdd
@@ -1024,10 +1035,9 @@ def evaluation(tp, start):
         nmos = device_values(c, tables, "xm3", o - p, o - p, p)
         pmos = device_values(c, tables, "xm5", vdd - o, vdd - o, 0.0)
         stack = np.minimum(tp["current"], p / tp["stack_resistance"])
-        rate = (nmos["gm"] + pmos["gm"]) / tp["growth"] / tp["tau"]
         p_next = np.clip(p + step * (nmos["id"] - stack) / node_p, 0.0, vdd)
         o_next = np.clip(o + step * (pmos["id"] - nmos["id"]) / node_o, 0.0, vdd)
-        difference_next = difference * np.exp(np.minimum(rate * step, 50.0))
+        difference_next = difference * np.exp(np.minimum(step / tp["tau"], 50.0))
         falling, falling_next = o - 0.5 * difference, o_next - 0.5 * difference_next
         for mark, store in ((half, crossing), (LOW_MARK * vdd, low)):
             passed = np.isnan(store) & (falling > mark) & (falling_next <= mark)
@@ -1037,11 +1047,52 @@ def evaluation(tp, start):
         on = np.isnan(turned_on) & (o > level) & (o_next <= level)
         turned_on = np.where(on, time + step * (o - level) / np.where(on, o - o_next, 1.0), turned_on)
         p, o, difference, time = p_next, o_next, difference_next, time + step
+        if not np.any(np.isnan(low)):
+            break
     # an output that has not fallen to LOW_MARK within the steps has not decided, and its times
     # are infinite
     undecided = np.isnan(low) | np.isnan(crossing)
     crossing = np.where(undecided, np.inf, crossing)
     return crossing, turned_on, np.where(undecided, np.inf, (low - crossing) / (0.5 - LOW_MARK))
+
+
+# the trim of each form: the CLK path's resistor, or the upper PMOS of the direct form's reference
+TRIMS = {"buffered": "l_trim", "one_stage": "l_trim", "direct": "l_reference_top"}
+
+
+def retrimmed(tp, length, regenerate=True):
+    """The timing point with the form's trim set to `length` (um) without integrating the stages
+    again: the CLK path's delay and output ramp are affine in its input ramp, and the direct
+    form's reference level, evaluation current and balance point are solved again from the
+    tables (the balance point only with regenerate)."""
+    c = dict(tp["circuit"])
+    vdd = tp["vdd"]
+    length = np.broadcast_to(np.asarray(length, dtype=float), vdd.shape)
+    result = dict(tp)
+    if tp["form"] != "direct":
+        chain = tp["clock_chain"]
+        rc = trim_resistance(c["w_trim"], length, tp["temp"]) * tp["load"]["clkr"]
+        shift = np.hypot(CLK_RAMP, 2.2 * rc / RAMP_SHARE) - chain["ramp"]
+        delay = chain["delay"] + chain["delay_slope"] * shift
+        result["gates"] = dict(tp["gates"], clk=(rc + delay, chain["out"] + chain["out_slope"] * shift))
+        result["circuit"] = c | {"l_trim": length}
+        return result
+
+    tables = tp["tables"]
+    c["l_reference_top"] = length
+    c["l_xmvt"] = length
+    reference, _ = reference_level(c, tables, vdd)
+    current, tail_level = evaluation_current(c, tables, reference, vdd)
+    sampling = tp["load"]["p"] * tp["latch_n_vth"] / current
+    result.update({
+        "circuit": c, "reference": reference, "gate_level": reference, "current": current, "tail_level": tail_level,
+        "sampling": sampling, "integration": sampling + tp["integration"] - tp["sampling"],
+        "gm_pair": 2 * device_values(c, tables, "xm1a", reference - tail_level, vdd - tail_level, tail_level)["gm"],
+    })
+    if regenerate:
+        regen = regeneration(c, tables, tp["junction_charge"], tp["corner"], vdd, reference, tp["wiring"])
+        result.update({"regen": regen, "tau": regen["tau"]})
+    return result
 
 
 def regen_tau_ps(tp):
@@ -1052,11 +1103,13 @@ def flip_ps(tp):
     """The nominal flip skew at the pins (ps). With both pair gates driven by edges it is the CLK
     path's delay less the REF path's, moved by the two gates' unequal ramps, since a ramp's
     current falls later than a step's by its length times (1/2 - share). With a static
-    reference, REF is compared with that level at the middle of the integration."""
+    reference, REF is compared with that level in the middle of the time in which P and Q fall
+    alone, before the latch NMOS conducts, because the difference that the pair leaves there is
+    what the latch then amplifies."""
     vdd = tp["vdd"]
     if tp["form"] == "direct":
         start = (0.5 - tp["tail_share"]) * CLK_RAMP
-        return (start + 0.5 * tp["integration"] - (tp["reference"] - 0.5 * vdd) / vdd * REF_RAMP) * 1e12
+        return (start + 0.5 * tp["sampling"] - (tp["reference"] - 0.5 * vdd) / vdd * REF_RAMP) * 1e12
     ref_delay, ref_ramp = tp["gates"]["ref"]
     clock_delay, clock_ramp = tp["gates"]["clk"]
     sign = 1.0 if tp["gate_rising"] else -1.0
@@ -1074,10 +1127,10 @@ def evaluation_start(tp):
 def initial_imbalance(tp, imbalance_ps):
     """Differential voltage (V) on the latch nodes when it starts to regenerate, from REF's lead
     or lag over the flip (ps): a step's current lead for gates driven by edges, the pair's gm
-    times REF's slope over the integration for a static reference."""
+    times REF's slope over the time in which P and Q fall alone for a static reference."""
     seconds = np.asarray(imbalance_ps, dtype=float) * 1e-12
     if tp["form"] == "direct":
-        charge = tp["gm_pair"] * tp["vdd"] / REF_RAMP * seconds * tp["integration"]
+        charge = tp["gm_pair"] * tp["vdd"] / REF_RAMP * seconds * tp["sampling"]
     else:
         charge = tp["current"] * seconds
     return charge / tp["capacitance"]
