@@ -18,20 +18,30 @@ OFFSETS = {("tt", 27.0): 0.0, ("tt", -40.0): 0.6, ("tt", 125.0): -0.4, ("ss", -4
 # stub timing equations: a flip linear in the trim about a root that depends on the pair's fingers
 
 def stub_timing_point(sizes, corner, vdd=1.2, cache=None, path=None, wiring=None, junctions=None):
-    trim = np.asarray(sizes["l_trim"] if "l_trim" in sizes else sizes["l_reference_top"], dtype=float)
-    root = 1.0 + np.asarray(sizes["ng_pair"], dtype=float)
-    return {"flip": 4.0 * (trim - root) + OFFSETS[corner], "tau": 10.0 + np.asarray(sizes["ng_tail"], dtype=float)}
+    name = "l_trim" if "l_trim" in sizes else "l_reference_top"
+    fingers = np.asarray(sizes["ng_pair"], dtype=float)
+    return {"name": name, "trim": np.asarray(sizes[name], dtype=float), "root": 1.0 + fingers,
+            "offset": np.full(fingers.shape, OFFSETS[corner]), "tau": 10.0 + np.asarray(sizes["ng_tail"], dtype=float)}
+
+
+def stub_flip(point):
+    return 4.0 * (point["trim"] - point["root"]) + point["offset"]
+
+
+def stub_retrimmed(point, length, regenerate=True):
+    return dict(point, trim=np.broadcast_to(np.asarray(length, dtype=float), point["root"].shape))
 
 
 def stub_clk_to_q(point, centre_ps=0.0, skew_ps=5.0):
-    late = 100.0 + np.abs(point["flip"] - centre_ps)
-    return {"early": np.where(np.abs(point["flip"] - centre_ps) < skew_ps, 100.0, np.inf), "late": late}
+    away = np.abs(stub_flip(point) - centre_ps)
+    return {"early": np.where(away < skew_ps, 100.0, np.inf), "late": 100.0 + away}
 
 
 @pytest.fixture
 def stubbed(monkeypatch):
     monkeypatch.setattr(front.bbpd, "timing_point", stub_timing_point, raising=False)
-    monkeypatch.setattr(front.bbpd, "flip_ps", lambda point: point["flip"], raising=False)
+    monkeypatch.setattr(front.bbpd, "flip_ps", stub_flip, raising=False)
+    monkeypatch.setattr(front.bbpd, "retrimmed", stub_retrimmed, raising=False)
     monkeypatch.setattr(front.bbpd, "regen_tau_ps", lambda point: point["tau"], raising=False)
     monkeypatch.setattr(front.bbpd, "clk_to_q_ps", stub_clk_to_q, raising=False)
     monkeypatch.setattr(front, "tools", lambda: (None, None))
@@ -116,19 +126,18 @@ def test_the_trim_centres_a_linear_flip(stubbed):
 
 
 def test_a_candidate_whose_equation_fails_stands_alone(stubbed, monkeypatch):
-    def refuse(point, centre_ps=0.0, skew_ps=5.0):
-        if np.any(point["tau"] > 13.0):
-            raise front.EquationError("the latch output did not fall")
-        return stub_clk_to_q(point, centre_ps, skew_ps)
+    def refuse(sizes, corner, **keywords):
+        if np.any(np.asarray(sizes["ng_tail"]) > 3.0):
+            raise front.EquationError("the output did not cross 50% of the supply")
+        return stub_timing_point(sizes, corner, **keywords)
 
-    monkeypatch.setattr(front.bbpd, "clk_to_q_ps", refuse, raising=False)
+    monkeypatch.setattr(front.bbpd, "timing_point", refuse, raising=False)
     sizes = front.draw(front.form_defaults(front.FORMS["buffered"]), 6, 3)
     sizes["ng_tail"] = np.array([1.0, 2.0, 4.0, 1.0, 2.0, 3.0])
-    failures = {}
-    values = front.corner_figures(sizes, front.FORMS["buffered"], corners()[0], None, failures)
-    assert list(np.isnan(values["early"])) == [False, False, True, False, False, False]
-    assert failures == {2: "the latch output did not fall"}
-    assert np.all(np.isfinite(values["flip"]))
+    result = front.timing_job("buffered", sizes, corners(), None)
+    assert list(np.isnan(result["early"][0])) == [False, False, True, False, False, False]
+    assert result["failures"] == {2: "tt: the output did not cross 50% of the supply"}
+    assert np.all(np.isfinite(np.delete(result["flip"], 2, axis=1)))
 
 
 def test_a_missing_corner_fails(tmp_path):

@@ -59,10 +59,13 @@ DECOUPLE_FINGER_WIDTH = 1.0
 DECOUPLE_LENGTH = 1.0
 
 # centring
-CENTRE_STEPS = 3
+CENTRE_STEPS = 6
 # a candidate whose middle flip stays further from zero than this after the solve is not centred
 CENTRE_TOLERANCE_PS = 0.1
-TRIMS = {"buffered": ("l_trim", TRIM_RANGE), "one_stage": ("l_trim", TRIM_RANGE), "direct": ("l_reference_top", REFERENCE_RANGE)}
+RANGES = {"l_trim": TRIM_RANGE, "l_reference_top": REFERENCE_RANGE}
+# the CLK path's delay is only affine in its input ramp about the ramp that it was integrated at, so
+# those forms are solved twice, the second time about the first solution
+PASSES = {"buffered": 2, "one_stage": 2, "direct": 1}
 
 CHUNK = 2000
 ENERGY_SAMPLE = 2000
@@ -212,33 +215,38 @@ def subset_point(value, rows, count):
     return value
 
 
-def corner_figures(sizes, path, corner, wiring, failures, flip_only=False):
-    """Flip, regeneration and clock-to-output with the skews at the pins, of every candidate at one
-    corner; a candidate whose equations fail gets NaN."""
-    names = ("flip",) if flip_only else ("flip", "tau", "early", "late")
+def points_at(sizes, rows, path, corners, wiring, failures):
+    """Timing points of the candidates `rows` at every corner. A candidate whose point fails at a
+    corner is dropped from every corner, with its reason in failures; returns the points and
+    the rows that remain."""
+    points = []
+    for corner in corners:
+        lost = {}
 
-    def evaluate(rows):
-        point = timing_at(take(sizes, rows), path, corner, take(wiring, rows) if wiring else None)
-        values = {"flip": bbpd.flip_ps(point)}
-        if flip_only:
-            return values
-        values["tau"] = bbpd.regen_tau_ps(point)
+        def evaluate(part):
+            timing_at(take(sizes, rows[part]), path, corner, take(wiring, rows[part]) if wiring else None)
+            return {"done": np.zeros(len(part))}
 
-        def delay(part):
-            tcq = bbpd.clk_to_q_ps(subset_point(point, part, len(rows)), centre_ps=0.0, skew_ps=5.0)
-            return {"early": tcq["early"], "late": tcq["late"]}
-
-        inner = {}
-        values |= isolated(delay, np.arange(len(rows)), ("early", "late"), inner)
-        failures.update({int(rows[index]): reason for index, reason in inner.items()})
-        return values
-
-    count = len(next(iter(sizes.values())))
-    return isolated(evaluate, np.arange(count), names, failures)
+        try:
+            point = timing_at(take(sizes, rows), path, corner, take(wiring, rows) if wiring else None)
+        except EquationError:
+            isolated(evaluate, np.arange(len(rows)), ("done",), lost)
+            keep = np.setdiff1d(np.arange(len(rows)), list(lost))
+            points = [subset_point(point, keep, len(rows)) for point in points]
+            failures.update({int(rows[index]): f"{corner['name']}: {reason}" for index, reason in lost.items()})
+            rows = rows[keep]
+            point = timing_at(take(sizes, rows), path, corner, take(wiring, rows) if wiring else None) if len(rows) else None
+        points.append(point)
+    return points, rows
 
 
-def middle_flip(sizes, path, corners, wiring, failures):
-    flips = np.array([corner_figures(sizes, path, corner, wiring, failures, flip_only=True)["flip"] for corner in corners])
+def retrim(point, trims, part, count, regenerate=False):
+    return bbpd.retrimmed(subset_point(point, part, count), trims, regenerate=regenerate)
+
+
+def middle_flip(points, trims, part, count):
+    """Middle of the corners' flips, (max + min) / 2, with the trim moved on the given points."""
+    flips = np.array([bbpd.flip_ps(retrim(point, trims, part, count)) for point in points], dtype=float)
     return 0.5 * (flips.max(axis=0) + flips.min(axis=0))
 
 
@@ -279,51 +287,48 @@ def snap(values, low, high):
 
 def timing_job(form, sizes, corners, fit, steps=CENTRE_STEPS):
     """Centre one chunk with its trim, then the timing figures at every corner (rows are corners).
-    The figures at the two ends of the trim's range are kept, so a candidate that settles on an
-    end is not evaluated again."""
+    The trim is moved on timing points integrated once per pass (bbpd.retrimmed)."""
     start = time.process_time()
     path = FORMS[form]
     sizes = dict(sizes)
     count = len(next(iter(sizes.values())))
     wiring = wiring_of(sizes, path, fit)
-    name, (low, high) = TRIMS[form]
+    name = bbpd.TRIMS[form]
+    low, high = RANGES[name]
+    failures = {}
+    rows = np.arange(count)
+    trims = np.asarray(sizes[name], dtype=float).copy()
+    bracketed = np.zeros(count, dtype=bool)
+
+    for _ in range(PASSES[form]):
+        points, rows = points_at(sizes | {name: trims}, rows, path, corners, wiring, failures)
+        if not len(rows):
+            break
+
+        def middle_of(values, part):
+            found = isolated(lambda inner: {"middle": middle_flip(points, values[inner], part[inner], len(rows))},
+                             np.arange(len(part)), ("middle",), {})
+            return found["middle"]
+
+        every = np.arange(len(rows))
+        ends = [middle_of(np.full(len(rows), value), every) for value in (low, high)]
+        solved, bracketed[rows] = centre(middle_of, low, high, ends, steps)
+        trims[rows] = snap(solved, low, high)
+
     keys = ("flip", "tau", "early", "late")
+    figures = {key: np.full((len(corners), count), np.nan) for key in keys}
+    for index, point in enumerate(points if len(rows) else []):
+        lost = {}
 
-    def figures_at(trims, rows):
-        subset = take(sizes, rows) | {name: trims}
-        part = take(wiring, rows) if wiring else None
-        figures = {key: np.empty((len(corners), len(rows))) for key in keys}
-        failures = {}
-        for index, corner in enumerate(corners):
-            lost = {}
-            values = corner_figures(subset, path, corner, part, lost)
-            failures.update({int(rows[row]): f"{corner['name']}: {reason}" for row, reason in lost.items() if int(rows[row]) not in failures})
-            for key in keys:
-                figures[key][index] = values[key]
-        return figures, failures
+        def evaluate(part):
+            moved = retrim(point, trims[rows[part]], part, len(rows), regenerate=True)
+            tcq = bbpd.clk_to_q_ps(moved, centre_ps=0.0, skew_ps=5.0)
+            return {"flip": bbpd.flip_ps(moved), "tau": bbpd.regen_tau_ps(moved), "early": tcq["early"], "late": tcq["late"]}
 
-    def middle(figures):
-        return 0.5 * (figures["flip"].max(axis=0) + figures["flip"].min(axis=0))
-
-    # a failure at a trial trim only leaves the candidate uncentred, so its reason is not kept
-    def middle_of(trims, rows):
-        subset = take(sizes, rows) | {name: trims}
-        return middle_flip(subset, path, corners, take(wiring, rows) if wiring else None, {})
-
-    every = np.arange(count)
-    ends = [figures_at(np.full(count, value), every) for value in (low, high)]
-    trims, bracketed = centre(middle_of, low, high, [middle(figures) for figures, _ in ends], steps)
-    trims = snap(trims, low, high)
-
-    figures = {key: np.where(trims == low, ends[0][0][key], ends[1][0][key]) for key in keys}
-    failures = {row: reason for row, reason in ends[1][1].items() if trims[row] == high}
-    failures |= {row: reason for row, reason in ends[0][1].items() if trims[row] == low}
-    inside = np.flatnonzero((trims != low) & (trims != high))
-    if len(inside):
-        values, lost = figures_at(trims[inside], inside)
+        values = isolated(evaluate, np.arange(len(rows)), keys, lost)
+        failures.update({int(rows[row]): f"{corners[index]['name']}: {reason}" for row, reason in lost.items() if int(rows[row]) not in failures})
         for key in keys:
-            figures[key][:, inside] = values[key]
-        failures |= lost
+            figures[key][index, rows] = values[key]
     return {"trim": trims, "bracketed": bracketed, **figures, "failures": failures, "cpu": time.process_time() - start}
 
 
@@ -351,6 +356,8 @@ def energy_job(form, sizes, corners, fit):
 
 
 def speed_job(kind, form, sizes, corners, fit):
+    """CPU and wall seconds of the timing figures (a timing point, the flip, regeneration and
+    clock-to-output) or of the energy at every corner, at the sizes as given."""
     start, wall = time.process_time(), time.time()
     if kind == "timing":
         path = FORMS[form]
@@ -573,8 +580,7 @@ def study(arguments, pool, clock):
     for form, entry in forms.items():
         parts = [next(results) for _ in chunks(arguments.candidates, arguments.chunk)]
         clock.add(sum(part["cpu"] for part in parts))
-        trim_name = TRIMS[form][0]
-        entry["sizes"][trim_name] = np.concatenate([part["trim"] for part in parts])
+        entry["sizes"][bbpd.TRIMS[form]] = np.concatenate([part["trim"] for part in parts])
         entry["bracketed"] = np.concatenate([part["bracketed"] for part in parts])
         entry["failures"] = {int(rows[row]): reason for rows, part in zip(chunks(arguments.candidates, arguments.chunk), parts)
                              for row, reason in part["failures"].items()}
