@@ -5,7 +5,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 export PDK := ihp-sg13g2
 
-.PHONY: bbpd check setup layout test devices equations study-ota study-bbpd study-timing characterise gatenet signoff-bbpd clean
+.PHONY: bbpd check setup layout test devices equations study-ota study-bbpd study-timing study-front characterise gatenet signoff-bbpd clean
 
 bbpd: setup layout signoff-bbpd
 
@@ -55,6 +55,11 @@ study-bbpd: setup
 # flip, clock-to-output and regeneration of each front-end form at the profiles and seven corners
 study-timing: setup
 	$(PY) studies/timing/corners.py --workers 2 > runs/timing_corners.csv
+
+# energy against worst-corner clock-to-output of each front-end form on drawn candidates, with
+# three points of each front on the testbenches, outside CI
+study-front: setup
+	$(PY) studies/front/front.py --energy needed
 
 # the Pelgrom fit, which rewrites data/pelgrom.toml, and both checks
 characterise: setup
