@@ -1018,7 +1018,11 @@ def evaluation(tp, start):
     half = 0.5 * vdd
     # the steps span the discharge's time scale C VDD / I and a regeneration of several time
     # constants, so that a slow latch still falls within them
-    step = ((node_p + node_o) * vdd / tp["current"] + REGENERATION_SPAN * tp["tau"]) / STEPS_PER_SPAN
+    # a latch that does not regenerate (an infinite time constant) is stepped over the discharge
+    # alone, and its difference stays where it started
+    regenerating = np.isfinite(tp["tau"]) & (tp["tau"] > 0)
+    tau = np.where(regenerating, tp["tau"], np.inf)
+    step = ((node_p + node_o) * vdd / tp["current"] + REGENERATION_SPAN * np.where(regenerating, tau, 0.0)) / STEPS_PER_SPAN
     p, o = vdd.copy(), vdd.copy()
     difference = np.asarray(start, dtype=float) + 0 * vdd
     time = np.zeros_like(vdd)
@@ -1031,7 +1035,7 @@ def evaluation(tp, start):
         stack = np.minimum(tp["current"], p / tp["stack_resistance"])
         p_next = np.clip(p + step * (nmos["id"] - stack) / node_p, 0.0, vdd)
         o_next = np.clip(o + step * (pmos["id"] - nmos["id"]) / node_o, 0.0, vdd)
-        difference_next = difference * np.exp(np.minimum(step / tp["tau"], 50.0))
+        difference_next = difference * np.exp(np.minimum(step / tau, 50.0))
         falling, falling_next = o - 0.5 * difference, o_next - 0.5 * difference_next
         for mark, store in ((half, crossing), (LOW_MARK * vdd, low)):
             passed = np.isnan(store) & (falling > mark) & (falling_next <= mark)

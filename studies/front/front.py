@@ -69,6 +69,14 @@ PASSES = {"buffered": 2, "one_stage": 2, "direct": 1}
 
 CHUNK = 2000
 ENERGY_SAMPLE = 2000
+
+# screening: every candidate is centred on its flip at tt and evaluated there first. Only a
+# candidate that meets the clock-to-output and regeneration limits at tt within SCREEN_MARGIN can
+# meet them at every corner (the trim moves tt's figures slightly when it is centred on all
+# corners), so only those, the sample for the plot and the NEAREST_AT_TT with the least tt figure
+# of each limit are evaluated at the seven corners
+SCREEN_MARGIN = 1.1
+NEAREST_AT_TT = 200
 SPEED_CANDIDATES = 2000
 SPEED_ENERGY_CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -285,7 +293,7 @@ def snap(values, low, high):
     return np.clip(np.round(np.asarray(values) / kit.GRID) * kit.GRID, low, high).round(6)
 
 
-def timing_job(form, sizes, corners, fit, steps=CENTRE_STEPS):
+def timing_job(form, sizes, corners, fit, steps=CENTRE_STEPS, passes=None):
     """Centre one chunk with its trim, then the timing figures at every corner (rows are corners).
     The trim is moved on timing points integrated once per pass (bbpd.retrimmed)."""
     start = time.process_time()
@@ -300,7 +308,7 @@ def timing_job(form, sizes, corners, fit, steps=CENTRE_STEPS):
     trims = np.asarray(sizes[name], dtype=float).copy()
     bracketed = np.zeros(count, dtype=bool)
 
-    for _ in range(PASSES[form]):
+    for _ in range(passes or PASSES[form]):
         points, rows = points_at(sizes | {name: trims}, rows, path, corners, wiring, failures)
         if not len(rows):
             break
@@ -573,19 +581,61 @@ def study(arguments, pool, clock):
         forms[form] = {"sizes": draw(defaults, arguments.candidates, [arguments.seed, number])}
     clock.stop("draw")
 
+    tt = names.index("tt")
+    for form, entry in forms.items():
+        sample = np.random.default_rng([arguments.seed, arguments.forms.index(form), 1]).choice(
+            arguments.candidates, min(ENERGY_SAMPLE, arguments.candidates), replace=False)
+        entry["sample"] = np.sort(sample)
+
+    # every candidate at tt, centred there in one pass
     clock.start()
-    jobs = [(form, take(forms[form]["sizes"], rows), corners, fit, arguments.centre_steps)
-            for form in forms for rows in chunks(arguments.candidates, arguments.chunk)]
+    every = chunks(arguments.candidates, arguments.chunk)
+    jobs = [(form, take(forms[form]["sizes"], rows), corners[tt:tt + 1], fit, arguments.centre_steps, 1) for form in forms for rows in every]
     results = iter(run_jobs(pool, timing_job, jobs))
     for form, entry in forms.items():
-        parts = [next(results) for _ in chunks(arguments.candidates, arguments.chunk)]
+        parts = [next(results) for _ in every]
         clock.add(sum(part["cpu"] for part in parts))
         entry["sizes"][bbpd.TRIMS[form]] = np.concatenate([part["trim"] for part in parts])
-        entry["bracketed"] = np.concatenate([part["bracketed"] for part in parts])
-        entry["failures"] = {int(rows[row]): reason for rows, part in zip(chunks(arguments.candidates, arguments.chunk), parts)
-                             for row, reason in part["failures"].items()}
+        entry["failures"] = {int(rows[row]): reason for rows, part in zip(every, parts) for row, reason in part["failures"].items()}
+        entry["screen"] = {key: np.concatenate([part[key][0] for part in parts]) for key in ("flip", "tau", "early", "late")}
+    clock.stop("screening at tt")
+
+    # the seven corners for the candidates that may meet the limits, the sample and the nearest
+    clock.start()
+    for form, entry in forms.items():
+        screen = entry["screen"]
+        delay = np.fmax(screen["early"], screen["late"])
+        delay = np.where(np.isnan(screen["early"]) | np.isnan(screen["late"]), np.inf, delay)
+        tau = np.where(np.isnan(screen["tau"]), np.inf, screen["tau"])
+        fast = delay <= SCREEN_MARGIN * limits["clk_to_q"]
+        quick = tau <= SCREEN_MARGIN * limits["tau"]
+        chosen = [np.flatnonzero(fast & quick), entry["sample"]]
+        for value, others in ((delay, quick), (tau, fast)):
+            pool_rows = np.flatnonzero(others & np.isfinite(value)) if (others & np.isfinite(value)).any() else np.flatnonzero(np.isfinite(value))
+            chosen.append(pool_rows[np.argsort(value[pool_rows], kind="stable")[:NEAREST_AT_TT]])
+        entry["evaluated"] = np.unique(np.concatenate(chosen)).astype(int)
+        entry["screen_met"] = int((fast & quick).sum())
+    jobs, places = [], []
+    for form, entry in forms.items():
+        rows_of = entry["evaluated"]
+        for start in range(0, len(rows_of), arguments.chunk):
+            part = rows_of[start:start + arguments.chunk]
+            jobs.append((form, take(entry["sizes"], part), corners, fit, arguments.centre_steps))
+            places.append((form, part))
+    for form, entry in forms.items():
+        entry["bracketed"] = np.zeros(arguments.candidates, dtype=bool)
+        entry["figures"] = {key: np.full((len(corners), arguments.candidates), np.nan) for key in ("flip", "tau", "early", "late")}
+    for (form, part), result in zip(places, run_jobs(pool, timing_job, jobs)):
+        entry = forms[form]
+        clock.add(result["cpu"])
+        entry["sizes"][bbpd.TRIMS[form]][part] = result["trim"]
+        entry["bracketed"][part] = result["bracketed"]
+        for key in entry["figures"]:
+            entry["figures"][key][:, part] = result[key]
+        for row, reason in result["failures"].items():
+            entry["failures"].setdefault(int(part[row]), reason)
+    for form, entry in forms.items():
         entry["energy_failures"] = {}
-        entry["figures"] = {key: np.concatenate([part[key] for part in parts], axis=1) for key in ("flip", "tau", "early", "late")}
         entry["worst"] = worst_figures(entry["figures"], names)
         flips = entry["figures"]["flip"]
         middle = 0.5 * (flips.max(axis=0) + flips.min(axis=0))
@@ -593,14 +643,9 @@ def study(arguments, pool, clock):
         entry["passing"] = meets(entry["figures"], entry["worst"], limits)
         entry["kept"] = kept(entry["passing"])
         entry["energy"] = np.full((len(corners), arguments.candidates), np.nan)
-    clock.stop("centring and timing equations")
+    clock.stop("centring and timing equations at the seven corners")
 
     clock.start()
-    tt = names.index("tt")
-    for form, entry in forms.items():
-        sample = np.random.default_rng([arguments.seed, arguments.forms.index(form), 1]).choice(
-            arguments.candidates, min(ENERGY_SAMPLE, arguments.candidates), replace=False)
-        entry["sample"] = np.sort(sample)
     if arguments.energy == "all":
         fill_energy(pool, forms, {form: np.arange(arguments.candidates) for form in forms}, corners, fit, arguments.chunk, clock)
     else:
@@ -665,7 +710,7 @@ def figures_of(entry, index, names, tt):
 ROLE_FIELDS = ("candidate", "clk_to_q_ps", "clk_to_q_corner", "tau_ps", "tau_corner", "flip_ps", "flip_corner",
                "energy_tt_fj", "energy_fj", "energy_corner", "sizes")
 ROLES = ("lowest", "nearest_clk_to_q", "nearest_tau", "nearest_flip")
-SUMMARY_FIELDS = ("form", "drawn", "centred", "meet_clk_to_q", "meet_tau", "meet_flip", "kept", "front",
+SUMMARY_FIELDS = ("form", "drawn", "screen_met", "evaluated", "centred", "meet_clk_to_q", "meet_tau", "meet_flip", "kept", "front",
                   "timing_failures", "energy_failures", "common_failure", *[f"{role}_{name}" for role in ROLES for name in ROLE_FIELDS])
 
 
@@ -685,7 +730,8 @@ def summary_rows(forms, names):
     tt = names.index("tt")
     rows = []
     for form, entry in forms.items():
-        row = {"form": form, "drawn": len(entry["kept"]), "centred": int(entry["centred"].sum()),
+        row = {"form": form, "drawn": len(entry["kept"]), "screen_met": entry["screen_met"], "evaluated": len(entry["evaluated"]),
+               "centred": int(entry["centred"].sum()),
                "meet_clk_to_q": int(entry["passing"]["clk_to_q"].sum()), "meet_tau": int(entry["passing"]["tau"].sum()),
                "meet_flip": int(entry["passing"]["flip"].sum()), "kept": int(entry["kept"].sum()), "front": len(entry["front"]),
                "timing_failures": len(entry["failures"]), "energy_failures": len(entry["energy_failures"]),
@@ -750,6 +796,7 @@ def save_candidates(folder, forms, names):
     for form, entry in forms.items():
         arrays = {f"size_{name}": value for name, value in entry["sizes"].items()}
         arrays |= {f"figure_{name}": value for name, value in entry["figures"].items()}
+        arrays |= {f"screen_{name}": value for name, value in entry["screen"].items()} | {"evaluated": entry["evaluated"]}
         failed = sorted(entry["failures"])
         arrays |= {"failed": np.array(failed, dtype=int), "failed_reason": np.array([entry["failures"][index] for index in failed], dtype=str)}
         arrays |= {"energy": entry["energy"], "bracketed": entry["bracketed"], "centred": entry["centred"],
