@@ -138,3 +138,19 @@ def test_retrimmed_flip_matches_a_full_evaluation(point):
     assert bbpd.flip_ps(bbpd.retrimmed(point, 3.0))[0] == pytest.approx(bbpd.flip_ps(full)[0], abs=0.02)
     # a longer trim delays the CLK path, so the flip moves later
     assert bbpd.flip_ps(bbpd.retrimmed(point, 3.0))[0] > bbpd.flip_ps(point)[0] + 1.0
+
+
+@pytest.mark.parametrize("form", ["one_stage", "direct"])
+def test_each_form_has_an_energy_and_a_flip(form):
+    path = bbpd.NETLIST.parent / "forms" / f"{form}.spice"
+    sizes = {name: np.array([value], dtype=float) for name, value in bbpd.netlist_defaults(path, bbpd.CELL, form_sizes(path)).items()}
+    energy = bbpd.energy_fj(bbpd.operating_point(sizes, TT, path=path))
+    point = bbpd.timing_point(sizes, TT, path=path)
+    assert 20 < energy[0] < 200
+    assert point["form"] == form and np.isfinite(bbpd.flip_ps(point)[0])
+
+
+def form_sizes(path):
+    from enatune import netlist
+
+    return tuple(netlist.read(path).subcircuits[bbpd.CELL].params)

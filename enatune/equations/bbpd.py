@@ -617,7 +617,9 @@ def stage_loads(op):
     """Load (wiring and the inverter's own part of the next stage) of each inverter stage's output,
     taken from the net charges, so that the stage terms see what the nets see."""
     loads = {}
-    for group, net in (("buffer1", "refb"), ("buffer2", "refg"), ("inverter1", "set"), ("inverter2", "setb")):
+    # the one-stage form's only buffer stage drives the pair's gate
+    first = "refb" if "refb" in op["net"] else "refg"
+    for group, net in (("buffer1", first), ("buffer2", "refg"), ("inverter1", "set"), ("inverter2", "setb")):
         if group not in op["stage"]:
             continue
         entry = op["net"][net]
@@ -644,6 +646,8 @@ def short_circuit_energies(op):
     for side, ramp in (("ref", REF_RAMP), ("clk", CLK_RAMP)) if "buffer1" in op["stage"] else ():
         first = switching.switching_energy(op["stage"]["buffer1"], ramp, loads["buffer1"], vdd)
         energies[f"buffer1_{side}"] = first["short_circuit_rise"] + first["short_circuit_fall"]
+        if "buffer2" not in op["stage"]:
+            continue
         rise = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_fall"] / RAMP_SHARE, loads["buffer2"], vdd, edges=("rise",))
         fall = switching.switching_energy(op["stage"]["buffer2"], first["output_transition_rise"] / RAMP_SHARE, loads["buffer2"], vdd, edges=("fall",))
         energies[f"buffer2_{side}"] = rise["short_circuit_rise"] + fall["short_circuit_fall"]
