@@ -407,24 +407,30 @@ The kickback column is the larger excursion in magnitude, the specification's fi
 Generalisation
 ~~~~~~~~~~~~~~
 
-``enatune verify bbpd --sizes N`` draws 3 N sizes by Latin hypercube (seed 7) over each group's finger count (buffers, latch, reset and output inverters 1 to 3, tail 1 to 6, pair 1 to 4, SR latch 1 to 2), finger widths of 0.3, 0.5, 1 and 2 um (an inverter's PMOS at least as wide as its NMOS), L of 0.13, 0.18 and 0.25 um (the pair and latch 0.13 and 0.18 um) and a trim length of 1 to 3 um. It runs them in order until N have given every figure at tt, and lists the others with the reason. About half do not decide at 1 GHz: the flip lies outside every window, the latch is still undecided at the search's read, a forced decision does not take, or the energy testbench decides wrongly about the flip. CI runs 20 sizes and ``make study-bbpd`` 1,000. The residual is the equation less the testbench value. In CI pinned to two cores on commit 8266a94 the whole check took 390 s and 584 CPU seconds (runs/ci_timing.csv), about twice the architecture's budget of about 300 CPU seconds a block, because 29 of the 49 sizes run gave no figure after a flip search and each kept size runs four testbenches. It stands in signoff/pending as enatune:equations_budget.
+``enatune verify bbpd --sizes N`` draws 3 N sizes by Latin hypercube (seed 7) over each group's finger count (buffers, latch, reset and output inverters 1 to 3, tail 1 to 6, pair 1 to 4, SR latch 1 to 2), finger widths of 0.3, 0.5, 1 and 2 um (an inverter's PMOS at least as wide as its NMOS), L of 0.13, 0.18 and 0.25 um (the pair and latch 0.13 and 0.18 um) and a trim length of 1 to 3 um. It runs them in order until N have given every figure at tt, and lists the others with the reason. About half do not decide at 1 GHz or give no timing figure: the flip lies outside every window, the latch is still undecided at the search's read, a forced decision does not take, the energy testbench decides wrongly about the flip, or the regeneration testbench finds no exponential growth before the reset. CI runs 20 sizes and ``make study-bbpd`` 1,000, each draw in its own folders under build/verify_bbpd. The residual is the equation less the testbench value. In CI pinned to two cores on commit 8266a94, before the timing testbenches were added, the whole check took 390 s and 584 CPU seconds (runs/ci_timing.csv), about twice the architecture's budget of about 300 CPU seconds a block, because 29 of the 49 sizes run gave no figure after a flip search and each kept size runs four testbenches. It stands in signoff/pending as enatune:equations_budget.
 
-The table sets the 1,000-size run (``enatune verify bbpd --sizes 1000 --workers 8 --generalisation runs/generalisation_bbpd.csv`` on commit 0c4a9d8, the command of ``make study-bbpd`` with more workers, runs/generalisation_bbpd.csv and its summary) beside the E_dec row of the COMP-1 column of NEMESIS2.0, Table III. It kept 1,000 of the 1,879 sizes that it ran and took 3,149 s on 8 workers and 19,292 CPU seconds, on six cores while CI ran on the other two and on eight after. The testbench's energy of the kept sizes ranges from 105 to 576 fJ, and their kickback from 0.6 to 21.5 mV.
+The table sets the 1,000-size run (``enatune verify bbpd --sizes 1000 --workers 4 --generalisation runs/generalisation_bbpd.csv`` on commit e1e6aa4, runs/generalisation_bbpd.csv and its summary) beside the t_eval and E_dec rows of the COMP-1 column of NEMESIS2.0, Table III. It kept 1,000 of the 2,111 sizes that it ran. Its testbench outcomes were recorded by a run of the same draw through ``verify_bbpd.simulate_kept`` on six workers on commit 4512119, whose testbenches and testbench code are those of e1e6aa4 (5,577 s, CPU seconds not recorded), and the command read them back and ran the equations in 59 s. The kept sizes' energy ranges from 105 to 576 fJ, their clock-to-output from 228 to 662 ps, their regeneration time constant from 26 to 338 ps and their flip from -8.4 to +41.5 ps. The clock-to-output rows leave out the sizes whose equation puts REF on the wrong side of its own flip (14 of the larger figure, 4 early and 10 late), which count as past 5%. The flip's relative figures are taken against its 5 ps floor.
 
-================  ====  ====================================  ==============================  ===========================
-metric            unit  mean / sigma / MAE                    relative mean / sigma / MAE     past 5% (past 10%)
-================  ====  ====================================  ==============================  ===========================
-energy            fJ    4.46 / 15.0 / 11.7                    1.67 / 5.57 / 4.45%             346 (91) of 1,000
-kickback          mV    -0.79 / 2.09 / 1.28                   -10.2 / 27.4 / 22.2%            818 (679) of 1,000
-kickback down     mV    0.03 / 0.84 / 0.59                    0.80 / 21.4 / 16.5%             780 (604) of 1,000
-kickback up       mV    -1.12 / 2.81 / 1.67                   -14.8 / 40.0 / 32.7%            888 (792) of 1,000
-area              um2   0 / 0 / 0                             0 / 0 / 0                       0 of 1,000
-E_dec, COMP-1     fJ    14.22 / 6.47 / 15.57                  tolerance 10% relative
-================  ====  ====================================  ==============================  ===========================
+=================  ====  ====================================  ==============================  ===========================
+metric             unit  mean / sigma / MAE                    relative mean / sigma / MAE     past 5% (past 10%)
+=================  ====  ====================================  ==============================  ===========================
+energy             fJ    4.56 / 15.3 / 11.8                    1.69 / 5.67 / 4.50%             347 (102) of 1,000
+kickback           mV    -0.82 / 2.08 / 1.29                   -11.0 / 27.2 / 22.2%            814 (670) of 1,000
+kickback down      mV    0.04 / 0.85 / 0.58                    0.89 / 21.5 / 16.2%             765 (578) of 1,000
+kickback up        mV    -1.19 / 2.76 / 1.67                   -16.9 / 39.0 / 32.3%            886 (784) of 1,000
+area               um2   0 / 0 / 0                             0 / 0 / 0                       0 of 1,000
+regeneration       ps    1.76 / 15.6 / 6.69                    0.22 / 9.84 / 6.35%             377 (184) of 1,000
+clock-to-output    ps    9.37 / 111 / 67.3                     2.67 / 25.0 / 15.7%             777 (568) of 1,000
+  early            ps    7.11 / 105 / 64.2                     2.16 / 24.1 / 15.2%             764 (551) of 1,000
+  late             ps    -19.6 / 93.9 / 68.2                   -4.18 / 21.0 / 15.8%            836 (642) of 1,000
+flip               ps    -0.82 / 1.83 / 1.63                   -17.0 / 22.7 / 23.0%            863 (738) of 1,000
+t_eval, COMP-1     ps    -10.67 / 17.80 / 16.10                tolerance 10% relative
+E_dec, COMP-1      fJ    14.22 / 6.47 / 15.57                  tolerance 10% relative
+=================  ====  ====================================  ==============================  ===========================
 
-The energy equation generalises about as the paper's does in kind: its MAE of 11.7 fJ is 4.45% of the testbench's figure, with 91 sizes past the 10% tolerance of Table III, and its mean residual is positive where the profiles read low. The paper's comparator is another circuit in another process, so only the relative figures compare. The kickback equation does not generalise. Its larger excursion is 22% off on average and its falling-edge model 33%, because that model takes one pulse for a slew that starts as a step, and the sizes vary the pair and the reset switches whose triode coupling it reads at the tables' lowest VDS. Both stay in signoff/pending.
+The energy equation generalises about as the paper's does in kind: its MAE of 11.8 fJ is 4.50% of the testbench's figure, with 102 sizes past the 10% tolerance of Table III. The paper's comparator is another circuit in another process, so only the relative figures compare. The regeneration equation, accepted at the profiles, has a median error of 3.8% over the 1,000 sizes and 184 past 10%, mostly slow latches (their median time constant is 104 ps, against 61 ps over all the sizes). The clock-to-output equation does not generalise: its MAE of 67 ps is 16% of the figure (the paper's t_eval MAE is 16.10 ps on a faster comparator), and its sigma of 111 ps holds errors of both signs: it reads 41 to 57 ps short on average where the latch's time constant is below 60 ps (481 sizes) and 154 ps long where it is above 100 ps (178 sizes), so the evaluation of a slow latch reads long as well as the output chain short. The flip equation's MAE is 1.63 ps, within 0.25 ps of the testbench for 88 sizes and within 1 ps for 362. The kickback equation does not generalise either (The BBPD, Kickback). Every equation that misses stays in signoff/pending.
 
-With 20 sizes, as CI runs it (``enatune verify bbpd --sizes 20`` on commit 2472d10, 49 sizes run), the energy's MAE was 8.6 fJ (3.2%) with 4 of 20 past 5%, and the kickback's 1.14 mV (21.8%) with 19 of 20 past 5%.
+With 20 sizes, as CI runs it (``enatune verify bbpd --sizes 20`` on commit 5932fd1, 51 sizes run), the MAE was 8.2 fJ (3.1%) for energy, 1.08 mV (21.7%) for kickback, 5.8 ps (6.3%) for regeneration, 70 ps (16.8%) for clock-to-output and 1.38 ps for the flip.
 
 Wiring from the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
