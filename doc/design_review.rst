@@ -129,7 +129,7 @@ These findings came from the review of the architecture's plan for the BBPD's eq
      - high
      - The energy, clock-to-output and sequence testbenches place REF 5 ps either side of zero skew at the pins, but the signed-off front end was trimmed on the extracted netlist and flips at -5.72 ps at tt on the schematic, so the early cycle decides LATE and verification would give no figure.
      - Verification and the floors find each candidate's flip at that corner first and place the skews about it. The energy and clock-to-output testbenches take the centre as a parameter, which sign-off leaves at 0.
-     - ``enatune verify bbpd`` in CI (``make equations``): at the three profiles at tt and the balanced one at ss_cold and ff_hot the flips lay at -3.32 to -8.11 ps, and every energy and clock-to-output run decided without error with the skews about them (runs/verify_bbpd.csv, commit 5932fd1). The regeneration search starts from a window about the same flip. The clock-to-output equation takes its imbalance from the skew less its own flip, and returns a wrong decision as an infinite figure (tests/test_timing_equations.py). tests/test_verify_bbpd.py checks that a failed flip search fails the check, that windows further out are tried only when a window holds no flip, and that a missing energy figure fails. The floor search (studies/energy/floor.py, runs/energy_floor.csv) runs the clock-to-output testbench about each form's own flip at ss_cold and ff_hot. The signoff run keeps skew_centre at its default of 0.
+     - ``enatune verify bbpd`` in CI (``make equations``): at the three profiles at tt and the balanced one at ss_cold and ff_hot the flips lay at -3.32 to -8.11 ps, and every energy and clock-to-output run decided without error with the skews about them (runs/verify_bbpd.csv, commit 1ad7e07). The regeneration search starts from a window about the same flip. The clock-to-output equation takes its imbalance from the skew less its own flip, and returns a wrong decision as an infinite figure (tests/test_timing_equations.py). tests/test_verify_bbpd.py checks that a failed flip search fails the check, that windows further out are tried only when a window holds no flip, and that a missing energy figure fails. The floor search (studies/energy/floor.py, runs/energy_floor.csv) runs the clock-to-output testbench about each form's own flip at ss_cold and ff_hot. The signoff run keeps skew_centre at its default of 0.
    * - R18
      - high
      - The energy testbench reads 221.0 fJ at tt after extraction against about 177 fJ of net charge, mostly crossing current in the first inverters and the latch, so an equation of net charge alone misses or fits the gap as wiring.

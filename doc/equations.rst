@@ -376,7 +376,7 @@ The reference for the flip over the corners is ``python studies/timing/corners.p
 Verification at the profiles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The error and acceptance are those of the OTA (NEMESIS2.0 Eq. 5 and Eq. 6, 5% at every profile). The floors of Eq. 5 are 1 fJ, 0.5 mV, 0.01 um2 and 1 ps, below every figure here, except the flip's. The flip crosses zero, so its error is taken against an absolute floor of 5 ps: 5% of it is 0.25 ps, a quarter of the nominal row's +-1 ps. The testbenches place REF about each candidate's flip, so the clock-to-output equation takes the testbench's flip as its centre and its own flip for the imbalance. The figures come from ``enatune verify bbpd --sizes 20`` on commit 5932fd1 (runs/verify_bbpd.csv), which CI runs. Its testbench outcomes were recorded by the same command on commit 1c41ace, whose testbenches and testbench code are the same.
+The error and acceptance are those of the OTA (NEMESIS2.0 Eq. 5 and Eq. 6, 5% at every profile). The floors of Eq. 5 are 1 fJ, 0.5 mV, 0.01 um2 and 1 ps, below every figure here, except the flip's. The flip crosses zero, so its error is taken against an absolute floor of 5 ps: 5% of it is 0.25 ps, a quarter of the nominal row's +-1 ps. The testbenches place REF about each candidate's flip, so the clock-to-output equation takes the testbench's flip as its centre and its own flip for the imbalance. The figures come from ``enatune verify bbpd --sizes 20`` on commit 1ad7e07 (runs/verify_bbpd.csv), which CI runs. Its testbench outcomes were recorded by the same command on commit 1c41ace, whose testbenches and testbench code are the same.
 
 ==============  =======  ========  ==========  ==========  =============  ===========  ===========
 profile         corner   flip      energy      kickback    kickback down  kickback up  area
@@ -430,7 +430,7 @@ E_dec, COMP-1      fJ    14.22 / 6.47 / 15.57                  tolerance 10% rel
 
 The energy equation generalises about as the paper's does in kind: its MAE of 11.8 fJ is 4.50% of the testbench's figure, with 102 sizes past the 10% tolerance of Table III. The paper's comparator is another circuit in another process, so only the relative figures compare. The regeneration equation, accepted at the profiles, has a median error of 3.8% over the 1,000 sizes and 184 past 10%, mostly slow latches (their median time constant is 104 ps, against 61 ps over all the sizes). The clock-to-output equation does not generalise: its MAE of 67 ps is 16% of the figure (the paper's t_eval MAE is 16.10 ps on a faster comparator), and its sigma of 111 ps holds errors of both signs: it reads 41 to 57 ps short on average where the latch's time constant is below 60 ps (481 sizes) and 154 ps long where it is above 100 ps (178 sizes), so the evaluation of a slow latch reads long as well as the output chain short. The flip equation's MAE is 1.63 ps, within 0.25 ps of the testbench for 88 sizes and within 1 ps for 362. The kickback equation does not generalise either (The BBPD, Kickback). Every equation that misses stays in signoff/pending.
 
-With 20 sizes, as CI runs it (``enatune verify bbpd --sizes 20`` on commit 5932fd1, 51 sizes run), the MAE was 8.2 fJ (3.1%) for energy, 1.08 mV (21.7%) for kickback, 5.8 ps (6.3%) for regeneration, 70 ps (16.8%) for clock-to-output and 1.38 ps for the flip.
+With 20 sizes, as CI runs it (``enatune verify bbpd --sizes 20`` on commit 1ad7e07, 52 sizes run), the MAE was 8.2 fJ (3.1%) for energy, 1.08 mV (21.7%) for kickback, 5.8 ps (6.3%) for regeneration, 70 ps (16.8%) for clock-to-output and 1.38 ps for the flip.
 
 Wiring from the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
