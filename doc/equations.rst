@@ -371,7 +371,7 @@ With a static reference (the direct form) REF is compared with the reference lev
 
 ``retrimmed`` moves a form's trim (l_trim, or the direct form's l_reference_top) without integrating the stages again, because the CLK path's delay and output ramp are affine in its input ramp, which is integrated at two ramps, and the direct form's reference is solved again from the tables. At l_trim = 3 um it agrees with a full evaluation within 0.02 ps. ``aperture_over_corners`` and ``worst_over_corners`` give the flip at each corner and the one furthest from zero.
 
-The reference for the flip over the corners is ``python studies/timing/corners.py --workers 2`` on commit d288b77 (runs/timing_corners.csv): each form at the three profiles and the seven corners, with the clock-to-output and, on the buffered form, the regeneration testbench. The one-stage form decides at no corner of any profile (its forced decision does not take), so its flip equation has no reference. The direct form decides at the balanced and low-energy profiles. Compared with the equations of commit 1c41ace in a scratch run (not recorded), the direct form's flip at the balanced profile lies within 0.2 to 3.7 ps of the testbench's over the corners, and at the low-energy profile 10 to 16 ps early, where the latch takes about twice as long to integrate.
+The reference for the flip over the corners is ``python studies/timing/corners.py --workers 2`` on commit d288b77 (runs/timing_corners.csv): each form at the three profiles and the seven corners, with the clock-to-output and, on the buffered form, the regeneration testbench. The one-stage form decides at no corner of any profile (its forced decision does not take), so its flip equation has no reference. The direct form decides at the balanced and low-energy profiles. Compared with the equations of commit 0a10108 in a scratch run (not recorded), the direct form's flip at the balanced profile lies within 0.2 to 3.7 ps of the testbench's over the corners, and at the low-energy profile 10 to 16 ps early, where the latch takes about twice as long to integrate.
 
 Verification at the profiles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
