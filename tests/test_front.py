@@ -170,3 +170,24 @@ def test_the_study_writes_its_records(stubbed, monkeypatch, tmp_path):
     assert lines[0].startswith("# command: python studies/front/front.py --candidates 40")
     assert lines[2].startswith("buffered,40,")
     assert (tmp_path / "front.png").stat().st_size > 0
+
+
+def test_only_candidates_that_may_meet_the_limits_at_tt_see_every_corner(stubbed, monkeypatch, tmp_path):
+    # a regeneration time constant of 2 (10 + tail fingers) ps: only one tail finger meets 20 ps
+    # within the screen's margin at tt
+    monkeypatch.setattr(front.bbpd, "regen_tau_ps", lambda point: 2 * point["tau"], raising=False)
+    monkeypatch.setattr(front, "ENERGY_SAMPLE", 2)
+    monkeypatch.setattr(front, "NEAREST_AT_TT", 1)
+    monkeypatch.setattr(front, "energy_job", lambda form, sizes, corner_list, fit: {
+        "energy": np.full((len(corner_list), len(sizes["ng_pair"])), 50.0), "failures": {}, "cpu": 0.0})
+    arguments = ["--candidates", "40", "--chunk", "16", "--workers", "1", "--forms", "buffered", "--wiring", "none",
+                 "--no-checks", "--no-speed", "--runs", str(tmp_path), "--plot", str(tmp_path / "front.png"), "--build", str(tmp_path / "build")]
+    assert front.main(arguments) == 0
+    saved = np.load(tmp_path / "build" / "buffered.npz")
+    tails = saved["size_ng_tail"]
+    evaluated = saved["evaluated"]
+    met = np.flatnonzero(2 * (10 + tails) <= front.SCREEN_MARGIN * 20.0)
+    assert set(met) <= set(evaluated) and len(evaluated) <= len(met) + 2 + 2
+    others = np.setdiff1d(np.arange(40), evaluated)
+    assert len(others) and np.all(np.isnan(saved["figure_flip"][1:, others]))
+    assert not np.any(saved["kept"][others])
