@@ -207,6 +207,37 @@ The StrongARM column holds P, Q, the tail, OP and ON with their dips, the latch'
 
 No form's floor is below 60 fJ with the wiring of the present layout: 122.1 fJ for the buffered form and 89.8 fJ for the direct one, and the one-stage form does not decide. Every number above is the smallest the search found, and every one exceeds the limit by 1.5 to 2 times once wired like today's layout. The direct form reaches 58.4 fJ only with half the wiring line, and the buffered form needs about a quarter, so the layout's wiring per net, not the devices, decides whether the limit is reachable. The direct form also pays for its lower energy with a flip that moves by 12.4 ps over the corners, which the offset rows do not allow, and both forms at their floors take 190 to 300 ps from clock to output against 150 ps. The specification's limits stay. The timing equations of the next part map each form's energy against its clock-to-output and flip over the corners.
 
+Energy-timing front of the front-end forms
+------------------------------------------
+
+The floors above say nothing of speed. studies/front/front.py maps, for each form, what energy the timing and the flip allow, on the equations of doc/equations.rst (The BBPD), with the wiring line of the present layout on every net. It draws 100,000 candidates of each form with a fixed seed: L of 0.13, 0.15 or 0.18 um per group, finger widths from the tables' set (an inverter's PMOS at least as wide as its NMOS), 1 to 4 fingers (the tail 1 to 6), a trim resistor 0.5 um wide and 0.5 to 5 um long, and for the direct form a reference 0.15 to 0.3 um wide with its upper PMOS's L as the trim and 1 to 6 fingers of decoupling. A candidate is kept when its clock-to-output with REF 5 ps either side of zero at the pins is at most 150 ps, its regeneration time constant at most 20 ps and its flip within -1 to +1 ps, each at every corner, and energy is then taken at its worst corner.
+
+Each candidate's trim is first set so that its flip at tt is zero, and its figures at tt are found. Only a candidate that meets the clock-to-output and regeneration limits at tt within 10% can meet them at every corner, so only those, a fixed sample of 2,000 and the 200 with the least clock-to-output and the 200 with the least regeneration at tt go on to the seven corners, where the trim is set again so that the middle of the corners' flips is zero (``bbpd.retrimmed``, a fixed count of false-position steps). The run of ``python studies/front/front.py --energy needed --workers 5`` on commit 28491bd (``make study-front`` with five workers; runs/front_summary.csv, runs/front_points.csv, runs/front_checks.csv and runs/front_speed.csv) took 24 minutes on five cores and about 6,200 CPU seconds, 4,346 of them in the screen at tt.
+
+No candidate of any form meets the clock-to-output or the regeneration limit even at tt, so none is kept and every front is empty. The table gives, for each limit, the candidate nearest to it among those evaluated at every corner, with its other figures.
+
+============  =========  =========  =======================================  =======================================  =======================================
+form          at every   centred    nearest in clock-to-output               nearest in regeneration                  nearest in flip
+              corner                (worst corner)                           (worst corner)                           (worst corner)
+============  =========  =========  =======================================  =======================================  =======================================
+buffered      2,374      2,043      457 ps (ss_cold), tau 67 ps, flip        tau 49.5 ps (ss_cold), 543 ps, flip      flip 0.38 ps (ss_hot), 992 ps, tau
+                                    0.80 ps, 529 fJ                          0.95 ps, 642 fJ                          196 ps, 559 fJ
+one stage     2,258      1,886      1,112 ps (ss_hot), tau 454 ps, flip      tau 201 ps (ss_cold), 1,372 ps, flip     flip 0.50 ps (ff_hot), 3e9 ps, tau
+                                    1.21 ps, 427 fJ                          1.40 ps, 433 fJ                          4e10 ps, 301 fJ
+direct        2,373      1,337      296 ps (ss_cold), tau 93 ps, flip        tau 46.5 ps (ss_cold), 798 ps, flip      flip 0.98 ps (ss_hot), 343 ps, tau
+                                    2.70 ps, 469 fJ                          1.39 ps, 437 fJ                          109 ps, 362 fJ
+============  =========  =========  =======================================  =======================================  =======================================
+
+The least figures at tt, where every candidate was evaluated, are 334 ps and 30.1 ps for the buffered form, 356 ps and 80.5 ps for the one-stage form and 202 ps and 29.8 ps for the direct one. Energies are at the worst corner, with the wiring line. doc/bbpd_front.png plots energy at tt against worst-corner clock-to-output for the sample, with the 150 ps and 60 fJ lines. The one-stage form's time constants run to hundreds of ps and beyond, because both pair gates fall and turn the pair off before the latch resolves; its figures mean that it does not decide, as the testbenches find (Energy floor of the front-end forms).
+
+.. image:: bbpd_front.png
+
+The testbenches ran each form's three nearest candidates at ss_cold, tt and ff_hot on the schematic, each about its own flip, against the equations without wiring (runs/front_checks.csv). For the buffered form every figure was measured. The errors were 1.2 to 9.9% in energy, 0.2 to 7.9% in regeneration, 2.2 to 38.4% in clock-to-output (the equation short in 15 of the 18 figures) and 0.7 to 2.9 ps in the flip (10.6 to 35.6% of the 5 ps floor, the equation later than the testbench at seven of the nine points). No one-stage candidate took its forced decision in the offset testbench, so it gave no figure. No direct candidate gave one either: the nearest in clock-to-output has no flip within the offset search's windows at any corner, and at the other two the reference still moved by 1.7 to 5.1 mV in the last period of the settle run, which the search refuses.
+
+The equations, run on one core over 2,000 buffered candidates (runs/front_speed.csv), evaluate 88 candidate-corners a second for the timing equations and 125 for the energy equation, so 52 a second for both, against the 400 a second of NEMESIS2.0 (Section IV-B). In a profile of 2,000 candidates at tt the single-stage integrations of the buffers and output stages took about half of the timing equations' time and the latch's evaluation about a third.
+
+No form reaches all three limits on the equations. On the nearest candidates, with the present layout's wiring, the buffered form's clock-to-output is 3.0 times the limit and its regeneration 2.5 times, the direct form's 2.0 and 2.3 times, and the one-stage form does not decide. The buffered and direct forms can each hold their flip within 1 ps at every corner on its own, but not together with speed: the buffered candidate nearest in clock-to-output flips within 0.80 ps and the direct one within 2.70 ps. The direct form comes closest in clock-to-output, because it has no buffer delay before the pair conducts, and it has the lower energy floor, but its reference must track the latch's sampling instant over the corners and settle within the testbench's periods. The specification's limits stay, and the rows stand in signoff/pending with these figures.
+
 Layout
 ------
 
