@@ -7,7 +7,7 @@ enatune sizes timing blocks on IHP SG13G2 with one analytical equation per metri
     make bbpd     # set-up, layout and sign-off of the BBPD
     make check    # set-up, tests and the sign-off run (what CI runs, through .ci/run)
 
-`make check` also builds the gm/ID tables (cached in build/lut) and runs the two device checks, the table's .op check and the check of the Pelgrom coefficients in data/pelgrom.toml. `make equations` checks the OTA's and the BBPD's equations against their testbenches (`enatune verify ota`, `enatune verify bbpd`), and `make gatenet` compares the mirrored nets of the extracted BBPD. `make study-ota` and `make study-bbpd` repeat the equation checks on 1,000 Latin-hypercube sizes, outside CI. `make characterise` refits those coefficients from single-device Monte Carlo, which takes about 3,000 CPU seconds, and runs both checks.
+`make check` also builds the gm/ID tables (cached in build/lut) and runs the two device checks, the table's .op check and the check of the Pelgrom coefficients in data/pelgrom.toml. `make equations` checks the OTA's and the BBPD's equations against their testbenches (`enatune verify ota`, `enatune verify bbpd`), and `make gatenet` compares the mirrored nets of the extracted BBPD. `make study-ota` and `make study-bbpd` repeat the equation checks on 1,000 Latin-hypercube sizes, outside CI. `make study-timing` runs each BBPD front-end form's timing testbenches at the three profiles and seven corners, and `make study-front` maps each form's energy against its clock-to-output on 100,000 candidates with the equations, also outside CI. `make characterise` refits those coefficients from single-device Monte Carlo, which takes about 3,000 CPU seconds, and runs both checks.
 
 Set-up makes a virtual environment in .venv and installs the Python packages of pyproject.toml (numpy, scipy, pandas, pymoo, optuna, spicelib, klayout, networkx, matplotlib and pytest). Every named package is served by PyPI, so none is replaced. `PYTHON=...` chooses the interpreter (3.11 or later).
 
