@@ -139,7 +139,7 @@ These findings came from the review of the architecture's plan for the BBPD's eq
      - high
      - CI had about 9 s left of its 60 minutes on two cores, with the BBPD's signoff run at 6,128 CPU seconds on one machine, before three equation items add verification to CI.
      - The signoff run of the BBPD gets about two thirds of its former CPU seconds on the same machine, and CI stays within 60 minutes pinned to two cores.
-     - The signoff run took 3,267 CPU seconds on commit a31c08f and 1,911 on commit 188247d on one idle 8-core machine, 58%, and in a second pair 2,925 and 1,922 (commit 5cf3040), 66% (doc/bbpd.rst, Sign-off, Run time, with each testbench's share and the cost of each change). CI pinned to two cores by taskset on a fresh clone of commit 86a64c3 took 1,528 s wall and 2,795 CPU seconds, of which the signoff run took 1,018 s and 1,978 CPU seconds (runs/ci_timing.csv).
+     - The signoff run took 3,267 CPU seconds on commit a31c08f and 1,911 on commit 188247d on one idle 8-core machine, 58%, and in a second pair 2,925 and 1,922 (commit 5cf3040), 66% (doc/bbpd.rst, Sign-off, Run time, with each testbench's share and the cost of each change). CI pinned to two cores by taskset on a fresh clone of commit 86a64c3 took 1,528 s wall and 2,795 CPU seconds, of which the signoff run took 1,018 s and 1,978 CPU seconds (runs/ci_timing.csv). With the BBPD's equation checks, including its timing testbenches, CI pinned to two cores on a fresh clone of commit d139600 took 2,575 s wall and 4,548 CPU seconds, of which the signoff run took 1,232 s and 2,407 CPU seconds and ``enatune verify bbpd`` 530 s and 877 CPU seconds.
    * - R22
      - medium
      - A subcircuit whose sizes are parameter expressions may not be read by the LVS netlister, so the parameterised BBPD could fail LVS although nothing drawn changed.

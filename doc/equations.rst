@@ -407,7 +407,7 @@ The kickback column is the larger excursion in magnitude, the specification's fi
 Generalisation
 ~~~~~~~~~~~~~~
 
-``enatune verify bbpd --sizes N`` draws 3 N sizes by Latin hypercube (seed 7) over each group's finger count (buffers, latch, reset and output inverters 1 to 3, tail 1 to 6, pair 1 to 4, SR latch 1 to 2), finger widths of 0.3, 0.5, 1 and 2 um (an inverter's PMOS at least as wide as its NMOS), L of 0.13, 0.18 and 0.25 um (the pair and latch 0.13 and 0.18 um) and a trim length of 1 to 3 um. It runs them in order until N have given every figure at tt, and lists the others with the reason. About half do not decide at 1 GHz or give no timing figure: the flip lies outside every window, the latch is still undecided at the search's read, a forced decision does not take, the energy testbench decides wrongly about the flip, or the regeneration testbench finds no exponential growth before the reset. CI runs 20 sizes and ``make study-bbpd`` 1,000, each draw in its own folders under build/verify_bbpd. The residual is the equation less the testbench value. In CI pinned to two cores on commit 8266a94, before the timing testbenches were added, the whole check took 390 s and 584 CPU seconds (runs/ci_timing.csv), about twice the architecture's budget of about 300 CPU seconds a block, because 29 of the 49 sizes run gave no figure after a flip search and each kept size runs four testbenches. It stands in signoff/pending as enatune:equations_budget.
+``enatune verify bbpd --sizes N`` draws 3 N sizes by Latin hypercube (seed 7) over each group's finger count (buffers, latch, reset and output inverters 1 to 3, tail 1 to 6, pair 1 to 4, SR latch 1 to 2), finger widths of 0.3, 0.5, 1 and 2 um (an inverter's PMOS at least as wide as its NMOS), L of 0.13, 0.18 and 0.25 um (the pair and latch 0.13 and 0.18 um) and a trim length of 1 to 3 um. It runs them in order until N have given every figure at tt, and lists the others with the reason. About half do not decide at 1 GHz or give no timing figure: the flip lies outside every window, the latch is still undecided at the search's read, a forced decision does not take, the energy testbench decides wrongly about the flip, or the regeneration testbench finds no exponential growth before the reset. CI runs 20 sizes and ``make study-bbpd`` 1,000, each draw in its own folders under build/verify_bbpd. The residual is the equation less the testbench value. In CI pinned to two cores on commit d139600 the whole check took 530 s and 877 CPU seconds (runs/ci_timing.csv), nearly three times the architecture's budget of about 300 CPU seconds a block, because 32 of the 52 sizes run gave no figure, most after a flip search, and each kept size runs six testbenches (584 CPU seconds on commit 8266a94, before the clock-to-output and regeneration testbenches were added). It stands in signoff/pending as enatune:equations_budget.
 
 The table sets the 1,000-size run (``enatune verify bbpd --sizes 1000 --workers 4 --generalisation runs/generalisation_bbpd.csv`` on commit e1e6aa4, runs/generalisation_bbpd.csv and its summary) beside the t_eval and E_dec rows of the COMP-1 column of NEMESIS2.0, Table III. It kept 1,000 of the 2,111 sizes that it ran. Its testbench outcomes were recorded by a run of the same draw through ``verify_bbpd.simulate_kept`` on six workers on commit 4512119, whose testbenches and testbench code are those of e1e6aa4 (5,577 s, CPU seconds not recorded), and the command read them back and ran the equations in 59 s. The kept sizes' energy ranges from 105 to 576 fJ, their clock-to-output from 228 to 662 ps, their regeneration time constant from 26 to 338 ps and their flip from -8.4 to +41.5 ps. The clock-to-output rows leave out the sizes whose equation puts REF on the wrong side of its own flip (14 of the larger figure, 4 early and 10 late), which count as past 5%. The flip's relative figures are taken against its 5 ps floor.
 
