@@ -41,8 +41,8 @@ class Metric:
 
 # floors of Eq. 5, far below every figure of the block except the flip's: the flip crosses zero,
 # so its error is taken against 5 ps, and 5% of that is a quarter of the nominal row's +-1 ps.
-# An equation reads the energy operating point ("op"), the timing point ("timing") and the flip
-# about which the testbench placed its skews ("centre", ps)
+# An equation reads the energy operating point ("op"), the timing point ("timing"), and the
+# clock-to-output's two edges ("clk_to_q") with REF about the flip at which the testbench placed it
 FLIP_FLOOR_PS = 5.0
 METRICS = (
     Metric("energy_fj", lambda point: bbpd.energy_fj(point["op"]), "energy_fj", "fJ", 1.0),
@@ -51,9 +51,9 @@ METRICS = (
     Metric("kickback_up_mv", lambda point: bbpd.kickback_up_mv(point["op"]), "kickback_up_mv", "mV", 0.5),
     Metric("area_um2", lambda point: bbpd.area_um2(point["op"]), "area_um2", "um2", 0.01),
     Metric("regen_tau_ps", lambda point: bbpd.regen_tau_ps(point["timing"]), "tau_ps", "ps", 1.0),
-    Metric("clk_to_q_ps", lambda point: worst_clk_to_q(bbpd.clk_to_q_ps(point["timing"], point["centre"])), "clk_to_q_ps", "ps", 1.0),
-    Metric("clk_to_q_early_ps", lambda point: bbpd.clk_to_q_ps(point["timing"], point["centre"])["early"], "clk_to_q_early_ps", "ps", 1.0),
-    Metric("clk_to_q_late_ps", lambda point: bbpd.clk_to_q_ps(point["timing"], point["centre"])["late"], "clk_to_q_late_ps", "ps", 1.0),
+    Metric("clk_to_q_ps", lambda point: worst_clk_to_q(point["clk_to_q"]), "clk_to_q_ps", "ps", 1.0),
+    Metric("clk_to_q_early_ps", lambda point: point["clk_to_q"]["early"], "clk_to_q_early_ps", "ps", 1.0),
+    Metric("clk_to_q_late_ps", lambda point: point["clk_to_q"]["late"], "clk_to_q_late_ps", "ps", 1.0),
     Metric("flip_ps", lambda point: bbpd.flip_ps(point["timing"]), "flip_ps", "ps", FLIP_FLOOR_PS),
 )
 TIMING = ("regen_tau_ps", "clk_to_q_ps", "clk_to_q_early_ps", "clk_to_q_late_ps", "flip_ps")
@@ -129,6 +129,7 @@ def predict(candidates, corner, cache, levels, centres, wiring=None, names=None)
                                            level=np.asarray(levels, dtype=float))
     if any(item.name in TIMING for item in chosen):
         point["timing"] = bbpd.timing_point(sizes, where, vdd=float(corner["vdd"]), cache=cache, wiring=wiring)
+        point["clk_to_q"] = bbpd.clk_to_q_ps(point["timing"], point["centre"])
     return {item.name: np.asarray(item.equation(point), dtype=float) for item in chosen}
 
 

@@ -980,8 +980,8 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
     # regeneration at the balance with both pair gates at their level after the edges
     regen = regeneration(c, tables, junction_charge, (process, temp), supply, level if form != "one_stage" else np.zeros(shape), wiring)
 
-    # integration in closed form: P and Q fall until the latch NMOS conducts, then OP and ON with
-    # them until the latch PMOS conducts; the direct form's imbalance builds over it
+    # integration in closed form: P and Q fall alone until the latch NMOS conducts, over which the
+    # direct form's imbalance builds, then OP and ON with them until the latch PMOS conducts
     latch_n = device_values(c, tables, "xm3", supply, 0.5 * supply, 0.0)
     latch_p = device_values(c, tables, "xm5", supply, 0.5 * supply, 0.0)
     sampling = load["p"] * latch_n["vth"] / current
