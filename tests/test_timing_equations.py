@@ -38,11 +38,6 @@ def test_clock_to_output_against_a_hand_calculation(point):
     assert 0.67 < equation["early"][0] / hand < 1.5
 
 
-def test_integration_is_charge_over_current(point):
-    expected = (point["load"]["p"] * 0.4 + (point["load"]["p"] + point["load"]["op"]) * 0.42) / point["current"]
-    assert point["integration"][0] == pytest.approx(expected[0], rel=0.2)
-
-
 # skew signs
 
 def test_skew_on_the_far_side_of_the_flip_is_slower(point):

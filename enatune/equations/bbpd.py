@@ -980,12 +980,9 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
     # regeneration at the balance with both pair gates at their level after the edges
     regen = regeneration(c, tables, junction_charge, (process, temp), supply, level if form != "one_stage" else np.zeros(shape), wiring)
 
-    # integration in closed form: P and Q fall alone until the latch NMOS conducts, over which the
-    # direct form's imbalance builds, then OP and ON with them until the latch PMOS conducts
+    # P and Q fall alone until the latch NMOS conducts, and the direct form's imbalance builds then
     latch_n = device_values(c, tables, "xm3", supply, 0.5 * supply, 0.0)
-    latch_p = device_values(c, tables, "xm5", supply, 0.5 * supply, 0.0)
     sampling = load["p"] * latch_n["vth"] / current
-    integration = sampling + (load["p"] + load["op"]) * latch_p["vth"] / current
     gm_pair = 2 * device_values(c, tables, "xm1a", level - tail_level, supply - tail_level, tail_level)["gm"]
     # once P and Q are low the pair and the tail switch conduct in triode, as resistors in series,
     # the tail's shared by the two halves
@@ -1001,8 +998,8 @@ def timing_point(sizes, corner, vdd=kit.VDD, cache=None, path=NETLIST, wiring=No
     return {
         "form": form, "vdd": supply, "gates": gates, "gate_rising": rising, "reference": reference, "gate_level": level,
         "tail_share": tail_share, "pair_share": pair_share, "current": current, "tail_level": tail_level,
-        "integration": integration, "sampling": sampling, "gm_pair": gm_pair, "capacitance": load["p"] + load["op"], "tau": regen["tau"],
-        "stack_resistance": stack_resistance, "output_delay": output_delay, "latch_vth": latch_p["vth"], "regen": regen, "load": load,
+        "sampling": sampling, "gm_pair": gm_pair, "capacitance": load["p"] + load["op"], "tau": regen["tau"],
+        "stack_resistance": stack_resistance, "output_delay": output_delay, "regen": regen, "load": load,
         "circuit": c, "tables": tables, "clock_chain": clock_chain, "temp": temp, "latch_n_vth": latch_n["vth"],
         "junction_charge": junction_charge, "corner": (process, temp), "wiring": wiring,
     }
@@ -1014,9 +1011,8 @@ def evaluation(tp, start):
     saturated current, or in triode a resistor) and the latch NMOS recharges. OP and ON share
     another, which the latch NMOS discharges against the latch PMOS. Their difference grows with
     the balance point's time constant. Returns the time (s) at which the falling output crosses
-    half the supply, the time at which the latch PMOS turns on, and the falling output's 0-100%
-    equivalent ramp (s) from its fall from 50% to 10%, over which the first output inverter
-    switches."""
+    half the supply and its 0-100% equivalent ramp (s) from its fall from 50% to 10%, over which
+    the first output inverter switches."""
     c, tables, vdd = tp["circuit"], tp["tables"], tp["vdd"]
     node_p, node_o = tp["load"]["p"], tp["load"]["op"]
     half = 0.5 * vdd
@@ -1032,7 +1028,6 @@ def evaluation(tp, start):
     time = np.zeros_like(vdd)
     crossing = np.full(vdd.shape, np.nan)
     low = np.full(vdd.shape, np.nan)
-    turned_on = np.full(vdd.shape, np.nan)
     for _ in range(EVALUATION_STEPS):
         nmos = device_values(c, tables, "xm3", o - p, o - p, p)
         pmos = device_values(c, tables, "xm5", vdd - o, vdd - o, 0.0)
@@ -1045,9 +1040,6 @@ def evaluation(tp, start):
             passed = np.isnan(store) & (falling > mark) & (falling_next <= mark)
             share = np.where(passed, (falling - mark) / np.where(passed, falling - falling_next, 1.0), 0.0)
             store[passed] = (time + share * step)[passed]
-        level = vdd - tp["latch_vth"]
-        on = np.isnan(turned_on) & (o > level) & (o_next <= level)
-        turned_on = np.where(on, time + step * (o - level) / np.where(on, o - o_next, 1.0), turned_on)
         p, o, difference, time = p_next, o_next, difference_next, time + step
         if not np.any(np.isnan(low)):
             break
@@ -1055,7 +1047,7 @@ def evaluation(tp, start):
     # are infinite
     undecided = np.isnan(low) | np.isnan(crossing)
     crossing = np.where(undecided, np.inf, crossing)
-    return crossing, turned_on, np.where(undecided, np.inf, (low - crossing) / (0.5 - LOW_MARK))
+    return crossing, np.where(undecided, np.inf, (low - crossing) / (0.5 - LOW_MARK))
 
 
 # the trim of each form: the CLK path's resistor, or the upper PMOS of the direct form's reference
@@ -1088,7 +1080,7 @@ def retrimmed(tp, length, regenerate=True):
     sampling = tp["load"]["p"] * tp["latch_n_vth"] / current
     result.update({
         "circuit": c, "reference": reference, "gate_level": reference, "current": current, "tail_level": tail_level,
-        "sampling": sampling, "integration": sampling + tp["integration"] - tp["sampling"],
+        "sampling": sampling,
         "gm_pair": 2 * device_values(c, tables, "xm1a", reference - tail_level, vdd - tail_level, tail_level)["gm"],
     })
     if regenerate:
@@ -1157,7 +1149,7 @@ def clk_to_q_ps(tp, centre_ps=0.0, skew_ps=SKEW_PS):
     result = {}
     for name, imbalance in (("early", flip - (centre_ps - skew_ps)), ("late", (centre_ps + skew_ps) - flip)):
         start = initial_imbalance(tp, np.maximum(np.abs(imbalance), IMBALANCE_LEAST_PS))
-        crossing, _, ramp = evaluation(tp, start)
+        crossing, ramp = evaluation(tp, start)
         decided = np.isfinite(crossing) & (imbalance > 0)
         total = evaluation_start(tp) + np.where(decided, crossing + output_delay(tp, np.where(decided, ramp, OUTPUT_RAMPS[0])), 0.0)
         result[name] = np.where(decided, total * 1e12, np.inf)

@@ -384,11 +384,7 @@ def worst(values, names, magnitude=False):
     """The largest value over the corners (axis 0) and its corner's name; a value that is not a
     number counts as the worst, and a tie goes to the first corner."""
     values = np.asarray(values, dtype=float)
-    judged = np.abs(values) if magnitude else values
-    judged = np.where(np.isnan(judged), np.inf, judged)
-    index = np.argmax(judged, axis=0)
-    picked = np.take_along_axis(np.where(np.isnan(values), np.inf, values), index[None], axis=0)[0]
-    return picked, np.asarray(names)[index]
+    return bbpd.worst_over_corners(dict(zip(names, np.where(np.isnan(values), np.inf, values))), magnitude=magnitude)
 
 
 def worst_figures(figures, names):
