@@ -17,6 +17,8 @@ VDD      supply     1.2 V
 VSS      ground
 =======  =========  ==============================================================
 
+Every figure holds for CLK from an ideal linear 30 ps 20-80% ramp with no source impedance, 5 fF on each of EARLY and LATE, and VDD at 1.2 V. A CLK pin driven by kit inverters to the same edge moves the flip late, and the decisions at +-5 ps then fail at every corner but ff_cold. A kit inverter with 10 fF on each output leaves some of them undecided at the next edge at ss_cold and ss_hot. At VDD 1.08 V the flip moves early, and the decisions fail at ss_cold and ss_hot.
+
 Each rising CLK edge makes one decision. The outputs change within the clock-to-output time after that edge and hold the decision until the next rising edge has made its own, so a decision is valid for one CLK period, through the reset phase.
 
 The block is a sampler, so EARLY reports the level of REF at the sampling instant (the CLK edge plus the time offset), not the order of two edges. The two coincide when REF runs at the CLK rate, which is how the specification's testbenches drive it. A reference slower than CLK gives one decision per CLK edge. Only the decision of the CLK edge nearest to the REF edge measures the phase error, and the loop must pick that edge. For a 50 MHz REF whose rising edge comes 10 ps after CLK edge k, edge k gives LATE, every later edge up to the fall of REF gives EARLY, and LATE returns after REF falls. The sequence testbench drives exactly this case at every corner, and the row slow_reference_sequence of signoff/bbpd.toml allows no decision that differs from the level of REF.
@@ -46,7 +48,7 @@ While CLK is low the reset switches hold P, Q, OP and ON at VDD, so SETB and RES
 Front end
 ~~~~~~~~~
 
-The buffers carry a delay common to both sides, so the latch's aperture delay, which moved the flip of the first layout by 9.6 ps over the corners after extraction (see Aperture), appears on both sides and cancels. What remains is the difference between the two paths. The specification drives REF with a 50 ps 20-80% edge through 1 kohm and CLK with a 30 ps edge, and an inverter's delay grows with the slope of its input, so an unequal pair of ramps leaves the REF buffer 8.5 to 11.5 ps slower (the buffer candidate of the front-end study). The resistor XRC adds an RC delay in front of the first CLK inverter, which cancels the slope error at tt after extraction. Its delay scales with the input capacitance of that inverter, and it slows the CLK ramp at the inverter's input, so over the corners it follows the slope error better than a load on CLKB, which spread the flip over 3.2 ps when centred at tt (a schematic sweep not recorded in runs/). On the schematic the flip of the resistor candidate spreads over 2.4 ps against 3.0 ps for the buffer alone (runs/frontend.csv), and its sampled level, 0.87 to 0.95 V, is the buffer's, so the slope error itself remains and the resistor offsets it. The length of XRC is the trim. It was set last, on the extracted netlist, because the wiring of CLKR adds to the RC, and there the flip spreads over less (see Sign-off). The rppd sheet resistance is 260 ohm per square at the res_typ corner, which signoff's corners use. Its bcs and wcs corners (234 and 286 ohm per square) would move the flip by about 1 ps. That figure is an estimate from a sensitivity of 5.4 ps per um of resistor length, read at tt on the extracted netlist with lengths of 1.6 and 2.0 um (runs not recorded), and the resistor corners were not simulated.
+The buffers carry a delay common to both sides, so the latch's aperture delay, which moved the flip of the first layout by 9.6 ps over the corners after extraction (see Aperture), appears on both sides and cancels. What remains is the difference between the two paths. The specification drives REF with a 50 ps 20-80% edge through 1 kohm and CLK with an ideal 30 ps ramp, and an inverter's delay grows with the slope of its input, so an unequal pair of ramps leaves the REF buffer 8.5 to 11.5 ps slower (the buffer candidate of the front-end study). The resistor XRC adds an RC delay in front of the first CLK inverter, which cancels the slope error at tt after extraction. Its delay scales with the input capacitance of that inverter, and it slows the CLK ramp at the inverter's input, so over the corners it follows the slope error better than a load on CLKB, which spread the flip over 3.2 ps when centred at tt (a schematic sweep not recorded in runs/). On the schematic the flip of the resistor candidate spreads over 2.4 ps against 3.0 ps for the buffer alone (runs/frontend.csv), and its sampled level, 0.87 to 0.95 V, is the buffer's, so the slope error itself remains and the resistor offsets it. The length of XRC is the trim. It was set last, on the extracted netlist, because the wiring of CLKR adds to the RC, and there the flip spreads over less (see Sign-off). The rppd sheet resistance is 260 ohm per square at the res_typ corner, which signoff's corners use. Its bcs and wcs corners (234 and 286 ohm per square) would move the flip by about 1 ps. That figure is an estimate from a sensitivity of 5.4 ps per um of resistor length, read at tt on the extracted netlist with lengths of 1.6 and 2.0 um (runs not recorded). At the bcs corner the flip at tt lies past -1 ps and fails the offset rows.
 
 The earlier choices for the second input stay below for the record.
 
@@ -263,7 +265,8 @@ time_offset_sigma                 1 ps        4.95 ps at tt, 4.04 ps at ff_hot, 
 time offset after EARLY, LATE     1 ps        own rows, same limits, figures in signoff/pending              missed
 clk_to_q                          150 ps      369 to 646 ps (ss_hot)                                         missed
 energy                            60 fJ       218 to 227 fJ (ff_hot)                                         missed
-decision_errors                   0           0 at every corner                                              met
+decision_errors                   0           0 at every corner with the ideal CLK ramp, fails with a CLK    met
+                                              pin driven by kit inverters
 slow_reference_sequence           0           1 at tt_hot, ss_cold and ss_hot, 0 elsewhere                   missed
 kickback                          40 mV       9.8 to 15.9 mV (ss_cold)                                       met
 regeneration_tau (stretch)        20 ps       46.9 to 83.2 ps (ss_hot), no figure at ss_cold                 missed
